@@ -1,0 +1,108 @@
+// ============================================================================
+// loop_filter.sv  two-gear proportional and integral loop filter
+// ============================================================================
+
+module loop_filter #(
+  parameter int INT_BITS     = 5,
+  parameter int FRAC_BITS    = 10,
+  parameter int INT_MAX      = 30,
+  // Ki is 2^-KI_HI_SHIFT fine units a decision in high gear, 2^-KI_LO_SHIFT in low gear
+  parameter int KI_HI_SHIFT  = 5,
+  parameter int KI_LO_SHIFT  = 9,
+  parameter int STAGE_CYCLES = 32
+) (
+  input  logic                          clk,
+  input  logic                          rst_n,
+  input  logic [1:0]                    dec,
+  input  logic                          gear,
+  input  logic [INT_BITS+FRAC_BITS-1:0] preset_word,
+  output logic [INT_BITS+FRAC_BITS-1:0] modulator_in,
+  output logic signed [1:0]             prop
+);
+
+  // Gains were chosen on a discrete-time model of the loop at the reference rate, with
+  // Kp_hi one fine unit (2.2 ps a clk_log cycle) and the analog unit 0.15 ps a decision.
+  // High gear: Ki_hi = 2^-5 holds the limit cycle near 9 ps pp and stays bounded with two
+  // extra clk_log cycles of latency, where 2^-3 diverges. Low gear: Ki_lo = 2^-9 against
+  // the analog unit stays bounded with two extra cycles, where 2^-7 diverges.
+
+  localparam int WIDTH      = INT_BITS + FRAC_BITS;
+  localparam int LAST_STAGE = KI_LO_SHIFT - KI_HI_SHIFT + 1;
+  localparam logic [WIDTH-1:0] WORD_MAX = {INT_BITS'(INT_MAX), {FRAC_BITS{1'b1}}};
+
+  logic [WIDTH-1:0] word;
+  logic [2:0]       stage;
+  logic [5:0]       stage_count;
+  logic             high;
+
+  // Decision net
+  logic signed [2:0] net;
+  logic signed [1:0] direction;
+
+  assign net       = $signed({2'b00, dec[1]}) + $signed({2'b00, dec[0]}) - 3'sd1;
+  assign direction = (dec == 2'b11) ? 2'sd1 : (dec == 2'b00) ? -2'sd1 : 2'sd0;
+
+  // Integral step
+  logic [3:0] ki_shift;
+  assign ki_shift = (4'(KI_HI_SHIFT) + 4'(stage) > 4'(KI_LO_SHIFT)) ? 4'(KI_LO_SHIFT)
+                                                                    : 4'(KI_HI_SHIFT) + 4'(stage);
+
+  // net stands for two decisions, so the shift doubles the per-decision gain
+  logic signed [WIDTH+1:0] step;
+  logic signed [WIDTH+1:0] next_word;
+
+  assign step      = (WIDTH+2)'(net) <<< (FRAC_BITS + 1 - int'(ki_shift));
+  assign next_word = $signed({2'b00, word}) + step;
+
+  // Gear stages
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage       <= '0;
+      stage_count <= '0;
+    end else if (gear) begin
+      stage       <= '0;
+      stage_count <= '0;
+    end else if (stage != 3'(LAST_STAGE)) begin
+      stage_count <= stage_count + 6'd1;
+      if (stage_count == 6'(STAGE_CYCLES - 1))
+        stage <= stage + 3'd1;
+    end
+  end
+
+  assign high = (stage == 3'd0);
+
+  // Integral word
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      word <= (preset_word > WORD_MAX) ? WORD_MAX : preset_word;
+    else if (next_word < 0)
+      word <= '0;
+    else if (next_word > $signed({2'b00, WORD_MAX}))
+      word <= WORD_MAX;
+    else
+      word <= next_word[WIDTH-1:0];
+  end
+
+  // Proportional action
+  // Whole-unit Kp_hi goes to the bank after the modulator register. While the gear steps
+  // down it shrinks by halves through the modulator input, then stops.
+  logic signed [WIDTH+1:0] fraction_step;
+  logic signed [WIDTH+1:0] shifted_word;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      prop          <= '0;
+      fraction_step <= '0;
+    end else begin
+      prop          <= high ? direction : 2'sd0;
+      fraction_step <= (high || stage == 3'(LAST_STAGE)) ? '0
+                     : (WIDTH+2)'(direction) <<< (FRAC_BITS - 32'(stage));
+    end
+  end
+
+  assign shifted_word = $signed({2'b00, word}) + fraction_step;
+  assign modulator_in = (shifted_word < 0) ? '0
+                      : (shifted_word > $signed({2'b00, WORD_MAX})) ? WORD_MAX
+                      : shifted_word[WIDTH-1:0];
+
+endmodule
