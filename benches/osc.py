@@ -25,11 +25,12 @@ ROOT = Path(__file__).resolve().parent.parent
 F_DESIGN      = 8e9
 STEPS         = 100
 TSTEP         = 1 / (STEPS * F_DESIGN)
-START         = 40e-9      # start-up from the operating point, ahead of the first state
-HOLD_CODE     = 5e-9       # state after a coarse code change
-HOLD_FINE     = 3e-9       # state after a fine or proportional change only
-HOLD_PROP     = 10e-9      # settling ahead of the proportional steps
-WINDOW        = 2e-9       # measured tail of each state
+START         = 120e-9     # regulator settling from the operating point
+HOLD_CODE     = 4.5e-9     # state after a one-bit coarse step
+HOLD_BIT      = 0.5e-9     # added for every further bit the step changes
+HOLD_FINE     = 2.5e-9     # state after a fine or proportional change only
+HOLD_PROP     = 6e-9       # settling ahead of the proportional steps
+WINDOW        = 1.25e-9    # measured tail of each state
 EDGE          = 20e-12     # bank bit edges
 MID_CODE      = 32         # first trial of the band search
 FINE_UNITS    = 31
@@ -85,8 +86,12 @@ def state_ends(states):
     for state in states:
         if state.hold:
             now += state.hold
+        elif before is None:
+            now += HOLD_CODE
+        elif state.code != before.code:
+            now += HOLD_CODE + HOLD_BIT * (bin(state.code ^ before.code).count("1") - 1)
         else:
-            now += HOLD_CODE if before is None or state.code != before.code else HOLD_FINE
+            now += HOLD_FINE
         ends.append(now)
         before = state
     return ends
@@ -173,9 +178,6 @@ def deck(name, variant, states, environment, includes):
         "+ " + " ".join("DA" if unit < 16 else "DB" for unit in range(FINE_UNITS)),
         f"+ P VDD 0 {variant}",
     ]
-    if variant == "osc_fixed":
-        lines += fixed_bias()
-
     lines += [
         "",
         "* divider and buffer loads",
@@ -210,10 +212,6 @@ def deck(name, variant, states, environment, includes):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def fixed_bias():
-    return []
 
 
 # ============================================================================

@@ -1,16 +1,16 @@
 * ============================================================================
 * bbpd.spice  bang-bang detector with retiming and 2:1 deserialiser
 * ============================================================================
-* The SA and SR leaf cells and the kit cell library are included by the deck
-* that places this level.
-
 .subckt bbpd REF DIV DIVB RST_B UP CLK_LOG DEC0 DEC1 VDD VSS
 
 * reference buffer and falling-edge clock
 Xrefbuf   refck     REF                      VDD VSS  sg13g2_buf_1
 Xrefinv   refckb    refck                    VDD VSS  sg13g2_inv_1
+* wire estimate, 30 um of lower metal to the detector and flops
+Crefck    refck     VSS   3f
 
 * detector and retiming latch
+* OUTP falls when DIV is below DIVB at the decision, and that sets UP.
 Xsa       refck DIV DIVB outp outn           VDD VSS  bbpd_sa
 Xsr       outp outn UP upb                   VDD VSS  bbpd_sr
 

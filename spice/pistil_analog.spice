@@ -4,7 +4,7 @@
 
 .subckt pistil_analog VDD VSS EN REF RST_B BN0 BN1 BN2 BN3 BN4 BN5
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20 TN21 TN22 TN23 TN24 TN25 TN26 TN27 TN28 TN29
-+ DTH0 DTH1 CLK_LOG DEC0 DEC1 CKP CKN DIV32 REFB
++ DTH0 DTH1 CLK_LOG DEC0 DEC1 CKP CKN DIV32
 
 * ---- Bias and regulator -----------------------------------------------------
 xbias  VDD EN VREF IB0 IB1 VSS bias_beta
@@ -54,8 +54,8 @@ xdrvd26  D26 TN26 VDD VSS sg13g2_inv_1
 xdrvd27  D27 TN27 VDD VSS sg13g2_inv_1
 xdrvd28  D28 TN28 VDD VSS sg13g2_inv_1
 xdrvd29  D29 TN29 VDD VSS sg13g2_inv_1
-* dither unit at the reference rate
-xdither D30 DTH0 DTH1 CLK_LOG VDD VSS sg13g2_mux2_1
+* dither unit at the reference rate, DTH0 while CLK_LOG is high
+xdither D30 DTH1 DTH0 CLK_LOG VDD VSS sg13g2_mux2_1
 
 * ---- Feedback divider -----------------------------------------------------------
 xdiv2   OUTP OUTN DIVP DIVN IB0 VDD VSS div_cml2

@@ -14,13 +14,13 @@ C {iopin.sym} -300 -150 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=VSS}
 T {Fingers (ng) are set as drawn, and the models compute junction areas from w and ng.} 300 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail sets the integration current} 60 20 0 0 0.2 0.2 {}
+T {tail twice an input device for a short integration} 60 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 100 0 0 {name=l1 lab=CK}
 C {lab_pin.sym} 20 100 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 70 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 130 0 0 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input pair, about 5 fF per input} 460 20 0 0 0.2 0.2 {}
+T {input pair, under 2 fF seen by each input} 460 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 100 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 420 100 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 420 70 0 0 {name=l7 lab=XN}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 820 100 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 820 70 0 0 {name=l11 lab=XP}
 C {lab_pin.sym} 820 130 0 0 {name=l12 lab=TAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {latch NMOS, regeneration speed} 1260 20 0 0 0.2 0.2 {}
+T {latch NMOS, regenerates against about 5 fF per output} 1260 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 100 0 0 {name=l13 lab=OUTP}
 C {lab_pin.sym} 1220 100 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 1220 70 0 0 {name=l15 lab=OUTN}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 400 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 20 370 0 0 {name=l19 lab=OUTP}
 C {lab_pin.sym} 20 430 0 0 {name=l20 lab=XP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {latch PMOS, restores the high side} 460 320 0 0 0.2 0.2 {}
+T {latch PMOS, restores the leading side to VDD} 460 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 400 0 0 {name=l21 lab=OUTP}
 C {lab_pin.sym} 420 400 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 420 370 0 0 {name=l23 lab=VDD}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 820 400 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 820 370 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 820 430 0 0 {name=l28 lab=OUTP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output precharge within half a period} 1260 320 0 0 0.2 0.2 {}
+T {precharges the outputs well inside the low half} 1260 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 400 0 0 {name=l29 lab=CK}
 C {lab_pin.sym} 1220 400 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 1220 370 0 0 {name=l31 lab=VDD}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 700 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 20 670 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 730 0 0 {name=l36 lab=OUTP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {clears XP and XN between decisions} 460 620 0 0 0.2 0.2 {}
+T {clears XP and XN so no decision carries over} 460 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 700 0 0 {name=l37 lab=CK}
 C {lab_pin.sym} 420 700 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 420 670 0 0 {name=l39 lab=VDD}

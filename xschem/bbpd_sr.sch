@@ -13,7 +13,7 @@ C {iopin.sym} -300 -180 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=VSS}
 T {Fingers (ng) are set as drawn, and the models compute junction areas from w and ng.} 300 -350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pull-up for the Q load} 60 20 0 0 0.2 0.2 {}
+T {drives Q into about 8 fF of wire and loads} 60 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 100 0 0 {name=l1 lab=S}
 C {lab_pin.sym} 20 100 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 70 0 0 {name=l3 lab=VDD}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 420 100 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 420 70 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 130 0 0 {name=l8 lab=Q}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {two in series, sized for the Q load} 860 20 0 0 0.2 0.2 {}
+T {two in series, matched to the pull-up strength} 860 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 100 0 0 {name=l9 lab=QB}
 C {lab_pin.sym} 820 100 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 820 70 0 0 {name=l11 lab=Q}

@@ -1,0 +1,123 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {div_cml2.sch  CML divide-by-two with rppd loads} 0 -400 0 0 0.4 0.4 {}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=INP}
+C {ipin.sym} -300 -270 0 0 {name=p2 lab=INN}
+C {opin.sym} -300 -240 0 0 {name=p3 lab=OUTP}
+C {opin.sym} -300 -210 0 0 {name=p4 lab=OUTN}
+C {iopin.sym} -300 -180 0 0 {name=p5 lab=IB}
+C {iopin.sym} -300 -150 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -300 -120 0 0 {name=p7 lab=VSS}
+T {Junction areas come from w and ng in the kit model, so ng is set as drawn} 0 -360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bias diode, 25 uA/um} 160 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=IB}
+C {lab_pin.sym} 80 0 0 0 {name=l2 lab=IB}
+C {lab_pin.sym} 120 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MT l=0.13u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {60:1 but near 0.1 V drain, about 2.3 mA} 560 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=TAIL}
+C {lab_pin.sym} 480 0 0 0 {name=l6 lab=IB}
+C {lab_pin.sym} 520 30 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 520 0 0 0 {name=l8 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MC1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {track side twice the hold side so the divider never runs free at zero input} 960 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=TRACKA}
+C {lab_pin.sym} 880 0 0 0 {name=l10 lab=INP}
+C {lab_pin.sym} 920 30 0 0 {name=l11 lab=TAIL}
+C {lab_pin.sym} 920 0 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MC2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold side, full current once the tank swings} 1360 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -30 0 0 {name=l13 lab=HOLDA}
+C {lab_pin.sym} 1280 0 0 0 {name=l14 lab=INN}
+C {lab_pin.sym} 1320 30 0 0 {name=l15 lab=TAIL}
+C {lab_pin.sym} 1320 0 0 0 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MC3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MC1} 160 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 170 0 0 {name=l17 lab=TRACKB}
+C {lab_pin.sym} 80 200 0 0 {name=l18 lab=INN}
+C {lab_pin.sym} 120 230 0 0 {name=l19 lab=TAIL}
+C {lab_pin.sym} 120 200 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MC4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MC2} 560 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 170 0 0 {name=l21 lab=HOLDB}
+C {lab_pin.sym} 480 200 0 0 {name=l22 lab=INP}
+C {lab_pin.sym} 520 230 0 0 {name=l23 lab=TAIL}
+C {lab_pin.sym} 520 200 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MA1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide for low Vgs, the stack is short of headroom at ss} 960 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 170 0 0 {name=l25 lab=AN}
+C {lab_pin.sym} 880 200 0 0 {name=l26 lab=OUTP}
+C {lab_pin.sym} 920 230 0 0 {name=l27 lab=TRACKA}
+C {lab_pin.sym} 920 200 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=MA2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MA1} 1360 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 170 0 0 {name=l29 lab=AP}
+C {lab_pin.sym} 1280 200 0 0 {name=l30 lab=OUTN}
+C {lab_pin.sym} 1320 230 0 0 {name=l31 lab=TRACKA}
+C {lab_pin.sym} 1320 200 0 0 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 400 0 0 {name=MA3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch gain above 2 at ss} 160 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 370 0 0 {name=l33 lab=AN}
+C {lab_pin.sym} 80 400 0 0 {name=l34 lab=AP}
+C {lab_pin.sym} 120 430 0 0 {name=l35 lab=HOLDA}
+C {lab_pin.sym} 120 400 0 0 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MA4 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MA3} 560 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 370 0 0 {name=l37 lab=AP}
+C {lab_pin.sym} 480 400 0 0 {name=l38 lab=AN}
+C {lab_pin.sym} 520 430 0 0 {name=l39 lab=HOLDA}
+C {lab_pin.sym} 520 400 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/rppd.sym} 900 400 0 0 {name=RA1 w=2u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {450 ohm, 0.45 V swing at 1 mA} 960 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 370 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 900 430 0 0 {name=l42 lab=AP}
+C {sg13g2_pr/rppd.sym} 1300 400 0 0 {name=RA2 w=2u l=3.265u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2 % long on purpose. A symmetric simulation otherwise stays balanced and never divides} 1360 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 370 0 0 {name=l43 lab=VDD}
+C {lab_pin.sym} 1300 430 0 0 {name=l44 lab=AN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=MB1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MA1} 160 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 570 0 0 {name=l45 lab=OUTP}
+C {lab_pin.sym} 80 600 0 0 {name=l46 lab=AP}
+C {lab_pin.sym} 120 630 0 0 {name=l47 lab=TRACKB}
+C {lab_pin.sym} 120 600 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MB2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MA1} 560 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 570 0 0 {name=l49 lab=OUTN}
+C {lab_pin.sym} 480 600 0 0 {name=l50 lab=AN}
+C {lab_pin.sym} 520 630 0 0 {name=l51 lab=TRACKB}
+C {lab_pin.sym} 520 600 0 0 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MB3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MA3} 960 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 570 0 0 {name=l53 lab=OUTN}
+C {lab_pin.sym} 880 600 0 0 {name=l54 lab=OUTP}
+C {lab_pin.sym} 920 630 0 0 {name=l55 lab=HOLDB}
+C {lab_pin.sym} 920 600 0 0 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MB4 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MA3} 1360 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 570 0 0 {name=l57 lab=OUTP}
+C {lab_pin.sym} 1280 600 0 0 {name=l58 lab=OUTN}
+C {lab_pin.sym} 1320 630 0 0 {name=l59 lab=HOLDB}
+C {lab_pin.sym} 1320 600 0 0 {name=l60 lab=VSS}
+C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RB1 w=2u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {as RA1} 160 780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 770 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 100 830 0 0 {name=l62 lab=OUTP}
+C {sg13g2_pr/rppd.sym} 500 800 0 0 {name=RB2 w=2u l=3.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {as RA1} 560 780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 770 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 500 830 0 0 {name=l64 lab=OUTN}
+C {capa.sym} 900 800 0 0 {name=C1 m=1 value=3f}
+T {wire estimate} 960 780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 770 0 0 {name=l65 lab=OUTP}
+C {lab_pin.sym} 900 830 0 0 {name=l66 lab=VSS}
+C {capa.sym} 1300 800 0 0 {name=C2 m=1 value=3f}
+T {wire estimate} 1360 780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 770 0 0 {name=l67 lab=OUTN}
+C {lab_pin.sym} 1300 830 0 0 {name=l68 lab=VSS}
