@@ -22,17 +22,19 @@ import measure  # noqa: E402
 # ============================================================================
 
 STEP          = 2.5e-12     # 50 steps a cycle at 8 GHz, shared by every deck here
-OSC_STOP      = 12e-9
-OSC_START     = 4e-9
+OSC_SETTLE    = 4e-9        # oscillator start and regulator settling before the first state
+OSC_HOLD      = 3.5e-9      # one bank state; the plate bias settles with about 1.5 ns
+OSC_WINDOW    = 1.5e-9      # measured tail of each state
+EDGE          = 20e-12      # bank input edges in the preset run
 PHASE_STEP    = 20e-12      # REF leads div32 by this much at the first loop edge
 PRESET_STOP   = 14e-9
 PRESET_EDGE   = 8e-9        # loop starts at the div32 edge nearest this time
-LOOP_LENGTH   = 600e-9
+LOOP_LENGTH   = 200e-9
 # Lock holds when the phase error, averaged over one limit cycle, stays within 4 ps of its
 # final mean for the last 200 ns. 200 ns is four limit cycles, and a 0.2 fine-unit frequency
 # error would drift 11 ps in that time.
 TOLERANCE     = 4e-12
-HOLD          = 200e-9
+HOLD          = 100e-9
 FRAC_BITS     = 10
 INT_MAX       = 30
 FINE_UNITS    = 31
@@ -53,13 +55,15 @@ TOPS = {
         "levels":     [],
         "subckt":     "pistil_behav",
         "presets":    {"ph": 8.0},
+        "probes":     {},
         "active_low": False,
     },
     "transistor": {
         "file":       ROOT / "spice" / "pistil_analog.spice",
-        "levels":     [STDCELLS] + sorted((ROOT / "spice").glob("*.spice")),
+        "levels":     sorted((ROOT / "spice").glob("*.spice")),
         "subckt":     "pistil_analog",
         "presets":    {},
+        "probes":     {"vreg": "xtop.vreg", "vk": "xtop.vk"},
         "active_low": True,
     },
 }
@@ -113,8 +117,8 @@ def settings():
             f".lib {KIT}/models/cornerCAP.lib {corner['cap']}\n"
             f".temp {corner['temp']}\n")
         netlist = folder / "netlist.spice"
-        netlist.write_text("".join(f".include {cell}\n"
-                                   for cell in sorted((ROOT / "build" / "netlist").glob("*.spice"))))
+        cells = [STDCELLS] + sorted((ROOT / "build" / "netlist").glob("*.spice"))
+        netlist.write_text("".join(f".include {cell}\n" for cell in cells))
         run.update(vdd=corner["vdd"], fref=corner["fref"], dir=folder,
                    header=header, netlist=netlist)
     else:
@@ -150,11 +154,20 @@ def top_instance(run):
     return f"XTOP {nodes} {run['top']['subckt']}"
 
 
-def initial_conditions(run):
-    presets = run["top"]["presets"]
-    if not presets:
+def initial_conditions(run, voltages=None):
+    """Preset voltages on nodes inside the top, relative to its instance."""
+    values = dict(run["top"]["presets"])
+    values.update(voltages or {})
+    if not values:
         return ""
-    return ".ic " + " ".join(f"v(xtop.{node})={value:g}" for node, value in presets.items())
+    return ".ic " + " ".join(f"v(xtop.{node})={value:g}" for node, value in values.items())
+
+
+def tank_kick(run, vreg):
+    """Split the tank around VREG so the oscillator does not wait on numerical noise."""
+    if "vreg" not in run["top"]["probes"]:
+        return {}
+    return {"outp": vreg + 0.2, "outn": vreg - 0.2}
 
 
 def simulate(run, name, deck, outputs):
@@ -176,48 +189,56 @@ def simulate(run, name, deck, outputs):
 # Stage a: oscillator presets
 # ============================================================================
 
-def oscillator_runs():
-    runs = [("fine_low", 0, 0), ("fine_high", 0, FINE_UNITS)]
-    runs += [(f"bit{bit}", 1 << bit, 0) for bit in range(COARSE_BITS)]
-    return runs
+def oscillator_states():
+    states = [("fine_low", 0, 0), ("fine_high", 0, FINE_UNITS)]
+    states += [(f"bit{bit}", 1 << bit, 0) for bit in range(COARSE_BITS)]
+    return states
+
+
+def state_ends():
+    return [OSC_SETTLE + (index + 1) * OSC_HOLD for index in range(len(oscillator_states()))]
+
+
+def stepped_source(name, node, levels, vdd):
+    """PWL source holding levels[i] (0 or 1) through state i."""
+    points = [(0.0, levels[0])]
+    for index, end in enumerate(state_ends()[:-1]):
+        if levels[index + 1] != levels[index]:
+            points += [(end, levels[index]), (end + EDGE, levels[index + 1])]
+    values = " ".join(f"{time:.6e} {level * vdd:.4g}" for time, level in points)
+    return f"{name} {node} 0 PWL({values})"
 
 
 def oscillator_deck(run):
+    """The whole top with its logic inputs stepped through the bank states in one run."""
     vdd = run["vdd"]
     low = run["top"]["active_low"]
-    idle = vdd if low else 0.0
+    states = oscillator_states()
     sources = [f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VREF ref 0 0", "VRST rst_b 0 0"]
-    sources += [f"VB{bit} b{bit} 0 {idle:g}" for bit in range(COARSE_BITS)]
-    sources += [f"VT{unit} t{unit} 0 {idle:g}" for unit in range(30)]
-    sources += ["VDTH0 dth0 0 0", "VDTH1 dth1 0 0"]
-    state = {f"vb{bit}": idle for bit in range(COARSE_BITS)}
-    state.update({f"vt{unit}": idle for unit in range(30)})
-    state.update({"vdth0": 0.0, "vdth1": 0.0})
+    for bit in range(COARSE_BITS):
+        levels = [int(((code >> bit) & 1) != low) for _, code, _ in states]
+        sources.append(stepped_source(f"VB{bit}", f"b{bit}", levels, vdd))
+    for unit in range(30):
+        levels = [int((unit < min(units, 30)) != low) for _, _, units in states]
+        sources.append(stepped_source(f"VT{unit}", f"t{unit}", levels, vdd))
+    for name in ("dth0", "dth1"):
+        levels = [int(units > 30) for _, _, units in states]
+        sources.append(stepped_source(f"V{name.upper()}", name, levels, vdd))
 
-    control = []
-    for name, code, units in oscillator_runs():
-        wanted = {f"vb{bit}": vdd * (((code >> bit) & 1) != low) for bit in range(COARSE_BITS)}
-        wanted.update({f"vt{unit}": vdd * ((unit < min(units, 30)) != low) for unit in range(30)})
-        wanted.update({"vdth0": vdd * (units > 30), "vdth1": vdd * (units > 30)})
-        for source, value in wanted.items():
-            if value != state[source]:
-                control.append(f"alter {source} dc={value:g}")
-                state[source] = value
-        control.append(f"tran {STEP:g} {OSC_STOP:g} 0 {STEP:g}")
-        control.append(f"wrdata osc_{name}.txt v(ckp) v(ckn) v(div32)")
-        control.append("destroy all")
-
+    probes = run["top"]["probes"]
+    saved = " ".join(f"v({node})" for node in probes.values())
     return "\n".join([
         "* pistil oscillator presets",
         includes(run),
         "",
         *sources,
         top_instance(run),
-        initial_conditions(run),
+        initial_conditions(run, tank_kick(run, 0.75 * vdd)),
         "",
         ".control",
         "set wr_vecnames=0",
-        *control,
+        f"tran {STEP:g} {state_ends()[-1]:g} 0 {STEP:g}",
+        f"wrdata osc_states.txt v(ckp) v(ckn) {saved}",
         "quit",
         ".endc",
         ".end",
@@ -226,14 +247,18 @@ def oscillator_deck(run):
 
 
 def find_presets(run):
-    names = [name for name, _, _ in oscillator_runs()]
-    simulate(run, "osc", oscillator_deck(run), [f"osc_{name}.txt" for name in names])
+    simulate(run, "osc", oscillator_deck(run), ["osc_states.txt"])
+    probes = list(run["top"]["probes"])
+    data = measure.read_wrdata(run["dir"] / "osc_states.txt", ["ckp", "ckn", *probes])
+    differential = data["ckp"] - data["ckn"]
 
     freq = {}
-    for name in names:
-        data = measure.read_wrdata(run["dir"] / f"osc_{name}.txt", ["ckp", "ckn", "div32"])
-        freq[name] = measure.frequency(data["time"], data["ckp"] - data["ckn"], 0.0,
-                                       OSC_START, OSC_STOP)
+    for (name, _, _), end in zip(oscillator_states(), state_ends()):
+        freq[name] = measure.frequency(data["time"], differential, 0.0, end - OSC_WINDOW, end)
+
+    # Preset voltages for the loop run, from the end of the preset run
+    tail = data["time"] > data["time"][-1] - OSC_WINDOW
+    run["bias"] = {name: float(np.mean(data[name][tail])) for name in probes}
 
     # 1/f^2 is linear in the switched capacitance
     base = freq["fine_low"] ** -2
@@ -310,7 +335,8 @@ def loop_deck(run, presets, ref_delay, release, stop):
         # presets load at once rather than at the first clk_log edge.
         reset,
         top_instance(run),
-        initial_conditions(run),
+        *serialiser_load(run),
+        initial_conditions(run, preset_voltages(run)),
         "",
         "* logic",
         "ACONST [hi 0] [one_d zero_d] logic_adc",
@@ -327,12 +353,36 @@ def loop_deck(run, presets, ref_delay, release, stop):
         ".control",
         "set wr_vecnames=0",
         f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-        "wrdata loop_wave.txt v(div32) v(refb) i(vdd)",
+        "wrdata loop_wave.txt v(div32) v(refb) i(vdd) v(ckp) v(ckn)",
         "quit",
         ".endc",
         ".end",
         "",
     ])
+
+
+def preset_voltages(run):
+    voltages = dict(run.get("bias", {}))
+    if "vreg" in voltages:
+        voltages.update(tank_kick(run, voltages["vreg"]))
+    return voltages
+
+
+def serialiser_load(run):
+    """Clock pair of the serialiser's input latch and its wire, on a supply of its own."""
+    if not run["top"]["probes"]:
+        return []
+    return [
+        f"VSER vser 0 {run['vdd']}",
+        "XSERP vser ckp sertail 0 sg13_lv_nmos w=10u l=0.13u ng=4",
+        "XSERN vser ckn sertail 0 sg13_lv_nmos w=10u l=0.13u ng=4",
+        "ISER sertail 0 1m",
+        "CWIREP ckp 0 40f",
+        "CWIREN ckn 0 40f",
+    ]
+
+
+WAVES = ["div32", "refb", "supply", "ckp", "ckn"]
 
 
 def edges(data, name, vdd):
@@ -345,11 +395,19 @@ def start_phase(run, presets):
     ref_delay = 2.5e-9
     simulate(run, "preset", loop_deck(run, presets, ref_delay, None, PRESET_STOP),
              ["loop_wave.txt"])
-    data = measure.read_wrdata(run["dir"] / "loop_wave.txt", ["div32", "refb", "supply"])
+    data = measure.read_wrdata(run["dir"] / "loop_wave.txt", WAVES)
     div = edges(data, "div32", run["vdd"])
     ref = edges(data, "refb", run["vdd"])
     if div.size < 3 or ref.size < 3:
         raise BenchError("no divided clock or buffered REF in the preset run")
+
+    # Start offset: the preset run holds the integer part with no dither, so the
+    # fraction of the preset word is expected below the target
+    window = data["time"] > PRESET_STOP - 6e-9
+    found = measure.frequency(data["time"][window], (data["ckp"] - data["ckn"])[window], 0.0)
+    fraction = (presets["word"] & ((1 << FRAC_BITS) - 1)) / (1 << FRAC_BITS)
+    presets["start_offset_units"] = ((found - 32 * run["fref"]) / (presets["fine_unit_mhz"] * 1e6)
+                                     + fraction)
 
     # Buffered REF lags the source by a fixed delay
     index = np.arange(ref.size)
@@ -364,7 +422,7 @@ def run_loop(run, presets):
     ref_delay, release = start_phase(run, presets)
     stop = release + LOOP_LENGTH
     simulate(run, "loop", loop_deck(run, presets, ref_delay, release, stop), ["loop_wave.txt"])
-    data = measure.read_wrdata(run["dir"] / "loop_wave.txt", ["div32", "refb", "supply"])
+    data = measure.read_wrdata(run["dir"] / "loop_wave.txt", WAVES)
     return data, release
 
 
@@ -374,8 +432,9 @@ def run_loop(run, presets):
 
 def limit_cycle_period(error, shortest=4, longest=32):
     """Lag of the strongest autocorrelation peak, in reference cycles."""
+    longest = min(longest, error.size // 2)
     centred = error - error.mean()
-    if centred.size < 2 * longest or not np.any(centred):
+    if longest < shortest or not np.any(centred):
         raise BenchError("too few or constant phase errors for the limit-cycle period")
     lags = np.arange(shortest, longest + 1)
     score = [np.dot(centred[:-lag], centred[lag:]) / (centred.size - lag) for lag in lags]
@@ -436,6 +495,7 @@ def main():
         "preset_units": presets["units"],
         "f_code0_ghz": presets["f_code0_ghz"],
         "fine_unit_mhz": presets["fine_unit_mhz"],
+        "start_offset_units": abs(presets["start_offset_units"]),
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -25,9 +25,9 @@ ROOT = Path(__file__).resolve().parent.parent
 F_DESIGN      = 8e9
 STEPS         = 100
 TSTEP         = 1 / (STEPS * F_DESIGN)
-START         = 120e-9     # regulator settling from the operating point
-HOLD_CODE     = 4.5e-9     # state after a one-bit coarse step
-HOLD_BIT      = 0.5e-9     # added for every further bit the step changes
+START         = 100e-9     # regulator settling from the operating point
+HOLD_CODE     = 4e-9       # state after a coarse step that moves bit 0 only
+HOLD_BIT      = 1e-9       # added for each place the highest moved bit sits above bit 0
 HOLD_FINE     = 2.5e-9     # state after a fine or proportional change only
 HOLD_PROP     = 6e-9       # settling ahead of the proportional steps
 WINDOW        = 1.25e-9    # measured tail of each state
@@ -89,7 +89,7 @@ def state_ends(states):
         elif before is None:
             now += HOLD_CODE
         elif state.code != before.code:
-            now += HOLD_CODE + HOLD_BIT * (bin(state.code ^ before.code).count("1") - 1)
+            now += HOLD_CODE + HOLD_BIT * ((state.code ^ before.code).bit_length() - 1)
         else:
             now += HOLD_FINE
         ends.append(now)
@@ -223,29 +223,30 @@ FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s
 
 
 def simulate(work, jobs, log):
-    running, finished = {}, {}
-    queue = list(jobs)
-    while queue or running:
-        while queue and len(running) < max(1, JOBS):
-            name = queue.pop(0)
-            output = open(work / f"{name}.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=output,
-                                       stderr=subprocess.STDOUT)
-            running[name] = (process, output, time.monotonic())
-        for name, (process, output, started) in list(running.items()):
-            if process.poll() is None:
-                continue
+    running, queue = {}, list(jobs)
+    try:
+        while queue or running:
+            while queue and len(running) < max(1, JOBS):
+                name = queue.pop(0)
+                output = open(work / f"{name}.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=output,
+                                           stderr=subprocess.STDOUT)
+                running[name] = (process, output, time.monotonic())
+            for name, (process, output, started) in list(running.items()):
+                if process.poll() is None:
+                    continue
+                output.close()
+                del running[name]
+                log.write(f"{name}: ngspice exit {process.returncode} after {time.monotonic() - started:.0f} s\n")
+                text = (work / f"{name}.log").read_text(errors="replace")
+                if process.returncode != 0 or FAILURE.search(text) or not (work / f"{name}.txt").exists():
+                    raise RuntimeError(f"ngspice segment {name} failed; see {work / (name + '.log')}")
+            time.sleep(0.5)
+    finally:
+        for process, output, _ in running.values():
+            process.kill()
+            process.wait()
             output.close()
-            finished[name] = process.returncode
-            log.write(f"{name}: ngspice exit {process.returncode} after {time.monotonic() - started:.0f} s\n")
-            del running[name]
-        time.sleep(0.5)
-
-    for name, code in finished.items():
-        text = (work / f"{name}.log").read_text(errors="replace")
-        problems = FAILURE.findall(text)
-        if code != 0 or problems or not (work / f"{name}.txt").exists():
-            raise RuntimeError(f"ngspice segment {name} failed (exit {code}); see {work / (name + '.log')}")
 
 
 # ============================================================================

@@ -4,7 +4,7 @@
 
 .subckt pistil_analog VDD VSS EN REF RST_B BN0 BN1 BN2 BN3 BN4 BN5
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20 TN21 TN22 TN23 TN24 TN25 TN26 TN27 TN28 TN29
-+ DTH0 DTH1 CLK_LOG DEC0 DEC1 CKP CKN DIV32
++ DTH0 DTH1 CLK_LOG DEC0 DEC1 CKP CKN DIV32 REFB
 
 * ---- Bias and regulator -----------------------------------------------------
 xbias  VDD EN VREF IB0 IB1 VSS bias_beta
@@ -64,7 +64,7 @@ xdiv16  CK4G DIV32 DIV32B VDD VSS div_tspc16
 xdiv64  DIV32 DIV64 DIV64B VDD VSS div_tspc2
 
 * ---- Detector, logic clock and deserialiser --------------------------------------
-xbbpd   REF DIV32 DIV32B RST_B UP CLK_LOG DEC0 DEC1 VDD VSS bbpd
+xbbpd   REF DIV32 DIV32B RST_B UP CLK_LOG DEC0 DEC1 REFB VDD VSS bbpd
 
 * ---- Output buffer ------------------------------------------------------------------
 xbuf    OUTP OUTN CKP CKN IB1 VDD VSS buf_cml

@@ -51,6 +51,7 @@ T {plate bias, RC near 1.5 ns on every bit} 165 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 150 200 0 0 {name=R1 w=0.5e-6 l=34.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 170 0 0 {name=l19 lab=PLATEN0}
 C {lab_pin.sym} 150 230 0 0 {name=l20 lab=OFF0}
+T {same as the OUTP plate} 165 190 0 0 0.2 0.2 {}
 T {bit 1} 500 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -330 0 0 {name=C3 model=cap_cmim w=3.695e-6 l=3.695e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -360 0 0 {name=l21 lab=OUTP}
@@ -85,6 +86,7 @@ T {plate bias, RC near 1.5 ns on every bit} 665 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 650 200 0 0 {name=R3 w=0.5e-6 l=17.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 650 170 0 0 {name=l39 lab=PLATEN1}
 C {lab_pin.sym} 650 230 0 0 {name=l40 lab=OFF1}
+T {same as the OUTP plate} 665 190 0 0 0.2 0.2 {}
 T {bit 2} 1000 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -330 0 0 {name=C5 model=cap_cmim w=5.160e-6 l=5.160e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -360 0 0 {name=l41 lab=OUTP}
@@ -119,6 +121,7 @@ T {plate bias, RC near 1.5 ns on every bit} 1165 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1150 200 0 0 {name=R5 w=0.5e-6 l=8.500e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 170 0 0 {name=l59 lab=PLATEN2}
 C {lab_pin.sym} 1150 230 0 0 {name=l60 lab=OFF2}
+T {same as the OUTP plate} 1165 190 0 0 0.2 0.2 {}
 T {bit 3} 1500 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=C7 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -360 0 0 {name=l61 lab=OUTP}
@@ -153,6 +156,7 @@ T {plate bias, RC near 1.5 ns on every bit} 1665 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1650 200 0 0 {name=R7 w=0.5e-6 l=4.250e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1650 170 0 0 {name=l79 lab=PLATEN3}
 C {lab_pin.sym} 1650 230 0 0 {name=l80 lab=OFF3}
+T {same as the OUTP plate} 1665 190 0 0 0.2 0.2 {}
 T {bit 4} 2000 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -330 0 0 {name=C9 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -360 0 0 {name=l81 lab=OUTP}
@@ -193,6 +197,7 @@ T {plate bias, RC near 1.5 ns on every bit} 2165 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2150 200 0 0 {name=R9 w=0.5e-6 l=2.125e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2150 170 0 0 {name=l103 lab=PLATEN4}
 C {lab_pin.sym} 2150 230 0 0 {name=l104 lab=OFF4}
+T {same as the OUTP plate} 2165 190 0 0 0.2 0.2 {}
 T {bit 5} 2500 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 -330 0 0 {name=C13 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -360 0 0 {name=l105 lab=OUTP}
@@ -245,6 +250,7 @@ T {plate bias, RC near 1.5 ns on every bit} 2665 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2650 200 0 0 {name=R11 w=0.5e-6 l=1.060e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2650 170 0 0 {name=l135 lab=PLATEN5}
 C {lab_pin.sym} 2650 230 0 0 {name=l136 lab=OFF5}
+T {same as the OUTP plate} 2665 190 0 0 0.2 0.2 {}
 C {capa.sym} 3100 0 0 0 {name=CW0 m=1 value=4f}
 C {lab_pin.sym} 3100 -30 0 0 {name=l137 lab=OUTP}
 C {lab_pin.sym} 3100 30 0 0 {name=l138 lab=VSS}

@@ -52,7 +52,7 @@ T {The 2 fF imbalance between OUTP and OUTN is deliberate. It lets a noiseless
 transient leave the balanced point, and drawn routes will differ by more.} 1400 -60 0 0 0.2 0.2 {}
 T {Switched tail} 0 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -200 150 0 0 {name=CCA model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
-T {coupler, passes 0.64 of the swing} -160 80 0 0 0.2 0.2 {}
+T {coupler, passes 0.68 of the swing} -160 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} -200 120 0 0 {name=l19 lab=OUTN}
 C {lab_pin.sym} -200 180 0 0 {name=l20 lab=GA}
 C {sg13g2_pr/cap_cmim.sym} -200 400 0 0 {name=CCB model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 930 300 0 0 {name=l44 lab=T0}
 C {lab_pin.sym} 970 330 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 970 300 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 150 0 0 {name=M1A l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {T1 segment, 17 % more tail} 1460 80 0 0 0.2 0.2 {}
+T {T1 segment, 18 % more tail} 1460 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 120 0 0 {name=l47 lab=TAIL}
 C {lab_pin.sym} 1380 150 0 0 {name=l48 lab=GA}
 C {lab_pin.sym} 1420 180 0 0 {name=l49 lab=S1}

@@ -28,7 +28,7 @@ C {lab_pin.sym} 420 -120 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 -150 0 0 {name=l8 lab=VSS}
 T {Fixed tank capacitance} 800 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -150 0 0 {name=CT1 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
-T {with CT2 sets code 0 at 8.65 GHz} 840 -220 0 0 0.2 0.2 {}
+T {with CT2 matches the osc_core tank} 840 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -180 0 0 {name=l9 lab=OUTP}
 C {lab_pin.sym} 800 -120 0 0 {name=l10 lab=OUTN}
 C {sg13g2_pr/cap_cmim.sym} 1100 -150 0 0 {name=CT2 model=cap_cmim w=12.5u l=12.5u m=1 spiceprefix=X}
@@ -52,13 +52,13 @@ T {The 2 fF imbalance between OUTP and OUTN is deliberate. It lets a noiseless
 transient leave the balanced point, and drawn routes will differ by more.} 1400 -60 0 0 0.2 0.2 {}
 T {Fixed tail} 0 40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MT l=0.13u w=280u ng=140 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail, both halves of the switched pair in one} 60 80 0 0 0.2 0.2 {}
+T {tail, 280 um at VB = 0.62 V for the mid-code swing} 60 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 120 0 0 {name=l19 lab=TAIL}
 C {lab_pin.sym} -20 150 0 0 {name=l20 lab=VB}
 C {lab_pin.sym} 20 180 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 20 150 0 0 {name=l22 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=M0 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {T0 segment, as in osc_core} 460 80 0 0 0.2 0.2 {}
+T {T0 segment, 9 % more tail} 460 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 120 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 380 150 0 0 {name=l24 lab=VB}
 C {lab_pin.sym} 420 180 0 0 {name=l25 lab=S0}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 380 300 0 0 {name=l28 lab=T0}
 C {lab_pin.sym} 420 330 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 150 0 0 {name=M1 l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {T1 segment, as in osc_core} 860 80 0 0 0.2 0.2 {}
+T {T1 segment, 17 % more tail} 860 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 120 0 0 {name=l31 lab=TAIL}
 C {lab_pin.sym} 780 150 0 0 {name=l32 lab=VB}
 C {lab_pin.sym} 820 180 0 0 {name=l33 lab=S1}

@@ -21,6 +21,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=D}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=OUTN}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=D}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=D}
+T {same as M1} 340 -20 0 0 0.2 0.2 {}
 C {capa.sym} 600 0 0 0 {name=CW0 m=1 value=0.3f}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=OUTP}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=VSS}
@@ -28,3 +29,4 @@ T {wire estimate, 3 um of tank bus} 615 -10 0 0 0.2 0.2 {}
 C {capa.sym} 750 0 0 0 {name=CW1 m=1 value=0.3f}
 C {lab_pin.sym} 750 -30 0 0 {name=l11 lab=OUTN}
 C {lab_pin.sym} 750 30 0 0 {name=l12 lab=VSS}
+T {wire estimate, 3 um of tank bus} 765 -10 0 0 0.2 0.2 {}
