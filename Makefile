@@ -16,11 +16,19 @@ all: netlists cosim
 
 # ---- Tests and the main job -------------------------------------------------
 
-test:
+# Python packages the benches and tests import
+build/.deps:
+	@mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	touch $@
+
+test: build/.deps
 	python3 -m pytest -q tests
 
-lock-tt: all
+# Whole transistor loop at tt, then its lock-transient plot
+lock-tt: build/.deps all
 	signoff sim signoff/pistil.toml loop --corner tt
+	python3 benches/plot_lock.py build/signoff/pistil/spec/loop/tt doc/lock_tt.png
 
 netlists: $(NETLISTS)
 

@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,17 +23,18 @@ import measure  # noqa: E402
 # ============================================================================
 
 STEP          = 2.5e-12     # 50 steps a cycle at 8 GHz, shared by every deck here
-OSC_SETTLE    = 4e-9        # oscillator start and regulator settling before the first state
-OSC_HOLD      = 3.5e-9      # one bank state; the plate bias settles with about 1.5 ns
+OSC_SETTLE    = 6e-9        # oscillator start and regulator settling before the first state
+OSC_HOLD      = 7e-9        # one bank state; a switched plate settles with about 1.5 ns
+FINE_HOLD     = 2.5e-9      # one fine state
 OSC_WINDOW    = 1.5e-9      # measured tail of each state
 EDGE          = 20e-12      # bank input edges in the preset run
 PHASE_STEP    = 20e-12      # REF leads div32 by this much at the first loop edge
-PRESET_STOP   = 14e-9
-PRESET_EDGE   = 8e-9        # loop starts at the div32 edge nearest this time
+REF_START     = 1e-9        # REF runs from here while the logic is held in reset
+SETTLE        = 16e-9       # presets settle before REF is moved into phase
 LOOP_LENGTH   = 200e-9
 # Lock holds when the phase error, averaged over one limit cycle, stays within 4 ps of its
-# final mean for the last 200 ns. 200 ns is four limit cycles, and a 0.2 fine-unit frequency
-# error would drift 11 ps in that time.
+# final mean for the last 100 ns. 100 ns is two high-gear limit cycles, and a 0.2 fine-unit
+# frequency error would drift 6 ps in that time.
 TOLERANCE     = 4e-12
 HOLD          = 100e-9
 FRAC_BITS     = 10
@@ -55,7 +57,7 @@ TOPS = {
         "levels":     [],
         "subckt":     "pistil_behav",
         "presets":    {"ph": 8.0},
-        "probes":     {},
+        "probes":     [],
         "active_low": False,
     },
     "transistor": {
@@ -63,7 +65,7 @@ TOPS = {
         "levels":     sorted((ROOT / "spice").glob("*.spice")),
         "subckt":     "pistil_analog",
         "presets":    {},
-        "probes":     {"vreg": "xtop.vreg", "vk": "xtop.vk"},
+        "probes":     ["vreg", "vk", "xldo.gp"],
         "active_low": True,
     },
 }
@@ -190,13 +192,23 @@ def simulate(run, name, deck, outputs):
 # ============================================================================
 
 def oscillator_states():
-    states = [("fine_low", 0, 0), ("fine_high", 0, FINE_UNITS)]
-    states += [(f"bit{bit}", 1 << bit, 0) for bit in range(COARSE_BITS)]
+    """Both fine ends at code 0, then one more coarse bit switched in at each state.
+
+    A bit switched out recovers its plate bias through a resistor over several
+    nanoseconds, whereas one switched in settles at once, so bits are only added.
+    """
+    states = [("fine_high", 0, FINE_UNITS), ("fine_low", 0, 0)]
+    states += [(f"code{(2 << bit) - 1}", (2 << bit) - 1, 0) for bit in range(COARSE_BITS)]
     return states
 
 
 def state_ends():
-    return [OSC_SETTLE + (index + 1) * OSC_HOLD for index in range(len(oscillator_states()))]
+    """Fine states settle at once, coarse ones wait for their plates."""
+    ends, now = [], OSC_SETTLE
+    for name, code, _ in oscillator_states():
+        now += OSC_HOLD if code else FINE_HOLD
+        ends.append(now)
+    return ends
 
 
 def stepped_source(name, node, levels, vdd):
@@ -210,30 +222,59 @@ def stepped_source(name, node, levels, vdd):
 
 
 def oscillator_deck(run):
-    """The whole top with its logic inputs stepped through the bank states in one run."""
-    vdd = run["vdd"]
-    low = run["top"]["active_low"]
-    states = oscillator_states()
-    sources = [f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VREF ref 0 0", "VRST rst_b 0 0"]
-    for bit in range(COARSE_BITS):
-        levels = [int(((code >> bit) & 1) != low) for _, code, _ in states]
-        sources.append(stepped_source(f"VB{bit}", f"b{bit}", levels, vdd))
-    for unit in range(30):
-        levels = [int((unit < min(units, 30)) != low) for _, _, units in states]
-        sources.append(stepped_source(f"VT{unit}", f"t{unit}", levels, vdd))
-    for name in ("dth0", "dth1"):
-        levels = [int(units > 30) for _, _, units in states]
-        sources.append(stepped_source(f"V{name.upper()}", name, levels, vdd))
+    """The oscillator with the bank states stepped in one run.
 
+    The transistor top is cut down to the blocks that load the tank or feed it
+    (bias, regulator, CML divider with its converter and first TSPC stage, output
+    buffer and serialiser load), which runs about three times faster than the whole
+    top. The behavioural top is small, so it runs whole.
+    """
+    vdd = run["vdd"]
+    states = oscillator_states()
     probes = run["top"]["probes"]
-    saved = " ".join(f"v({node})" for node in probes.values())
+
+    if probes:
+        circuit = [
+            f"VDD vdd 0 {vdd}",
+            f"VEN en 0 {vdd}",
+            "XBIAS vdd en vref ib0 ib1 0 bias_beta",
+            "XLDO vdd vref en vreg 0 ldo",
+            "XOSC vreg outp outn vk " + " ".join(f"b{bit}" for bit in range(COARSE_BITS)),
+            "+ " + " ".join(f"d{unit}" for unit in range(FINE_UNITS)) + " p vdd 0 osc",
+            "XDIV outp outn divp divn ib0 vdd 0 div_cml2",
+            "XCONV divp divn ck4g vdd 0 cml2cmos",
+            "XTSPC ck4g half halfb vdd 0 div_tspc2",
+            "XBUF outp outn ckp ckn ib1 vdd 0 buf_cml",
+            *serialiser_load(run),
+            "VP p 0 0",
+        ]
+        for bit in range(COARSE_BITS):
+            levels = [(code >> bit) & 1 for _, code, _ in states]
+            circuit.append(stepped_source(f"VB{bit}", f"b{bit}", levels, vdd))
+        for unit in range(FINE_UNITS):
+            levels = [int(unit < units) for _, _, units in states]
+            circuit.append(stepped_source(f"VD{unit}", f"d{unit}", levels, vdd))
+        kick = {"outp": 0.75 * vdd + 0.2, "outn": 0.75 * vdd - 0.2}
+        circuit.append(".ic " + " ".join(f"v({node})={value:g}" for node, value in kick.items()))
+    else:
+        circuit = [f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VREF ref 0 0", "VRST rst_b 0 0"]
+        for bit in range(COARSE_BITS):
+            levels = [(code >> bit) & 1 for _, code, _ in states]
+            circuit.append(stepped_source(f"VB{bit}", f"b{bit}", levels, vdd))
+        for unit in range(30):
+            levels = [int(unit < min(units, 30)) for _, _, units in states]
+            circuit.append(stepped_source(f"VT{unit}", f"t{unit}", levels, vdd))
+        for name in ("dth0", "dth1"):
+            levels = [int(units > 30) for _, _, units in states]
+            circuit.append(stepped_source(f"V{name.upper()}", name, levels, vdd))
+        circuit += [top_instance(run), initial_conditions(run)]
+
+    saved = " ".join(f"v({node})" for node in probes)
     return "\n".join([
         "* pistil oscillator presets",
         includes(run),
         "",
-        *sources,
-        top_instance(run),
-        initial_conditions(run, tank_kick(run, 0.75 * vdd)),
+        *circuit,
         "",
         ".control",
         "set wr_vecnames=0",
@@ -248,26 +289,47 @@ def oscillator_deck(run):
 
 def find_presets(run):
     simulate(run, "osc", oscillator_deck(run), ["osc_states.txt"])
-    probes = list(run["top"]["probes"])
+    probes = run["top"]["probes"]
     data = measure.read_wrdata(run["dir"] / "osc_states.txt", ["ckp", "ckn", *probes])
     differential = data["ckp"] - data["ckn"]
 
-    freq = {}
-    for (name, _, _), end in zip(oscillator_states(), state_ends()):
+    freq, voltages = {}, {}
+    for (name, code, _), end in zip(oscillator_states(), state_ends()):
         freq[name] = measure.frequency(data["time"], differential, 0.0, end - OSC_WINDOW, end)
+        tail = (data["time"] > end - OSC_WINDOW) & (data["time"] <= end)
+        voltages[code] = {node: float(np.mean(data[node][tail])) for node in probes}
 
-    # Preset voltages for the loop run, from the end of the preset run
-    tail = data["time"] > data["time"][-1] - OSC_WINDOW
-    run["bias"] = {name: float(np.mean(data[name][tail])) for name in probes}
+    try:
+        presets = fit_presets(freq, run["fref"])
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+    # Preset voltages from the measured state nearest in code
+    nearest = min(voltages, key=lambda measured: abs(measured - presets["coarse"]))
+    run["bias"] = voltages[nearest]
+    return presets
+
+
+def fit_presets(freq, fref):
+    """Coarse code and integral word that put the oscillator at 32 x fref.
+
+    freq holds the frequencies of the states of oscillator_states(). The fine word
+    is kept nearest mid-range, so the loop has room on both sides.
+    """
+    names = [name for name, _, _ in oscillator_states()]
+    values = np.array([freq[name] for name in names], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("a preset frequency is missing or not positive")
 
     # 1/f^2 is linear in the switched capacitance
     base = freq["fine_low"] ** -2
     fine = (freq["fine_high"] ** -2 - base) / FINE_UNITS
-    bits = np.array([freq[f"bit{bit}"] ** -2 - base for bit in range(COARSE_BITS)])
+    level = [base] + [freq[f"code{(2 << bit) - 1}"] ** -2 for bit in range(COARSE_BITS)]
+    bits = np.diff(level)
     if fine >= 0 or np.any(bits <= 0):
-        raise BenchError("bank polarity is wrong: fine units must raise and coarse bits lower the frequency")
+        raise ValueError("bank polarity is wrong: fine units must raise and coarse bits lower the frequency")
 
-    target = (32 * run["fref"]) ** -2
+    target = (32 * fref) ** -2
     best = None
     for code in range(1 << COARSE_BITS):
         added = sum(bits[bit] for bit in range(COARSE_BITS) if (code >> bit) & 1)
@@ -276,11 +338,11 @@ def find_presets(run):
             best = (code, units)
     code, units = best
     if not 0 <= units <= INT_MAX + 0.99:
-        raise BenchError(f"32 x f_ref is outside the fine range of the best band ({units:.2f} units)")
+        raise ValueError(f"32 x f_ref is outside the fine range of the best band ({units:.2f} units)")
 
     word = int(round(units * (1 << FRAC_BITS)))
     word = min(max(word, 0), (INT_MAX << FRAC_BITS) | ((1 << FRAC_BITS) - 1))
-    unit_hz = -0.5 * fine * (32 * run["fref"]) ** 3
+    unit_hz = -0.5 * fine * (32 * fref) ** 3
     return {
         "coarse": code,
         "word": word,
@@ -294,9 +356,19 @@ def find_presets(run):
 # Stage b: loop runs
 # ============================================================================
 
-def loop_deck(run, presets, ref_delay, release, stop):
+def schedule(run):
+    """Pause time in the low half of a REF cycle after SETTLE, and the run's end."""
+    period = 1.0 / run["fref"]
+    cycles = int(np.ceil((SETTLE - REF_START) / period))
+    pause = REF_START + (cycles + 0.75) * period
+    return pause, pause + 1e-9 + 2 * period + LOOP_LENGTH
+
+
+def loop_deck(run, presets):
     vdd = run["vdd"]
     period = 1.0 / run["fref"]
+    high = period / 2 - 50e-12
+    pause, stop = schedule(run)
     coarse, word = presets["coarse"], presets["word"]
 
     # Logic input vector, top bit first
@@ -316,12 +388,6 @@ def loop_deck(run, presets, ref_delay, release, stop):
     low = run["top"]["active_low"]
     digital = [("~" if low and not name.startswith("dth") else "") + name + "_d" for name in analog]
 
-    if release is None:
-        reset = f"VRST rst_b 0 PWL(0 {vdd} 10p {vdd} 20p 0)"
-    else:
-        reset = (f"VRST rst_b 0 PWL(0 {vdd} 10p {vdd} 20p 0 {release:g} 0 "
-                 f"{release + 50e-12:g} {vdd})")
-
     return "\n".join([
         "* pistil closed loop from presets",
         includes(run),
@@ -329,11 +395,11 @@ def loop_deck(run, presets, ref_delay, release, stop):
         f"VDD vdd 0 {vdd}",
         f"VEN en 0 {vdd}",
         f"VHI hi 0 {vdd}",
-        f"VREFS ref_source 0 PULSE(0 {vdd} {ref_delay:g} 50p 50p {period / 2 - 50e-12:g} {period:g})",
+        f"VREFS ref_source 0 PULSE(0 {vdd} {REF_START:g} 50p 50p {high:g} {period:g})",
         "RREF ref_source ref 50",
         # The first 10 ps with rst_n high give the logic a falling reset edge, so the
         # presets load at once rather than at the first clk_log edge.
-        reset,
+        f"VRST rst_b 0 PWL(0 {vdd} 10p {vdd} 20p 0 1 0)",
         top_instance(run),
         *serialiser_load(run),
         initial_conditions(run, preset_voltages(run)),
@@ -350,9 +416,28 @@ def loop_deck(run, presets, ref_delay, release, stop):
         "rise_delay=1p fall_delay=1p",
         f".model logic_dac dac_bridge out_low=0 out_high={vdd:g} t_rise=20p t_fall=20p",
         "",
+        # The run pauses in a low half of REF once the presets have settled. REF is then
+        # moved so that its buffered edge leads the next div32 edge by the phase step, and
+        # the reset is released half a cycle before that edge. REF stays low across the
+        # move, so no runt pulse reaches the detector.
         ".control",
         "set wr_vecnames=0",
-        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+        f"stop when time > {pause:.6e}",
+        f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        f"meas tran tdiv when v(div32)={vdd / 2:g} rise=last",
+        f"meas tran trefb when v(refb)={vdd / 2:g} rise=last",
+        f"meas tran tsource when v(ref_source)={vdd / 2:g} rise=last",
+        "let lag = trefb - tsource",
+        f"let cycles = ceil(({pause:.6e} + 1e-9 + lag + {PHASE_STEP:g} - tdiv) / {period:.9e})",
+        f"let first = tdiv + cycles * {period:.9e} - {PHASE_STEP:g}",
+        "let delay = first - lag - 25e-12",
+        f"let release = delay - {period / 2:.9e}",
+        "let released = release + 50e-12",
+        f"alter @vrefs[pulse] = [ 0 {vdd} $&delay 50p 50p {high:g} {period:.9e} ]",
+        f"alter @vrst[pwl] = [ 0 {vdd} 10p {vdd} 20p 0 $&release 0 $&released {vdd} ]",
+        "print release",
+        "delete all",
+        "resume",
         "wrdata loop_wave.txt v(div32) v(refb) i(vdd) v(ckp) v(ckn)",
         "quit",
         ".endc",
@@ -389,40 +474,31 @@ def edges(data, name, vdd):
     return measure.crossings(data["time"], data[name], vdd / 2, "rise")
 
 
-def start_phase(run, presets):
-    """REF delay and release time that put REF the phase step ahead of div32."""
-    period = 1.0 / run["fref"]
-    ref_delay = 2.5e-9
-    simulate(run, "preset", loop_deck(run, presets, ref_delay, None, PRESET_STOP),
-             ["loop_wave.txt"])
-    data = measure.read_wrdata(run["dir"] / "loop_wave.txt", WAVES)
-    div = edges(data, "div32", run["vdd"])
-    ref = edges(data, "refb", run["vdd"])
-    if div.size < 3 or ref.size < 3:
-        raise BenchError("no divided clock or buffered REF in the preset run")
-
-    # Start offset: the preset run holds the integer part with no dither, so the
-    # fraction of the preset word is expected below the target
-    window = data["time"] > PRESET_STOP - 6e-9
-    found = measure.frequency(data["time"][window], (data["ckp"] - data["ckn"])[window], 0.0)
-    fraction = (presets["word"] & ((1 << FRAC_BITS) - 1)) / (1 << FRAC_BITS)
-    presets["start_offset_units"] = ((found - 32 * run["fref"]) / (presets["fine_unit_mhz"] * 1e6)
-                                     + fraction)
-
-    # Buffered REF lags the source by a fixed delay
-    index = np.arange(ref.size)
-    lag = float(np.median(ref - (ref_delay + 25e-12 + index * period)))
-    target = div[np.argmin(np.abs(div - PRESET_EDGE))] - PHASE_STEP
-    first = target - lag - 25e-12
-    count = int(np.floor((first - 1e-9) / period))
-    return first - count * period, first - period / 2
+def read_release(path):
+    """Release time that the loop run printed once it had moved REF into phase."""
+    log = Path(path).read_text(errors="replace")
+    if re.search(r"(?i)meas\S*\s.*failed|error: measure", log):
+        raise BenchError(f"a measure of the pause failed, so REF was not moved into phase (see {path})")
+    found = re.findall(r"(?m)^release\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise BenchError(f"the loop run printed no single release time (see {path})")
+    return float(found[0])
 
 
 def run_loop(run, presets):
-    ref_delay, release = start_phase(run, presets)
-    stop = release + LOOP_LENGTH
-    simulate(run, "loop", loop_deck(run, presets, ref_delay, release, stop), ["loop_wave.txt"])
+    simulate(run, "loop", loop_deck(run, presets), ["loop_wave.txt"])
+    release = read_release(run["dir"] / "loop.log")
     data = measure.read_wrdata(run["dir"] / "loop_wave.txt", WAVES)
+    pause, _ = schedule(run)
+    if not 0 < release - pause < 2e-9 + 2 / run["fref"]:
+        raise BenchError(f"release at {release:g} s does not follow the pause at {pause:g} s")
+
+    # Start offset: before release the logic holds the integer part with no dither,
+    # so the fraction of the preset word is expected below the target
+    found = measure.frequency(data["time"], data["ckp"] - data["ckn"], 0.0, pause - 6e-9, pause)
+    fraction = (presets["word"] & ((1 << FRAC_BITS) - 1)) / (1 << FRAC_BITS)
+    presets["start_offset_units"] = ((found - 32 * run["fref"]) / (presets["fine_unit_mhz"] * 1e6)
+                                     + fraction)
     return data, release
 
 
@@ -441,13 +517,12 @@ def limit_cycle_period(error, shortest=4, longest=32):
     return int(lags[int(np.argmax(score))])
 
 
-def lock_figures(run, data, release):
-    vdd = run["vdd"]
+def phase_track(vdd, data, release):
+    """Phase error at each buffered REF edge after release, and its limit-cycle average."""
     ref = edges(data, "refb", vdd)
     div = edges(data, "div32", vdd)
     ref = ref[ref > release]
     error = measure.phase_error(ref, div)
-    start_error = float(error[0])
 
     # Average over one limit cycle, measured on the second half of the run
     tail = error[ref > 0.5 * (ref[0] + ref[-1])]
@@ -457,16 +532,23 @@ def lock_figures(run, data, release):
 
     # Deviation from the steady mean, so a static detector offset is not taken as unlocked
     offset = float(np.mean(averaged[times > times[-1] - HOLD]))
-    locked, settle, residual = measure.lock_state(times, averaged - offset, TOLERANCE, HOLD)
+    return {"ref": ref, "error": error, "tail": tail, "period": period,
+            "times": times, "averaged": averaged, "offset": offset}
 
+
+def lock_figures(run, data, release):
+    vdd = run["vdd"]
+    track = phase_track(vdd, data, release)
+    locked, settle, residual = measure.lock_state(track["times"], track["averaged"] - track["offset"],
+                                                  TOLERANCE, HOLD)
     figures = {
         "locked": int(locked),
         "settle_ns": (settle - release) * 1e9,
         "residual_ps": residual * 1e12,
-        "offset_ps": offset * 1e12,
-        "start_error_ps": start_error * 1e12,
-        "limit_cycle_pp_ps": float(np.ptp(tail)) * 1e12,
-        "limit_cycle_refs": period,
+        "offset_ps": track["offset"] * 1e12,
+        "start_error_ps": float(track["error"][0]) * 1e12,
+        "limit_cycle_pp_ps": float(np.ptp(track["tail"])) * 1e12,
+        "limit_cycle_refs": track["period"],
     }
     # Power over the locked stretch, or over the last hold window when unlocked
     start = settle if locked else data["time"][-1] - HOLD

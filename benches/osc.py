@@ -26,8 +26,10 @@ F_DESIGN      = 8e9
 STEPS         = 100
 TSTEP         = 1 / (STEPS * F_DESIGN)
 START         = 100e-9     # regulator settling from the operating point
-HOLD_CODE     = 4e-9       # state after a coarse step that moves bit 0 only
-HOLD_BIT      = 1e-9       # added for each place the highest moved bit sits above bit 0
+
+# A coarse bit switched in settles over several ns and the amplitude loop rings
+# after it, so the hold after a code step grows with the highest bit it moves.
+HOLD_CODE     = (4e-9, 5e-9, 6e-9, 7.5e-9, 11e-9, 13e-9)   # by the highest bit a step moves
 HOLD_FINE     = 2.5e-9     # state after a fine or proportional change only
 HOLD_PROP     = 6e-9       # settling ahead of the proportional steps
 WINDOW        = 1.25e-9    # measured tail of each state
@@ -87,9 +89,9 @@ def state_ends(states):
         if state.hold:
             now += state.hold
         elif before is None:
-            now += HOLD_CODE
+            now += HOLD_CODE[0]
         elif state.code != before.code:
-            now += HOLD_CODE + HOLD_BIT * ((state.code ^ before.code).bit_length() - 1)
+            now += HOLD_CODE[(state.code ^ before.code).bit_length() - 1]
         else:
             now += HOLD_FINE
         ends.append(now)

@@ -102,18 +102,18 @@ C {lab_pin.sym} 980 0 0 0 {name=l46 lab=B2}
 C {lab_pin.sym} 1020 30 0 0 {name=l47 lab=PLATEN2}
 C {lab_pin.sym} 1020 0 0 0 {name=l48 lab=VSS}
 T {8 x 3 um, same Ron C as bit 0} 1040 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -120 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -120 0 0 {name=MP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1270 -150 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1230 -120 0 0 {name=l50 lab=B2}
 C {lab_pin.sym} 1270 -90 0 0 {name=l51 lab=OFF2}
 C {lab_pin.sym} 1270 -120 0 0 {name=l52 lab=VDD}
-T {drives only rhigh bias} 1290 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 120 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls the plates through rhigh, Ron well below it} 1290 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 120 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 90 0 0 {name=l53 lab=OFF2}
 C {lab_pin.sym} 1230 120 0 0 {name=l54 lab=B2}
 C {lab_pin.sym} 1270 150 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1270 120 0 0 {name=l56 lab=VSS}
-T {minimum} 1290 100 0 0 0.2 0.2 {}
+T {half the PMOS width} 1290 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1150 -200 0 0 {name=R4 w=0.5e-6 l=8.500e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 -230 0 0 {name=l57 lab=PLATEP2}
 C {lab_pin.sym} 1150 -170 0 0 {name=l58 lab=OFF2}
@@ -137,18 +137,18 @@ C {lab_pin.sym} 1480 0 0 0 {name=l66 lab=B3}
 C {lab_pin.sym} 1520 30 0 0 {name=l67 lab=PLATEN3}
 C {lab_pin.sym} 1520 0 0 0 {name=l68 lab=VSS}
 T {16 x 3 um, same Ron C as bit 0} 1540 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -120 0 0 {name=MP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -120 0 0 {name=MP3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -150 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 1730 -120 0 0 {name=l70 lab=B3}
 C {lab_pin.sym} 1770 -90 0 0 {name=l71 lab=OFF3}
 C {lab_pin.sym} 1770 -120 0 0 {name=l72 lab=VDD}
-T {drives only rhigh bias} 1790 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 120 0 0 {name=MN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls the plates through rhigh, Ron well below it} 1790 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 120 0 0 {name=MN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 90 0 0 {name=l73 lab=OFF3}
 C {lab_pin.sym} 1730 120 0 0 {name=l74 lab=B3}
 C {lab_pin.sym} 1770 150 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1770 120 0 0 {name=l76 lab=VSS}
-T {minimum} 1790 100 0 0 0.2 0.2 {}
+T {half the PMOS width} 1790 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1650 -200 0 0 {name=R6 w=0.5e-6 l=4.250e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1650 -230 0 0 {name=l77 lab=PLATEP3}
 C {lab_pin.sym} 1650 -170 0 0 {name=l78 lab=OFF3}
@@ -178,18 +178,18 @@ C {lab_pin.sym} 1980 0 0 0 {name=l90 lab=B4}
 C {lab_pin.sym} 2020 30 0 0 {name=l91 lab=PLATEN4}
 C {lab_pin.sym} 2020 0 0 0 {name=l92 lab=VSS}
 T {32 x 3 um, same Ron C as bit 0} 2040 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -120 0 0 {name=MP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -120 0 0 {name=MP4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2270 -150 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 2230 -120 0 0 {name=l94 lab=B4}
 C {lab_pin.sym} 2270 -90 0 0 {name=l95 lab=OFF4}
 C {lab_pin.sym} 2270 -120 0 0 {name=l96 lab=VDD}
-T {drives only rhigh bias} 2290 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 120 0 0 {name=MN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls the plates through rhigh, Ron well below it} 2290 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 120 0 0 {name=MN4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 90 0 0 {name=l97 lab=OFF4}
 C {lab_pin.sym} 2230 120 0 0 {name=l98 lab=B4}
 C {lab_pin.sym} 2270 150 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 2270 120 0 0 {name=l100 lab=VSS}
-T {minimum} 2290 100 0 0 0.2 0.2 {}
+T {half the PMOS width} 2290 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2150 -200 0 0 {name=R8 w=0.5e-6 l=2.125e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2150 -230 0 0 {name=l101 lab=PLATEP4}
 C {lab_pin.sym} 2150 -170 0 0 {name=l102 lab=OFF4}
@@ -231,18 +231,18 @@ C {lab_pin.sym} 2480 0 0 0 {name=l122 lab=B5}
 C {lab_pin.sym} 2520 30 0 0 {name=l123 lab=PLATEN5}
 C {lab_pin.sym} 2520 0 0 0 {name=l124 lab=VSS}
 T {64 x 3 um, same Ron C as bit 0} 2540 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2750 -120 0 0 {name=MP5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2750 -120 0 0 {name=MP5 l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2770 -150 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 2730 -120 0 0 {name=l126 lab=B5}
 C {lab_pin.sym} 2770 -90 0 0 {name=l127 lab=OFF5}
 C {lab_pin.sym} 2770 -120 0 0 {name=l128 lab=VDD}
-T {drives only rhigh bias} 2790 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2750 120 0 0 {name=MN5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pulls the plates through rhigh, Ron well below it} 2790 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2750 120 0 0 {name=MN5 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2770 90 0 0 {name=l129 lab=OFF5}
 C {lab_pin.sym} 2730 120 0 0 {name=l130 lab=B5}
 C {lab_pin.sym} 2770 150 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 2770 120 0 0 {name=l132 lab=VSS}
-T {minimum} 2790 100 0 0 0.2 0.2 {}
+T {half the PMOS width} 2790 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2650 -200 0 0 {name=R10 w=0.5e-6 l=1.060e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2650 -230 0 0 {name=l133 lab=PLATEP5}
 C {lab_pin.sym} 2650 -170 0 0 {name=l134 lab=OFF5}
