@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -28,15 +29,23 @@ OSC_HOLD      = 7e-9        # one bank state; a switched plate settles with abou
 FINE_HOLD     = 2.5e-9      # one fine state
 OSC_WINDOW    = 1.5e-9      # measured tail of each state
 EDGE          = 20e-12      # bank input edges in the preset run
-PHASE_STEP    = 20e-12      # REF leads div32 by this much at the first loop edge
+PHASE_STEP    = 20e-12      # first loop edge this far past the detector's balance
 REF_START     = 1e-9        # REF runs from here while the logic is held in reset
-SETTLE        = 16e-9       # presets settle before REF is moved into phase
-LOOP_LENGTH   = 200e-9
+SETTLE        = 20e-9       # presets settle before the word is trimmed
+TRIM_CYCLES   = 2           # REF cycles from the trim to the phase move
+LOOP_LENGTH   = 180e-9
 # Lock holds when the phase error, averaged over one limit cycle, stays within 4 ps of its
-# final mean for the last 100 ns. 100 ns is two high-gear limit cycles, and a 0.2 fine-unit
-# frequency error would drift 6 ps in that time.
+# final mean for the last 80 ns. A 0.2 fine-unit frequency error would drift 4.8 ps in
+# that time.
 TOLERANCE     = 4e-12
-HOLD          = 100e-9
+HOLD          = 80e-9
+# A loop still slewing can drift slowly enough to stay in tolerance, so lock also needs
+# both decisions in the hold window, each in at least a quarter of the REF cycles
+UP_SHARE      = (0.25, 0.75)
+# Detector sweep: the divider edge steps through these offsets from the REF edge, one
+# offset a REF cycle, after two cycles for the latch to start
+SWEEP_OFFSETS = np.arange(-70e-12, 116e-12, 6e-12)
+SWEEP_LEAD    = 2
 FRAC_BITS     = 10
 INT_MAX       = 30
 FINE_UNITS    = 31
@@ -58,6 +67,7 @@ TOPS = {
         "subckt":     "pistil_behav",
         "presets":    {"ph": 8.0},
         "probes":     [],
+        "detector":   False,
         "active_low": False,
     },
     "transistor": {
@@ -66,6 +76,7 @@ TOPS = {
         "subckt":     "pistil_analog",
         "presets":    {},
         "probes":     ["vreg", "vk", "xldo.gp"],
+        "detector":   True,
         "active_low": True,
     },
 }
@@ -274,6 +285,7 @@ def oscillator_deck(run):
         "* pistil oscillator presets",
         includes(run),
         "",
+        ".option klu",
         *circuit,
         "",
         ".control",
@@ -288,7 +300,14 @@ def oscillator_deck(run):
 
 
 def find_presets(run):
-    simulate(run, "osc", oscillator_deck(run), ["osc_states.txt"])
+    # The two short runs are independent, so they take two cores at once
+    jobs = [("osc", oscillator_deck(run), ["osc_states.txt"])]
+    if run["top"]["detector"]:
+        jobs.append(("detector", detector_deck(run), ["detector_wave.txt"]))
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        for job in [pool.submit(simulate, run, *job) for job in jobs]:
+            job.result()
+
     probes = run["top"]["probes"]
     data = measure.read_wrdata(run["dir"] / "osc_states.txt", ["ckp", "ckn", *probes])
     differential = data["ckp"] - data["ckn"]
@@ -307,6 +326,11 @@ def find_presets(run):
     # Preset voltages from the measured state nearest in code
     nearest = min(voltages, key=lambda measured: abs(measured - presets["coarse"]))
     run["bias"] = voltages[nearest]
+
+    presets["balance"] = 0.0
+    if run["top"]["detector"]:
+        sweep = measure.read_wrdata(run["dir"] / "detector_wave.txt", ["refb", "div", "up"])
+        presets["balance"] = detector_balance(run, sweep)
     return presets
 
 
@@ -353,30 +377,109 @@ def fit_presets(freq, fref):
 
 
 # ============================================================================
+# Stage a2: detector balance
+# ============================================================================
+
+def detector_deck(run):
+    """The detector alone, with the divider edge stepped past REF one cycle at a time.
+
+    DIV and DIVB come from a TSPC halver like the last stage of the divider, with
+    the div64 stage as its load. Its clock has two rising edges a REF cycle, and QB
+    starts high, so DIV rises on the edge placed near REF.
+    """
+    vdd = run["vdd"]
+    period = 1.0 / run["fref"]
+    high = period / 2 - 50e-12
+    cycles = SWEEP_LEAD + SWEEP_OFFSETS.size
+    offsets = np.concatenate((np.full(SWEEP_LEAD, SWEEP_OFFSETS[0]), SWEEP_OFFSETS))
+    points = ["0 0"]
+    for cycle, offset in enumerate(offsets):
+        for half in (0, 1):
+            rise = REF_START + 25e-12 + cycle * period + offset + half * period / 2
+            points += [f"{rise - 20e-12:.6e} 0", f"{rise + 20e-12:.6e} {vdd:g}",
+                       f"{rise + period / 4 - 20e-12:.6e} {vdd:g}", f"{rise + period / 4 + 20e-12:.6e} 0"]
+    return "\n".join([
+        "* pistil detector balance",
+        includes(run),
+        "",
+        ".option klu",
+        f"VDD vdd 0 {vdd}",
+        f"VRST rst_b 0 {vdd}",
+        f"VREFS ref_source 0 PULSE(0 {vdd} {REF_START:g} 50p 50p {high:g} {period:.9e})",
+        "RREF ref_source ref 50",
+        "XBBPD ref div divb rst_b up clk_log dec0 dec1 refb vdd 0 bbpd",
+        "VSTEP step 0 PWL(" + " ".join(points) + ")",
+        "XCKB stepb step vdd 0 sg13g2_inv_1",
+        "XCK ck stepb vdd 0 sg13g2_inv_1",
+        "XLAST ck div divb vdd 0 div_tspc2",
+        "XLOAD div div64 div64b vdd 0 div_tspc2",
+        f".ic v(xlast.qb)={vdd:g}",
+        "",
+        ".control",
+        "set wr_vecnames=0",
+        f"tran {STEP:g} {REF_START + cycles * period:.6e} 0 {STEP:g}",
+        "wrdata detector_wave.txt v(refb) v(div) v(up)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def detector_balance(run, data):
+    """div32 edge minus REF edge at which the detector's decision turns to UP."""
+    vdd = run["vdd"]
+    period = 1.0 / run["fref"]
+    ref = edges(data, "refb", vdd)
+    ref = ref[(ref > REF_START + (SWEEP_LEAD - 0.5) * period)]
+    if ref.size < SWEEP_OFFSETS.size:
+        raise BenchError(f"the detector sweep shows {ref.size} REF edges, {SWEEP_OFFSETS.size} needed")
+    ref = ref[:SWEEP_OFFSETS.size]
+    offsets = measure.phase_error(ref, edges(data, "div", vdd))
+    if np.any(np.abs(offsets) > period / 4):
+        raise BenchError("the detector sweep's divider edge is not beside the REF edge")
+    # UP is read three quarters into each cycle, long after the latch has decided
+    up = np.interp(ref + 0.75 * period, data["time"], data["up"]) > vdd / 2
+    try:
+        return measure.balance_point(offsets, up.astype(float))
+    except ValueError as error:
+        raise BenchError(f"detector sweep: {error}") from None
+
+
+# ============================================================================
 # Stage b: loop runs
 # ============================================================================
 
 def schedule(run):
-    """Pause time in the low half of a REF cycle after SETTLE, and the run's end."""
+    """Trim pause and phase pause, each in a low half of REF, and the run's end."""
     period = 1.0 / run["fref"]
     cycles = int(np.ceil((SETTLE - REF_START) / period))
-    pause = REF_START + (cycles + 0.75) * period
-    return pause, pause + 1e-9 + 2 * period + LOOP_LENGTH
+    trim = REF_START + (cycles + 0.75) * period
+    phase = trim + TRIM_CYCLES * period
+    return trim, phase, phase + 1e-9 + 2 * period + LOOP_LENGTH
 
 
 def loop_deck(run, presets):
     vdd = run["vdd"]
     period = 1.0 / run["fref"]
     high = period / 2 - 50e-12
-    pause, stop = schedule(run)
+    trim, phase, stop = schedule(run)
     coarse, word = presets["coarse"], presets["word"]
+    lead = presets["balance"] + PHASE_STEP
+    word_bits = FRAC_BITS + 5
+    word_max = (INT_MAX << FRAC_BITS) | ((1 << FRAC_BITS) - 1)
+    target = 32 * run["fref"]
+    unit = presets["fine_unit_mhz"] * 1e6
 
-    # Logic input vector, top bit first
+    # Logic input vector, top bit first. The word's bits come from sources that the
+    # trim can alter.
     constants = ["one_d"]
     constants += ["one_d" if (coarse >> bit) & 1 else "zero_d" for bit in reversed(range(COARSE_BITS))]
-    constants += ["one_d" if (word >> bit) & 1 else "zero_d"
-                  for bit in reversed(range(FRAC_BITS + 5))]
+    constants += [f"word{bit}_d" for bit in reversed(range(word_bits))]
     control = ["clk_d", "rst_n_d", "dec1_d", "dec0_d"] + constants
+    word_sources = [f"VWORD{bit} word{bit} 0 {vdd * ((word >> bit) & 1):g}" for bit in range(word_bits)]
+    word_nodes = " ".join(f"word{bit}" for bit in range(word_bits))
+    word_digital = " ".join(f"word{bit}_d" for bit in range(word_bits))
 
     # Logic output vectors, status then bank, top bit first
     status = [f"b{bit}_d" for bit in reversed(range(COARSE_BITS))]
@@ -388,10 +491,41 @@ def loop_deck(run, presets):
     low = run["top"]["active_low"]
     digital = [("~" if low and not name.startswith("dth") else "") + name + "_d" for name in analog]
 
+    # Trim: the word is set from the frequency measured over the last 40 cycles
+    # before the trim pause, and a short reset pulse loads it into the logic.
+    window = 40 / target + 0.5e-9
+    trim_control = [
+        f"meas tran trimfirst when v(ckp)=v(ckn) rise=1 td={trim - window:.6e}",
+        f"meas tran trimlast when v(ckp)=v(ckn) rise=41 td={trim - window:.6e}",
+        "let trimmed = 40 / (trimlast - trimfirst)",
+        # before the trim the logic holds the integer part alone, with no dither
+        f"let word = floor({(word >> FRAC_BITS) << FRAC_BITS} - (trimmed - {target:.9e}) / {unit:.6e} * {1 << FRAC_BITS} + 0.5)",
+        "if word < 0",
+        "let word = 0",
+        "end",
+        f"if word > {word_max}",
+        f"let word = {word_max}",
+        "end",
+    ]
+    for bit in range(word_bits):
+        trim_control += [f"let level = {vdd:g} * (floor(word / {1 << bit}) - 2 * floor(word / {2 << bit}))",
+                         f"alter vword{bit} dc = $&level"]
+    pulse = [trim + 0.1e-9, trim + 0.15e-9, trim + 0.5e-9, trim + 0.55e-9]
+    reset_points = f"0 {vdd} 10p {vdd} 20p 0 {pulse[0]:.6e} 0 {pulse[1]:.6e} {vdd} {pulse[2]:.6e} {vdd} {pulse[3]:.6e} 0"
+    trim_control += [
+        f"alter @vrst[pwl] = [ {reset_points} 1 0 ]",
+        "print word",
+        "delete all",
+        f"stop when time > {phase:.6e}",
+        "resume",
+    ]
+
     return "\n".join([
         "* pistil closed loop from presets",
         includes(run),
         "",
+        # KLU takes about 15 % off this deck's run time, and no noise analysis runs here
+        ".option klu",
         f"VDD vdd 0 {vdd}",
         f"VEN en 0 {vdd}",
         f"VHI hi 0 {vdd}",
@@ -400,6 +534,7 @@ def loop_deck(run, presets):
         # The first 10 ps with rst_n high give the logic a falling reset edge, so the
         # presets load at once rather than at the first clk_log edge.
         f"VRST rst_b 0 PWL(0 {vdd} 10p {vdd} 20p 0 1 0)",
+        *word_sources,
         top_instance(run),
         *serialiser_load(run),
         initial_conditions(run, preset_voltages(run)),
@@ -407,6 +542,7 @@ def loop_deck(run, presets):
         "* logic",
         "ACONST [hi 0] [one_d zero_d] logic_adc",
         "AIN [clk_log rst_b dec1 dec0] [clk_d rst_n_d dec1_d dec0_d] logic_adc",
+        f"AWORD [{word_nodes}] [{word_digital}] logic_adc",
         f"ALOGIC [{' '.join(control)}]",
         f"+ [{' '.join(status)}",
         f"+ {' '.join(bank)}] logic",
@@ -416,29 +552,35 @@ def loop_deck(run, presets):
         "rise_delay=1p fall_delay=1p",
         f".model logic_dac dac_bridge out_low=0 out_high={vdd:g} t_rise=20p t_fall=20p",
         "",
-        # The run pauses in a low half of REF once the presets have settled. REF is then
-        # moved so that its buffered edge leads the next div32 edge by the phase step, and
-        # the reset is released half a cycle before that edge. REF stays low across the
-        # move, so no runt pulse reaches the detector.
+        # The run pauses twice in a low half of REF. At the first pause the word is
+        # trimmed. At the second REF is moved so that its buffered edge leads the next
+        # div32 edge by the detector's balance plus the phase step, and the reset is
+        # released half a cycle before
+        # that edge. REF stays low across the move, so no runt pulse reaches the detector.
+        # XSPICE lowers trtol to 1 for the whole circuit once it holds an A device. The
+        # preset and detector runs hold none, so trtol is put back to take the same
+        # steps, and so the same trap bias, as the presets.
         ".control",
         "set wr_vecnames=0",
-        f"stop when time > {pause:.6e}",
+        "set xtrtol=7",
+        f"stop when time > {trim:.6e}",
         f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        *trim_control,
         f"meas tran tdiv when v(div32)={vdd / 2:g} rise=last",
         f"meas tran trefb when v(refb)={vdd / 2:g} rise=last",
         f"meas tran tsource when v(ref_source)={vdd / 2:g} rise=last",
         "let lag = trefb - tsource",
-        f"let cycles = ceil(({pause:.6e} + 1e-9 + lag + {PHASE_STEP:g} - tdiv) / {period:.9e})",
-        f"let first = tdiv + cycles * {period:.9e} - {PHASE_STEP:g}",
+        f"let cycles = ceil(({phase:.6e} + 1e-9 + lag + {lead:.6e} - tdiv) / {period:.9e})",
+        f"let first = tdiv + cycles * {period:.9e} - {lead:.6e}",
         "let delay = first - lag - 25e-12",
         f"let release = delay - {period / 2:.9e}",
         "let released = release + 50e-12",
         f"alter @vrefs[pulse] = [ 0 {vdd} $&delay 50p 50p {high:g} {period:.9e} ]",
-        f"alter @vrst[pwl] = [ 0 {vdd} 10p {vdd} 20p 0 $&release 0 $&released {vdd} ]",
+        f"alter @vrst[pwl] = [ {reset_points} $&release 0 $&released {vdd} ]",
         "print release",
         "delete all",
         "resume",
-        "wrdata loop_wave.txt v(div32) v(refb) i(vdd) v(ckp) v(ckn)",
+        "wrdata loop_wave.txt v(div32) v(refb) i(vdd) v(ckp) v(ckn) v(dec0) v(dec1)",
         "quit",
         ".endc",
         ".end",
@@ -467,7 +609,7 @@ def serialiser_load(run):
     ]
 
 
-WAVES = ["div32", "refb", "supply", "ckp", "ckn"]
+WAVES = ["div32", "refb", "supply", "ckp", "ckn", "dec0", "dec1"]
 
 
 def edges(data, name, vdd):
@@ -489,16 +631,24 @@ def run_loop(run, presets):
     simulate(run, "loop", loop_deck(run, presets), ["loop_wave.txt"])
     release = read_release(run["dir"] / "loop.log")
     data = measure.read_wrdata(run["dir"] / "loop_wave.txt", WAVES)
-    pause, _ = schedule(run)
-    if not 0 < release - pause < 2e-9 + 2 / run["fref"]:
-        raise BenchError(f"release at {release:g} s does not follow the pause at {pause:g} s")
+    trim, phase, _ = schedule(run)
+    if not 0 < release - phase < 2e-9 + 2 / run["fref"]:
+        raise BenchError(f"release at {release:g} s does not follow the pause at {phase:g} s")
+    found = re.findall(r"(?m)^word\s*=\s*(\S+)", (run["dir"] / "loop.log").read_text(errors="replace"))
+    if len(found) != 1:
+        raise BenchError("the loop run printed no single trimmed word (see loop.log)")
+    trimmed = int(round(float(found[0])))
 
-    # Start offset: before release the logic holds the integer part with no dither,
-    # so the fraction of the preset word is expected below the target
-    found = measure.frequency(data["time"], data["ckp"] - data["ckn"], 0.0, pause - 6e-9, pause)
-    fraction = (presets["word"] & ((1 << FRAC_BITS) - 1)) / (1 << FRAC_BITS)
-    presets["start_offset_units"] = ((found - 32 * run["fref"]) / (presets["fine_unit_mhz"] * 1e6)
-                                     + fraction)
+    # Offsets in fine units. Before release the logic holds the integer part with no
+    # dither, so the word's fraction is expected below the target.
+    def offset(word, start, stop):
+        found = measure.frequency(data["time"], data["ckp"] - data["ckn"], 0.0, start, stop)
+        fraction = (word & ((1 << FRAC_BITS) - 1)) / (1 << FRAC_BITS)
+        return (found - 32 * run["fref"]) / (presets["fine_unit_mhz"] * 1e6) + fraction
+
+    presets["preset_error_units"] = offset(presets["word"], trim - 5.5e-9, trim)
+    presets["start_offset_units"] = offset(trimmed, phase - 5e-9, phase)
+    presets["trimmed_word"] = trimmed
     return data, release
 
 
@@ -541,8 +691,17 @@ def lock_figures(run, data, release):
     track = phase_track(vdd, data, release)
     locked, settle, residual = measure.lock_state(track["times"], track["averaged"] - track["offset"],
                                                   TOLERANCE, HOLD)
+
+    # DEC1 holds each REF cycle's decision from the falling edge after it
+    period = 1.0 / run["fref"]
+    ref = track["ref"]
+    instants = ref[(ref > ref[-1] - HOLD) & (ref + 0.75 * period < data["time"][-1])] + 0.75 * period
+    up_share = measure.share_high(data["time"], data["dec1"], vdd / 2, instants)
+    locked = locked and UP_SHARE[0] <= up_share <= UP_SHARE[1]
+
     figures = {
         "locked": int(locked),
+        "up_share": up_share,
         "settle_ns": (settle - release) * 1e9,
         "residual_ps": residual * 1e12,
         "offset_ps": track["offset"] * 1e12,
@@ -577,6 +736,9 @@ def main():
         "preset_units": presets["units"],
         "f_code0_ghz": presets["f_code0_ghz"],
         "fine_unit_mhz": presets["fine_unit_mhz"],
+        "detector_balance_ps": presets["balance"] * 1e12,
+        "trimmed_word": presets["trimmed_word"],
+        "preset_error_units": presets["preset_error_units"],
         "start_offset_units": abs(presets["start_offset_units"]),
     })
     for name, value in figures.items():

@@ -244,3 +244,42 @@ def worst(values, pick):
         raise ValueError(f"pick must be 'max' or 'min', not {pick!r}")
     values = _series(values, "values", 1)
     return float(values.max() if pick == "max" else values.min())
+
+
+def balance_point(offsets, decisions, misses=0.1):
+    """Offset where a bang-bang decision turns from 0 to 1 as the offset grows.
+
+    The split with the fewest decisions on the wrong side is taken, so a lone
+    metastable decision near balance does not move it. More than a share misses
+    of wrong decisions means the detector does not follow the offset.
+    """
+    offsets = _series(offsets, "offsets", 4)
+    decisions = _series(decisions, "decisions", 4)
+    if offsets.size != decisions.size:
+        raise ValueError(f"{offsets.size} offsets but {decisions.size} decisions")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("decisions must be 0 or 1")
+    order = np.argsort(offsets, kind="stable")
+    offsets, decisions = offsets[order], decisions[order]
+    if np.all(decisions == decisions[0]):
+        raise ValueError(f"every decision is {int(decisions[0])}, so balance is outside the offsets")
+
+    # wrong decisions for a split ahead of index i: ones below it and zeros from it on
+    ones_below = np.concatenate(([0], np.cumsum(decisions)))
+    zeros_above = np.concatenate((np.cumsum((1 - decisions)[::-1])[::-1], [0]))
+    wrong = ones_below + zeros_above
+    splits = np.nonzero(wrong[1:-1] == wrong[1:-1].min())[0] + 1
+    if wrong[splits[0]] > misses * offsets.size:
+        raise ValueError(f"{int(wrong[splits[0]])} of {offsets.size} decisions disagree with any one balance")
+    middles = 0.5 * (offsets[splits - 1] + offsets[splits])
+    return float(np.mean(middles))
+
+
+def share_high(t, v, level, at):
+    """Share of the instants at where v is above level."""
+    t, v = _pair(t, v)
+    level = _scalar(level, "level")
+    at = _times(at, "at", 1)
+    if at[0] < t[0] or at[-1] > t[-1]:
+        raise ValueError("an instant lies outside the waveform")
+    return float(np.mean(np.interp(at, t, v) > level))

@@ -36,7 +36,13 @@ def main():
               label="each reference edge")
     axis.plot((track["times"] - release) * 1e9, track["averaged"] * 1e12, "-", color="C0",
               label=f"mean over {track['period']} edges")
-    axis.axhline(0, color="0.3", lw=0.5)
+    # final mean with the lock tolerance over the hold window
+    end = (track["times"][-1] - release) * 1e9
+    mean = track["offset"] * 1e12
+    tolerance = loop.TOLERANCE * 1e12
+    axis.fill_between([end - loop.HOLD * 1e9, end], mean - tolerance, mean + tolerance,
+                      color="C2", alpha=0.2, lw=0, label="lock tolerance")
+    axis.axhline(mean, color="0.3", lw=0.5)
     axis.set_xlabel("time after release (ns)")
     axis.set_ylabel("div32 minus REF (ps)")
     axis.set_title(args.title, fontsize=9)

@@ -72,8 +72,8 @@ that part lands.
    * - R7
      - Benches that each swept 64 codes put CI over 60 minutes.
      - serious
-     - Bench ``loop`` fits the coarse bank from code 0 and each bit alone in one ngspice session. The full
-       sweep stays in bench ``osc``.
+     - Bench ``loop`` fits the coarse bank from eight states (both fine ends at code 0, then the bits
+       switched in one by one) in one short ngspice session. The full sweep stays in bench ``osc``.
      - CI's wall time is recorded in the README with each landing.
    * - R8
      - A 20 ps step settled in 0 to 4 cycles depending on where it landed in an 18 to 42 ps limit cycle.
@@ -93,8 +93,10 @@ that part lands.
        the fine word reaches its rail, the band may not step while locked, and lock is lost.
      - serious
      - The fine half-range must cover the search error plus the drift over temperature at one band.
-     - Not built yet (listed). A model bench will keep the band found at one temperature extreme and need
-       lock at the other, in both directions.
+     - The case holds on transistors. A scratch run of the oscillator subset at code 30 moved from
+       7.944 GHz at −40 °C to 8.034 GHz at 125 °C, more than the whole 74 MHz fine range. The drift bench
+       and the band search are not built yet (listed as ``temperature_drift``). It will keep the band
+       found at one temperature extreme and need lock at the other, in both directions.
    * - C2
      - Locked at 245 MHz, the reference moves to 255 MHz. Decisions reverse every 13 cycles, under the
        loss-of-lock threshold, so locked stays high 320 MHz away.

@@ -328,3 +328,66 @@ def test_figures_reject_a_short_sweep():
                for name, variant, states in osc.segments()]
     with pytest.raises(ValueError):
         osc.figures(results)
+
+
+# ============================================================================
+# Detector balance
+# ============================================================================
+
+def test_balance_point_between_the_last_low_and_first_high():
+    offsets = np.arange(0, 100e-12, 4e-12)
+    decisions = (offsets > 61e-12).astype(float)
+    assert measure.balance_point(offsets, decisions) == pytest.approx(62e-12)
+    # unsorted input gives the same answer
+    order = np.random.default_rng(3).permutation(offsets.size)
+    assert measure.balance_point(offsets[order], decisions[order]) == pytest.approx(62e-12)
+
+
+def test_balance_point_ignores_a_lone_metastable_decision():
+    offsets = np.arange(0, 100e-12, 4e-12)
+    decisions = (offsets > 41e-12).astype(float)
+    decisions[8] = 1.0          # 32 ps reads high below a 42 ps balance
+    assert abs(measure.balance_point(offsets, decisions) - 42e-12) <= 4e-12
+
+
+def test_balance_point_rejects_a_reversed_detector_and_no_step():
+    offsets = np.arange(0, 100e-12, 4e-12)
+    with pytest.raises(ValueError):
+        measure.balance_point(offsets, (offsets < 50e-12).astype(float))
+    with pytest.raises(ValueError):
+        measure.balance_point(offsets, np.ones(offsets.size))
+    with pytest.raises(ValueError):
+        measure.balance_point(offsets, np.full(offsets.size, 0.5))
+    with pytest.raises(ValueError):
+        measure.balance_point(offsets[:-1], (offsets > 50e-12).astype(float))
+    with pytest.raises(ValueError):
+        measure.balance_point([], [])
+
+
+# ============================================================================
+# Decision share
+# ============================================================================
+
+def test_share_high_counts_decisions_at_their_instants():
+    t = np.linspace(0, 40e-9, 4001)
+    # high for the first quarter of every 4 ns cycle
+    v = np.where((t % 4e-9) < 1e-9, 1.2, 0.0)
+    early = np.arange(10) * 4e-9 + 0.5e-9
+    late = np.arange(10) * 4e-9 + 3e-9
+    assert measure.share_high(t, v, 0.6, early) == 1.0
+    assert measure.share_high(t, v, 0.6, late) == 0.0
+    mixed = np.sort(np.concatenate((early[:3], late)))
+    assert measure.share_high(t, v, 0.6, mixed) == pytest.approx(3 / 13)
+
+
+def test_share_high_rejects_instants_outside_or_garbled():
+    t = np.linspace(0, 10e-9, 101)
+    v = np.zeros(t.size)
+    with pytest.raises(ValueError):
+        measure.share_high(t, v, 0.6, [11e-9])
+    with pytest.raises(ValueError):
+        measure.share_high(t, v, 0.6, [])
+    with pytest.raises(ValueError):
+        measure.share_high(t, v[:-1], 0.6, [1e-9])
+    with pytest.raises(ValueError):
+        measure.share_high(t, v, float("nan"), [1e-9])
