@@ -28,7 +28,7 @@ test: build/.deps
 # Whole transistor loop at tt, then its lock-transient plot
 lock-tt: build/.deps all
 	signoff sim signoff/pistil.toml loop --corner tt
-	python3 benches/plot_lock.py build/signoff/pistil/spec/loop/tt doc/lock_tt.png
+	python3 benches/plot_lock.py build/signoff/pistil.sim.loop/spec/loop/tt doc/lock_tt.png
 
 netlists: $(NETLISTS)
 

@@ -31,9 +31,10 @@ OSC_WINDOW    = 1.5e-9      # measured tail of each state
 EDGE          = 20e-12      # bank input edges in the preset run
 PHASE_STEP    = 20e-12      # first loop edge this far past the detector's balance
 REF_START     = 1e-9        # REF runs from here while the logic is held in reset
-SETTLE        = 20e-9       # presets settle before the word is trimmed
-TRIM_CYCLES   = 2           # REF cycles from the trim to the phase move
-LOOP_LENGTH   = 180e-9
+SETTLE        = 20e-9       # presets settle before the word is first trimmed
+TRIMS         = 2           # word trims before the phase move
+TRIM_CYCLES   = 2           # REF cycles from one pause to the next
+LOOP_LENGTH   = 160e-9
 # Lock holds when the phase error, averaged over one limit cycle, stays within 4 ps of its
 # final mean for the last 80 ns. A 0.2 fine-unit frequency error would drift 4.8 ps in
 # that time.
@@ -451,19 +452,19 @@ def detector_balance(run, data):
 # ============================================================================
 
 def schedule(run):
-    """Trim pause and phase pause, each in a low half of REF, and the run's end."""
+    """Trim pauses and the phase pause, each in a low half of REF, and the run's end."""
     period = 1.0 / run["fref"]
     cycles = int(np.ceil((SETTLE - REF_START) / period))
-    trim = REF_START + (cycles + 0.75) * period
-    phase = trim + TRIM_CYCLES * period
-    return trim, phase, phase + 1e-9 + 2 * period + LOOP_LENGTH
+    trims = [REF_START + (cycles + 0.75 + index * TRIM_CYCLES) * period for index in range(TRIMS)]
+    phase = trims[-1] + TRIM_CYCLES * period
+    return trims, phase, phase + 1e-9 + 2 * period + LOOP_LENGTH
 
 
 def loop_deck(run, presets):
     vdd = run["vdd"]
     period = 1.0 / run["fref"]
     high = period / 2 - 50e-12
-    trim, phase, stop = schedule(run)
+    trims, phase, stop = schedule(run)
     coarse, word = presets["coarse"], presets["word"]
     lead = presets["balance"] + PHASE_STEP
     word_bits = FRAC_BITS + 5
@@ -491,34 +492,41 @@ def loop_deck(run, presets):
     low = run["top"]["active_low"]
     digital = [("~" if low and not name.startswith("dth") else "") + name + "_d" for name in analog]
 
-    # Trim: the word is set from the frequency measured over the last 40 cycles
-    # before the trim pause, and a short reset pulse loads it into the logic.
+    # Trims: at each trim pause the word is set from the frequency measured over the
+    # last 40 cycles, and a short reset pulse loads it into the logic. Before release
+    # the logic holds the integer part alone, with no dither. A second trim takes up
+    # what the first left, from unequal units and slow drift.
     window = 40 / target + 0.5e-9
-    trim_control = [
-        f"meas tran trimfirst when v(ckp)=v(ckn) rise=1 td={trim - window:.6e}",
-        f"meas tran trimlast when v(ckp)=v(ckn) rise=41 td={trim - window:.6e}",
-        "let trimmed = 40 / (trimlast - trimfirst)",
-        # before the trim the logic holds the integer part alone, with no dither
-        f"let word = floor({(word >> FRAC_BITS) << FRAC_BITS} - (trimmed - {target:.9e}) / {unit:.6e} * {1 << FRAC_BITS} + 0.5)",
-        "if word < 0",
-        "let word = 0",
-        "end",
-        f"if word > {word_max}",
-        f"let word = {word_max}",
-        "end",
-    ]
-    for bit in range(word_bits):
-        trim_control += [f"let level = {vdd:g} * (floor(word / {1 << bit}) - 2 * floor(word / {2 << bit}))",
-                         f"alter vword{bit} dc = $&level"]
-    pulse = [trim + 0.1e-9, trim + 0.15e-9, trim + 0.5e-9, trim + 0.55e-9]
-    reset_points = f"0 {vdd} 10p {vdd} 20p 0 {pulse[0]:.6e} 0 {pulse[1]:.6e} {vdd} {pulse[2]:.6e} {vdd} {pulse[3]:.6e} 0"
-    trim_control += [
-        f"alter @vrst[pwl] = [ {reset_points} 1 0 ]",
-        "print word",
-        "delete all",
-        f"stop when time > {phase:.6e}",
-        "resume",
-    ]
+    reset_points = f"0 {vdd} 10p {vdd} 20p 0"
+    trim_control = [f"let word = {word}"]
+    for index, trim in enumerate(trims):
+        pulse = [trim + 0.1e-9, trim + 0.15e-9, trim + 0.5e-9, trim + 0.55e-9]
+        reset_points += (f" {pulse[0]:.6e} 0 {pulse[1]:.6e} {vdd}"
+                         f" {pulse[2]:.6e} {vdd} {pulse[3]:.6e} 0")
+        trim_control += [
+            f"meas tran trimfirst when v(ckp)=v(ckn) rise=1 td={trim - window:.6e}",
+            f"meas tran trimlast when v(ckp)=v(ckn) rise=41 td={trim - window:.6e}",
+            "let trimmed = 40 / (trimlast - trimfirst)",
+            f"let word = floor(floor(word / {1 << FRAC_BITS}) * {1 << FRAC_BITS}"
+            f" - (trimmed - {target:.9e}) / {unit:.6e} * {1 << FRAC_BITS} + 0.5)",
+            "if word < 0",
+            "let word = 0",
+            "end",
+            f"if word > {word_max}",
+            f"let word = {word_max}",
+            "end",
+        ]
+        for bit in range(word_bits):
+            trim_control += [f"let level = {vdd:g} * (floor(word / {1 << bit}) - 2 * floor(word / {2 << bit}))",
+                             f"alter vword{bit} dc = $&level"]
+        following = trims[index + 1] if index + 1 < len(trims) else phase
+        trim_control += [
+            f"alter @vrst[pwl] = [ {reset_points} 1 0 ]",
+            "print word",
+            "delete all",
+            f"stop when time > {following:.6e}",
+            "resume",
+        ]
 
     return "\n".join([
         "* pistil closed loop from presets",
@@ -557,13 +565,9 @@ def loop_deck(run, presets):
         # div32 edge by the detector's balance plus the phase step, and the reset is
         # released half a cycle before
         # that edge. REF stays low across the move, so no runt pulse reaches the detector.
-        # XSPICE lowers trtol to 1 for the whole circuit once it holds an A device. The
-        # preset and detector runs hold none, so trtol is put back to take the same
-        # steps, and so the same trap bias, as the presets.
         ".control",
         "set wr_vecnames=0",
-        "set xtrtol=7",
-        f"stop when time > {trim:.6e}",
+        f"stop when time > {trims[0]:.6e}",
         f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
         *trim_control,
         f"meas tran tdiv when v(div32)={vdd / 2:g} rise=last",
@@ -580,7 +584,8 @@ def loop_deck(run, presets):
         "print release",
         "delete all",
         "resume",
-        "wrdata loop_wave.txt v(div32) v(refb) i(vdd) v(ckp) v(ckn) v(dec0) v(dec1)",
+        "wrdata loop_wave.txt v(div32) v(refb) i(vdd) v(ckp) v(ckn) v(dec0) v(dec1)"
+        + "".join(f" v(xtop.{node})" for node in PROBE_WAVES if node in run["top"]["probes"]),
         "quit",
         ".endc",
         ".end",
@@ -610,6 +615,16 @@ def serialiser_load(run):
 
 
 WAVES = ["div32", "refb", "supply", "ckp", "ckn", "dec0", "dec1"]
+PROBE_WAVES = ["vreg", "vk"]
+
+
+def read_waves(folder):
+    """The loop run's waves, with the regulator and tail nodes where the top has them."""
+    path = Path(folder) / "loop_wave.txt"
+    try:
+        return measure.read_wrdata(path, WAVES + PROBE_WAVES)
+    except ValueError:
+        return measure.read_wrdata(path, WAVES)
 
 
 def edges(data, name, vdd):
@@ -630,14 +645,14 @@ def read_release(path):
 def run_loop(run, presets):
     simulate(run, "loop", loop_deck(run, presets), ["loop_wave.txt"])
     release = read_release(run["dir"] / "loop.log")
-    data = measure.read_wrdata(run["dir"] / "loop_wave.txt", WAVES)
-    trim, phase, _ = schedule(run)
+    data = read_waves(run["dir"])
+    trims, phase, _ = schedule(run)
     if not 0 < release - phase < 2e-9 + 2 / run["fref"]:
         raise BenchError(f"release at {release:g} s does not follow the pause at {phase:g} s")
     found = re.findall(r"(?m)^word\s*=\s*(\S+)", (run["dir"] / "loop.log").read_text(errors="replace"))
-    if len(found) != 1:
-        raise BenchError("the loop run printed no single trimmed word (see loop.log)")
-    trimmed = int(round(float(found[0])))
+    if len(found) != TRIMS:
+        raise BenchError(f"the loop run printed {len(found)} trimmed words, not {TRIMS} (see loop.log)")
+    trimmed = int(round(float(found[-1])))
 
     # Offsets in fine units. Before release the logic holds the integer part with no
     # dither, so the word's fraction is expected below the target.
@@ -646,7 +661,7 @@ def run_loop(run, presets):
         fraction = (word & ((1 << FRAC_BITS) - 1)) / (1 << FRAC_BITS)
         return (found - 32 * run["fref"]) / (presets["fine_unit_mhz"] * 1e6) + fraction
 
-    presets["preset_error_units"] = offset(presets["word"], trim - 5.5e-9, trim)
+    presets["preset_error_units"] = offset(presets["word"], trims[0] - 5.5e-9, trims[0])
     presets["start_offset_units"] = offset(trimmed, phase - 5e-9, phase)
     presets["trimmed_word"] = trimmed
     return data, release

@@ -28,7 +28,7 @@ def main():
 
     folder = Path(args.folder)
     release = loop.read_release(folder / "loop.log")
-    data = measure.read_wrdata(folder / "loop_wave.txt", loop.WAVES)
+    data = loop.read_waves(folder)
     track = loop.phase_track(args.vdd, data, release)
 
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)

@@ -66,9 +66,11 @@ that part lands.
        oscillator low by (ωh)²/12.
      - serious
      - Every preset comes from a run at the time step of the run that uses it.
-     - Bench ``loop`` measures its presets at its own 2.5 ps step and prints ``start_offset_units``, held
-       under 0.5 by the row ``loop_preset`` of ``signoff/pistil.toml``. Bench ``osc`` prints
-       ``trap_bias_pct``.
+     - Bench ``loop`` measures its presets at its own 2.5 ps step, keeps trtol at 7 in the loop run so
+       that both runs take the same steps, and trims the word from the frequency measured in the loop run
+       before release. It prints ``preset_error_units`` (the preset run alone) and ``start_offset_units``
+       (after the trim), the latter held under 0.5 by the row ``loop_preset`` of ``signoff/pistil.toml``.
+       Bench ``osc`` prints ``trap_bias_pct``.
    * - R7
      - Benches that each swept 64 codes put CI over 60 minutes.
      - serious
@@ -80,7 +82,9 @@ that part lands.
      - serious
      - Kp_hi is one fine unit after the modulator's register, and settling is taken on the phase error
        averaged over one limit-cycle period.
-     - Bench ``loop`` uses that definition. The model's agreement row is not built yet (listed).
+     - Bench ``loop`` uses that definition, places its 20 ps step against the detector's measured
+       balance, and also needs both decisions in the hold window, so a loop that is still slewing is
+       not taken as locked. The model's agreement row is not built yet (listed).
    * - R9
      - At zero swing the peak detector holds VK near VREG − Vth, so the tail sits at threshold and the
        oscillator may not start. Nothing tested start-up on transistors.
