@@ -26,8 +26,11 @@ test: build/.deps
 	python3 -m pytest -q tests
 
 # Whole transistor loop at tt, then its lock-transient plot
+# signoff sim exits non-zero while any row of the bench is open, so the job checks
+# the lock row itself before it plots.
 lock-tt: build/.deps all
-	signoff sim signoff/pistil.toml loop --corner tt
+	-signoff sim signoff/pistil.toml loop --corner tt | tee build/lock-tt.log
+	grep -q "^row lock_tt, met" build/lock-tt.log
 	python3 benches/plot_lock.py build/signoff/pistil.sim.loop/spec/loop/tt doc/lock_tt.png
 
 netlists: $(NETLISTS)

@@ -31,10 +31,10 @@ OSC_WINDOW    = 1.5e-9      # measured tail of each state
 EDGE          = 20e-12      # bank input edges in the preset run
 PHASE_STEP    = 20e-12      # first loop edge this far past the detector's balance
 REF_START     = 1e-9        # REF runs from here while the logic is held in reset
-SETTLE        = 20e-9       # presets settle before the word is first trimmed
+SETTLE        = 16e-9       # presets settle before the word is first trimmed
 TRIMS         = 2           # word trims before the phase move
 TRIM_CYCLES   = 2           # REF cycles from one pause to the next
-LOOP_LENGTH   = 160e-9
+LOOP_LENGTH   = 180e-9
 # Lock holds when the phase error, averaged over one limit cycle, stays within 4 ps of its
 # final mean for the last 80 ns. A 0.2 fine-unit frequency error would drift 4.8 ps in
 # that time.
@@ -115,7 +115,7 @@ def settings():
     parser.add_argument("--corner", choices=sorted(CORNERS),
                         help="run outside signoff with a header written from the kit")
     parser.add_argument("--top", choices=sorted(TOPS),
-                        default=os.environ.get("PISTIL_LOOP_TOP", "behav"))
+                        default=os.environ.get("PISTIL_LOOP_TOP", "transistor"))
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
     args = parser.parse_args()
 

@@ -90,8 +90,10 @@ that part lands.
        oscillator may not start. Nothing tested start-up on transistors.
      - serious
      - A weak rhigh pull-up from VREG to VK lets the tail conduct at zero swing.
-     - Bench ``osc`` starts the oscillator from rest, with no initial condition on the tank, and prints
-       ``start_ns``. The supply-ramp bench ``startup`` is not built yet (listed).
+     - Bench ``osc`` starts both tanks from their operating point with no initial condition or kick,
+       with the tank loss's thermal noise (a seeded trrandom current) as the only stimulus, and prints
+       ``start_ns``, the time at which the self-biased tank reaches and holds 0.6 Vpp. The supply-ramp
+       bench ``startup`` is not built yet (listed).
    * - C1
      - Band found at −40 °C, then warmed to 125 °C while locked. VREG follows Vth and moves the tank, so
        the fine word reaches its rail, the band may not step while locked, and lock is lost.

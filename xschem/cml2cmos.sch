@@ -57,8 +57,8 @@ C {lab_pin.sym} 120 370 0 0 {name=l25 lab=MIDDLE}
 C {lab_pin.sym} 80 400 0 0 {name=l26 lab=FIRSTP}
 C {lab_pin.sym} 120 430 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 120 400 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=M6 l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {trip point set above FIRSTP so OUT rests low at DC. With equal trip points OUT sat at mid-rail and the operating point of the TSPC chain did not converge} 560 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=M6 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {trip point just above FIRSTP so OUT rests low at DC. At 4 um OUT sat at mid-rail and the operating point of the TSPC chain did not converge, and 4.25 um failed at ss and ff. At 5 um the clock was high for only a third of the period at ss and the first TSPC stage miscounted} 560 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 370 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 480 400 0 0 {name=l30 lab=FIRSTP}
 C {lab_pin.sym} 520 430 0 0 {name=l31 lab=MIDDLE}

@@ -19,8 +19,8 @@ C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MT l=0.13u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {60:1 but near 0.1 V drain, about 2.3 mA} 560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MT l=0.13u w=168u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {84:1 but near 0.1 V drain, about 2.7 mA. Widened from 120 um for output swing, so cml2cmos still makes a full clock at ss from 0.3 V per side. At 200 um the divider runs free at ff} 560 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=VSS}

@@ -53,7 +53,32 @@ runs `signoff run signoff/pistil.toml` whole and then `make test`.
 
 ## 4 Blocks
 
-@BLOCKS@
+The leaf cells are listed below with the design choice that sets each one. Ports follow the plan's cell
+table except where the last column says otherwise.
+
+| cell | file | function and first cut | ports |
+|---|---|---|---|
+| osc_core | `xschem/osc_core.sch` | NMOS cross-coupled pair, complementary tail pair driven from the tank through MIM couplers around VK, negative peak detector onto a MIM hold capacitor, rhigh pull-up from VREG to VK for start-up, two tail segments switched by T1 and T0 | as planned |
+| osc_core_fixed | `xschem/osc_core_fixed.sch` | the same core with the tail gates on a fixed bias VB, used only beside the self-biased core in bench `osc` | VB in place of VK |
+| osc_cbank | `xschem/osc_cbank.sch` | six binary cap_cmim pairs with NMOS switches, plate bias resistors halving with each bit, plate drivers sized to the plate capacitance | as planned |
+| osc_fbank_unit | `xschem/osc_fbank_unit.sch` | one sg13_lv_nmos varactor pair with rfmode=1, 31 placed by `spice/osc_fbank.spice` | as planned |
+| osc_prop | `xschem/osc_prop.sch` | minimum sg13_lv_nmos varactor pair with rfmode=0, driven by the detector's UP | as planned |
+| div_cml2 | `xschem/div_cml2.sch` | two CML latches in a loop with rppd loads, clocked from the tank | as planned |
+| cml2cmos | `xschem/cml2cmos.sch` | differential pair with a mirror load and inverters | as planned |
+| div_tspc2 | `xschem/div_tspc2.sch` | TSPC halver, four in `spice/div_tspc16.spice` and a fifth for div64 | as planned |
+| buf_cml | `xschem/buf_cml.sch` | one CML stage with rppd loads, loaded by the serialiser's clock pair and 40 fF a side | as planned |
+| bbpd_sa | `xschem/bbpd_sa.sch` | StrongARM latch sampling div32 against its complement on the buffered REF edge | as planned |
+| bbpd_sr | `xschem/bbpd_sr.sch` | NAND SR latch whose Q is UP | as planned |
+| ldo | `xschem/ldo.sch` | five-transistor error amplifier, PMOS pass device, rppd divider, MIM capacitor at VREG | as planned |
+| bias_beta | `xschem/bias_beta.sch` | beta multiplier with start-up, VREF from a replica of the tail plus an rppd drop | IB0 (divider), IB1 (buffer) |
+
+The levels above the cells are hand-written SPICE. The changes against the plan's ports are listed below.
+
+| level | file | change |
+|---|---|---|
+| bbpd | `spice/bbpd.spice` | adds the output REFCK, the buffered REF that clocks the StrongARM, brought out so that benches measure phase against the edge that the detector sees |
+| pistil_analog | `spice/pistil_analog.spice` | takes the coarse and thermometer codes active low (BN0 to BN5, TN0 to TN29) because each bank input is driven through one kit inverter (sg13g2_inv_1) rather than a two-stage kit buffer, and brings out REFB and DIV32 for the benches |
+| osc | `spice/osc.spice` | the oscillator assembly of core, coil, coarse bank, fine bank and proportional unit, with T1 = B5 and T0 = B4 |
 
 ## 5 Repository
 
