@@ -27,15 +27,16 @@ STEPS         = 100
 TSTEP         = 1 / (STEPS * F_DESIGN)
 START         = 40e-9      # regulator settling from the operating point, at MID_CODE
 
-# Holds, each ending with its window. Holds twice as long read within 0.5 MHz and
-# 0.3 % of the settled state, but the whole sweep would then take over an hour a
-# corner. At these holds the window is still read against the 2 % swing guard. A
-# switched-in coarse bit moves the frequency once its plates fall, 1 to 3 ns after
-# the edge, and bits 4 and 5 also switch tail segments, which moves both regulators.
-HOLD_IN       = (3.5e-9, 3.9e-9, 4.1e-9, 4.4e-9, 7e-9, 8.5e-9)     # by the bit switched in
-HOLD_OUT      = (2.5e-9, 2.5e-9, 2.75e-9, 3.4e-9, 6.25e-9, 7.5e-9) # by the bit switched out
-HOLD_RAISE    = 2e-9       # fine bank raised
-HOLD_LOWER    = 2e-9       # fine bank lowered
+# Holds, each ending with its window. A switched-in coarse bit moves the frequency
+# once its plates fall, 1 to 3 ns after the edge, and the amplitude loop then rings
+# for 4 to 6 ns. Bits 4 and 5 also switch tail segments, which moves both
+# regulators. These holds keep the swing drift across a window near 1 % at slow,
+# where the loop rings longest. Holds that read within 0.5 MHz and 0.3 % of the
+# settled state would take the sweep to over an hour a corner.
+HOLD_IN       = (4.5e-9, 5e-9, 5.5e-9, 7.5e-9, 10e-9, 12.5e-9)       # by the bit switched in
+HOLD_OUT      = (2.5e-9, 2.5e-9, 2.75e-9, 3.4e-9, 6.25e-9, 7.5e-9)   # by the bit switched out
+HOLD_RAISE    = 2.5e-9     # fine bank raised
+HOLD_LOWER    = 2.5e-9     # fine bank lowered
 HOLD_PROP     = 1.5e-9     # P toggled
 WINDOW        = 1.25e-9    # measured tail of each state
 EDGE          = 20e-12     # bank bit edges
