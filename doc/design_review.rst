@@ -116,7 +116,9 @@ that part lands.
      - serious
      - The start-up figure is the first div64 edge after the differential tank swing has reached and held
        0.6 Vpp, with the div64 period equal to 64 tank periods, and no kick on the tank.
-     - Bench ``startup`` is not built yet (listed with this rule).
+     - Bench ``startup`` is not built yet (listed with this rule). The first CML ÷2 ran free with a
+       dead tank and was fixed (track side twice the hold side), but its tail, widened for the slow
+       corner, runs free again at fast in a scratch run (listed as ``divider_free_running``).
    * - C4
      - Drawing only ``osc_core`` leaves the banks and their wiring out of every extracted row, and 2.5 %
        more tank capacitance at slow loses the top of the range.

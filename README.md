@@ -29,7 +29,81 @@ REF ─► refbuf ─► StrongARM ─► SR latch (UP) ────────
 
 ## 2 Results
 
-@RESULTS@
+Every figure below comes from the schematic: the xschem leaf cells and the hand-written levels in
+`spice/`, with no layout parasitics. No block is drawn yet and the loop model is not built, so no figure
+is extracted or from the model. Each table names the run that made it.
+
+### 2.1 Lock at the typical corner
+
+The table below is from bench `loop` at tt in the CI run of commit c63919b on 2026-12-22 (`signoff run
+signoff/pistil.toml`). The whole analog top runs on transistors, with the loop filter and modulator in
+d_cosim, in high gear from a 20 ps reference phase error. Its lock transient, `doc/lock_tt.png`, was
+drawn by `make lock-tt` from a `signoff sim` run of the same bench and netlists, which printed the same
+figures.
+
+| figure | value | row and limit |
+|---|---|---|
+| locked | 1 | `lock_tt`, 1 |
+| settling time from release | 54 ns | |
+| phase error limit cycle, peak-to-peak | 8.2 ps | |
+| UP decisions in the hold window | 0.45 | 0.25 to 0.75 (lock criterion) |
+| detector balance (div32 after buffered REF) | 132 ps | |
+| supply power, locked | 16.7 mW | `power`, at most 36 mW |
+| start frequency after trim | 0.20 fine units | `loop_preset`, at most 0.5 |
+| preset error before trim | 7.2 fine units | |
+
+The loop is taken as locked when the phase error (the div32 edge minus the buffered REF edge, both at
+VDD/2), averaged over one limit-cycle period, stays within 4 ps of its mean over the last 80 ns for at
+least 80 ns, and the detector's decision in that window is UP in 25 to 75 % of the REF cycles. The
+limit-cycle period is the lag of the strongest autocorrelation peak of the phase error over the second
+half of the run. The second condition keeps a loop that is still slewing slowly, with every decision
+alike, from passing. The settling time runs from the release of reset to the start of that window.
+
+The bench measures the oscillator at the loop run's own 2.5 ps step to pick the coarse code and word,
+and the detector alone to find its balance. In the loop run it then trims the word twice from the
+measured frequency while the logic is held in reset, places REF 20 ps past the balance, and releases
+the reset.
+
+### 2.2 Oscillator
+
+The table below is from bench `osc` in the same CI run, with the oscillator fed by the transistor
+regulator and bias and loaded by the divider and buffer, at 100 steps a cycle.
+
+| figure | unit | tt | slow | fast | limit |
+|---|---|---|---|---|---|
+| lowest frequency | GHz | 7.392 | 7.147 | 7.662 | at most 7.80 |
+| highest frequency | GHz | 8.742 | 8.507 | 8.997 | at least 8.20 |
+| least band overlap | % | 63 | 60 | 68 | at least 10 |
+| smallest swing | Vpp | 1.85 | 1.42 | 2.05 | at least 0.6 |
+| largest swing | Vpp | 2.05 | 1.79 | 2.14 | at most 2.4 |
+| swing ratio, self-biased tail |  | 1.104 | 1.262 | 1.046 | at most 1.35 |
+| swing ratio, fixed-bias tail |  | 1.160 | 1.476 | 1.086 | printed beside it |
+| fixed-bias tail, smallest swing | Vpp | 1.85 | 1.20 | 2.24 | at least 0.6 (stretch) |
+| fixed-bias tail, largest swing | Vpp | 2.14 | 1.78 | 2.43 | at most 2.4 (stretch) |
+| proportional step | MHz | 0.299 | 0.257 | 0.352 | 0.2 to 0.5 (`prop_unit`) |
+| fine unit at mid code | MHz | 2.47 | 2.08 | 2.94 |  |
+| start from rest to a held 0.6 Vpp | ns | 1.9 | 3.9 | 1.3 |  |
+| trap bias at 100 steps a cycle | % | 0.033 | 0.033 | 0.033 |  |
+
+### 2.3 Other corners and open items
+
+The table below is from bench `loop` at every corner in the same CI run (row `lock_corners`).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| locked | 1 | 0 | 1 |
+| settling time from release (ns) | 54 | not locked | 100 |
+| UP decisions in the hold window | 0.45 | 0.35 | 0.47 |
+| detector balance (ps) | 132 | 179 | 96 |
+| start frequency after trim (fine units) | 0.20 | 0.06 | 0.28 |
+| supply power (mW) | 16.7 | 12.9 | 20.5 |
+
+At the slow corner the feedback divider miscounts at 8.16 GHz in the whole loop, so the loop cannot lock
+there, and `lock_corners` stays open. Every row, cell and fault not met or not built yet is listed with
+its reason in `signoff/pending`, which CI prints. The largest open items are the slow-corner divider, the
+oscillator's drift of about 91 MHz from −40 °C to 125 °C at one band against a 74 MHz fine range (a
+scratch run, see `notes/osc_core-temperature-drift.md`), the logic's lock detection, band search and
+sequencer, the loop model, the noise budget and the drawn oscillator.
 
 ## 3 Tools and set-up
 
@@ -49,7 +123,11 @@ make test
 CI runs `.ci/run`, which installs the Python packages, builds the netlists and the logic from source,
 runs `signoff run signoff/pistil.toml` whole and then `make test`.
 
-@CITIME@
+The CI run of commit c63919b on 2026-12-22 took 2121 s (35 minutes) on this machine's 8 cores, with
+a clean clone and an empty HOME. The osc bench dominates it, at about 35 minutes a corner with all six
+bench runs side by side, so `signoff/pistil.toml` triples every time-out (`patience = 3`). The loop
+bench at tt took 26.5 minutes in that run, over its 15-minute aim, which stays listed in
+`signoff/pending`.
 
 ## 4 Blocks
 
