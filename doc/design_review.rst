@@ -66,9 +66,8 @@ that part lands.
        oscillator low by (ωh)²/12.
      - serious
      - Every preset comes from a run at the time step of the run that uses it.
-     - Bench ``loop`` measures its presets at its own 2.5 ps step, keeps trtol at 7 in the loop run so
-       that both runs take the same steps, and trims the word from the frequency measured in the loop run
-       before release. It prints ``preset_error_units`` (the preset run alone) and ``start_offset_units``
+     - Bench ``loop`` measures its presets at its own 2.5 ps step and trims the word twice from the
+       frequency measured in the loop run itself before release. It prints ``preset_error_units`` (the preset run alone) and ``start_offset_units``
        (after the trim), the latter held under 0.5 by the row ``loop_preset`` of ``signoff/pistil.toml``.
        Bench ``osc`` prints ``trap_bias_pct``.
    * - R7
@@ -99,7 +98,7 @@ that part lands.
        the fine word reaches its rail, the band may not step while locked, and lock is lost.
      - serious
      - The fine half-range must cover the search error plus the drift over temperature at one band.
-     - The case holds on transistors. A scratch run of the oscillator subset at code 30 moved from
+     - The case holds on transistors. A scratch run of the oscillator subset (schematic) at code 30 moved from
        7.944 GHz at −40 °C to 8.034 GHz at 125 °C, more than the whole 74 MHz fine range. The drift bench
        and the band search are not built yet (listed as ``temperature_drift``). It will keep the band
        found at one temperature extreme and need lock at the other, in both directions.

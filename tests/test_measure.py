@@ -9,7 +9,6 @@ import numpy as np
 import pytest
 
 import measure
-import osc
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -259,75 +258,6 @@ def test_worst_rejects_bad_input():
     for values, pick in (([], "max"), ([1.0, math.nan], "min"), ([1.0], "mean")):
         with pytest.raises(ValueError):
             measure.worst(values, pick)
-
-
-# ============================================================================
-# Oscillator bench figures
-# ============================================================================
-
-
-def bands(step=20e6, fine=80e6, top=8.6e9):
-    return {(code, end): top - step * code + (fine if end == "high" else 0.0)
-            for code in range(64) for end in ("low", "high")}
-
-
-def test_band_overlap_takes_the_least_pair():
-    assert osc.band_overlap(bands()) == pytest.approx(75.0)
-    for code in (0, 62):
-        table = bands()
-        table[(code + 1, "high")] -= 40e6
-        table[(code + 1, "low")] -= 40e6
-        assert osc.band_overlap(table) == pytest.approx(25.0)
-
-
-def test_band_overlap_reports_a_gap_and_rejects_a_reversed_bank():
-    assert osc.band_overlap(bands(step=100e6)) == pytest.approx(-25.0)
-    table = bands()
-    table[(40, "low")], table[(40, "high")] = table[(40, "high")], table[(40, "low")]
-    with pytest.raises(ValueError):
-        osc.band_overlap(table)
-
-
-def test_proportional_step_cancels_drift():
-    drift, step = 1.0e5, 3.0e5
-    frequencies = [7.9e9 + drift * index + (step if index % 2 else 0.0) for index in range(5)]
-    assert osc.proportional_step(frequencies) == pytest.approx(step, abs=1.0)
-    frequencies = [7.9e9 + drift * index - (step if index % 2 else 0.0) for index in range(5)]
-    assert osc.proportional_step(frequencies) == pytest.approx(-step, abs=1.0)
-
-
-def test_figures_from_a_known_sweep():
-    table = bands()
-    results = []
-    for name, variant, states in osc.segments():
-        items = []
-        for number, state in enumerate(states):
-            if state.fine == "mid":
-                f = 7.96e9 + (0.3e6 if state.prop else 0.0)
-            else:
-                f = table[(state.code, state.fine)]
-            swing = (1.8 if variant == "osc" else 1.5) + 0.004 * state.code
-            items.append((state, f, swing))
-        results.append((name, variant, items))
-
-    values = osc.figures(results)
-    assert values["f_low_ghz"] == pytest.approx(8.6 - 1.26)
-    assert values["f_high_ghz"] == pytest.approx(8.68)
-    assert values["band_overlap_pct"] == pytest.approx(75.0)
-    assert values["swing_min_vpp"] == pytest.approx(1.8)
-    assert values["swing_max_vpp"] == pytest.approx(1.8 + 0.252)
-    assert values["swing_ratio"] == pytest.approx(2.052 / 1.8)
-    assert values["fixed_swing_ratio"] == pytest.approx(1.752 / 1.5)
-    assert values["prop_mhz"] == pytest.approx(0.3)
-    assert values["fine_unit_mhz"] == pytest.approx(80 / 31)
-    assert values["trap_bias_pct"] == pytest.approx(100 * (2 * math.pi / 100) ** 2 / 12)
-
-
-def test_figures_reject_a_short_sweep():
-    results = [(name, variant, [(state, 8e9, 2.0) for state in states[1:]])
-               for name, variant, states in osc.segments()]
-    with pytest.raises(ValueError):
-        osc.figures(results)
 
 
 # ============================================================================

@@ -97,6 +97,8 @@ def bands(step=20e6, fine=80e6, top=8.6e9):
 def test_band_overlap_known_answer():
     assert osc.band_overlap(bands()) == pytest.approx(75.0)
     assert osc.band_overlap(bands(step=60e6)) == pytest.approx(25.0)
+    # a gap between bands reads negative
+    assert osc.band_overlap(bands(step=100e6)) == pytest.approx(-25.0)
 
 
 def test_band_overlap_divides_by_the_wider_band():

@@ -102,7 +102,7 @@ At the slow corner the feedback divider miscounts at 8.16 GHz in the whole loop,
 there, and `lock_corners` stays open. Every row, cell and fault not met or not built yet is listed with
 its reason in `signoff/pending`, which CI prints. The largest open items are the slow-corner divider, the
 oscillator's drift of about 91 MHz from −40 °C to 125 °C at one band against a 74 MHz fine range (a
-scratch run, see `notes/osc_core-temperature-drift.md`), the logic's lock detection, band search and
+scratch run on the schematic, see `notes/osc_core-temperature-drift.md`), the logic's lock detection, band search and
 sequencer, the loop model, the noise budget and the drawn oscillator.
 
 ## 3 Tools and set-up
