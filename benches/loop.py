@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 # ============================================================================
-# loop.py  closed-loop lock bench from preset codes
+# loop.py  closed-loop lock bench on the transistor top
 # ============================================================================
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,69 +26,69 @@ import measure  # noqa: E402
 # Settings
 # ============================================================================
 
-STEP          = 2.5e-12     # 50 steps a cycle at 8 GHz, shared by every deck here
-OSC_SETTLE    = 6e-9        # oscillator start and regulator settling before the first state
-OSC_HOLD      = 7e-9        # one bank state; a switched plate settles with about 1.5 ns
-FINE_HOLD     = 2.5e-9      # one fine state
-OSC_WINDOW    = 1.5e-9      # measured tail of each state
-EDGE          = 20e-12      # bank input edges in the preset run
-PHASE_STEP    = 20e-12      # first loop edge this far past the detector's balance
-REF_START     = 1e-9        # REF runs from here while the logic is held in reset
-SETTLE        = 16e-9       # presets settle before the word is first trimmed
-TRIMS         = 2           # word trims before the phase move
-TRIM_CYCLES   = 2           # REF cycles from one pause to the next
-LOOP_LENGTH   = 180e-9
-# Lock holds when the phase error, averaged over one limit cycle, stays within 4 ps of its
-# final mean for the last 80 ns. A 0.2 fine-unit frequency error would drift 4.8 ps in
-# that time.
-TOLERANCE     = 4e-12
-HOLD          = 80e-9
-# A loop still slewing can drift slowly enough to stay in tolerance, so lock also needs
-# both decisions in the hold window, each in at least a quarter of the REF cycles
-UP_SHARE      = (0.25, 0.75)
+STEP            = 2.5e-12     # 50 steps a cycle at 8 GHz, shared by every deck here
+OSC_SETTLE      = 6e-9        # oscillator start and regulator settling before the first state
+OSC_HOLD        = 7e-9        # one bank state; a switched plate settles with about 1.5 ns
+FINE_HOLD       = 2.5e-9      # one fine state
+OSC_WINDOW      = 1.5e-9      # measured tail of each state
+EDGE            = 20e-12      # bank input edges in the preset run
+REF_START       = 1e-9        # REF runs from here while the logic is held in reset
+SETTLE          = 16e-9       # presets settle before the one word trim
+TRIM_CYCLES     = 3           # REF cycles from the trim pause to the phase pause
+FREQ_CYCLES     = 40          # tank cycles a held frequency is read over
+LOOP_LENGTH     = 200e-9      # run after release
+PROGRESS_STEP   = 20e-9       # simulated time between progress lines
+
+# Start off the answer. The word is released a whole unit from the trimmed word, so
+# the start error is 0.5 to 1.5 units, more than Kp_hi and osc_prop hold between
+# them inside the decision share below. The first REF edge lands PHASE_STEP from
+# the detector's balance. Signs alternate between corners as (phase, frequency).
+RELEASE_UNITS   = 1.0
+LEAST_OFFSET    = 0.5
+PHASE_STEP      = 20e-12
+PHASE_ACCURACY  = 2e-12
+START_SIGNS     = {"tt": (1, -1), "slow": (-1, 1), "fast": (1, 1)}
+
+# Lock holds when the phase error, averaged over one limit cycle, stays within
+# TOLERANCE of its final mean for HOLD, drifts less than TOLERANCE over the hold by
+# its fitted slope, sits within BALANCE_BOUND of the detector's balance, shows
+# no slip, and both decisions each take at least a quarter of the REF cycles.
+# The record after release must be at least twice the settling plus the hold.
+TOLERANCE       = 4e-12
+HOLD            = 80e-9
+BALANCE_BOUND   = 10e-12
+UP_SHARE        = (0.25, 0.75)
+# The integral word must take back at least this share of the release offset
+INTEGRAL_SHARE  = 0.5
+
 # Detector sweep: the divider edge steps through these offsets from the REF edge, one
 # offset a REF cycle, after two cycles for the latch to start
-SWEEP_OFFSETS = np.arange(-70e-12, 116e-12, 6e-12)
-SWEEP_LEAD    = 2
-FRAC_BITS     = 10
-INT_MAX       = 30
-FINE_UNITS    = 31
-COARSE_BITS   = 6
+SWEEP_OFFSETS   = np.arange(-70e-12, 116e-12, 6e-12)
+SWEEP_LEAD      = 2
+FRAC_BITS       = 10
+INT_MAX         = 30
+FINE_UNITS      = 31
+THERM_UNITS     = 30
+COARSE_BITS     = 6
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT      = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 COSIM    = ROOT / "build" / "cosim" / "pistil_cosim.so"
-
 STDCELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+TOP      = ROOT / "spice" / "pistil_analog.spice"
+LEVELS   = sorted((ROOT / "spice").glob("*.spice"))
 
-# Analog tops with the same port order. Preset voltages are initial conditions on
-# nodes inside the top, given relative to its instance name. The transistor top
-# drives its banks through kit inverters, so it takes the bank codes active low.
-TOPS = {
-    "behav": {
-        "file":       ROOT / "model" / "loop_behav.spice",
-        "levels":     [],
-        "subckt":     "pistil_behav",
-        "presets":    {"ph": 8.0},
-        "probes":     [],
-        "detector":   False,
-        "active_low": False,
-    },
-    "transistor": {
-        "file":       ROOT / "spice" / "pistil_analog.spice",
-        "levels":     sorted((ROOT / "spice").glob("*.spice")),
-        "subckt":     "pistil_analog",
-        "presets":    {},
-        "probes":     ["vreg", "vk", "xldo.gp"],
-        "detector":   True,
-        "active_low": True,
-    },
-}
-
+# The top takes its bank codes active low, because each bank input is driven
+# through one kit inverter.
 PORTS = (["VDD", "VSS", "EN", "REF", "RST_B"]
-         + [f"B{bit}" for bit in range(COARSE_BITS)]
-         + [f"T{unit}" for unit in range(30)]
+         + [f"BN{bit}" for bit in range(COARSE_BITS)]
+         + [f"TN{unit}" for unit in range(THERM_UNITS)]
          + ["DTH0", "DTH1", "CLK_LOG", "DEC0", "DEC1", "CKP", "CKN", "DIV32", "REFB"])
+
+# Blocks that load or feed the tank, kept in the preset run
+PRESET_BLOCKS = ("xbias", "xldo", "xosc", "xdrv", "xdither", "xdiv2", "xconv", "xdiv16", "xbuf")
+
+PROBES = ["vreg", "vk"]
 
 CORNERS = {
     "tt":   {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.20, "temp": 27,  "fref": 250e6},
@@ -101,6 +104,9 @@ osdi {kit}/osdi/r3_cmc.osdi
 osdi {kit}/osdi/mosvar.osdi
 """
 
+# ngspice writes these when a run goes wrong in a way that its exit code can miss
+LOG_ERRORS = re.compile(r"(?im)^.*(\berror\b|simulation\(s\) aborted|timestep too small).*$")
+
 
 class BenchError(Exception):
     pass
@@ -110,16 +116,19 @@ class BenchError(Exception):
 # Setup
 # ============================================================================
 
-def settings():
+def settings(argv=None, environ=None):
+    """Run settings from signoff's environment, or from --corner outside signoff.
+
+    Under signoff the transistor top is the only top, whatever else the
+    environment holds.
+    """
+    environ = os.environ if environ is None else environ
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=sorted(CORNERS),
                         help="run outside signoff with a header written from the kit")
-    parser.add_argument("--top", choices=sorted(TOPS),
-                        default=os.environ.get("PISTIL_LOOP_TOP", "transistor"))
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
-    run = {"top": TOPS[args.top]}
     if args.corner:
         corner = CORNERS[args.corner]
         folder = Path(args.dir or ROOT / "build" / "loop" / args.corner).resolve()
@@ -133,19 +142,23 @@ def settings():
         netlist = folder / "netlist.spice"
         cells = [STDCELLS] + sorted((ROOT / "build" / "netlist").glob("*.spice"))
         netlist.write_text("".join(f".include {cell}\n" for cell in cells))
-        run.update(vdd=corner["vdd"], fref=corner["fref"], dir=folder,
-                   header=header, netlist=netlist)
+        run = {"corner": args.corner, "vdd": corner["vdd"], "fref": corner["fref"],
+               "dir": folder, "header": header, "netlist": netlist}
     else:
         try:
-            run.update(vdd=float(os.environ["SIGNOFF_VDD"]),
-                       fref=float(os.environ["SIGNOFF_FREF"]),
-                       dir=Path(os.environ["SIGNOFF_DIR"]).resolve(),
-                       header=Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                       netlist=Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+            run = {"corner": environ["SIGNOFF_CORNER"],
+                   "vdd": float(environ["SIGNOFF_VDD"]),
+                   "fref": float(environ["SIGNOFF_FREF"]),
+                   "dir": Path(environ["SIGNOFF_DIR"]).resolve(),
+                   "header": Path(environ["SIGNOFF_HEADER"]).resolve(),
+                   "netlist": Path(environ["SIGNOFF_NETLIST"]).resolve()}
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set (use --corner outside signoff)")
 
-    for needed in (run["top"]["file"], COSIM, run["header"]):
+    if run["corner"] not in START_SIGNS:
+        raise BenchError(f"no start signs for corner {run['corner']!r}")
+    run["phase_sign"], run["frequency_sign"] = START_SIGNS[run["corner"]]
+    for needed in (TOP, COSIM, run["header"], run["netlist"]):
         if not Path(needed).is_file():
             raise BenchError(f"missing {needed}")
     init = run["dir"] / ".spiceinit"
@@ -154,49 +167,115 @@ def settings():
     return run
 
 
-def includes(run):
-    lines = [f".include {run['header']}"]
-    if run["netlist"] is not None:
-        lines.append(f".include {run['netlist']}")
-    for level in dict.fromkeys(run["top"]["levels"] + [run["top"]["file"]]):
-        lines.append(f".include {level}")
+def includes(run, top=True):
+    lines = [f".include {run['header']}", f".include {run['netlist']}"]
+    for level in LEVELS:
+        if top or level != TOP:
+            lines.append(f".include {level}")
     return "\n".join(lines)
 
 
-def top_instance(run):
+def top_instance(subckt="pistil_analog"):
     nodes = " ".join(port.lower() if port != "VSS" else "0" for port in PORTS)
-    return f"XTOP {nodes} {run['top']['subckt']}"
+    return f"XTOP {nodes} {subckt}"
 
 
-def initial_conditions(run, voltages=None):
-    """Preset voltages on nodes inside the top, relative to its instance."""
-    values = dict(run["top"]["presets"])
-    values.update(voltages or {})
-    if not values:
-        return ""
-    return ".ic " + " ".join(f"v(xtop.{node})={value:g}" for node, value in values.items())
+def preset_top():
+    """The analog top cut down to PRESET_BLOCKS, under the same ports.
+
+    It is taken from the top's own netlist, so the preset run loads the tank
+    exactly as the loop run does. The detector and the div64 stage are left out.
+    """
+    text = TOP.read_text()
+    match = re.search(r"(?ims)^\.subckt\s+pistil_analog\b(.*?)^\.ends", text)
+    if not match:
+        raise BenchError(f"{TOP} holds no pistil_analog subcircuit")
+    lines = re.sub(r"\n\+", " ", match.group(1)).splitlines()
+    ports, body = lines[0], lines[1:]
+    kept = [line for line in body
+            if line.split() and line.split()[0].lower().startswith(PRESET_BLOCKS)]
+    if not any(line.split()[0].lower() == "xosc" for line in kept):
+        raise BenchError(f"{TOP} has no xosc instance")
+    return "\n".join([f".subckt pistil_presets {ports.strip()}", *kept, ".ends pistil_presets"])
 
 
-def tank_kick(run, vreg):
-    """Split the tank around VREG so the oscillator does not wait on numerical noise."""
-    if "vreg" not in run["top"]["probes"]:
-        return {}
-    return {"outp": vreg + 0.2, "outn": vreg - 0.2}
+def xspice_parts(vdd):
+    """A copy of the loop's logic with its bridges, driving nothing.
+
+    The XSPICE parts force trtol to 1, so every deck that serves the loop run
+    carries them and takes its time steps as the loop run does.
+    """
+    control = " ".join(["clk_x", "rst_x"] + ["rst_x"] * 24)
+    bank = " ".join(f"bank{bit}_x" for bit in reversed(range(32)))
+    analog = " ".join(f"bank{bit}_a" for bit in reversed(range(32)))
+    return [
+        "VXLOW xlow 0 0",
+        "AXIN [xlow xlow] [clk_x rst_x] xspice_adc",
+        f"AXLOGIC [{control}] [{bank}] xspice_logic",
+        f"AXOUT [{bank}] [{analog}] xspice_dac",
+        *[f"RX{bit} bank{bit}_a 0 1meg" for bit in range(32)],
+        *bridge_models(vdd, "xspice"),
+    ]
 
 
-def simulate(run, name, deck, outputs):
+def bridge_models(vdd, prefix):
+    return [
+        f".model {prefix}_logic d_cosim simulation=\"{COSIM}\" delay=100p",
+        f".model {prefix}_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
+        "rise_delay=1p fall_delay=1p",
+        f".model {prefix}_dac dac_bridge out_low=0 out_high={vdd:g} t_rise=20p t_fall=20p",
+    ]
+
+
+def serialiser_load(vdd):
+    """Clock pair of the serialiser's input latch and its wire, on a supply of its own."""
+    return [
+        f"VSER vser 0 {vdd}",
+        "XSERP vser ckp sertail 0 sg13_lv_nmos w=10u l=0.13u ng=4",
+        "XSERN vser ckn sertail 0 sg13_lv_nmos w=10u l=0.13u ng=4",
+        "ISER sertail 0 1m",
+        "CWIREP ckp 0 40f",
+        "CWIREN ckn 0 40f",
+    ]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def log_errors(text):
+    """Lines of an ngspice log that report an error."""
+    return [match.group(0).strip() for match in LOG_ERRORS.finditer(text)]
+
+
+def simulate(run, name, deck, outputs, progress=None):
+    """Run one deck in batch mode, echoing its progress lines while it runs."""
     path = run["dir"] / f"{name}.spice"
     path.write_text(deck)
     log = run["dir"] / f"{name}.log"
+    started = time.monotonic()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=run["dir"],
-                                stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=run["dir"],
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        shown = 0
+        while process.poll() is None:
+            time.sleep(5)
+            if progress:
+                found = re.findall(progress, log.read_text(errors="replace"))
+                for line in found[shown:]:
+                    print(f"{name}: {line} ({time.monotonic() - started:.0f} s)",
+                          file=sys.stderr, flush=True)
+                shown = len(found)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text or "Timestep too small" in text:
-        raise BenchError(f"ngspice failed on {name} (see {log})")
+    errors = log_errors(text)
+    if process.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit code {process.returncode}"
+        raise BenchError(f"ngspice failed on {name}: {first} (see {log})")
     for output in outputs:
         if not (run["dir"] / output).is_file() or (run["dir"] / output).stat().st_size == 0:
             raise BenchError(f"{name} wrote no {output} (see {log})")
+    print(f"{name}: done in {time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
 
 
 # ============================================================================
@@ -234,65 +313,42 @@ def stepped_source(name, node, levels, vdd):
 
 
 def oscillator_deck(run):
-    """The oscillator with the bank states stepped in one run.
+    """The preset top with the bank states stepped in one run.
 
-    The transistor top is cut down to the blocks that load the tank or feed it
-    (bias, regulator, CML divider with its converter and first TSPC stage, output
-    buffer and serialiser load), which runs about three times faster than the whole
-    top. The behavioural top is small, so it runs whole.
+    Bank inputs are active low. The thirty-first unit is the dither unit, on in
+    both of its clk_log phases.
     """
     vdd = run["vdd"]
     states = oscillator_states()
-    probes = run["top"]["probes"]
+    circuit = [f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VREF ref 0 0", "VRST rst_b 0 0",
+               top_instance("pistil_presets"), *serialiser_load(vdd)]
+    for bit in range(COARSE_BITS):
+        levels = [1 - ((code >> bit) & 1) for _, code, _ in states]
+        circuit.append(stepped_source(f"VB{bit}", f"bn{bit}", levels, vdd))
+    for unit in range(THERM_UNITS):
+        levels = [1 - int(unit < units) for _, _, units in states]
+        circuit.append(stepped_source(f"VT{unit}", f"tn{unit}", levels, vdd))
+    for name in ("dth0", "dth1"):
+        levels = [int(units > THERM_UNITS) for _, _, units in states]
+        circuit.append(stepped_source(f"V{name.upper()}", name, levels, vdd))
+    kick = {"outp": 0.75 * vdd + 0.2, "outn": 0.75 * vdd - 0.2}
+    circuit.append(".ic " + " ".join(f"v(xtop.{node})={value:g}" for node, value in kick.items()))
 
-    if probes:
-        circuit = [
-            f"VDD vdd 0 {vdd}",
-            f"VEN en 0 {vdd}",
-            "XBIAS vdd en vref ib0 ib1 0 bias_beta",
-            "XLDO vdd vref en vreg 0 ldo",
-            "XOSC vreg outp outn vk " + " ".join(f"b{bit}" for bit in range(COARSE_BITS)),
-            "+ " + " ".join(f"d{unit}" for unit in range(FINE_UNITS)) + " p vdd 0 osc",
-            "XDIV outp outn divp divn ib0 vdd 0 div_cml2",
-            "XCONV divp divn ck4g vdd 0 cml2cmos",
-            "XTSPC ck4g half halfb vdd 0 div_tspc2",
-            "XBUF outp outn ckp ckn ib1 vdd 0 buf_cml",
-            *serialiser_load(run),
-            "VP p 0 0",
-        ]
-        for bit in range(COARSE_BITS):
-            levels = [(code >> bit) & 1 for _, code, _ in states]
-            circuit.append(stepped_source(f"VB{bit}", f"b{bit}", levels, vdd))
-        for unit in range(FINE_UNITS):
-            levels = [int(unit < units) for _, _, units in states]
-            circuit.append(stepped_source(f"VD{unit}", f"d{unit}", levels, vdd))
-        kick = {"outp": 0.75 * vdd + 0.2, "outn": 0.75 * vdd - 0.2}
-        circuit.append(".ic " + " ".join(f"v({node})={value:g}" for node, value in kick.items()))
-    else:
-        circuit = [f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VREF ref 0 0", "VRST rst_b 0 0"]
-        for bit in range(COARSE_BITS):
-            levels = [(code >> bit) & 1 for _, code, _ in states]
-            circuit.append(stepped_source(f"VB{bit}", f"b{bit}", levels, vdd))
-        for unit in range(30):
-            levels = [int(unit < min(units, 30)) for _, _, units in states]
-            circuit.append(stepped_source(f"VT{unit}", f"t{unit}", levels, vdd))
-        for name in ("dth0", "dth1"):
-            levels = [int(units > 30) for _, _, units in states]
-            circuit.append(stepped_source(f"V{name.upper()}", name, levels, vdd))
-        circuit += [top_instance(run), initial_conditions(run)]
-
-    saved = " ".join(f"v({node})" for node in probes)
+    saved = ["v(ckp)", "v(ckn)"] + [f"v(xtop.{node})" for node in PROBES]
     return "\n".join([
         "* pistil oscillator presets",
-        includes(run),
+        includes(run, top=False),
+        preset_top(),
         "",
         ".option klu",
         *circuit,
+        *xspice_parts(vdd),
+        ".save " + " ".join(saved),
         "",
         ".control",
         "set wr_vecnames=0",
         f"tran {STEP:g} {state_ends()[-1]:g} 0 {STEP:g}",
-        f"wrdata osc_states.txt v(ckp) v(ckn) {saved}",
+        "wrdata osc_states.txt " + " ".join(saved),
         "quit",
         ".endc",
         ".end",
@@ -302,22 +358,20 @@ def oscillator_deck(run):
 
 def find_presets(run):
     # The two short runs are independent, so they take two cores at once
-    jobs = [("osc", oscillator_deck(run), ["osc_states.txt"])]
-    if run["top"]["detector"]:
-        jobs.append(("detector", detector_deck(run), ["detector_wave.txt"]))
+    jobs = [("osc", oscillator_deck(run), ["osc_states.txt"]),
+            ("detector", detector_deck(run), ["detector_wave.txt"])]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         for job in [pool.submit(simulate, run, *job) for job in jobs]:
             job.result()
 
-    probes = run["top"]["probes"]
-    data = measure.read_wrdata(run["dir"] / "osc_states.txt", ["ckp", "ckn", *probes])
+    data = measure.read_wrdata(run["dir"] / "osc_states.txt", ["ckp", "ckn", *PROBES])
     differential = data["ckp"] - data["ckn"]
 
     freq, voltages = {}, {}
     for (name, code, _), end in zip(oscillator_states(), state_ends()):
         freq[name] = measure.frequency(data["time"], differential, 0.0, end - OSC_WINDOW, end)
         tail = (data["time"] > end - OSC_WINDOW) & (data["time"] <= end)
-        voltages[code] = {node: float(np.mean(data[node][tail])) for node in probes}
+        voltages[code] = {node: float(np.mean(data[node][tail])) for node in PROBES}
 
     try:
         presets = fit_presets(freq, run["fref"])
@@ -328,10 +382,8 @@ def find_presets(run):
     nearest = min(voltages, key=lambda measured: abs(measured - presets["coarse"]))
     run["bias"] = voltages[nearest]
 
-    presets["balance"] = 0.0
-    if run["top"]["detector"]:
-        sweep = measure.read_wrdata(run["dir"] / "detector_wave.txt", ["refb", "div", "up"])
-        presets["balance"] = detector_balance(run, sweep)
+    sweep = measure.read_wrdata(run["dir"] / "detector_wave.txt", ["refb", "div", "up"])
+    presets["balance"] = detector_balance(run, sweep)
     return presets
 
 
@@ -414,7 +466,9 @@ def detector_deck(run):
         "XCK ck stepb vdd 0 sg13g2_inv_1",
         "XLAST ck div divb vdd 0 div_tspc2",
         "XLOAD div div64 div64b vdd 0 div_tspc2",
-        f".ic v(xlast.qb)={vdd:g}",
+        f".ic v(divb)={vdd:g}",
+        *xspice_parts(vdd),
+        ".save v(refb) v(div) v(up)",
         "",
         ".control",
         "set wr_vecnames=0",
@@ -436,8 +490,9 @@ def detector_balance(run, data):
     if ref.size < SWEEP_OFFSETS.size:
         raise BenchError(f"the detector sweep shows {ref.size} REF edges, {SWEEP_OFFSETS.size} needed")
     ref = ref[:SWEEP_OFFSETS.size]
-    offsets = measure.phase_error(ref, edges(data, "div", vdd))
-    if np.any(np.abs(offsets) > period / 4):
+    kept, offsets, unpaired = measure.pair_edges(ref, edges(data, "div", vdd), period,
+                                                 data["time"][0], data["time"][-1])
+    if unpaired or kept.size != ref.size or np.any(np.abs(offsets) > period / 4):
         raise BenchError("the detector sweep's divider edge is not beside the REF edge")
     # UP is read three quarters into each cycle, long after the latch has decided
     up = np.interp(ref + 0.75 * period, data["time"], data["up"]) > vdd / 2
@@ -448,85 +503,101 @@ def detector_balance(run, data):
 
 
 # ============================================================================
-# Stage b: loop runs
+# Stage b: loop run
 # ============================================================================
 
 def schedule(run):
-    """Trim pauses and the phase pause, each in a low half of REF, and the run's end."""
+    """Trim pause and phase pause, each in a low half of REF, and the run's end."""
     period = 1.0 / run["fref"]
     cycles = int(np.ceil((SETTLE - REF_START) / period))
-    trims = [REF_START + (cycles + 0.75 + index * TRIM_CYCLES) * period for index in range(TRIMS)]
-    phase = trims[-1] + TRIM_CYCLES * period
-    return trims, phase, phase + 1e-9 + 2 * period + LOOP_LENGTH
+    trim = REF_START + (cycles + 0.75) * period
+    phase = trim + TRIM_CYCLES * period
+    return trim, phase, phase + 1e-9 + 2 * period + LOOP_LENGTH
+
+
+def held_frequency(name, pause, target):
+    """Control lines that read the tank frequency over FREQ_CYCLES before pause."""
+    window = FREQ_CYCLES / target + 0.5e-9
+    return [
+        f"meas tran {name}first when v(ckp)=v(ckn) rise=1 td={pause - window:.6e}",
+        f"meas tran {name}last when v(ckp)=v(ckn) rise={FREQ_CYCLES + 1} td={pause - window:.6e}",
+        f"let {name} = {FREQ_CYCLES} / ({name}last - {name}first)",
+        f"print {name}",
+    ]
 
 
 def loop_deck(run, presets):
     vdd = run["vdd"]
     period = 1.0 / run["fref"]
     high = period / 2 - 50e-12
-    trims, phase, stop = schedule(run)
+    trim, phase, stop = schedule(run)
     coarse, word = presets["coarse"], presets["word"]
-    lead = presets["balance"] + PHASE_STEP
+    lead = presets["balance"] + run["phase_sign"] * PHASE_STEP
     word_bits = FRAC_BITS + 5
-    word_max = (INT_MAX << FRAC_BITS) | ((1 << FRAC_BITS) - 1)
     target = 32 * run["fref"]
     unit = presets["fine_unit_mhz"] * 1e6
+    scale = 1 << FRAC_BITS
 
-    # Logic input vector, top bit first. The word's bits come from sources that the
-    # trim can alter.
-    constants = ["one_d"]
-    constants += ["one_d" if (coarse >> bit) & 1 else "zero_d" for bit in reversed(range(COARSE_BITS))]
-    constants += [f"word{bit}_d" for bit in reversed(range(word_bits))]
-    control = ["clk_d", "rst_n_d", "dec1_d", "dec0_d"] + constants
+    # Logic input vector, top bit first. Bits 20 to 15 are spare. The word's bits
+    # come from sources that the trim can alter.
+    control = (["clk_d", "rst_n_d", "dec1_d", "dec0_d", "one_d"] + ["zero_d"] * COARSE_BITS
+               + [f"word{bit}_d" for bit in reversed(range(word_bits))])
     word_sources = [f"VWORD{bit} word{bit} 0 {vdd * ((word >> bit) & 1):g}" for bit in range(word_bits)]
     word_nodes = " ".join(f"word{bit}" for bit in range(word_bits))
     word_digital = " ".join(f"word{bit}_d" for bit in range(word_bits))
+    bank_digital = ["dth1_d", "dth0_d"] + [f"t{unit}_d" for unit in reversed(range(THERM_UNITS))]
+    bank_analog = ["dth1", "dth0"] + [f"tn{unit}" for unit in reversed(range(THERM_UNITS))]
+    bank_driven = [name if name.startswith("dth") else "~" + name for name in bank_digital]
+    coarse_sources = [f"VBN{bit} bn{bit} 0 {0 if (coarse >> bit) & 1 else vdd:g}"
+                      for bit in range(COARSE_BITS)]
 
-    # Logic output vectors, status then bank, top bit first
-    status = [f"b{bit}_d" for bit in reversed(range(COARSE_BITS))]
-    status += [f"level{bit}_d" for bit in reversed(range(5))] + ["prop1_d", "prop0_d"]
-    bank = ["dth1_d", "dth0_d"] + [f"t{unit}_d" for unit in reversed(range(30))]
-
-    analog = ([f"b{bit}" for bit in range(COARSE_BITS)] + [f"t{unit}" for unit in range(30)]
-              + ["dth0", "dth1"])
-    low = run["top"]["active_low"]
-    digital = [("~" if low and not name.startswith("dth") else "") + name + "_d" for name in analog]
-
-    # Trims: at each trim pause the word is set from the frequency measured over the
-    # last 40 cycles, and a short reset pulse loads it into the logic. Before release
-    # the logic holds the integer part alone, with no dither. A second trim takes up
-    # what the first left, from unequal units and slow drift.
-    window = 40 / target + 0.5e-9
+    # The trim reads the frequency with the logic holding the preset's integer
+    # part, takes the word that would put the tank on target, and loads the word a
+    # whole unit off it toward the corner's frequency sign. A short reset pulse
+    # loads it. The phase pause reads the frequency again as the release offset.
     reset_points = f"0 {vdd} 10p {vdd} 20p 0"
-    trim_control = [f"let word = {word}"]
-    for index, trim in enumerate(trims):
-        pulse = [trim + 0.1e-9, trim + 0.15e-9, trim + 0.5e-9, trim + 0.55e-9]
-        reset_points += (f" {pulse[0]:.6e} 0 {pulse[1]:.6e} {vdd}"
-                         f" {pulse[2]:.6e} {vdd} {pulse[3]:.6e} 0")
-        trim_control += [
-            f"meas tran trimfirst when v(ckp)=v(ckn) rise=1 td={trim - window:.6e}",
-            f"meas tran trimlast when v(ckp)=v(ckn) rise=41 td={trim - window:.6e}",
-            "let trimmed = 40 / (trimlast - trimfirst)",
-            f"let word = floor(floor(word / {1 << FRAC_BITS}) * {1 << FRAC_BITS}"
-            f" - (trimmed - {target:.9e}) / {unit:.6e} * {1 << FRAC_BITS} + 0.5)",
-            "if word < 0",
-            "let word = 0",
-            "end",
-            f"if word > {word_max}",
-            f"let word = {word_max}",
-            "end",
-        ]
-        for bit in range(word_bits):
-            trim_control += [f"let level = {vdd:g} * (floor(word / {1 << bit}) - 2 * floor(word / {2 << bit}))",
-                             f"alter vword{bit} dc = $&level"]
-        following = trims[index + 1] if index + 1 < len(trims) else phase
-        trim_control += [
-            f"alter @vrst[pwl] = [ {reset_points} 1 0 ]",
-            "print word",
-            "delete all",
-            f"stop when time > {following:.6e}",
-            "resume",
-        ]
+    pulse = [trim + 0.1e-9, trim + 0.15e-9, trim + 0.5e-9, trim + 0.55e-9]
+    reset_points += (f" {pulse[0]:.6e} 0 {pulse[1]:.6e} {vdd}"
+                     f" {pulse[2]:.6e} {vdd} {pulse[3]:.6e} 0")
+    trim_control = [
+        *held_frequency("preset", trim, target),
+        f"let trimmed = {word >> FRAC_BITS} - (preset - {target:.9e}) / {unit:.6e}",
+        f"let start = floor(trimmed + {run['frequency_sign'] * RELEASE_UNITS:g} + 0.5)",
+        "if start < 0",
+        "let start = 0",
+        "end",
+        f"if start > {INT_MAX}",
+        f"let start = {INT_MAX}",
+        "end",
+        f"let word = start * {scale}",
+        "print trimmed",
+        "print word",
+    ]
+    for bit in range(word_bits):
+        trim_control += [f"let level = {vdd:g} * (floor(word / {1 << bit}) - 2 * floor(word / {2 << bit}))",
+                         f"alter vword{bit} dc = $&level"]
+    trim_control += [
+        f"alter @vrst[pwl] = [ {reset_points} 1 0 ]",
+        "delete all",
+        f"stop when time > {phase:.6e}",
+        "resume",
+    ]
+
+    # Progress stops after release, PROGRESS_STEP apart
+    progress = []
+    marks = np.arange(phase + PROGRESS_STEP, stop, PROGRESS_STEP)
+    for mark in marks:
+        progress += ["delete all", f"stop when time > {mark:.6e}", "resume",
+                     f"echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns"]
+    progress += ["delete all", "resume"]
+
+    # Thermometer units on, from the active-low drives, plus the dither unit
+    units = " + ".join([f"(v(tn{unit}) lt {vdd / 2:g})" for unit in range(THERM_UNITS)]
+                       + [f"(v(xtop.d30) gt {vdd / 2:g})"])
+    saved = (["v(div32)", "v(refb)", "v(ref_source)", "i(vdd)", "v(ckp)", "v(ckn)", "v(dec0)",
+              "v(dec1)", "v(clk_log)", "v(xtop.d30)"]
+             + [f"v(tn{unit})" for unit in range(THERM_UNITS)]
+             + [f"v(xtop.{node})" for node in PROBES])
 
     return "\n".join([
         "* pistil closed loop from presets",
@@ -543,49 +614,49 @@ def loop_deck(run, presets):
         # presets load at once rather than at the first clk_log edge.
         f"VRST rst_b 0 PWL(0 {vdd} 10p {vdd} 20p 0 1 0)",
         *word_sources,
-        top_instance(run),
-        *serialiser_load(run),
-        initial_conditions(run, preset_voltages(run)),
+        *coarse_sources,
+        top_instance(),
+        *serialiser_load(vdd),
+        initial_conditions(run),
         "",
         "* logic",
         "ACONST [hi 0] [one_d zero_d] logic_adc",
         "AIN [clk_log rst_b dec1 dec0] [clk_d rst_n_d dec1_d dec0_d] logic_adc",
         f"AWORD [{word_nodes}] [{word_digital}] logic_adc",
         f"ALOGIC [{' '.join(control)}]",
-        f"+ [{' '.join(status)}",
-        f"+ {' '.join(bank)}] logic",
-        f"AOUT [{' '.join(digital)}] [{' '.join(analog)}] logic_dac",
-        f".model logic d_cosim simulation=\"{COSIM}\" delay=100p",
-        f".model logic_adc adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
-        "rise_delay=1p fall_delay=1p",
-        f".model logic_dac dac_bridge out_low=0 out_high={vdd:g} t_rise=20p t_fall=20p",
+        f"+ [{' '.join(bank_digital)}] logic_logic",
+        f"AOUT [{' '.join(bank_driven)}] [{' '.join(bank_analog)}] logic_dac",
+        *bridge_models(vdd, "logic"),
+        ".save " + " ".join(saved),
         "",
         # The run pauses twice in a low half of REF. At the first pause the word is
-        # trimmed. At the second REF is moved so that its buffered edge leads the next
-        # div32 edge by the detector's balance plus the phase step, and the reset is
-        # released half a cycle before
+        # trimmed. At the second REF is moved so that its buffered edge lands at the
+        # detector's balance plus the signed phase step at the next div32 edge, from
+        # the div32 period held there, and the reset is released half a cycle before
         # that edge. REF stays low across the move, so no runt pulse reaches the detector.
         ".control",
         "set wr_vecnames=0",
-        f"stop when time > {trims[0]:.6e}",
+        f"stop when time > {trim:.6e}",
         f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
         *trim_control,
+        *held_frequency("held", phase, target),
         f"meas tran tdiv when v(div32)={vdd / 2:g} rise=last",
         f"meas tran trefb when v(refb)={vdd / 2:g} rise=last",
         f"meas tran tsource when v(ref_source)={vdd / 2:g} rise=last",
         "let lag = trefb - tsource",
-        f"let cycles = ceil(({phase:.6e} + 1e-9 + lag + {lead:.6e} - tdiv) / {period:.9e})",
-        f"let first = tdiv + cycles * {period:.9e} - {lead:.6e}",
+        "let divperiod = 32 / held",
+        f"let cycles = ceil(({phase:.6e} + 1e-9 + lag + {lead:.6e} - tdiv) / divperiod)",
+        f"let first = tdiv + cycles * divperiod - {lead:.6e}",
         "let delay = first - lag - 25e-12",
         f"let release = delay - {period / 2:.9e}",
         "let released = release + 50e-12",
         f"alter @vrefs[pulse] = [ 0 {vdd} $&delay 50p 50p {high:g} {period:.9e} ]",
         f"alter @vrst[pwl] = [ {reset_points} $&release 0 $&released {vdd} ]",
         "print release",
-        "delete all",
-        "resume",
-        "wrdata loop_wave.txt v(div32) v(refb) i(vdd) v(ckp) v(ckn) v(dec0) v(dec1)"
-        + "".join(f" v(xtop.{node})" for node in PROBE_WAVES if node in run["top"]["probes"]),
+        *progress,
+        f"let units = {units}",
+        "wrdata loop_wave.txt v(div32) v(refb) i(vdd) v(dec0) v(dec1) v(clk_log) units"
+        + "".join(f" v(xtop.{node})" for node in PROBES),
         "quit",
         ".endc",
         ".end",
@@ -593,141 +664,204 @@ def loop_deck(run, presets):
     ])
 
 
-def preset_voltages(run):
-    voltages = dict(run.get("bias", {}))
-    if "vreg" in voltages:
-        voltages.update(tank_kick(run, voltages["vreg"]))
-    return voltages
+def initial_conditions(run):
+    """Bias voltages from the preset run, with the tank split around VREG."""
+    values = dict(run.get("bias", {}))
+    if "vreg" in values:
+        values.update({"outp": values["vreg"] + 0.2, "outn": values["vreg"] - 0.2})
+    if not values:
+        return ""
+    return ".ic " + " ".join(f"v(xtop.{node})={value:g}" for node, value in values.items())
 
 
-def serialiser_load(run):
-    """Clock pair of the serialiser's input latch and its wire, on a supply of its own."""
-    if not run["top"]["probes"]:
-        return []
-    return [
-        f"VSER vser 0 {run['vdd']}",
-        "XSERP vser ckp sertail 0 sg13_lv_nmos w=10u l=0.13u ng=4",
-        "XSERN vser ckn sertail 0 sg13_lv_nmos w=10u l=0.13u ng=4",
-        "ISER sertail 0 1m",
-        "CWIREP ckp 0 40f",
-        "CWIREN ckn 0 40f",
-    ]
-
-
-WAVES = ["div32", "refb", "supply", "ckp", "ckn", "dec0", "dec1"]
-PROBE_WAVES = ["vreg", "vk"]
+WAVES = ["div32", "refb", "supply", "dec0", "dec1", "clk_log", "units"] + PROBES
 
 
 def read_waves(folder):
-    """The loop run's waves, with the regulator and tail nodes where the top has them."""
-    path = Path(folder) / "loop_wave.txt"
-    try:
-        return measure.read_wrdata(path, WAVES + PROBE_WAVES)
-    except ValueError:
-        return measure.read_wrdata(path, WAVES)
+    return measure.read_wrdata(Path(folder) / "loop_wave.txt", WAVES)
 
 
 def edges(data, name, vdd):
     return measure.crossings(data["time"], data[name], vdd / 2, "rise")
 
 
+def printed(log, name):
+    """The single value that the control script printed under name."""
+    if re.search(r"(?i)meas\S*\s.*failed|error: measure|measurement .* failed", log):
+        raise BenchError("a measure of the loop run failed")
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise BenchError(f"the loop run printed {len(found)} values of {name}, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"the loop run printed {name} = {found[0]!r}") from None
+
+
 def read_release(path):
     """Release time that the loop run printed once it had moved REF into phase."""
-    log = Path(path).read_text(errors="replace")
-    if re.search(r"(?i)meas\S*\s.*failed|error: measure", log):
-        raise BenchError(f"a measure of the pause failed, so REF was not moved into phase (see {path})")
-    found = re.findall(r"(?m)^release\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise BenchError(f"the loop run printed no single release time (see {path})")
-    return float(found[0])
+    return printed(Path(path).read_text(errors="replace"), "release")
 
 
 def run_loop(run, presets):
-    simulate(run, "loop", loop_deck(run, presets), ["loop_wave.txt"])
-    release = read_release(run["dir"] / "loop.log")
-    data = read_waves(run["dir"])
-    trims, phase, _ = schedule(run)
+    before = cpu_seconds()
+    simulate(run, "loop", loop_deck(run, presets), ["loop_wave.txt"], progress=r"progress \d+ ns of \d+ ns")
+    cpu = cpu_seconds() - before
+    log = (run["dir"] / "loop.log").read_text(errors="replace")
+    release = printed(log, "release")
+    _, phase, stop = schedule(run)
     if not 0 < release - phase < 2e-9 + 2 / run["fref"]:
         raise BenchError(f"release at {release:g} s does not follow the pause at {phase:g} s")
-    found = re.findall(r"(?m)^word\s*=\s*(\S+)", (run["dir"] / "loop.log").read_text(errors="replace"))
-    if len(found) != TRIMS:
-        raise BenchError(f"the loop run printed {len(found)} trimmed words, not {TRIMS} (see loop.log)")
-    trimmed = int(round(float(found[-1])))
+    data = read_waves(run["dir"])
 
-    # Offsets in fine units. Before release the logic holds the integer part with no
-    # dither, so the word's fraction is expected below the target.
-    def offset(word, start, stop):
-        found = measure.frequency(data["time"], data["ckp"] - data["ckn"], 0.0, start, stop)
-        fraction = (word & ((1 << FRAC_BITS) - 1)) / (1 << FRAC_BITS)
-        return (found - 32 * run["fref"]) / (presets["fine_unit_mhz"] * 1e6) + fraction
+    target = 32 * run["fref"]
+    unit = presets["fine_unit_mhz"] * 1e6
+    fraction = (presets["word"] & ((1 << FRAC_BITS) - 1)) / (1 << FRAC_BITS)
+    # The preset run and the loop run must agree, so the preset's integer part
+    # lands where the fit put it
+    presets["preset_error_units"] = (printed(log, "preset") - target) / unit + fraction
+    presets["trimmed_units"] = printed(log, "trimmed")
+    presets["start_units"] = printed(log, "word") / (1 << FRAC_BITS)
+    presets["release_offset_units"] = (printed(log, "held") - target) / unit
+    presets["deck_speed_ns_per_cpu_s"] = stop * 1e9 / cpu if cpu > 0 else float("nan")
+    presets["loop_cpu_s"] = cpu
 
-    presets["preset_error_units"] = offset(presets["word"], trims[0] - 5.5e-9, trims[0])
-    presets["start_offset_units"] = offset(trimmed, phase - 5e-9, phase)
-    presets["trimmed_word"] = trimmed
+    check_release_offset(presets["release_offset_units"], run["frequency_sign"])
     return data, release
+
+
+def check_release_offset(offset, sign):
+    """The release offset must be at least LEAST_OFFSET units, with the corner's sign."""
+    if offset * sign < LEAST_OFFSET:
+        raise BenchError(f"the loop was released {offset:+.2f} fine units off, not at least "
+                         f"{LEAST_OFFSET} units with sign {sign:+d}")
 
 
 # ============================================================================
 # Stage c: lock measurement
 # ============================================================================
 
-def limit_cycle_period(error, shortest=4, longest=32):
-    """Lag of the strongest autocorrelation peak, in reference cycles."""
+def limit_cycle_period(error, shortest=2, longest=32):
+    """Shortest lag whose autocorrelation is within a tenth of the strongest, in REF cycles.
+
+    Every multiple of the limit cycle scores about as high as the cycle itself, so
+    the shortest of the near-equal peaks is taken.
+    """
     longest = min(longest, error.size // 2)
     centred = error - error.mean()
     if longest < shortest or not np.any(centred):
         raise BenchError("too few or constant phase errors for the limit-cycle period")
     lags = np.arange(shortest, longest + 1)
-    score = [np.dot(centred[:-lag], centred[lag:]) / (centred.size - lag) for lag in lags]
-    return int(lags[int(np.argmax(score))])
+    score = np.array([np.dot(centred[:-lag], centred[lag:]) / (centred.size - lag) for lag in lags])
+    return int(lags[np.nonzero(score >= 0.9 * score.max())[0][0]])
 
 
-def phase_track(vdd, data, release):
+def phase_track(vdd, period, data, release):
     """Phase error at each buffered REF edge after release, and its limit-cycle average."""
     ref = edges(data, "refb", vdd)
-    div = edges(data, "div32", vdd)
     ref = ref[ref > release]
-    error = measure.phase_error(ref, div)
+    if ref.size < 8:
+        raise BenchError(f"only {ref.size} REF edges after release")
+    ref, error, unpaired = measure.pair_edges(ref, edges(data, "div32", vdd), period,
+                                              release, data["time"][-1])
+    if ref.size < 8:
+        raise BenchError(f"only {ref.size} REF edges after release have a div32 edge beside them")
 
     # Average over one limit cycle, measured on the second half of the run
     tail = error[ref > 0.5 * (ref[0] + ref[-1])]
-    period = limit_cycle_period(tail)
-    averaged = measure.cycle_average(error, period)
-    times = ref[period - 1:]
+    cycle = limit_cycle_period(tail)
+    averaged = measure.cycle_average(error, cycle)
+    times = ref[cycle - 1:]
 
     # Deviation from the steady mean, so a static detector offset is not taken as unlocked
     offset = float(np.mean(averaged[times > times[-1] - HOLD]))
-    return {"ref": ref, "error": error, "tail": tail, "period": period,
-            "times": times, "averaged": averaged, "offset": offset}
+    return {"ref": ref, "error": error, "tail": tail, "period": cycle, "times": times,
+            "averaged": averaged, "offset": offset,
+            "slips": unpaired + measure.slips(error, period)}
 
 
-def lock_figures(run, data, release):
+def integral_levels(data, vdd, period, release):
+    """Integral word in units at each clk_log cycle whose decision pair was mixed.
+
+    Kp_hi adds or takes one unit when both decisions of a pair agree, so only
+    cycles after a mixed pair show the integral word alone. The dither unit's
+    share over the cycle stands for the word's fraction.
+    """
+    clock = edges(data, "clk_log", vdd)
+    clock = clock[(clock > release) & (clock + 2 * period < data["time"][-1])]
+    if clock.size < 4:
+        raise BenchError("too few clk_log edges after release for the integral word")
+    newer = np.interp(clock - 50e-12, data["time"], data["dec1"]) > vdd / 2
+    older = np.interp(clock - 50e-12, data["time"], data["dec0"]) > vdd / 2
+    # The thermometer settles well inside the first half of the cycle, and the
+    # dither unit takes each of its values for one REF period
+    count = (np.interp(clock + 0.5 * period, data["time"], data["units"])
+             + np.interp(clock + 1.5 * period, data["time"], data["units"])) / 2
+    mixed = newer != older
+    return clock[mixed], count[mixed]
+
+
+def lock_figures(run, presets, data, release):
     vdd = run["vdd"]
-    track = phase_track(vdd, data, release)
+    period = 1.0 / run["fref"]
+    track = phase_track(vdd, period, data, release)
     locked, settle, residual = measure.lock_state(track["times"], track["averaged"] - track["offset"],
                                                   TOLERANCE, HOLD)
+    end = data["time"][-1]
+    hold = track["times"] > track["times"][-1] - HOLD
 
     # DEC1 holds each REF cycle's decision from the falling edge after it
-    period = 1.0 / run["fref"]
     ref = track["ref"]
-    instants = ref[(ref > ref[-1] - HOLD) & (ref + 0.75 * period < data["time"][-1])] + 0.75 * period
+    instants = ref[(ref > ref[-1] - HOLD) & (ref + 0.75 * period < end)] + 0.75 * period
     up_share = measure.share_high(data["time"], data["dec1"], vdd / 2, instants)
-    locked = locked and UP_SHARE[0] <= up_share <= UP_SHARE[1]
+    drift = measure.drift_slope(track["times"][hold], track["averaged"][hold]) * HOLD
+    balance_offset = track["offset"] - presets["balance"]
+    record = end - release
+
+    # Integral path: the word must take back the release offset that the phase
+    # pause measured
+    clock, level = integral_levels(data, vdd, period, release)
+    late = clock > end - HOLD
+    held = float(np.mean(level[late])) if np.any(late) else float("nan")
+    wanted = -presets["release_offset_units"]
+    integral_move = (held - presets["start_units"]) / wanted
+
+    first_error = float(track["error"][0])
+    expected = presets["balance"] + run["phase_sign"] * PHASE_STEP
+    if track["ref"][0] > release + period or abs(first_error - expected) > PHASE_ACCURACY:
+        raise BenchError(f"the first REF edge after release landed {first_error * 1e12:.1f} ps, "
+                         f"not {expected * 1e12:.1f} +- {PHASE_ACCURACY * 1e12:.0f} ps")
+
+    checks = {
+        "settled and held":       locked,
+        "decisions mixed":        UP_SHARE[0] <= up_share <= UP_SHARE[1],
+        "no slip":                track["slips"] == 0,
+        "drift within tolerance": abs(drift) <= TOLERANCE,
+        "near the balance":       abs(balance_offset) <= BALANCE_BOUND,
+        "record long enough":     locked and record >= 2 * (settle - release) + HOLD,
+        "integral path acted":    np.isfinite(integral_move) and integral_move >= INTEGRAL_SHARE,
+    }
+    for name, passed in checks.items():
+        print(f"lock check {name}: {'met' if passed else 'missed'}", file=sys.stderr)
 
     figures = {
-        "locked": int(locked),
+        "locked": int(all(checks.values())),
         "up_share": up_share,
         "settle_ns": (settle - release) * 1e9,
         "residual_ps": residual * 1e12,
+        "hold_drift_ps": drift * 1e12,
+        "balance_offset_ps": balance_offset * 1e12,
+        "slips": track["slips"],
+        "integral_move": integral_move,
+        "record_ns": record * 1e9,
         "offset_ps": track["offset"] * 1e12,
-        "start_error_ps": float(track["error"][0]) * 1e12,
+        "start_error_ps": first_error * 1e12,
         "limit_cycle_pp_ps": float(np.ptp(track["tail"])) * 1e12,
         "limit_cycle_refs": track["period"],
     }
     # Power over the locked stretch, or over the last hold window when unlocked
-    start = settle if locked else data["time"][-1] - HOLD
-    figures["power_mw"] = 1e3 * measure.supply_power(
-        data["time"], -data["supply"], vdd, start, data["time"][-1])
+    begin = settle if locked else end - HOLD
+    figures["power_mw"] = 1e3 * measure.supply_power(data["time"], -data["supply"], vdd, begin, end)
     return figures
 
 
@@ -736,11 +870,12 @@ def lock_figures(run, data, release):
 # ============================================================================
 
 def main():
+    started = cpu_seconds()
     try:
         run = settings()
         presets = find_presets(run)
         data, release = run_loop(run, presets)
-        figures = lock_figures(run, data, release)
+        figures = lock_figures(run, presets, data, release)
     except (BenchError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -752,9 +887,13 @@ def main():
         "f_code0_ghz": presets["f_code0_ghz"],
         "fine_unit_mhz": presets["fine_unit_mhz"],
         "detector_balance_ps": presets["balance"] * 1e12,
-        "trimmed_word": presets["trimmed_word"],
-        "preset_error_units": presets["preset_error_units"],
-        "start_offset_units": abs(presets["start_offset_units"]),
+        "trimmed_units": presets["trimmed_units"],
+        "start_units": presets["start_units"],
+        "release_offset_units": presets["release_offset_units"],
+        "start_offset_units": abs(presets["preset_error_units"]),
+        "deck_speed_ns_per_cpu_s": presets["deck_speed_ns_per_cpu_s"],
+        "loop_cpu_s": presets["loop_cpu_s"],
+        "cpu_s": cpu_seconds() - started,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

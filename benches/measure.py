@@ -170,15 +170,52 @@ def swing_pp(t, v, start=None, stop=None):
 # Phase and lock
 # ============================================================================
 
-def phase_error(ref_edges, div_edges):
-    """div edge minus ref edge for every ref edge, nearest div edge paired."""
+def pair_edges(ref_edges, div_edges, period, start, end):
+    """Pair each ref edge with the div edge within half a period of it.
+
+    A ref edge with no such partner is dropped when the partner could lie outside
+    the record [start, end], and counted as unpaired when it lies inside. Returns
+    the kept ref edges, their div-minus-ref errors and the unpaired count.
+    """
     ref = _times(ref_edges, "ref_edges", 1)
     div = _times(div_edges, "div_edges", 1)
+    period = _scalar(period, "period")
+    start = _scalar(start, "start")
+    end = _scalar(end, "end")
+    if period <= 0 or end <= start:
+        raise ValueError("period must be positive and the record must not be empty")
+    if ref[0] < start or ref[-1] > end:
+        raise ValueError("a ref edge lies outside the record")
 
+    half = period / 2
     right = np.clip(np.searchsorted(div, ref), 0, div.size - 1)
     left = np.clip(right - 1, 0, div.size - 1)
     nearer = np.where(np.abs(div[left] - ref) <= np.abs(div[right] - ref), left, right)
-    return div[nearer] - ref
+    error = div[nearer] - ref
+    paired = np.abs(error) <= half
+    inside = (ref - half >= start) & (ref + half <= end)
+    unpaired = int(np.count_nonzero(~paired & inside))
+    return ref[paired], error[paired], unpaired
+
+
+def slips(error, period):
+    """Steps of more than half a period between successive paired errors."""
+    error = _series(error, "error", 1)
+    period = _scalar(period, "period")
+    if period <= 0:
+        raise ValueError("period must be positive")
+    return int(np.count_nonzero(np.abs(np.diff(error)) > period / 2))
+
+
+def drift_slope(times, values):
+    """Least-squares slope of values against times."""
+    times = _times(times, "times", 2)
+    values = _series(values, "values", 2)
+    if times.size != values.size:
+        raise ValueError(f"times has {times.size} entries but values has {values.size}")
+    if times[-1] == times[0]:
+        raise ValueError("times span no time")
+    return float(np.polyfit(times - times[0], values, 1)[0])
 
 
 def cycle_average(values, n):

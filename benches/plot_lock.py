@@ -23,13 +23,14 @@ def main():
     parser.add_argument("folder", help="run folder holding loop_wave.txt and loop.log")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--title", default="Whole transistor loop at tt, high gear, 20 ps start error")
+    parser.add_argument("--fref", type=float, default=250e6)
+    parser.add_argument("--title", default="Whole transistor loop at tt, high gear, released off in phase and frequency")
     args = parser.parse_args()
 
     folder = Path(args.folder)
     release = loop.read_release(folder / "loop.log")
     data = loop.read_waves(folder)
-    track = loop.phase_track(args.vdd, data, release)
+    track = loop.phase_track(args.vdd, 1 / args.fref, data, release)
 
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axis.plot((track["ref"] - release) * 1e9, track["error"] * 1e12, ".", ms=3, color="0.6",

@@ -9,7 +9,11 @@ module loop_filter #(
   // Ki is 2^-KI_HI_SHIFT fine units a decision in high gear, 2^-KI_LO_SHIFT in low gear
   parameter int KI_HI_SHIFT  = 5,
   parameter int KI_LO_SHIFT  = 9,
-  parameter int STAGE_CYCLES = 32
+  parameter int STAGE_CYCLES = 32,
+  // 1 loads preset_word on a clk edge while rst_n is low. The kit has no flop with an
+  // asynchronous load, so the synthesised top takes 1. The cosim top keeps 0, because
+  // clk_log stops while the chip reset is held.
+  parameter bit SYNC_PRESET  = 1'b0
 ) (
   input  logic                          clk,
   input  logic                          rst_n,
@@ -63,24 +67,35 @@ module loop_filter #(
       stage       <= '0;
       stage_count <= '0;
     end else if (stage != 3'(LAST_STAGE)) begin
-      stage_count <= stage_count + 6'd1;
-      if (stage_count == 6'(STAGE_CYCLES - 1))
-        stage <= stage + 3'd1;
+      if (stage_count == 6'(STAGE_CYCLES - 1)) begin
+        stage       <= stage + 3'd1;
+        stage_count <= '0;
+      end else begin
+        stage_count <= stage_count + 6'd1;
+      end
     end
   end
 
   assign high = (stage == 3'd0);
 
   // Integral word
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      word <= (preset_word > WORD_MAX) ? WORD_MAX : preset_word;
-    else if (next_word < 0)
-      word <= '0;
-    else if (next_word > $signed({2'b00, WORD_MAX}))
-      word <= WORD_MAX;
-    else
-      word <= next_word[WIDTH-1:0];
+  logic [WIDTH-1:0] preset_held;
+  logic [WIDTH-1:0] word_next;
+
+  assign preset_held = (preset_word > WORD_MAX) ? WORD_MAX : preset_word;
+  assign word_next   = (next_word < 0) ? '0
+                     : (next_word > $signed({2'b00, WORD_MAX})) ? WORD_MAX
+                     : next_word[WIDTH-1:0];
+
+  if (SYNC_PRESET) begin : sync_preset
+    always_ff @(posedge clk)
+      word <= rst_n ? word_next : preset_held;
+  end else begin : async_preset
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n)
+        word <= preset_held;
+      else
+        word <= word_next;
   end
 
   // Proportional action

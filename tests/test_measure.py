@@ -164,29 +164,8 @@ def test_edge_measures_reject_short_or_bad_input():
 
 
 # ============================================================================
-# phase_error, cycle_average, lock_state
+# cycle_average, lock_state
 # ============================================================================
-
-def test_phase_error_sign():
-    period = 4e-9
-    ref = np.arange(10) * period + 1e-9
-    late = measure.phase_error(ref, ref + 20e-12)
-    early = measure.phase_error(ref, ref - 20e-12)
-    assert late == pytest.approx(np.full(10, 20e-12))
-    assert early == pytest.approx(np.full(10, -20e-12))
-
-
-def test_phase_error_pairs_nearest_edge():
-    ref = np.array([0.0, 4.0, 8.0, 12.0])
-    div = np.array([-1.5, 1.0, 3.0, 7.5, 13.0])
-    assert measure.phase_error(ref, div) == pytest.approx([1.0, -1.0, -0.5, 1.0])
-
-
-def test_phase_error_rejects_bad_input():
-    for ref, div in (([], [1.0]), ([1.0], []), ([2.0, 1.0], [1.0]), ([1.0], [math.nan])):
-        with pytest.raises(ValueError):
-            measure.phase_error(ref, div)
-
 
 def test_cycle_average():
     assert measure.cycle_average([1, 2, 3, 4, 5], 2) == pytest.approx([1.5, 2.5, 3.5, 4.5])
