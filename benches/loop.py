@@ -83,7 +83,7 @@ LEVELS   = sorted((ROOT / "spice").glob("*.spice"))
 PORTS = (["VDD", "VSS", "EN", "REF", "RST_B"]
          + [f"BN{bit}" for bit in range(COARSE_BITS)]
          + [f"TN{unit}" for unit in range(THERM_UNITS)]
-         + ["DTH0", "DTH1", "CLK_LOG", "DEC0", "DEC1", "CKP", "CKN", "DIV32", "REFB"])
+         + ["DTH0", "DTH1", "CLK_LOG", "DEC0", "DEC1", "CKP", "CKN", "DIV32", "REFB", "GATE", "DIV64"])
 
 # Blocks that load or feed the tank, kept in the preset run
 PRESET_BLOCKS = ("xbias", "xldo", "xosc", "xdrv", "xdither", "xdiv2", "xconv", "xdiv16", "xbuf")
@@ -321,7 +321,11 @@ def oscillator_deck(run):
     vdd = run["vdd"]
     states = oscillator_states()
     circuit = [f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VREF ref 0 0", "VRST rst_b 0 0",
-               top_instance("pistil_presets"), *serialiser_load(vdd)]
+               "VCLK clk_log 0 0", "VGATE gate 0 0", top_instance("pistil_presets"),
+               *serialiser_load(vdd)]
+    # ports that the cut-down top leaves undriven
+    circuit += [f"RFLOAT{index} {node} 0 1meg"
+                for index, node in enumerate(("dec0", "dec1", "refb", "div64"))]
     for bit in range(COARSE_BITS):
         levels = [1 - ((code >> bit) & 1) for _, code, _ in states]
         circuit.append(stepped_source(f"VB{bit}", f"bn{bit}", levels, vdd))
@@ -437,7 +441,7 @@ def detector_deck(run):
     """The detector alone, with the divider edge stepped past REF one cycle at a time.
 
     DIV and DIVB come from a TSPC halver like the last stage of the divider, with
-    the div64 stage as its load. Its clock has two rising edges a REF cycle, and QB
+    the window gate and the div64 stage as its load. Its clock has two rising edges a REF cycle, and QB
     starts high, so DIV rises on the edge placed near REF.
     """
     vdd = run["vdd"]
@@ -465,7 +469,8 @@ def detector_deck(run):
         "XCKB stepb step vdd 0 sg13g2_inv_1",
         "XCK ck stepb vdd 0 sg13g2_inv_1",
         "XLAST ck div divb vdd 0 div_tspc2",
-        "XLOAD div div64 div64b vdd 0 div_tspc2",
+        "XGATE gated div vdd vdd 0 sg13g2_and2_1",
+        "XLOAD gated div64 div64b vdd 0 div_tspc2",
         f".ic v(divb)={vdd:g}",
         *xspice_parts(vdd),
         ".save v(refb) v(div) v(up)",
@@ -613,6 +618,8 @@ def loop_deck(run, presets):
         # The first 10 ps with rst_n high give the logic a falling reset edge, so the
         # presets load at once rather than at the first clk_log edge.
         f"VRST rst_b 0 PWL(0 {vdd} 10p {vdd} 20p 0 1 0)",
+        # the band-search window stays open, so div64 loads div32 as in a count
+        f"VGATE gate 0 {vdd}",
         *word_sources,
         *coarse_sources,
         top_instance(),

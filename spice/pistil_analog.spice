@@ -4,14 +4,14 @@
 
 .subckt pistil_analog VDD VSS EN REF RST_B BN0 BN1 BN2 BN3 BN4 BN5
 + TN0 TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9 TN10 TN11 TN12 TN13 TN14 TN15 TN16 TN17 TN18 TN19 TN20 TN21 TN22 TN23 TN24 TN25 TN26 TN27 TN28 TN29
-+ DTH0 DTH1 CLK_LOG DEC0 DEC1 CKP CKN DIV32 REFB
++ DTH0 DTH1 CLK_LOG DEC0 DEC1 CKP CKN DIV32 REFB GATE DIV64
 
 * ---- Bias and regulator -----------------------------------------------------
-xbias  VDD EN VREF IB0 IB1 VSS bias_beta
-xldo   VDD VREF EN VREG VSS ldo
+xbias  VDD EN VREF IB0 IB1 IB2 IB3 VSS bias_beta
+xldo   VDD VREF EN IB2 VREG VSS ldo
 
 * ---- Oscillator ---------------------------------------------------------------
-xosc   VREG OUTP OUTN VK B0 B1 B2 B3 B4 B5
+xosc   VREG OUTP OUTN VK IB3 B0 B1 B2 B3 B4 B5
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30
 + UP VDD VSS osc
 
@@ -61,7 +61,10 @@ xdither D30 DTH1 DTH0 CLK_LOG VDD VSS sg13g2_mux2_1
 xdiv2   OUTP OUTN DIVP DIVN IB0 VDD VSS div_cml2
 xconv   DIVP DIVN CK4G VDD VSS cml2cmos
 xdiv16  CK4G DIV32 DIV32B VDD VSS div_tspc16
-xdiv64  DIV32 DIV64 DIV64B VDD VSS div_tspc2
+* Band-search window: div32 reaches the count stage only while GATE is high,
+* so the count is static once the logic closes the window.
+xgate   DIV32G DIV32 GATE VDD VSS sg13g2_and2_1
+xdiv64  DIV32G DIV64 DIV64B VDD VSS div_tspc2
 
 * ---- Detector, logic clock and deserialiser --------------------------------------
 xbbpd   REF DIV32 DIV32B RST_B UP CLK_LOG DEC0 DEC1 REFB VDD VSS bbpd
