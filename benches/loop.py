@@ -89,6 +89,7 @@ PORTS = (["VDD", "VSS", "EN", "REF", "RST_B"]
 PRESET_BLOCKS = ("xbias", "xldo", "xosc", "xdrv", "xdither", "xdiv2", "xconv", "xdiv16", "xbuf")
 
 PROBES = ["vreg", "vk"]
+RESISTORS = ("rppd", "rhigh", "rsil")
 
 CORNERS = {
     "tt":   {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.20, "temp": 27,  "fref": 250e6},
@@ -155,6 +156,7 @@ def settings(argv=None, environ=None):
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set (use --corner outside signoff)")
 
+    run["slow_nodes"] = slow_nodes(run)
     if run["corner"] not in START_SIGNS:
         raise BenchError(f"no start signs for corner {run['corner']!r}")
     run["phase_sign"], run["frequency_sign"] = START_SIGNS[run["corner"]]
@@ -197,6 +199,43 @@ def preset_top():
     if not any(line.split()[0].lower() == "xosc" for line in kept):
         raise BenchError(f"{TOP} has no xosc instance")
     return "\n".join([f".subckt pistil_presets {ports.strip()}", *kept, ".ends pistil_presets"])
+
+
+def internal_nodes(netlist, cell):
+    """Nets inside one subcircuit of a netlist file that are not its ports."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)$(.*?)^\.ends", text)
+    if not match:
+        raise BenchError(f"{netlist} holds no {cell} subcircuit")
+    ports = {port.lower() for port in match.group(1).split() if "=" not in port}
+    nets = set()
+    for line in match.group(2).splitlines():
+        fields = [field.lower() for field in line.split() if "=" not in field]
+        if not fields or fields[0][0] in "*.":
+            continue
+        kind = fields[0][0]
+        # A net between kit resistors alone holds no charge, and an .ic on it
+        # stops ngspice with "out of memory", so only nets that touch another
+        # device are taken.
+        if kind == "x" and fields[-1] not in RESISTORS:
+            nets.update(fields[1:-1])
+        elif kind in "cl":
+            nets.update(fields[1:3])
+    return sorted(net for net in nets if net not in ports | {"0"})
+
+
+def slow_nodes(run):
+    """Nets of the bias, the regulator and the oscillator core, named from the top.
+
+    These hold the long time constants (the reference filter, the regulator's
+    capacitors, the amplitude hold and its trim), so the loop run takes them from
+    the preset run rather than waiting tens of nanoseconds for them to settle.
+    """
+    netlist = ROOT / "build" / "netlist"
+    nodes = [f"xbias.{net}" for net in internal_nodes(netlist / "bias_beta.spice", "bias_beta")]
+    nodes += [f"xldo.{net}" for net in internal_nodes(netlist / "ldo.spice", "ldo")]
+    nodes += [f"xosc.xcore.{net}" for net in internal_nodes(netlist / "osc_core.spice", "osc_core")]
+    return nodes + ["vref", "vreg", "vk"]
 
 
 def xspice_parts(vdd):
@@ -338,7 +377,7 @@ def oscillator_deck(run):
     kick = {"outp": 0.75 * vdd + 0.2, "outn": 0.75 * vdd - 0.2}
     circuit.append(".ic " + " ".join(f"v(xtop.{node})={value:g}" for node, value in kick.items()))
 
-    saved = ["v(ckp)", "v(ckn)"] + [f"v(xtop.{node})" for node in PROBES]
+    saved = ["v(ckp)", "v(ckn)"] + [f"v(xtop.{node})" for node in run["slow_nodes"]]
     return "\n".join([
         "* pistil oscillator presets",
         includes(run, top=False),
@@ -368,14 +407,14 @@ def find_presets(run):
         for job in [pool.submit(simulate, run, *job) for job in jobs]:
             job.result()
 
-    data = measure.read_wrdata(run["dir"] / "osc_states.txt", ["ckp", "ckn", *PROBES])
+    data = measure.read_wrdata(run["dir"] / "osc_states.txt", ["ckp", "ckn", *run["slow_nodes"]])
     differential = data["ckp"] - data["ckn"]
 
     freq, voltages = {}, {}
     for (name, code, _), end in zip(oscillator_states(), state_ends()):
         freq[name] = measure.frequency(data["time"], differential, 0.0, end - OSC_WINDOW, end)
         tail = (data["time"] > end - OSC_WINDOW) & (data["time"] <= end)
-        voltages[code] = {node: float(np.mean(data[node][tail])) for node in PROBES}
+        voltages[code] = {node: float(np.mean(data[node][tail])) for node in run["slow_nodes"]}
 
     try:
         presets = fit_presets(freq, run["fref"])
