@@ -177,16 +177,17 @@ def includes(run, top=True):
     return "\n".join(lines)
 
 
-def top_instance(subckt="pistil_analog"):
+def top_instance(subckt):
     nodes = " ".join(port.lower() if port != "VSS" else "0" for port in PORTS)
-    return f"XTOP {nodes} {subckt}"
+    return f"XTOP {nodes} tankp tankn {subckt}"
 
 
-def preset_top():
-    """The analog top cut down to PRESET_BLOCKS, under the same ports.
+def top_copy(name, blocks=None):
+    """The analog top under another name, with the tank brought out as two more ports.
 
-    It is taken from the top's own netlist, so the preset run loads the tank
-    exactly as the loop run does. The detector and the div64 stage are left out.
+    It is taken from the top's own netlist, so every deck loads the tank exactly as
+    the loop run does. With blocks given, only instances whose names start with
+    one of them are kept.
     """
     text = TOP.read_text()
     match = re.search(r"(?ims)^\.subckt\s+pistil_analog\b(.*?)^\.ends", text)
@@ -195,10 +196,21 @@ def preset_top():
     lines = re.sub(r"\n\+", " ", match.group(1)).splitlines()
     ports, body = lines[0], lines[1:]
     kept = [line for line in body
-            if line.split() and line.split()[0].lower().startswith(PRESET_BLOCKS)]
+            if line.split() and not line.lstrip().startswith("*")
+            and (blocks is None or line.split()[0].lower().startswith(blocks))]
     if not any(line.split()[0].lower() == "xosc" for line in kept):
         raise BenchError(f"{TOP} has no xosc instance")
-    return "\n".join([f".subckt pistil_presets {ports.strip()}", *kept, ".ends pistil_presets"])
+    return "\n".join([f".subckt {name} {ports.strip()} OUTP OUTN", *kept, f".ends {name}"])
+
+
+def tank_kick():
+    """A 100 fC differential charge on the tank a little after the start.
+
+    An initial condition across the tank would set a DC current of about 180 mA
+    in the coil's 1.1 ohm halves at the operating point, and that current rings
+    the tank far past its swing and pumps charge into VREG.
+    """
+    return "IKICK tankp tankn PULSE(0 2m 100p 10p 10p 50p 1)"
 
 
 def internal_nodes(netlist, cell):
@@ -360,7 +372,7 @@ def oscillator_deck(run):
     vdd = run["vdd"]
     states = oscillator_states()
     circuit = [f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VREF ref 0 0", "VRST rst_b 0 0",
-               "VCLK clk_log 0 0", "VGATE gate 0 0", top_instance("pistil_presets"),
+               "VCLK clk_log 0 0", "VGATE gate 0 0", top_instance("pistil_presets"), tank_kick(),
                *serialiser_load(vdd)]
     # ports that the cut-down top leaves undriven
     circuit += [f"RFLOAT{index} {node} 0 1meg"
@@ -374,14 +386,12 @@ def oscillator_deck(run):
     for name in ("dth0", "dth1"):
         levels = [int(units > THERM_UNITS) for _, _, units in states]
         circuit.append(stepped_source(f"V{name.upper()}", name, levels, vdd))
-    kick = {"outp": 0.75 * vdd + 0.2, "outn": 0.75 * vdd - 0.2}
-    circuit.append(".ic " + " ".join(f"v(xtop.{node})={value:g}" for node, value in kick.items()))
 
     saved = ["v(ckp)", "v(ckn)"] + [f"v(xtop.{node})" for node in run["slow_nodes"]]
     return "\n".join([
         "* pistil oscillator presets",
         includes(run, top=False),
-        preset_top(),
+        top_copy("pistil_presets", PRESET_BLOCKS),
         "",
         ".option klu",
         *circuit,
@@ -646,6 +656,7 @@ def loop_deck(run, presets):
     return "\n".join([
         "* pistil closed loop from presets",
         includes(run),
+        top_copy("pistil_loop"),
         "",
         # KLU takes about 15 % off this deck's run time, and no noise analysis runs here
         ".option klu",
@@ -661,7 +672,8 @@ def loop_deck(run, presets):
         f"VGATE gate 0 {vdd}",
         *word_sources,
         *coarse_sources,
-        top_instance(),
+        top_instance("pistil_loop"),
+        tank_kick(),
         *serialiser_load(vdd),
         initial_conditions(run),
         "",
@@ -711,10 +723,8 @@ def loop_deck(run, presets):
 
 
 def initial_conditions(run):
-    """Bias voltages from the preset run, with the tank split around VREG."""
+    """Slow nets at the values that the preset run's nearest state held."""
     values = dict(run.get("bias", {}))
-    if "vreg" in values:
-        values.update({"outp": values["vreg"] + 0.2, "outn": values["vreg"] - 0.2})
     if not values:
         return ""
     return ".ic " + " ".join(f"v(xtop.{node})={value:g}" for node, value in values.items())
@@ -763,8 +773,8 @@ def run_loop(run, presets):
     target = 32 * run["fref"]
     unit = presets["fine_unit_mhz"] * 1e6
     fraction = (presets["word"] & ((1 << FRAC_BITS) - 1)) / (1 << FRAC_BITS)
-    # The preset run and the loop run must agree, so the preset's integer part
-    # lands where the fit put it
+    # How far the fit missed, before the trim, and how far the trimmed word's
+    # frequency lands from its aim, which is start_offset_units
     presets["preset_error_units"] = (printed(log, "preset") - target) / unit + fraction
     presets["trimmed_units"] = printed(log, "trimmed")
     presets["start_units"] = printed(log, "word") / (1 << FRAC_BITS)
@@ -936,7 +946,9 @@ def main():
         "trimmed_units": presets["trimmed_units"],
         "start_units": presets["start_units"],
         "release_offset_units": presets["release_offset_units"],
-        "start_offset_units": abs(presets["preset_error_units"]),
+        "preset_error_units": presets["preset_error_units"],
+        "start_offset_units": abs(presets["release_offset_units"]
+                                  - (presets["start_units"] - presets["trimmed_units"])),
         "deck_speed_ns_per_cpu_s": presets["deck_speed_ns_per_cpu_s"],
         "loop_cpu_s": presets["loop_cpu_s"],
         "cpu_s": cpu_seconds() - started,

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+# ============================================================================
+# crossings.py  short benches at the range crossings
+# ============================================================================
+
+import argparse
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CONFIG = "benches/crossings.toml"
+CORES  = 2
+OUT    = ROOT / "build" / "crossings"
+
+_PAIR  = re.compile(r"([A-Za-z_]\w*)=(\S.*)")
+_SPLIT = re.compile(r",\s+(?=[A-Za-z_]\w*=)")
+
+
+# ============================================================================
+# Configuration
+# ============================================================================
+
+def crossing_corners(text):
+    """The corners that the crossings configuration adds, in its order."""
+    corners = tomllib.loads(text).get("corner", [])
+    if not corners:
+        raise ValueError("the crossings configuration defines no corner")
+    for corner in corners:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise ValueError(f"a crossing corner has no {key}")
+    return corners
+
+
+# ============================================================================
+# Reading signoff sim
+# ============================================================================
+
+def parse_output(text, bench, corners):
+    """Figures or failure text for each corner, and the row lines, from signoff sim.
+
+    A corner line reads "BENCH CORNER: name=value, name=value", or "BENCH CORNER:
+    message" when the runs failed. Every corner must have exactly one line.
+    """
+    results, rows = {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("row "):
+            rows.append(line[4:])
+            continue
+        head, colon, rest = line.partition(": ")
+        words = head.split()
+        if not colon or len(words) != 2 or words[0] != bench or words[1] not in corners:
+            continue
+        if words[1] in results:
+            raise ValueError(f"{bench} at {words[1]} is reported twice")
+        pairs = [_PAIR.fullmatch(piece) for piece in _SPLIT.split(rest.strip())]
+        if all(pairs):
+            results[words[1]] = {pair[1]: pair[2] for pair in pairs}
+        else:
+            results[words[1]] = rest.strip()
+    missing = [corner for corner in corners if corner not in results]
+    if missing:
+        raise ValueError(f"{bench} printed nothing at {', '.join(missing)}")
+    return results, rows
+
+
+# ============================================================================
+# Report
+# ============================================================================
+
+def corner_section(corners):
+    lines = ["## 1 Corners", "",
+             "Each crossing is listed below. Passives not named are typical, and each crossing",
+             "keeps the reference frequency of the locked corner with the same process.", "",
+             "| corner | process | supply (V) | temperature (C) | passives | fref (MHz) |",
+             "|---|---|---|---|---|---|"]
+    for corner in corners:
+        passives = corner.get("cap", "typical")
+        fref = corner.get("params", {}).get("fref")
+        fref = f"{fref / 1e6:g}" if fref else "not set"
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} "
+                     f"| {passives} | {fref} |")
+    return "\n".join(lines) + "\n"
+
+
+def bench_section(number, bench, names, outcome):
+    lines = [f"## {number} {bench}", ""]
+    if isinstance(outcome, str):
+        return "\n".join(lines + [f"Bench `{bench}` gave no result: {outcome}", ""])
+    results, rows, cpu_s = outcome
+    figures = []
+    for value in results.values():
+        if isinstance(value, dict):
+            figures += [name for name in value if name not in figures]
+    lines += [f"The figures that bench `{bench}` printed at each crossing are listed below.", "",
+              "| figure | " + " | ".join(names) + " |",
+              "|---|" + "---|" * len(names)]
+    for figure in figures:
+        cells = [results[name].get(figure, "not printed") if isinstance(results[name], dict) else "failed"
+                 for name in names]
+        lines.append(f"| {figure} | " + " | ".join(cells) + " |")
+    lines.append("")
+    for name in names:
+        if not isinstance(results[name], dict):
+            lines += [f"At {name} the runs failed: {results[name]}", ""]
+    if rows:
+        lines += ["The rows were judged as follows.", ""] + [f"- {row}" for row in rows] + [""]
+    lines += [f"The runs took {cpu_s:.0f} CPU seconds.", ""]
+    return "\n".join(lines)
+
+
+def report(corners, outcomes):
+    names = [corner["name"] for corner in corners]
+    parts = ["# Range crossings", "",
+             "<!-- Generated by benches/crossings.py (make crossings). Do not edit. -->", "",
+             "The short benches below ran once at each range crossing with `signoff sim` on",
+             "`benches/crossings.toml`, without mismatch samples. That configuration includes",
+             "`signoff/pistil.toml`, so every bench and row is the one that CI runs.", "",
+             corner_section(corners)]
+    for number, (bench, outcome) in enumerate(outcomes.items(), start=2):
+        parts.append(bench_section(number, bench, names, outcome))
+    return "\n".join(parts)
+
+
+# ============================================================================
+# Runs
+# ============================================================================
+
+def run_bench(bench, names, out):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(names), "--samples", "0",
+               "-j", str(CORES), "--out", str(out / bench)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = result.stdout + result.stderr
+    (out / f"{bench}.log").write_text(text)
+    # signoff sim exits 1 while a row is open, which is a result here
+    if result.returncode not in (0, 1):
+        raise RuntimeError(f"signoff sim exited {result.returncode}, see {out / bench}.log")
+    return text, cpu_s
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run short benches at the range crossings")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--report", type=Path)
+    args = parser.parse_args(argv)
+    out = args.out.resolve()
+    report_path = args.report or out / "crossings.md"
+    corners = crossing_corners((ROOT / CONFIG).read_text())
+    names = [corner["name"] for corner in corners]
+    out.mkdir(parents=True, exist_ok=True)
+
+    outcomes = {}
+    for index, bench in enumerate(args.benches):
+        start = time.monotonic()
+        print(f"crossings: {bench}, bench {index + 1} of {len(args.benches)}", file=sys.stderr, flush=True)
+        try:
+            text, cpu_s = run_bench(bench, names, out)
+            results, rows = parse_output(text, bench, names)
+        except (RuntimeError, ValueError) as error:
+            print(f"crossings: {bench}: {error}", file=sys.stderr)
+            outcomes[bench] = str(error)
+            continue
+        outcomes[bench] = (results, rows, cpu_s)
+        print(f"crossings: {bench} took {time.monotonic() - start:.0f} s and {cpu_s:.0f} CPU s",
+              file=sys.stderr, flush=True)
+
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(report(corners, outcomes))
+    print(f"crossings: wrote {report_path}", file=sys.stderr)
+    failed = [bench for bench, outcome in outcomes.items()
+              if isinstance(outcome, str) or any(isinstance(value, str) for value in outcome[0].values())]
+    if failed:
+        print(f"crossings: runs failed in {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
