@@ -45,3 +45,24 @@ C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=R2 w=6u l=2u model=rppd body=VSS spicep
 T {as R1} 560 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 170 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 500 230 0 0 {name=l20 lab=OUTN}
+T {Wire estimates} 0 320 0 0 0.3 0.3 {}
+C {capa.sym} 100 400 0 0 {name=C1 m=1 value=2f}
+T {tank branch to the input pair} 160 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 370 0 0 {name=lC1a lab=INP}
+C {lab_pin.sym} 100 430 0 0 {name=lC1b lab=VSS}
+C {capa.sym} 500 400 0 0 {name=C2 m=1 value=2f}
+T {as C1} 560 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 370 0 0 {name=lC2a lab=INN}
+C {lab_pin.sym} 500 430 0 0 {name=lC2b lab=VSS}
+C {capa.sym} 900 400 0 0 {name=C3 m=1 value=5f}
+T {output run to the cell edge} 960 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 370 0 0 {name=lC3a lab=OUTP}
+C {lab_pin.sym} 900 430 0 0 {name=lC3b lab=VSS}
+C {capa.sym} 1300 400 0 0 {name=C4 m=1 value=5f}
+T {as C3} 1360 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 370 0 0 {name=lC4a lab=OUTN}
+C {lab_pin.sym} 1300 430 0 0 {name=lC4b lab=VSS}
+C {capa.sym} 100 600 0 0 {name=C5 m=1 value=3f}
+T {tail strap under the pair} 160 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 570 0 0 {name=lC5a lab=TAIL}
+C {lab_pin.sym} 100 630 0 0 {name=lC5b lab=VSS}

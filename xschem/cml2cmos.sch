@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cml2cmos.sch  AC-coupled CML to CMOS converter} 0 -400 0 0 0.4 0.4 {}
+T {cml2cmos.sch  CML to CMOS converter with a gain stage} 0 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=INN}
 C {opin.sym} -300 -240 0 0 {name=p3 lab=OUT}
@@ -12,13 +12,13 @@ C {iopin.sym} -300 -210 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=VSS}
 T {Junction areas come from w and ng in the kit model, so ng is set as drawn} 0 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-T {about 55 fF, ten times the gate it drives} 160 -20 0 0 0.2 0.2 {}
+T {about 55 fF, three quarters of the gain stage swing reaches GATEP} 160 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=GATEP}
-C {lab_pin.sym} 100 30 0 0 {name=l2 lab=INP}
+C {lab_pin.sym} 100 30 0 0 {name=l2 lab=GAINP}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 T {as C1} 560 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 0 {name=l3 lab=GATEN}
-C {lab_pin.sym} 500 30 0 0 {name=l4 lab=INN}
+C {lab_pin.sym} 500 30 0 0 {name=l4 lab=GAINN}
 C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=R1 w=0.5u l=10u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {30 kohm self-bias, corner well below 4 GHz} 960 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 0 {name=l5 lab=GATEP}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 480 200 0 0 {name=l14 lab=GATEP}
 C {lab_pin.sym} 520 230 0 0 {name=l15 lab=FIRSTP}
 C {lab_pin.sym} 520 200 0 0 {name=l16 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M3 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {INN side copies the INP side so the divider sees equal loads} 960 180 0 0 0.2 0.2 {}
+T {GATEN side copies the GATEP side so the gain stage sees equal loads} 960 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 170 0 0 {name=l17 lab=FIRSTN}
 C {lab_pin.sym} 880 200 0 0 {name=l18 lab=GATEN}
 C {lab_pin.sym} 920 230 0 0 {name=l19 lab=VSS}
@@ -79,3 +79,44 @@ C {capa.sym} 100 600 0 0 {name=C3 m=1 value=3f}
 T {wire estimate} 160 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 570 0 0 {name=l41 lab=OUT}
 C {lab_pin.sym} 100 630 0 0 {name=l42 lab=VSS}
+T {Gain stage} 0 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -560 0 0 {name=MG1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide for low Vgs, so the tail node and current hold up under the 0.87 V input common mode at ss} 160 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -590 0 0 {name=lMG1d lab=GAINN}
+C {lab_pin.sym} 80 -560 0 0 {name=lMG1g lab=INP}
+C {lab_pin.sym} 120 -530 0 0 {name=lMG1s lab=GTAIL}
+C {lab_pin.sym} 120 -560 0 0 {name=lMG1b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -560 0 0 {name=MG2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MG1} 560 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -590 0 0 {name=lMG2d lab=GAINP}
+C {lab_pin.sym} 480 -560 0 0 {name=lMG2g lab=INN}
+C {lab_pin.sym} 520 -530 0 0 {name=lMG2s lab=GTAIL}
+C {lab_pin.sym} 520 -560 0 0 {name=lMG2b lab=VSS}
+C {sg13g2_pr/rppd.sym} 900 -560 0 0 {name=RG1 w=1u l=2.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 640 ohm, 0.31 V per side at ss from the divider's 0.18 V} 960 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -590 0 0 {name=lRG1a lab=VDD}
+C {lab_pin.sym} 900 -530 0 0 {name=lRG1b lab=GAINN}
+C {sg13g2_pr/rppd.sym} 1300 -560 0 0 {name=RG2 w=1u l=2.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {as RG1} 1360 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 -590 0 0 {name=lRG2a lab=VDD}
+C {lab_pin.sym} 1300 -530 0 0 {name=lRG2b lab=GAINP}
+C {sg13g2_pr/rppd.sym} 1700 -560 0 0 {name=RT w=2u l=1.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 190 ohm, tail set by the input common mode because the cell has no bias port. The converter draws 1.6 mA at tt, most of it here} 1760 -580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 -590 0 0 {name=lRTa lab=GTAIL}
+C {lab_pin.sym} 1700 -530 0 0 {name=lRTb lab=VSS}
+C {capa.sym} 1700 -360 0 0 {name=C4 m=1 value=3f}
+T {wire estimate} 1760 -380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1700 -390 0 0 {name=lC4a lab=GAINP}
+C {lab_pin.sym} 1700 -330 0 0 {name=lC4b lab=VSS}
+C {capa.sym} 2100 -360 0 0 {name=C5 m=1 value=3f}
+T {wire estimate} 2160 -380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 -390 0 0 {name=lC5a lab=GAINN}
+C {lab_pin.sym} 2100 -330 0 0 {name=lC5b lab=VSS}
+C {capa.sym} 500 600 0 0 {name=C6 m=1 value=2f}
+T {wire estimate} 560 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 570 0 0 {name=lC6a lab=FIRSTP}
+C {lab_pin.sym} 500 630 0 0 {name=lC6b lab=VSS}
+C {capa.sym} 900 600 0 0 {name=C7 m=1 value=1f}
+T {wire estimate} 960 580 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 570 0 0 {name=lC7a lab=MIDDLE}
+C {lab_pin.sym} 900 630 0 0 {name=lC7b lab=VSS}

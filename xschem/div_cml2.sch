@@ -19,8 +19,8 @@ C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MT l=0.13u w=168u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {84:1 but near 0.1 V drain, about 2.7 mA. Widened from 120 um for output swing, so cml2cmos still makes a full clock at ss from 0.3 V per side. At 200 um the divider runs free at ff} 560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MT l=0.13u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {60:1 but near 0.1 V drain, about 2.3 mA at tt. At 168 um the divider ran free at ff with a dead tank, so the swing gain sits in cml2cmos} 560 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=VSS}
@@ -121,3 +121,24 @@ C {capa.sym} 1300 800 0 0 {name=C2 m=1 value=3f}
 T {wire estimate} 1360 780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 770 0 0 {name=l67 lab=OUTN}
 C {lab_pin.sym} 1300 830 0 0 {name=l68 lab=VSS}
+T {Wire estimates} 0 920 0 0 0.3 0.3 {}
+C {capa.sym} 100 1000 0 0 {name=C3 m=1 value=2f}
+T {tank branch to the clock pair} 160 980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 970 0 0 {name=lC3a lab=INP}
+C {lab_pin.sym} 100 1030 0 0 {name=lC3b lab=VSS}
+C {capa.sym} 500 1000 0 0 {name=C4 m=1 value=2f}
+T {as C3} 560 980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 970 0 0 {name=lC4a lab=INN}
+C {lab_pin.sym} 500 1030 0 0 {name=lC4b lab=VSS}
+C {capa.sym} 900 1000 0 0 {name=C5 m=1 value=3f}
+T {latch A to latch B} 960 980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 970 0 0 {name=lC5a lab=AP}
+C {lab_pin.sym} 900 1030 0 0 {name=lC5b lab=VSS}
+C {capa.sym} 1300 1000 0 0 {name=C6 m=1 value=3f}
+T {as C5} 1360 980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 970 0 0 {name=lC6a lab=AN}
+C {lab_pin.sym} 1300 1030 0 0 {name=lC6b lab=VSS}
+C {capa.sym} 100 1200 0 0 {name=C7 m=1 value=2f}
+T {tail strap under the clock pair} 160 1180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 1170 0 0 {name=lC7a lab=TAIL}
+C {lab_pin.sym} 100 1230 0 0 {name=lC7b lab=VSS}

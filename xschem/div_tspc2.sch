@@ -11,7 +11,7 @@ C {opin.sym} -300 -240 0 0 {name=p3 lab=QB}
 C {iopin.sym} -300 -210 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=VSS}
 T {Junction areas come from w and ng in the kit model, so ng is set as drawn} 0 -360 0 0 0.25 0.25 {}
-T {QB floats while CK is low. The state held at ff, 125 C with a 5 MHz clock and was lost at 2 MHz} 0 -335 0 0 0.25 0.25 {}
+T {QB is held by a weak keeper from Q while CK is low. Floating, it leaked to mid-rail at ss, 125 C with a stopped clock, and the next stage then ran as a ring} 0 -335 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=P1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {two PMOS in series, 1.5 um each} 160 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=VDD}
@@ -86,3 +86,25 @@ C {capa.sym} 100 600 0 0 {name=C2 m=1 value=1f}
 T {wire estimate} 160 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 570 0 0 {name=l47 lab=QB}
 C {lab_pin.sym} 100 630 0 0 {name=l48 lab=VSS}
+T {Wire estimates} 0 720 0 0 0.3 0.3 {}
+C {capa.sym} 100 800 0 0 {name=C3 m=1 value=0.5f}
+T {first stage node} 160 780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 770 0 0 {name=lC3a lab=FIRST}
+C {lab_pin.sym} 100 830 0 0 {name=lC3b lab=VSS}
+C {capa.sym} 500 800 0 0 {name=C4 m=1 value=0.5f}
+T {as C3} 560 780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 770 0 0 {name=lC4a lab=SECOND}
+C {lab_pin.sym} 500 830 0 0 {name=lC4b lab=VSS}
+T {Keeper} 0 920 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1000 0 0 {name=P6 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, about 1/50 of N4 and N5} 160 980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 970 0 0 {name=lP6d lab=VDD}
+C {lab_pin.sym} 80 1000 0 0 {name=lP6g lab=Q}
+C {lab_pin.sym} 120 1030 0 0 {name=lP6s lab=QB}
+C {lab_pin.sym} 120 1000 0 0 {name=lP6b lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=N7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, about 1/50 of P4} 560 980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 970 0 0 {name=lN7d lab=QB}
+C {lab_pin.sym} 480 1000 0 0 {name=lN7g lab=Q}
+C {lab_pin.sym} 520 1030 0 0 {name=lN7s lab=VSS}
+C {lab_pin.sym} 520 1000 0 0 {name=lN7b lab=VSS}
