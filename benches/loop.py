@@ -19,7 +19,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import measure  # noqa: E402
+import loop_model  # noqa: E402
+import measure     # noqa: E402
 
 
 # ============================================================================
@@ -38,6 +39,7 @@ TRIM_CYCLES     = 3           # REF cycles from the trim pause to the phase paus
 FREQ_CYCLES     = 40          # tank cycles a held frequency is read over
 LOOP_LENGTH     = 200e-9      # run after release
 PROGRESS_STEP   = 20e-9       # simulated time between progress lines
+RELEASE_LEAD    = 0.2e-9      # least time from the phase pause to the release
 
 # Start off the answer. The word is released a whole unit from the trimmed word, so
 # the start error is 0.5 to 1.5 units, more than Kp_hi and osc_prop hold between
@@ -128,6 +130,8 @@ def settings(argv=None, environ=None):
     parser.add_argument("--corner", choices=sorted(CORNERS),
                         help="run outside signoff with a header written from the kit")
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
+    parser.add_argument("--model", action="store_true",
+                        help="stop after the oscillator fit and the model's runs (bench model)")
     args = parser.parse_args(argv)
 
     if args.corner:
@@ -160,13 +164,28 @@ def settings(argv=None, environ=None):
     if run["corner"] not in START_SIGNS:
         raise BenchError(f"no start signs for corner {run['corner']!r}")
     run["phase_sign"], run["frequency_sign"] = START_SIGNS[run["corner"]]
-    for needed in (TOP, COSIM, run["header"], run["netlist"]):
+    run["model_only"] = args.model
+    for needed in (TOP, COSIM, loop_model.OSDI, loop_model.MODEL_LOGIC, run["header"], run["netlist"]):
         if not Path(needed).is_file():
             raise BenchError(f"missing {needed}")
+    check_fresh()
     init = run["dir"] / ".spiceinit"
     if not init.exists():
         init.write_text(SPICEINIT.format(kit=KIT))
     return run
+
+
+def check_fresh():
+    """Fail where a cosim library is older than the logic it was built from.
+
+    A local run otherwise takes whatever library an earlier build left, as a
+    model relock once did from logic three fixes old.
+    """
+    sources = list((ROOT / "rtl").glob("*.sv")) + list((ROOT / "model").glob("*.sv"))
+    newest = max(source.stat().st_mtime for source in sources)
+    for library in (COSIM, loop_model.MODEL_LOGIC):
+        if library.stat().st_mtime < newest:
+            raise BenchError(f"{library} is older than the logic sources (make cosim model)")
 
 
 def includes(run, top=True):
@@ -409,13 +428,13 @@ def oscillator_deck(run):
     ])
 
 
-def find_presets(run):
-    # The two short runs are independent, so they take two cores at once
-    jobs = [("osc", oscillator_deck(run), ["osc_states.txt"]),
+def preset_runs(run):
+    return [("osc", oscillator_deck(run), ["osc_states.txt"]),
             ("detector", detector_deck(run), ["detector_wave.txt"])]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        for job in [pool.submit(simulate, run, *job) for job in jobs]:
-            job.result()
+
+
+def find_presets(run):
+    """Coarse code, word and detector balance from the preset runs' records."""
 
     data = measure.read_wrdata(run["dir"] / "osc_states.txt", ["ckp", "ckn", *run["slow_nodes"]])
     differential = data["ckp"] - data["ckn"]
@@ -566,7 +585,7 @@ def schedule(run):
     cycles = int(np.ceil((SETTLE - REF_START) / period))
     trim = REF_START + (cycles + 0.75) * period
     phase = trim + TRIM_CYCLES * period
-    return trim, phase, phase + 1e-9 + 2 * period + LOOP_LENGTH
+    return trim, phase, phase + RELEASE_LEAD + 3 * period + LOOP_LENGTH
 
 
 def held_frequency(name, pause, target):
@@ -687,11 +706,12 @@ def loop_deck(run, presets):
         *bridge_models(vdd, "logic"),
         ".save " + " ".join(saved),
         "",
-        # The run pauses twice in a low half of REF. At the first pause the word is
-        # trimmed. At the second REF is moved so that its buffered edge lands at the
+        # The run pauses three times in a low half of REF. At the first pause the word
+        # is trimmed. At the second REF is moved so that its buffered edge lands at the
         # detector's balance plus the signed phase step at the next div32 edge, from
-        # the div32 period held there, and the reset is released half a cycle before
-        # that edge. REF stays low across the move, so no runt pulse reaches the detector.
+        # the div32 period held there. At the third that edge is read back and the
+        # next one placed, and the reset is released a quarter cycle before it. REF
+        # stays low across each move, so no runt pulse reaches the detector.
         ".control",
         "set wr_vecnames=0",
         f"stop when time > {trim:.6e}",
@@ -703,10 +723,23 @@ def loop_deck(run, presets):
         f"meas tran tsource when v(ref_source)={vdd / 2:g} rise=last",
         "let lag = trefb - tsource",
         "let divperiod = 32 / held",
-        f"let cycles = ceil(({phase:.6e} + 1e-9 + lag + {lead:.6e} - tdiv) / divperiod)",
+        # first placement, with the logic still in reset
+        f"let cycles = ceil(({phase + RELEASE_LEAD + 25e-12:.6e} + lag + {lead:.6e} - tdiv) / divperiod)",
         f"let first = tdiv + cycles * divperiod - {lead:.6e}",
         "let delay = first - lag - 25e-12",
-        f"let release = delay - {period / 2:.9e}",
+        f"alter @vrefs[pulse] = [ 0 {vdd} $&delay 50p 50p {high:g} {period:.9e} ]",
+        f"let check = first + {period / 2 + RELEASE_LEAD:.6e}",
+        "delete all",
+        "stop when time > $&check",
+        "resume",
+        # The detector's kickback moves the div32 edge that a REF edge lands on, so
+        # the first placement is read back and the next edge placed from it.
+        f"meas tran tdiv when v(div32)={vdd / 2:g} rise=last",
+        f"meas tran trefb when v(refb)={vdd / 2:g} rise=last",
+        f"meas tran tsource when v(ref_source)={vdd / 2:g} rise=last",
+        "let lag = trefb - tsource",
+        f"let delay = tdiv + divperiod - {lead:.6e} - lag - 25e-12",
+        f"let release = delay + lag + 25e-12 - {period / 4:.9e}",
         "let released = release + 50e-12",
         f"alter @vrefs[pulse] = [ 0 {vdd} $&delay 50p 50p {high:g} {period:.9e} ]",
         f"alter @vrst[pwl] = [ {reset_points} $&release 0 $&released {vdd} ]",
@@ -766,7 +799,7 @@ def run_loop(run, presets):
     log = (run["dir"] / "loop.log").read_text(errors="replace")
     release = printed(log, "release")
     _, phase, stop = schedule(run)
-    if not 0 < release - phase < 2e-9 + 2 / run["fref"]:
+    if not RELEASE_LEAD * 0.99 < release - phase < RELEASE_LEAD + 3 / run["fref"]:
         raise BenchError(f"release at {release:g} s does not follow the pause at {phase:g} s")
     data = read_waves(run["dir"])
 
@@ -820,6 +853,11 @@ def phase_track(vdd, period, data, release):
         raise BenchError(f"only {ref.size} REF edges after release")
     ref, error, unpaired = measure.pair_edges(ref, edges(data, "div32", vdd), period,
                                               release, data["time"][-1])
+    return score_track(ref, error, unpaired + measure.slips(error, period))
+
+
+def score_track(ref, error, slips=0):
+    """Limit-cycle average of a phase-error record, for the transistor and model runs alike."""
     if ref.size < 8:
         raise BenchError(f"only {ref.size} REF edges after release have a div32 edge beside them")
 
@@ -832,8 +870,14 @@ def phase_track(vdd, period, data, release):
     # Deviation from the steady mean, so a static detector offset is not taken as unlocked
     offset = float(np.mean(averaged[times > times[-1] - HOLD]))
     return {"ref": ref, "error": error, "tail": tail, "period": cycle, "times": times,
-            "averaged": averaged, "offset": offset,
-            "slips": unpaired + measure.slips(error, period)}
+            "averaged": averaged, "offset": offset, "slips": slips}
+
+
+def settling(track, release):
+    """Settling time after release by the lock tolerance, or nan where it never held."""
+    locked, settle, _ = measure.lock_state(track["times"], track["averaged"] - track["offset"],
+                                           TOLERANCE, HOLD)
+    return (settle - release) if locked else float("nan")
 
 
 def integral_levels(data, vdd, period, release):
@@ -925,16 +969,38 @@ def lock_figures(run, presets, data, release):
 # Main
 # ============================================================================
 
-def main():
-    started = cpu_seconds()
-    try:
-        run = settings()
-        presets = find_presets(run)
-        data, release = run_loop(run, presets)
-        figures = lock_figures(run, presets, data, release)
-    except (BenchError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        return 1
+def model_bench(run):
+    """Bench model: the oscillator fit, then the model's cold start, relock and transfers."""
+    fit = loop_model.fit_oscillator(run)
+    print("model bench: oscillator fit done", file=sys.stderr)
+    return loop_model.model_figures(run, fit)
+
+
+def loop_bench(run):
+    """Bench loop: presets, the whole transistor loop, then the model from the same start."""
+    # The preset runs and the model's fit are independent, so they share the cores
+    with ThreadPoolExecutor(max_workers=min(3, os.cpu_count() or 1)) as pool:
+        jobs = [pool.submit(simulate, run, *job) for job in preset_runs(run)]
+        jobs.append(pool.submit(loop_model.fit_oscillator, run))
+        fit = [job.result() for job in jobs][-1]
+    presets = find_presets(run)
+    data, release = run_loop(run, presets)
+    figures = lock_figures(run, presets, data, release)
+
+    # Model from the same start: coarse code, released word, release offset and step
+    before = cpu_seconds()
+    start = {"coarse": presets["coarse"], "word": int(round(presets["start_units"] * (1 << FRAC_BITS))),
+             "balance": presets["balance"]}
+    record = loop_model.settling_run(run, fit, start, phase_step=run["phase_sign"] * PHASE_STEP,
+                                     start_offset_units=presets["release_offset_units"])
+    model_cpu = cpu_seconds() - before
+    model_settle = settling(score_track(record["ref"], record["error"]), record["release"])
+    transistor_settle = figures["settle_ns"] * 1e-9 if figures["locked"] else float("nan")
+    figures["model_settle_ns"] = model_settle * 1e9
+    figures["settle_err_pct"] = 100 * abs(model_settle - transistor_settle) / transistor_settle
+    model_span = record["ref"][-1] - record["release"]
+    figures["model_speed_ratio"] = ((model_span * 1e9 / model_cpu)
+                                    / presets["deck_speed_ns_per_cpu_s"])
 
     figures.update({
         "preset_coarse": presets["coarse"],
@@ -951,8 +1017,20 @@ def main():
                                   - (presets["start_units"] - presets["trimmed_units"])),
         "deck_speed_ns_per_cpu_s": presets["deck_speed_ns_per_cpu_s"],
         "loop_cpu_s": presets["loop_cpu_s"],
-        "cpu_s": cpu_seconds() - started,
     })
+    return figures
+
+
+def main(argv=None):
+    started = cpu_seconds()
+    try:
+        run = settings(argv)
+        figures = model_bench(run) if run["model_only"] else loop_bench(run)
+    except (BenchError, loop_model.BenchError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures["cpu_s"] = cpu_seconds() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -44,6 +44,7 @@ CORNERS = {
 
 # Oscillator fit: one transistor run of bias, regulator, oscillator and its loads
 FIT_STEP      = 2.5e-12         # the transistor loop run's step, so agreement compares like with like
+
 # The core's amplitude trim takes tens of nanoseconds to settle from the operating
 # point, and the frequency follows the amplitude, so the first state waits for it
 FIT_SETTLE    = 40e-9
@@ -198,7 +199,7 @@ def stepped(name, node, levels, vdd, start=None):
     return f"{name} {node} 0 PWL({values})"
 
 
-def fit_deck(run):
+def fit_deck(run, step=FIT_STEP):
     """Bias, regulator and oscillator with the divider's first stages and the buffer."""
     vdd = run["vdd"]
     files = [run["netlist"]] + sorted((ROOT / "spice").glob("*.spice"))
@@ -248,7 +249,7 @@ def fit_deck(run):
         ".control",
         "set wr_vecnames=0",
         "save v(ckp) v(ckn)",
-        f"tran {FIT_STEP:g} {fit_ends()[-1]:.6e} 0 {FIT_STEP:g}",
+        f"tran {step:g} {fit_ends()[-1]:.6e} 0 {step:g}",
         "wrdata fit_wave.txt v(ckp) v(ckn)",
         "quit",
         ".endc",
@@ -309,9 +310,9 @@ def trap_corrected(fit, step):
     return corrected
 
 
-def fit_oscillator(run):
-    """Run the fit deck and return the model's parameters at this corner."""
-    simulate(run, "model_fit", fit_deck(run), ["fit_wave.txt"])
+def fit_oscillator(run, step=FIT_STEP):
+    """Run the fit deck at step and return the model's parameters at this corner."""
+    simulate(run, "model_fit", fit_deck(run, step), ["fit_wave.txt"])
     data = measure.read_wrdata(run["dir"] / "fit_wave.txt", ["ckp", "ckn"])
     differential = data["ckp"] - data["ckn"]
     freq, drift = {}, 0.0
@@ -324,6 +325,7 @@ def fit_oscillator(run):
     fit = fit_from_frequencies(freq)
     fit["freq"] = freq
     fit["drift"] = drift
+    fit["step"] = step
     return fit
 
 
@@ -810,7 +812,7 @@ def settings(argv=None):
 def model_figures(run, fit):
     """The model bench's runs, two at a time, and their figures."""
     centre = 32 * run["fref"]
-    model_fit = trap_corrected(fit, FIT_STEP)
+    model_fit = trap_corrected(fit, fit["step"])
     presets = presets_for(model_fit, run["fref"])
     jobs = {
         "cold": lambda: cold_run(run, model_fit),
