@@ -10,9 +10,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim test lock-tt clean
+.PHONY: all netlists cosim model test lock-tt clean
 
-all: netlists cosim
+all: netlists cosim model
 
 # ---- Tests and the main job -------------------------------------------------
 
@@ -32,6 +32,15 @@ lock-tt: build/.deps all
 	-signoff sim signoff/pistil.toml loop --corner tt | tee build/lock-tt.log
 	grep -q "^row lock_tt, met" build/lock-tt.log
 	python3 benches/plot_lock.py build/signoff/pistil.sim.loop/spec/loop/tt doc/lock_tt.png
+
+# ---- Range crossings, outside CI ----------------------------------------------
+
+CROSSING_BENCHES ?= bbpd
+CROSSING_REPORT  ?= doc/crossings.md
+
+.PHONY: crossings
+crossings: build/.deps all
+	python3 benches/crossings.py --report $(CROSSING_REPORT) $(CROSSING_BENCHES)
 
 netlists: $(NETLISTS)
 
@@ -57,6 +66,62 @@ build/cosim/pistil_cosim.so: $(COSIM_SRC)
 	cd build/cosim && ngspice vlnggen -- -sv --top-module pistil_cosim \
 	  pistil_cosim.v < /dev/null > vlnggen.log 2>&1
 	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# ---- Loop model -------------------------------------------------------------
+
+MODEL_OSDI  := build/model/pistil_osc.osdi
+MODEL_LOGIC := build/model/lib/pistil_model.so
+MODEL_SRC   := $(filter-out rtl/pistil_cosim.sv,$(wildcard rtl/*.sv)) model/pistil_model.sv
+
+model: $(MODEL_OSDI) $(MODEL_LOGIC)
+
+$(MODEL_OSDI): model/pistil_osc.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# The model's logic gets a folder of its own, apart from the transistor loop's
+$(MODEL_LOGIC): $(MODEL_SRC)
+	rm -rf build/model/lib
+	@mkdir -p build/model/lib
+	printf '`include "%s"\n' $(abspath $(MODEL_SRC)) > build/model/lib/pistil_model.v
+	cd build/model/lib && ngspice vlnggen -- -sv --top-module pistil_model \
+	  pistil_model.v < /dev/null > vlnggen.log 2>&1
+	@test -f $@ || { cat build/model/lib/vlnggen.log; exit 1; }
+
+# ---- Logic ------------------------------------------------------------------
+
+LOGIC_SRC := rtl/loop_filter.sv rtl/sdm1.sv rtl/band_search.sv rtl/lock_detect.sv \
+             rtl/sequencer.sv rtl/regs.sv rtl/pistil_logic.sv
+LOGIC_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+
+.PHONY: logic logic-synth osc-table
+
+# Logic testbench and reset test, as the logic bench runs them
+logic:
+	python3 benches/logic.py
+
+# Synthesis to the kit's cells, to check that every flop maps
+logic-synth: $(LOGIC_SRC)
+	@mkdir -p build/logic/synth
+	yosys -q -l build/logic/synth/synth.log -p "read_slang $(LOGIC_SRC) --top pistil_logic; \
+	  synth -top pistil_logic -flatten; dfflibmap -liberty $(LOGIC_LIB); \
+	  abc -liberty $(LOGIC_LIB); opt_clean; stat -liberty $(LOGIC_LIB); \
+	  write_verilog -noattr build/logic/synth/pistil_logic.v"
+	! grep 'Area for cell type .* is unknown' build/logic/synth/synth.log
+
+# Oscillator table of the logic testbench, from a tt transistor run (about 2 minutes)
+osc-table: netlists
+	python3 tb/osc_table.py --source "$(OSC_TABLE_SOURCE)"
+
+OSC_TABLE_SOURCE ?= build/netlist of commit $(shell git rev-parse --short HEAD 2>/dev/null)
+
+# ---- Noise ------------------------------------------------------------------
+
+.PHONY: phase-noise
+
+# Noise bench at tt outside signoff, with its phase noise by source drawn (about 7 CPU-minutes)
+phase-noise: build/.deps netlists
+	python3 benches/noise.py --corner tt --dir build/noise/tt --plot doc/phase_noise.png
 
 clean:
 	rm -rf build

@@ -28,14 +28,9 @@ import measure     # noqa: E402
 # ============================================================================
 
 STEP            = 2.5e-12     # 50 steps a cycle at 8 GHz, shared by every deck here
-OSC_SETTLE      = 6e-9        # oscillator start and regulator settling before the first state
-OSC_HOLD        = 7e-9        # one bank state; a switched plate settles with about 1.5 ns
-FINE_HOLD       = 2.5e-9      # one fine state
-OSC_WINDOW      = 1.5e-9      # measured tail of each state
-EDGE            = 20e-12      # bank input edges in the preset run
 REF_START       = 1e-9        # REF runs from here while the logic is held in reset
 SETTLE          = 16e-9       # presets settle before the one word trim
-TRIM_CYCLES     = 3           # REF cycles from the trim pause to the phase pause
+TRIM_CYCLES     = 5           # REF cycles from the trim pause to the phase pause
 FREQ_CYCLES     = 40          # tank cycles a held frequency is read over
 LOOP_LENGTH     = 200e-9      # run after release
 PROGRESS_STEP   = 20e-9       # simulated time between progress lines
@@ -86,9 +81,6 @@ PORTS = (["VDD", "VSS", "EN", "REF", "RST_B"]
          + [f"BN{bit}" for bit in range(COARSE_BITS)]
          + [f"TN{unit}" for unit in range(THERM_UNITS)]
          + ["DTH0", "DTH1", "CLK_LOG", "DEC0", "DEC1", "CKP", "CKN", "DIV32", "REFB", "GATE", "DIV64"])
-
-# Blocks that load or feed the tank, kept in the preset run
-PRESET_BLOCKS = ("xbias", "xldo", "xosc", "xdrv", "xdither", "xdiv2", "xconv", "xdiv16", "xbuf")
 
 PROBES = ["vreg", "vk"]
 RESISTORS = ("rppd", "rhigh", "rsil")
@@ -201,22 +193,15 @@ def top_instance(subckt):
     return f"XTOP {nodes} tankp tankn {subckt}"
 
 
-def top_copy(name, blocks=None):
-    """The analog top under another name, with the tank brought out as two more ports.
-
-    It is taken from the top's own netlist, so every deck loads the tank exactly as
-    the loop run does. With blocks given, only instances whose names start with
-    one of them are kept.
-    """
+def top_copy(name):
+    """The analog top under another name, with the tank brought out as two more ports."""
     text = TOP.read_text()
     match = re.search(r"(?ims)^\.subckt\s+pistil_analog\b(.*?)^\.ends", text)
     if not match:
         raise BenchError(f"{TOP} holds no pistil_analog subcircuit")
     lines = re.sub(r"\n\+", " ", match.group(1)).splitlines()
     ports, body = lines[0], lines[1:]
-    kept = [line for line in body
-            if line.split() and not line.lstrip().startswith("*")
-            and (blocks is None or line.split()[0].lower().startswith(blocks))]
+    kept = [line for line in body if line.split() and not line.lstrip().startswith("*")]
     if not any(line.split()[0].lower() == "xosc" for line in kept):
         raise BenchError(f"{TOP} has no xosc instance")
     return "\n".join([f".subckt {name} {ports.strip()} OUTP OUTN", *kept, f".ends {name}"])
@@ -352,153 +337,28 @@ def simulate(run, name, deck, outputs, progress=None):
 # Stage a: oscillator presets
 # ============================================================================
 
-def oscillator_states():
-    """Both fine ends at code 0, then one more coarse bit switched in at each state.
+def find_presets(run, fit):
+    """Coarse code, word and start voltages from the fit, and the detector's balance.
 
-    A bit switched out recovers its plate bias through a resistor over several
-    nanoseconds, whereas one switched in settles at once, so bits are only added.
+    The fit's own frequencies choose the band and word, and the slow nets start
+    from the fit state whose code is nearest the band.
     """
-    states = [("fine_high", 0, FINE_UNITS), ("fine_low", 0, 0)]
-    states += [(f"code{(2 << bit) - 1}", (2 << bit) - 1, 0) for bit in range(COARSE_BITS)]
-    return states
-
-
-def state_ends():
-    """Fine states settle at once, coarse ones wait for their plates."""
-    ends, now = [], OSC_SETTLE
-    for name, code, _ in oscillator_states():
-        now += OSC_HOLD if code else FINE_HOLD
-        ends.append(now)
-    return ends
-
-
-def stepped_source(name, node, levels, vdd):
-    """PWL source holding levels[i] (0 or 1) through state i."""
-    points = [(0.0, levels[0])]
-    for index, end in enumerate(state_ends()[:-1]):
-        if levels[index + 1] != levels[index]:
-            points += [(end, levels[index]), (end + EDGE, levels[index + 1])]
-    values = " ".join(f"{time:.6e} {level * vdd:.4g}" for time, level in points)
-    return f"{name} {node} 0 PWL({values})"
-
-
-def oscillator_deck(run):
-    """The preset top with the bank states stepped in one run.
-
-    Bank inputs are active low. The thirty-first unit is the dither unit, on in
-    both of its clk_log phases.
-    """
-    vdd = run["vdd"]
-    states = oscillator_states()
-    circuit = [f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VREF ref 0 0", "VRST rst_b 0 0",
-               "VCLK clk_log 0 0", "VGATE gate 0 0", top_instance("pistil_presets"), tank_kick(),
-               *serialiser_load(vdd)]
-    # ports that the cut-down top leaves undriven
-    circuit += [f"RFLOAT{index} {node} 0 1meg"
-                for index, node in enumerate(("dec0", "dec1", "refb", "div64"))]
-    for bit in range(COARSE_BITS):
-        levels = [1 - ((code >> bit) & 1) for _, code, _ in states]
-        circuit.append(stepped_source(f"VB{bit}", f"bn{bit}", levels, vdd))
-    for unit in range(THERM_UNITS):
-        levels = [1 - int(unit < units) for _, _, units in states]
-        circuit.append(stepped_source(f"VT{unit}", f"tn{unit}", levels, vdd))
-    for name in ("dth0", "dth1"):
-        levels = [int(units > THERM_UNITS) for _, _, units in states]
-        circuit.append(stepped_source(f"V{name.upper()}", name, levels, vdd))
-
-    saved = ["v(ckp)", "v(ckn)"] + [f"v(xtop.{node})" for node in run["slow_nodes"]]
-    return "\n".join([
-        "* pistil oscillator presets",
-        includes(run, top=False),
-        top_copy("pistil_presets", PRESET_BLOCKS),
-        "",
-        ".option klu",
-        *circuit,
-        *xspice_parts(vdd),
-        ".save " + " ".join(saved),
-        "",
-        ".control",
-        "set wr_vecnames=0",
-        f"tran {STEP:g} {state_ends()[-1]:g} 0 {STEP:g}",
-        "wrdata osc_states.txt " + " ".join(saved),
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def preset_runs(run):
-    return [("osc", oscillator_deck(run), ["osc_states.txt"]),
-            ("detector", detector_deck(run), ["detector_wave.txt"])]
-
-
-def find_presets(run):
-    """Coarse code, word and detector balance from the preset runs' records."""
-
-    data = measure.read_wrdata(run["dir"] / "osc_states.txt", ["ckp", "ckn", *run["slow_nodes"]])
-    differential = data["ckp"] - data["ckn"]
-
-    freq, voltages = {}, {}
-    for (name, code, _), end in zip(oscillator_states(), state_ends()):
-        freq[name] = measure.frequency(data["time"], differential, 0.0, end - OSC_WINDOW, end)
-        tail = (data["time"] > end - OSC_WINDOW) & (data["time"] <= end)
-        voltages[code] = {node: float(np.mean(data[node][tail])) for node in run["slow_nodes"]}
-
-    try:
-        presets = fit_presets(freq, run["fref"])
-    except ValueError as error:
-        raise BenchError(str(error)) from None
-
-    # Preset voltages from the measured state nearest in code
-    nearest = min(voltages, key=lambda measured: abs(measured - presets["coarse"]))
-    run["bias"] = voltages[nearest]
+    target = 32 * run["fref"]
+    presets = loop_model.presets_for(fit, run["fref"])
+    presets["fine_unit_mhz"] = loop_model.unit_hz(fit, target)[0] / 1e6
+    presets["f_code0_ghz"] = loop_model.fit_frequency(fit, 0, 0) / 1e9
+    codes = {state[0]: state[1] for state in loop_model.fit_states()}
+    nearest = min(fit["nodes"], key=lambda name: abs(codes[name] - presets["coarse"]))
+    run["bias"] = fit["nodes"][nearest]
 
     sweep = measure.read_wrdata(run["dir"] / "detector_wave.txt", ["refb", "div", "up"])
     presets["balance"] = detector_balance(run, sweep)
     return presets
 
 
-def fit_presets(freq, fref):
-    """Coarse code and integral word that put the oscillator at 32 x fref.
-
-    freq holds the frequencies of the states of oscillator_states(). The fine word
-    is kept nearest mid-range, so the loop has room on both sides.
-    """
-    names = [name for name, _, _ in oscillator_states()]
-    values = np.array([freq[name] for name in names], dtype=float)
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise ValueError("a preset frequency is missing or not positive")
-
-    # 1/f^2 is linear in the switched capacitance
-    base = freq["fine_low"] ** -2
-    fine = (freq["fine_high"] ** -2 - base) / FINE_UNITS
-    level = [base] + [freq[f"code{(2 << bit) - 1}"] ** -2 for bit in range(COARSE_BITS)]
-    bits = np.diff(level)
-    if fine >= 0 or np.any(bits <= 0):
-        raise ValueError("bank polarity is wrong: fine units must raise and coarse bits lower the frequency")
-
-    target = (32 * fref) ** -2
-    best = None
-    for code in range(1 << COARSE_BITS):
-        added = sum(bits[bit] for bit in range(COARSE_BITS) if (code >> bit) & 1)
-        units = (target - base - added) / fine
-        if best is None or abs(units - 15.5) < abs(best[1] - 15.5):
-            best = (code, units)
-    code, units = best
-    if not 0 <= units <= INT_MAX + 0.99:
-        raise ValueError(f"32 x f_ref is outside the fine range of the best band ({units:.2f} units)")
-
-    word = int(round(units * (1 << FRAC_BITS)))
-    word = min(max(word, 0), (INT_MAX << FRAC_BITS) | ((1 << FRAC_BITS) - 1))
-    unit_hz = -0.5 * fine * (32 * fref) ** 3
-    return {
-        "coarse": code,
-        "word": word,
-        "units": units,
-        "f_code0_ghz": freq["fine_low"] / 1e9,
-        "fine_unit_mhz": unit_hz / 1e6,
-    }
+def oscillator_fit(run):
+    """The model's oscillator fit, with the loop run's XSPICE parts and slow nets."""
+    return loop_model.fit_oscillator(run, extra=xspice_parts(run["vdd"]), saved=run["slow_nodes"])
 
 
 # ============================================================================
@@ -971,19 +831,20 @@ def lock_figures(run, presets, data, release):
 
 def model_bench(run):
     """Bench model: the oscillator fit, then the model's cold start, relock and transfers."""
-    fit = loop_model.fit_oscillator(run)
+    fit = oscillator_fit(run)
     print("model bench: oscillator fit done", file=sys.stderr)
     return loop_model.model_figures(run, fit)
 
 
 def loop_bench(run):
     """Bench loop: presets, the whole transistor loop, then the model from the same start."""
-    # The preset runs and the model's fit are independent, so they share the cores
-    with ThreadPoolExecutor(max_workers=min(3, os.cpu_count() or 1)) as pool:
-        jobs = [pool.submit(simulate, run, *job) for job in preset_runs(run)]
-        jobs.append(pool.submit(loop_model.fit_oscillator, run))
-        fit = [job.result() for job in jobs][-1]
-    presets = find_presets(run)
+    # The detector sweep and the oscillator fit are independent, so they share the cores
+    with ThreadPoolExecutor(max_workers=min(2, os.cpu_count() or 1)) as pool:
+        detector = pool.submit(simulate, run, "detector", detector_deck(run), ["detector_wave.txt"])
+        fit = pool.submit(oscillator_fit, run)
+        detector.result()
+        fit = fit.result()
+    presets = find_presets(run, fit)
     data, release = run_loop(run, presets)
     figures = lock_figures(run, presets, data, release)
 
@@ -1005,7 +866,7 @@ def loop_bench(run):
     figures.update({
         "preset_coarse": presets["coarse"],
         "preset_word": presets["word"],
-        "preset_units": presets["units"],
+        "preset_units": float(presets["units"]),
         "f_code0_ghz": presets["f_code0_ghz"],
         "fine_unit_mhz": presets["fine_unit_mhz"],
         "detector_balance_ps": presets["balance"] * 1e12,

@@ -199,7 +199,7 @@ def stepped(name, node, levels, vdd, start=None):
     return f"{name} {node} 0 PWL({values})"
 
 
-def fit_deck(run, step=FIT_STEP):
+def fit_deck(run, step=FIT_STEP, extra=(), saved=()):
     """Bias, regulator and oscillator with the divider's first stages and the buffer."""
     vdd = run["vdd"]
     files = [run["netlist"]] + sorted((ROOT / "spice").glob("*.spice"))
@@ -235,7 +235,12 @@ def fit_deck(run, step=FIT_STEP):
     for unit in range(FINE_UNITS):
         circuit.append(stepped(f"VD{unit}", f"d{unit}", [int(unit < state[2]) for state in states], vdd,
                                start=1))
-    circuit.append(f".ic v(outp)={0.75 * vdd + 0.2:g} v(outn)={0.75 * vdd - 0.2:g}")
+    # A charge on the tank starts it. An initial condition across the tank would set
+    # about 40 to 180 mA in the coil's DC path at the operating point, which rings the
+    # tank far past its swing and pumps VREG up for tens of nanoseconds.
+    circuit.append("IKICK outp outn PULSE(0 2m 100p 10p 10p 50p 1)")
+    circuit += list(extra)
+    vectors = " ".join(["v(ckp)", "v(ckn)"] + [f"v({node})" for node in saved])
 
     return "\n".join([
         "* pistil oscillator fit for the loop model",
@@ -248,9 +253,9 @@ def fit_deck(run, step=FIT_STEP):
         "",
         ".control",
         "set wr_vecnames=0",
-        "save v(ckp) v(ckn)",
+        f"save {vectors}",
         f"tran {step:g} {fit_ends()[-1]:.6e} 0 {step:g}",
-        "wrdata fit_wave.txt v(ckp) v(ckn)",
+        f"wrdata fit_wave.txt {vectors}",
         "quit",
         ".endc",
         ".end",
@@ -310,22 +315,29 @@ def trap_corrected(fit, step):
     return corrected
 
 
-def fit_oscillator(run, step=FIT_STEP):
-    """Run the fit deck at step and return the model's parameters at this corner."""
-    simulate(run, "model_fit", fit_deck(run, step), ["fit_wave.txt"])
-    data = measure.read_wrdata(run["dir"] / "fit_wave.txt", ["ckp", "ckn"])
+def fit_oscillator(run, step=FIT_STEP, extra=(), saved=()):
+    """Run the fit deck at step and return the model's parameters at this corner.
+
+    extra holds more deck lines, and saved names nets whose mean over each
+    state's window comes back under fit["nodes"][state].
+    """
+    simulate(run, "model_fit", fit_deck(run, step, extra, saved), ["fit_wave.txt"])
+    data = measure.read_wrdata(run["dir"] / "fit_wave.txt", ["ckp", "ckn", *saved])
     differential = data["ckp"] - data["ckn"]
-    freq, drift = {}, 0.0
+    freq, drift, nodes = {}, 0.0, {}
     for state, end in zip(fit_states(), fit_ends()):
         middle = end - FIT_WINDOW / 2
         freq[state[0]] = measure.frequency(data["time"], differential, 0.0, end - FIT_WINDOW, end)
         halves = [measure.frequency(data["time"], differential, 0.0, start, stop)
                   for start, stop in ((end - FIT_WINDOW, middle), (middle, end))]
         drift = max(drift, abs(halves[1] - halves[0]))
+        window = (data["time"] > end - FIT_WINDOW) & (data["time"] <= end)
+        nodes[state[0]] = {node: float(np.mean(data[node][window])) for node in saved}
     fit = fit_from_frequencies(freq)
     fit["freq"] = freq
     fit["drift"] = drift
     fit["step"] = step
+    fit["nodes"] = nodes
     return fit
 
 

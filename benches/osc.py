@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ============================================================================
-# osc.py  oscillator bench over every bank code
+# osc.py  oscillator bench over the bank codes
 # ============================================================================
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -23,29 +24,40 @@ ROOT = Path(__file__).resolve().parent.parent
 # ============================================================================
 
 F_DESIGN      = 8e9
-STEPS         = 100
+STEPS         = 36         # trap reads 0.25 % low here, so every frequency is corrected
 TSTEP         = 1 / (STEPS * F_DESIGN)
-START         = 40e-9      # regulator settling from the operating point, at MID_CODE
-
-# Holds, each ending with its window. A switched-in coarse bit moves the frequency
-# once its plates fall, 1 to 3 ns after the edge, and the amplitude loop then rings
-# for 4 to 6 ns. Bits 4 and 5 also switch tail segments, which moves both
-# regulators. These holds keep the swing drift across a window near 1 % at slow,
-# where the loop rings longest. Holds that read within 0.5 MHz and 0.3 % of the
-# settled state would take the sweep to over an hour a corner.
-HOLD_IN       = (4.5e-9, 5e-9, 5.5e-9, 7.5e-9, 10e-9, 12.5e-9)       # by the bit switched in
-HOLD_OUT      = (2.5e-9, 2.5e-9, 2.75e-9, 3.4e-9, 6.25e-9, 7.5e-9)   # by the bit switched out
-HOLD_RAISE    = 2.5e-9     # fine bank raised
-HOLD_LOWER    = 2.5e-9     # fine bank lowered
-HOLD_PROP     = 1.5e-9     # P toggled
-WINDOW        = 1.25e-9    # measured tail of each state
-EDGE          = 20e-12     # bank bit edges
+START         = 50e-9      # regulator and trim settling from the operating point, at MID_CODE
 MID_CODE      = 32         # first trial of the band search
 CODES         = 64
-RANGE_STEP    = 8          # codes read at both fine ends: every eighth and the last
 FINE_UNITS    = 31
+WINDOW        = 1.25e-9    # measured tail of each state
+EDGE          = 50e-12     # bank bit edges; 20 ps stopped a fast run at a fine step
+
+# Holds, each ending with its window. A coarse step waits for the plates (1.5 ns RC)
+# and the fast amplitude loop. Steps of bit 4 or 5 also switch a tail segment.
+HOLD_CODE     = 6e-9
+HOLD_SEGMENT  = 9e-9
+HOLD_FINE     = 3.5e-9
+HOLD_PROP     = 1.5e-9
+HOLD_BANK     = 70e-9      # largest coarse step, two trim time constants at slow
+HOLD_GAIN     = 70e-9      # reference step
+HOLD_SUPPLY   = 25e-9
+SETTLE_BAND   = 0.02       # swing settling band
 SETTLE_LIMIT  = 0.02       # swing drift allowed across one window
 START_SWING   = 0.6        # differential Vpp held from the start time on
+
+# Coarse codes read at both fine ends. The pairs straddle the carries of bits 2 to 5,
+# where a coarse step departs most from the code's mean, and the ends of the four
+# tail segments (codes 0, 15, 16, 31, 32, 47, 48, 63), where the swing extremes lie.
+# Codes between them are passed through unread, so no coarse step exceeds the band
+# search's 16 codes. At slow a step of 62 codes starved the tail for over 10 ns.
+PAIRS         = ((47, 48), (55, 56), (62, 63), (32, 31), (15, 16), (7, 8), (3, 4), (0, 1))
+WALKS         = {(63, 32): (48,), (1, 31): (16,)}
+HOLD_WALK     = 8e-9
+
+SUPPLY_STEP   = -0.05      # share of VDD, with a 1 ns ramp
+SUPPLY_RAMP   = 1e-9
+INJECT        = 5e-6       # current into the trough reference, about 25 mV, for the loop gain
 
 # Tank noise. coil_pi has Q 10 at 8 GHz across 0.5 nH, so Rp = Q x 2 pi f L.
 TANK_LOSS     = 250.0
@@ -59,6 +71,8 @@ WIRE_LOAD       = 40e-15   # serialiser clock wire per side
 TSPC_INPUT      = 3e-15    # first TSPC stage on the cml2cmos output
 
 LEVEL_CELLS = ["osc", "osc_fixed", "ldo", "bias_beta", "div_cml2", "cml2cmos", "buf_cml"]
+
+TAIL_DEVICES = ["xmta", "xmtb", "xm0a", "xm0b", "xm1a", "xm1b"]
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 SPICEINIT = f"""set num_threads=1
@@ -78,54 +92,59 @@ osdi {KIT}/osdi/mosvar.osdi
 class State:
     code: int
     fine: str           # "low" (every D at 0), "high" (every D at 1) or "mid"
-    prop: int
+    prop: int = 0
+    supply: int = 0     # 1 once the supply has stepped
+    inject: int = 0     # 1 once the reference carries the test current
+    settle: bool = False
+    walk: bool = False  # passed through, not read
 
 
-FINE_LEVEL = {"low": 0, "mid": 16, "high": FINE_UNITS}
+def read_codes():
+    return sorted({code for pair in PAIRS for code in pair})
 
 
-def range_codes():
-    return set(range(0, CODES, RANGE_STEP)) | {CODES - 1}
+def sweep(trim=True):
+    """States of one session.
 
-
-def sweep():
-    """The proportional toggles at MID_CODE, then every code at one fine end.
-
-    The codes follow a Gray order from MID_CODE, so each code step moves one bank bit
-    and each state follows a single change. Every code is read at the fine end the
-    sweep is at, and the range codes at both, turning the fine bank over there. At
-    the slow corner the regulators are still settling when the sweep starts, so the
-    sweep begins in mid band and reaches the end codes, where the swing extremes lie,
-    later.
+    The proportional toggles come first at MID_CODE. Each pair is then read at both
+    fine ends with one coarse step inside it. The self-biased session ends with the
+    largest coarse step (31 to 32, every bit and both segments), a step of the trim
+    reference and a supply step, each held long enough to settle. The codes of WALKS
+    are passed through unread on the way between pairs.
     """
     states = [State(MID_CODE, "mid", level) for level in (0, 1, 0, 1, 0)]
-    fine = "low"
-    for index in range(CODES):
-        code = MID_CODE ^ index ^ (index >> 1)
-        states.append(State(code, fine, 0))
-        if code in range_codes():
-            fine = "high" if fine == "low" else "low"
-            states.append(State(code, fine, 0))
+    fine = "high"
+    for first, second in PAIRS:
+        for code in WALKS.get((states[-1].code, first), ()):
+            states.append(State(code, states[-1].fine, walk=True))
+        for code in (first, second):
+            states.append(State(code, fine))
+            fine = "low" if fine == "high" else "high"
+            states.append(State(code, fine))
+    if trim:
+        for code in WALKS[(states[-1].code, MID_CODE - 1)]:
+            states.append(State(code, states[-1].fine, walk=True))
+        states.append(State(MID_CODE - 1, states[-1].fine, walk=True))
+        states.append(State(MID_CODE, states[-1].fine, settle=True))
+        states.append(State(MID_CODE, states[-1].fine, inject=1, settle=True))
+        states.append(State(MID_CODE, states[-1].fine, supply=1, inject=1, settle=True))
     return states
-
-
-def segments():
-    """The states each oscillator is read in. Both share one deck and one sweep."""
-    states = sweep()
-    return [("osc", "osc", states), ("fixed", "osc_fixed", states)]
 
 
 def hold(before, state):
     """Time from the change into state to the end of its window."""
+    if state.walk:
+        return HOLD_WALK
+    if state.settle:
+        if state.inject != before.inject:
+            return HOLD_GAIN
+        return HOLD_SUPPLY if state.supply != before.supply else HOLD_BANK
     holds = []
     moved = before.code ^ state.code
     if moved:
-        bit = moved.bit_length() - 1
-        holds.append((HOLD_IN if (state.code >> bit) & 1 else HOLD_OUT)[bit])
-    if FINE_LEVEL[state.fine] > FINE_LEVEL[before.fine]:
-        holds.append(HOLD_RAISE)
-    elif FINE_LEVEL[state.fine] < FINE_LEVEL[before.fine]:
-        holds.append(HOLD_LOWER)
+        holds.append(HOLD_SEGMENT if moved >> 4 else HOLD_CODE)
+    if state.fine != before.fine:
+        holds.append(HOLD_FINE)
     if state.prop != before.prop:
         holds.append(HOLD_PROP)
     if not holds:
@@ -139,6 +158,12 @@ def state_ends(states):
     for before, state in zip(states, states[1:]):
         ends.append(ends[-1] + hold(before, state))
     return ends
+
+
+def change_times(states):
+    """Time of the change into each state (the first state's is 0)."""
+    ends = state_ends(states)
+    return [0.0] + ends[:-1]
 
 
 # ============================================================================
@@ -185,14 +210,15 @@ def level_files(netlist):
     return chosen
 
 
-def pwl(name, node, levels, ends, vdd):
-    """PWL source holding levels[i] (0 or 1) until ends[i]."""
-    points = [(0.0, levels[0] * vdd)]
+def pwl(name, node, levels, ends, high, low=0.0, ramp=EDGE):
+    """PWL source at low or high (levels[i] 0 or 1) until ends[i]."""
+    value = lambda level: high if level else low
+    points = [(0.0, value(levels[0]))]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             edge = ends[index - 1]
-            points += [(edge, levels[index - 1] * vdd), (edge + EDGE, levels[index] * vdd)]
-    values = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+            points += [(edge, value(levels[index - 1])), (edge + ramp, value(levels[index]))]
+    values = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
     return f"{name} {node} 0 pwl({values})"
 
 
@@ -203,84 +229,86 @@ def noise_current(temperature):
     return math.sqrt(density / (2 * NOISE_STEP))
 
 
-def oscillator(name, variant):
-    """One oscillator with its own bias, regulator, divider and buffer loads."""
-    n = name.upper()
-    control = "VK" if variant == "osc" else "VB"
-    return [
-        f"* {variant} with its bias, regulator and loads",
-        f"XBIAS_{n} VDD EN {n}_VREF {n}_IB0 {n}_IB1 0 bias_beta",
-        f"XLDO_{n} VDD {n}_VREF EN {n}_VREG 0 ldo",
-        f"XOSC_{n} {n}_VREG {n}_OUTP {n}_OUTN {n}_{control} B0 B1 B2 B3 B4 B5",
-        "+ " + " ".join("DA" if unit < 16 else "DB" for unit in range(FINE_UNITS)),
-        f"+ P VDD 0 {variant}",
-        f"XDIV_{n} {n}_OUTP {n}_OUTN {n}_DIVP {n}_DIVN {n}_IB0 VDD 0 div_cml2",
-        f"XCONV_{n} {n}_DIVP {n}_DIVN {n}_CK4G VDD 0 cml2cmos",
-        f"CTSPC_{n} {n}_CK4G 0 {TSPC_INPUT:g}",
-        f"XBUF_{n} {n}_OUTP {n}_OUTN {n}_CKP {n}_CKN {n}_IB1 VDD 0 buf_cml",
-        f"XSERP_{n} VDD {n}_CKP {n}_SERTAIL 0 sg13_lv_nmos w=10u l=0.13u ng=4",
-        f"XSERN_{n} VDD {n}_CKN {n}_SERTAIL 0 sg13_lv_nmos w=10u l=0.13u ng=4",
-        f"ISER_{n} {n}_SERTAIL 0 {SERIALISER_TAIL:g}",
-        f"CWIREP_{n} {n}_CKP 0 {WIRE_LOAD:g}",
-        f"CWIREN_{n} {n}_CKN 0 {WIRE_LOAD:g}",
-        "",
-    ]
+def plates():
+    return [f"xosc.xcbank.plate{side}{bit}" for bit in range(6) for side in "pn"]
 
 
-def waves():
+def waves(trim):
     """wrdata expressions and the names read_wrdata gives them."""
-    expressions, names = [], []
-    for name, _, _ in segments():
-        expressions += [f"v({name}_outp)-v({name}_outn)", f"v({name}_vreg)"]
-        names += [f"{name}_diff", f"{name}_vreg"]
-    return expressions, names
+    pairs = [("v(outp)", "outp"), ("v(outn)", "outn"), ("v(vreg)", "vreg")]
+    if trim:
+        pairs += [("v(xosc.xcore.vt)", "vt"), ("v(xosc.xcore.vtr)", "vtr")]
+        pairs += [(f"@n.xosc.xcore.{device}.nsg13_lv_nmos[ids]", f"ids_{device}") for device in TAIL_DEVICES]
+        pairs += [(f"v({node})", node.split(".")[-1]) for node in plates()]
+    return [expression for expression, _ in pairs], [name for _, name in pairs]
 
 
-def deck(states, environment, includes):
+def deck(states, environment, includes, trim):
     vdd = environment["vdd"]
+    variant, control = ("osc", "VK IB3") if trim else ("osc_fixed", "VB")
+    ends = state_ends(states)
+    expressions, _ = waves(trim)
+    saved = sorted({expression for expression in expressions})
+    sigma = noise_current(environment["temp"])
+    bits = [[(state.code >> bit) & 1 for state in states] for bit in range(6)]
     fine_a = [int(state.fine in ("high", "mid")) for state in states]
     fine_b = [int(state.fine == "high") for state in states]
-    ends = state_ends(states)
-    sigma = noise_current(environment["temp"])
-    expressions, _ = waves()
-    saved = sorted({f"v({node})" for expression in expressions for node in re.findall(r"v\((\w+)\)", expression)})
 
     lines = [
-        f"* osc bench at {environment['corner']}",
+        f"* osc bench, {variant} at {environment['corner']}",
         f".include {environment['header']}",
         f".include {environment['netlist']}",
         *(f".include {path}" for path in includes),
         "",
         ".option klu",
         "",
-        "* supply and enable",
-        f"VDD VDD 0 {vdd}",
+        "* supply, stepped by 5 % once the sweep is read",
+        pwl("VDD", "VDD", [state.supply for state in states], ends, vdd * (1 + SUPPLY_STEP), vdd,
+            SUPPLY_RAMP),
         f"VEN EN 0 {vdd}",
         "",
-    ]
-    for name, variant, _ in segments():
-        lines += oscillator(name, variant)
-    lines += [
-        "* bank stimulus shared by both oscillators",
-        *(pwl(f"VBANK{bit}", f"B{bit}", [(state.code >> bit) & 1 for state in states], ends, vdd)
-          for bit in range(6)),
+        "* oscillator with its own bias, regulator and loads",
+        "XBIAS VDD EN VREF IB0 IB1 IB2 IB3 0 bias_beta",
+        "XLDO VDD VREF EN IB2 VREG 0 ldo",
+        f"XOSC VREG OUTP OUTN {control} B0 B1 B2 B3 B4 B5",
+        "+ " + " ".join("DA" if unit < 16 else "DB" for unit in range(FINE_UNITS)),
+        f"+ P VDD 0 {variant}",
+        "XDIV OUTP OUTN DIVP DIVN IB0 VDD 0 div_cml2",
+        "XCONV DIVP DIVN CK4G VDD 0 cml2cmos",
+        f"CTSPC CK4G 0 {TSPC_INPUT:g}",
+        "XBUF OUTP OUTN CKP CKN IB1 VDD 0 buf_cml",
+        "XSERP VDD CKP SERTAIL 0 sg13_lv_nmos w=10u l=0.13u ng=4",
+        "XSERN VDD CKN SERTAIL 0 sg13_lv_nmos w=10u l=0.13u ng=4",
+        f"ISER SERTAIL 0 {SERIALISER_TAIL:g}",
+        f"CWIREP CKP 0 {WIRE_LOAD:g}",
+        f"CWIREN CKN 0 {WIRE_LOAD:g}",
+        "",
+        "* bank stimulus",
+        *(pwl(f"VBANK{bit}", f"B{bit}", bits[bit], ends, vdd) for bit in range(6)),
         pwl("VFINEA", "DA", fine_a, ends, vdd),
         pwl("VFINEB", "DB", fine_b, ends, vdd),
         pwl("VPROP", "P", [state.prop for state in states], ends, vdd),
         "",
+    ]
+    if trim:
+        lines += [
+            "* test current into the trough reference for the loop gain",
+            pwl("IINJECT", "xosc.xcore.vtr", [state.inject for state in states], ends, -INJECT),
+            "",
+        ]
+    lines += [
         "* tank thermal noise, the only start-up stimulus",
-        *(f"INOISE_{name.upper()} {name.upper()}_OUTP {name.upper()}_OUTN dc 0 "
-          f"trrandom(2 {NOISE_STEP:.6e} 0 {sigma:.6e} 0)" for name, _, _ in segments()),
+        f"INOISE OUTP OUTN dc 0 trrandom(2 {NOISE_STEP:.6e} 0 {sigma:.6e} 0)",
         "",
         # Every trrandom sample is a breakpoint, after which ngspice cuts the step to a
-        # tenth, so the noise is switched off once the tanks run. delete all drops the
+        # tenth, so the noise is switched off once the tank runs. delete all drops the
         # stop condition, which would otherwise halt the resumed run at once.
         ".control",
         f"setseed {NOISE_SEED}",
         f"save {' '.join(saved)}",
         f"stop when time > {NOISE_OFF:.6e}",
         f"tran {TSTEP:.6e} {ends[-1]:.6e} 0 {TSTEP:.6e}",
-        *(f"alter @inoise_{name}[trrandom] = [ 2 1 0 0 0 ]" for name, _, _ in segments()),
+        "alter @inoise[trrandom] = [ 2 1 0 0 0 ]",
         "delete all",
         "resume",
         f"wrdata osc.txt {' '.join(expressions)}",
@@ -296,50 +324,175 @@ def deck(states, environment, includes):
 # ============================================================================
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                     r"unable to open|unknown subckt|could not find|no such command")
+                     r"unable to open|unknown subckt|could not find|no such command|"
+                     r"no such vector|can't find|not found")
+PROGRESS = re.compile(r"Reference value\s*:\s*([0-9.eE+-]+)")
 
 
-def simulate(work, log):
+def simulated_time(log):
+    """Last time ngspice reported in its log, 0 before the first report."""
+    try:
+        with open(log, "rb") as handle:
+            handle.seek(max(0, handle.seek(0, 2) - 4000))
+            found = PROGRESS.findall(handle.read().decode(errors="replace"))
+    except OSError:
+        return 0.0
+    return float(found[-1]) if found else 0.0
+
+
+def simulate(sessions, log):
+    """Run every session's deck at once, one ngspice process each."""
     began = time.monotonic()
-    with open(work / "ngspice.log", "w") as output:
-        result = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=work, stdout=output,
-                                stderr=subprocess.STDOUT)
-    log.write(f"ngspice exit {result.returncode} after {time.monotonic() - began:.0f} s\n")
-    text = (work / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0 or FAILURE.search(text) or not (work / "osc.txt").exists():
+    running = {}
+    for name, work, stop in sessions:
+        output = open(work / "ngspice.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", "osc.sp"], cwd=work, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        running[process.pid] = (name, work, stop, output)
+
+    # wait4 gives each session's own CPU time
+    finished, reported = {}, 0
+    while len(finished) < len(running):
+        for pid in running:
+            if pid in finished:
+                continue
+            done, status, usage = os.wait4(pid, os.WNOHANG)
+            if done:
+                finished[pid] = (os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime)
+        elapsed = time.monotonic() - began
+        if elapsed > 60 * (reported + 1):
+            reported += 1
+            reached = ", ".join(f"{name} {simulated_time(work / 'ngspice.log') * 1e9:.0f} of "
+                                f"{stop * 1e9:.0f} ns" for name, work, stop, _ in running.values())
+            print(f"osc bench: {elapsed:.0f} s, {reached}", file=sys.stderr, flush=True)
+        time.sleep(1)
+
+    failures, cpu = [], {}
+    for pid, (name, work, _, output) in running.items():
+        output.close()
+        code, cpu[name] = finished[pid]
+        log.write(f"{name}: ngspice exit {code}, {cpu[name]:.0f} CPU-seconds\n")
+        text = (work / "ngspice.log").read_text(errors="replace")
         found = FAILURE.search(text)
-        reason = f" ({found.group(0).strip()})" if found else ""
-        raise RuntimeError(f"ngspice failed{reason}; see {work / 'ngspice.log'}")
+        if code != 0 or found or not (work / "osc.txt").exists():
+            reason = f" ({found.group(0).strip()})" if found else ""
+            failures.append(f"{name}: ngspice failed{reason}; see {work / 'ngspice.log'}")
+    if failures:
+        raise RuntimeError("; ".join(failures))
+    return cpu
 
 
 # ============================================================================
 # Measurement
 # ============================================================================
 
-def measure_states(t, diff, vreg, name, states, log):
+def trap_bias(t, frequency, start, stop):
+    """Share by which trap reads the frequency low, from the steps taken in the window."""
+    steps = np.diff(t[(t >= start) & (t <= stop)])
+    if steps.size < 2:
+        raise ValueError(f"fewer than 3 time points in [{start:g}, {stop:g}]")
+    return float(np.mean((2 * math.pi * frequency * steps) ** 2) / 12)
+
+
+def cycle_swings(t, v, start, stop):
+    """Peak-to-peak of each whole cycle in the window and the time at its end."""
+    edges = measure.crossings(t, v, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising crossings in [{start * 1e9:.2f}, {stop * 1e9:.2f}] ns")
+    swings = np.array([np.ptp(v[(t >= first) & (t <= last)]) for first, last in zip(edges[:-1], edges[1:])])
+    return edges[1:], swings
+
+
+def settling_time(t, v, change, stop, band=SETTLE_BAND, window=WINDOW):
+    """Time from change after which every cycle's swing stays within band of the held swing.
+
+    The held swing is the mean over the last window before stop. A swing still
+    moving across that window, or squegging, gives a time at or near the hold.
+    """
+    ends, swings = cycle_swings(t, v, change, stop)
+    held = float(np.mean(swings[ends >= stop - window]))
+    if not held > 0:
+        raise ValueError("no swing at the end of the hold")
+    outside = np.nonzero(np.abs(swings / held - 1) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    return float(ends[outside[-1]] - change)
+
+
+def zero_crossing_share(t, v, current, start, stop):
+    """Tail current at the tank's zero crossings as a share of its mean peak per cycle."""
+    keep = (t >= start) & (t <= stop)
+    t, v, current = t[keep], v[keep], current[keep]
+    edges = np.sort(np.concatenate([measure.crossings(t, v, 0.0, "rise"),
+                                    measure.crossings(t, v, 0.0, "fall")]))
+    if edges.size < 5:
+        raise ValueError(f"{edges.size} zero crossings in the window, at least 5 needed")
+    at_zero = np.interp(edges, t, current)
+    peaks = [current[(t >= first) & (t <= last)].max() for first, last in zip(edges[:-1], edges[1:])]
+    peak = float(np.mean(peaks))
+    if not peak > 0:
+        raise ValueError("no tail current in the window")
+    return float(np.mean(at_zero) / peak)
+
+
+def stress(data, state, vdd, start, stop):
+    """Largest voltage across a bank switch, a fine unit or the proportional pair.
+
+    Switch k: gate B_k, drain and source on its two plates, body VSS. Varactors: gate
+    on the tank, drain and source on their control line (0 or VDD), body VSS.
+    """
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    outp, outn = data["outp"][keep], data["outn"][keep]
+    largest = 0.0
+    for bit in range(6):
+        gate = vdd if (state.code >> bit) & 1 else 0.0
+        plate_p, plate_n = data[f"platep{bit}"][keep], data[f"platen{bit}"][keep]
+        for trace in (plate_p - gate, plate_n - gate, plate_p - plate_n, plate_p, plate_n):
+            largest = max(largest, float(np.max(np.abs(trace))))
+    levels = {0.0: state.fine in ("low", "mid") or state.prop == 0,
+              vdd: state.fine in ("high", "mid") or state.prop == 1}
+    for level in (level for level, present in levels.items() if present):
+        for tank in (outp, outn):
+            largest = max(largest, float(np.max(np.abs(tank - level))), float(np.max(np.abs(tank))), level)
+    return largest
+
+
+def measure_states(data, name, states, vdd, log, trim):
+    t = data["time"]
+    diff = data["outp"] - data["outn"]
     ends = state_ends(states)
     if t[-1] < ends[-1] * (1 - 1e-6):
-        raise ValueError(f"the run stops at {t[-1]:.4g} s, before its last state")
+        raise ValueError(f"{name}: the run stops at {t[-1]:.4g} s, before its last state")
 
-    results = []
+    readings = []
     for state, stop in zip(states, ends):
+        if state.walk:
+            continue
         start = stop - WINDOW
         middle = stop - WINDOW / 2
         frequency = measure.frequency(t, diff, 0.0, start, stop)
-        creep = measure.frequency(t, diff, 0.0, middle, stop) - measure.frequency(t, diff, 0.0, start, middle)
+        bias = trap_bias(t, frequency, start, stop)
         swing = measure.swing_pp(t, diff, start, stop)
-        early = measure.swing_pp(t, diff, start, middle)
-        late = measure.swing_pp(t, diff, middle, stop)
-        drift = abs(late - early) / swing
-        supply = float(np.mean(vreg[(t >= start) & (t <= stop)]))
-        log.write(f"{name:5s} code {state.code:2d} fine {state.fine:4s} prop {state.prop}  "
-                  f"f {frequency / 1e9:.6f} GHz  creep {creep / 1e6:+7.3f} MHz  swing {swing:.4f} V  "
-                  f"drift {100 * drift:.2f} %  VREG {supply:.4f} V\n")
-        if drift > SETTLE_LIMIT:
+        drift = abs(measure.swing_pp(t, diff, middle, stop) - measure.swing_pp(t, diff, start, middle)) / swing
+        supply = float(np.mean(data["vreg"][(t >= start) & (t <= stop)]))
+        reading = {"state": state, "f": frequency / (1 - bias), "bias": bias, "swing": swing, "vreg": supply}
+        if trim:
+            tail = sum(data[f"ids_{device}"] for device in TAIL_DEVICES)
+            reading["share"] = zero_crossing_share(t, diff, tail, start, stop)
+            reading["stress"] = stress(data, state, vdd, start, stop)
+            reading["vt"] = float(np.mean(data["vt"][(t >= start) & (t <= stop)]))
+            reading["vtr"] = float(np.mean(data["vtr"][(t >= start) & (t <= stop)]))
+        log.write(f"{name:5s} code {state.code:2d} fine {state.fine:4s} prop {state.prop} "
+                  f"supply {state.supply} inject {state.inject}  f {reading['f'] / 1e9:.6f} GHz  "
+                  f"swing {swing:.4f} V  drift {100 * drift:.2f} %  VREG {supply:.4f} V"
+                  + (f"  share {reading['share']:.3f}  stress {reading['stress']:.3f} V"
+                     f"  VT {reading['vt']:.4f}  VTR {reading['vtr']:.4f}" if trim else "") + "\n")
+        if drift > SETTLE_LIMIT and not state.settle:
             raise ValueError(f"{name} code {state.code} fine {state.fine}: swing still moving "
                              f"({100 * drift:.1f} % across the window ending at {stop * 1e9:.2f} ns)")
-        results.append((state, frequency, swing))
-    return results
+        readings.append(reading)
+    return readings
 
 
 def start_time(t, v, swing, stop):
@@ -366,48 +519,24 @@ def start_time(t, v, swing, stop):
     return float(edges[first])
 
 
-def complete_ends(table):
-    """Both fine ends of every code, the missing end from the fine span interpolated in code.
-
-    table holds (code, "low" or "high") frequencies, every code at one end at least
-    and two codes or more at both.
-    """
-    both = sorted(code for code in range(CODES) if (code, "low") in table and (code, "high") in table)
-    if len(both) < 2:
-        raise ValueError("fewer than two codes were read at both fine ends")
-    spans = []
-    for code in both:
-        span = table[(code, "high")] - table[(code, "low")]
-        if not (math.isfinite(span) and span > 0):
-            raise ValueError(f"fine bank does not raise the frequency at code {code}")
-        spans.append(span)
-
-    complete = {}
-    for code in range(CODES):
-        low, high = table.get((code, "low")), table.get((code, "high"))
-        if low is None and high is None:
-            raise ValueError(f"no frequency for code {code}")
-        span = float(np.interp(code, both, spans))
-        complete[(code, "low")] = low if low is not None else high - span
-        complete[(code, "high")] = high if high is not None else low + span
-    return complete
-
-
-def band_overlap(table):
-    """Least overlap of adjacent coarse bands, in percent of the wider band's fine range."""
+def band_overlap(table, pairs=PAIRS):
+    """Least overlap of the adjacent coarse bands read, in percent of the wider band's fine range."""
     least = math.inf
-    for code in range(CODES - 1):
+    for pair in pairs:
+        code, above = sorted(pair)
+        if above != code + 1:
+            raise ValueError(f"codes {code} and {above} are not adjacent")
         try:
             low, high = table[(code, "low")], table[(code, "high")]
-            below_low, below_high = table[(code + 1, "low")], table[(code + 1, "high")]
+            below_low, below_high = table[(above, "low")], table[(above, "high")]
         except KeyError as missing:
             raise ValueError(f"no frequency for code {missing.args[0][0]} fine {missing.args[0][1]}") from None
         values = np.array([low, high, below_low, below_high], dtype=float)
         if not np.all(np.isfinite(values)):
-            raise ValueError(f"frequency at code {code} or {code + 1} is not finite")
+            raise ValueError(f"frequency at code {code} or {above} is not finite")
         span = max(high - low, below_high - below_low)
         if high <= low or below_high <= below_low:
-            raise ValueError(f"fine bank does not raise the frequency at code {code} or {code + 1}")
+            raise ValueError(f"fine bank does not raise the frequency at code {code} or {above}")
         least = min(least, 100 * (below_high - low) / span)
     return least
 
@@ -424,43 +553,95 @@ def proportional_step(frequencies):
     return float(np.mean(steps))
 
 
-def figures(results):
-    readings = {variant: items for _, variant, items in results}
-    if sorted(readings) != ["osc", "osc_fixed"] or len(results) != 2:
-        raise ValueError("expected one reading of each oscillator")
+def returned_share(before, after):
+    """Share of a step of the trough reference that the trim loop returns to the trough.
 
-    sweep = [(state, f, swing) for state, f, swing in readings["osc"] if state.fine != "mid"]
-    table = {(state.code, state.fine): f for state, f, _ in sweep}
-    if len(table) != len(sweep) or {code for code, _ in table} != set(range(CODES)):
-        raise ValueError("the sweep does not read every code, each end at most once")
-    if not all((code, end) in table for code in range_codes() for end in ("low", "high")):
-        raise ValueError("a range code was not read at both fine ends")
-    fixed_swings = [swing for state, _, swing in readings["osc_fixed"] if state.fine != "mid"]
-    if {state.code for state, _, _ in readings["osc_fixed"]} != set(range(CODES)):
-        raise ValueError("the fixed-bias tail was not read at every code")
+    The amplifier sees e = VT - VTR. Broken at its input, the loop returns
+    VT - k VREG, where k is the reference divider's ratio, against the step
+    du = dVTR - k dVREG, so the share is (dVT - k dVREG) / du and the DC loop
+    gain is share / (1 - share). The share stays well resolved when the gain is
+    high and de is below the hold's residual drift.
+    """
+    ratio = before["vtr"] / before["vreg"]
+    step = (after["vtr"] - before["vtr"]) - ratio * (after["vreg"] - before["vreg"])
+    returned = (after["vt"] - before["vt"]) - ratio * (after["vreg"] - before["vreg"])
+    if not (math.isfinite(step) and math.isfinite(returned)) or abs(step) < 1e-3:
+        raise ValueError(f"the reference step moved the reference by {step!r} V")
+    return float(returned / step)
 
-    mid = [(state, f) for state, f, _ in readings["osc"] if state.fine == "mid"]
-    if [state.prop for state, _ in mid] != [0, 1, 0, 1, 0]:
+
+def trim_time_constant(t, vt, change, stop, window=WINDOW):
+    """Time for the replica trough VT to make 63 % of its move after the reference step."""
+    keep = (t >= change) & (t <= stop)
+    t, vt = t[keep], vt[keep]
+    if t.size < 10:
+        raise ValueError("too few points after the reference step")
+    cycle = 1 / F_DESIGN
+    # average over one tank cycle to remove the detector ripple
+    kernel = max(1, int(round(cycle / np.median(np.diff(t)))))
+    smooth = np.convolve(vt, np.ones(kernel) / kernel, mode="valid")
+    times = t[kernel - 1:]
+    first = float(np.mean(smooth[times <= change + 2 * cycle]))
+    final = float(np.mean(smooth[times >= stop - window]))
+    if abs(final - first) < 1e-4:
+        raise ValueError(f"VT moved {1e3 * (final - first):.3f} mV after the reference step")
+    crossed = np.nonzero((smooth - first) / (final - first) >= 1 - math.exp(-1))[0]
+    if crossed.size == 0:
+        raise ValueError("VT never made 63 % of its move")
+    return float(times[crossed[0]] - change)
+
+
+def figures(self_biased, fixed, data, states):
+    """Row figures from the readings of both sessions."""
+    sweep_readings = [r for r in self_biased if r["state"].fine != "mid" and not r["state"].settle]
+    table = {}
+    for reading in sweep_readings:
+        key = (reading["state"].code, reading["state"].fine)
+        if key in table:
+            raise ValueError(f"code {key[0]} fine {key[1]} was read twice")
+        table[key] = reading["f"]
+    if {code for code, _ in table} != set(read_codes()) or len(table) != 2 * len(read_codes()):
+        raise ValueError("the sweep does not read every code of the pairs at both fine ends")
+    fixed_swings = [r["swing"] for r in fixed if r["state"].fine != "mid"]
+    if len(fixed_swings) != len(table):
+        raise ValueError("the fixed-bias tail was not read at every state of the sweep")
+
+    mid = [r for r in self_biased if r["state"].fine == "mid"]
+    if [r["state"].prop for r in mid] != [0, 1, 0, 1, 0]:
         raise ValueError("the proportional unit was not toggled low, high, low, high, low")
-    swings = [swing for _, _, swing in sweep]
-    frequencies = [f for _, f, _ in sweep]
 
+    settle = [r for r in self_biased if r["state"].settle]
+    if [(r["state"].supply, r["state"].inject) for r in settle] != [(0, 0), (0, 1), (1, 1)]:
+        raise ValueError("the bank, reference and supply steps are missing")
+    changes = [change for change, state in zip(change_times(states), states) if state.settle]
+    ends = [end for end, state in zip(state_ends(states), states) if state.settle]
+    t, diff = data["time"], data["outp"] - data["outn"]
+
+    swings = [r["swing"] for r in sweep_readings]
+    frequencies = [r["f"] for r in sweep_readings]
     swing_min, swing_max = measure.worst(swings, "min"), measure.worst(swings, "max")
     fixed_min, fixed_max = measure.worst(fixed_swings, "min"), measure.worst(fixed_swings, "max")
     fine_range = table[(MID_CODE, "high")] - table[(MID_CODE, "low")]
+    checked = sweep_readings + mid + settle[:1]
     return {
         "f_low_ghz":           measure.worst(frequencies, "min") / 1e9,
         "f_high_ghz":          measure.worst(frequencies, "max") / 1e9,
-        "band_overlap_pct":    band_overlap(complete_ends(table)),
+        "band_overlap_pct":    band_overlap(table),
         "swing_min_vpp":       swing_min,
         "swing_max_vpp":       swing_max,
         "swing_ratio":         swing_max / swing_min,
         "fixed_swing_min_vpp": fixed_min,
         "fixed_swing_max_vpp": fixed_max,
         "fixed_swing_ratio":   fixed_max / fixed_min,
-        "prop_mhz":            proportional_step([f for _, f in mid]) / 1e6,
+        "prop_mhz":            proportional_step([r["f"] for r in mid]) / 1e6,
         "fine_unit_mhz":       fine_range / FINE_UNITS / 1e6,
-        "trap_bias_pct":       100 * (2 * math.pi * F_DESIGN * TSTEP) ** 2 / 12,
+        "trap_bias_pct":       100 * max(r["bias"] for r in self_biased + fixed),
+        "trim_return":         returned_share(settle[0], settle[1]),
+        "trim_tau_ns":         trim_time_constant(t, data["vt"], changes[1], ends[1]) * 1e9,
+        "tail_zero_share":     measure.worst([r["share"] for r in checked], "max"),
+        "settle_bank_ns":      settling_time(t, diff, changes[0], ends[0]) * 1e9,
+        "settle_supply_ns":    settling_time(t, diff, changes[2], ends[2]) * 1e9,
+        "stress_max_v":        measure.worst([r["stress"] for r in checked + settle[1:]], "max"),
     }
 
 
@@ -492,32 +673,47 @@ def main():
     env = environment()
     work = Path(env["dir"]).resolve()
     includes = level_files(env["netlist"])
-    if not (work / ".spiceinit").exists():
-        (work / ".spiceinit").write_text(SPICEINIT)
 
     with open(work / "osc.log", "w", buffering=1) as log:
         log.write(f"corner {env['corner']}, levels {' '.join(str(path) for path in includes)}\n")
-        states = sweep()
-        log.write(f"{len(states)} states, {state_ends(states)[-1] * 1e9:.1f} ns simulated\n")
-        (work / "osc.sp").write_text(deck(states, env, includes))
-        simulate(work, log)
+        sessions = []
+        for name, trim in (("osc", True), ("fixed", False)):
+            folder = work / name
+            folder.mkdir(exist_ok=True)
+            (folder / ".spiceinit").write_text(SPICEINIT)
+            states = sweep(trim)
+            stop = state_ends(states)[-1]
+            log.write(f"{name}: {len(states)} states, {stop * 1e9:.1f} ns simulated\n")
+            (folder / "osc.sp").write_text(deck(states, env, includes, trim))
+            sessions.append((name, folder, stop))
+        cpu = simulate(sessions, log)
 
-        _, names = waves()
-        data = measure.read_wrdata(work / "osc.txt", names)
-        t = data["time"]
+        readings, data = {}, {}
+        for name, trim in (("osc", True), ("fixed", False)):
+            _, names = waves(trim)
+            data[name] = measure.read_wrdata(work / name / "osc.txt", names)
+            readings[name] = measure_states(data[name], name, sweep(trim), env["vdd"], log, trim)
+
+        t = data["osc"]["time"]
         try:
-            start = start_time(t, data["osc_diff"], START_SWING, START - WINDOW)
+            start = start_time(t, data["osc"]["outp"] - data["osc"]["outn"], START_SWING, START - WINDOW)
         except ValueError as error:
             raise ValueError(f"the self-biased oscillator did not start from rest: {error}") from None
         log.write(f"self-biased tank holds {START_SWING:g} Vpp from {start * 1e9:.3f} ns\n")
 
-        results = [(name, variant, measure_states(t, data[f"{name}_diff"], data[f"{name}_vreg"],
-                                                  name, states, log))
-                   for name, variant, states in segments()]
-        values = figures(results)
+        values = figures(readings["osc"], readings["fixed"], data["osc"], sweep(True))
         values["start_ns"] = start * 1e9
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        values["cpu_s"] = usage.ru_utime + usage.ru_stime
+        values["cpu_osc_s"] = cpu["osc"]
+        values["cpu_fixed_s"] = cpu["fixed"]
         log.write(f"total {time.monotonic() - began:.0f} s\n")
 
+    # The gain is printed only while the share reads below 1. Above it the hold's
+    # residual drift exceeds de, and the row judges the share.
+    share = values["trim_return"]
+    if 0 < share < 1:
+        values["trim_gain"] = share / (1 - share)
     for key, value in values.items():
         print(f"{key} = {value:.6g}")
 

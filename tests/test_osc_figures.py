@@ -103,19 +103,31 @@ def test_band_overlap_known_answer():
 
 def test_band_overlap_divides_by_the_wider_band():
     table = bands()
-    table[(21, "high")] = table[(21, "low")] + 160e6
-    # code 21 against 22: 60 MHz over 160 MHz; code 20 against 21: 140 MHz over 160 MHz
-    assert osc.band_overlap(table) == pytest.approx(37.5)
+    table[(16, "high")] = table[(16, "low")] + 160e6
+    # code 15 against 16: 140 MHz over 160 MHz; code 16 against 17 is not a pair
+    assert osc.band_overlap(table) == pytest.approx(75.0)
+    table[(15, "high")] = table[(15, "low")] + 160e6
+    # code 15 against 16: (8.28 + 0.16 - 8.30) GHz over 160 MHz
+    assert osc.band_overlap(table, pairs=((15, 16),)) == pytest.approx(87.5)
+    table[(15, "low")] += 100e6
+    table[(15, "high")] += 100e6
+    assert osc.band_overlap(table) == pytest.approx(100 * (160e6 - 20e6 - 100e6) / 160e6)
 
 
 @pytest.mark.parametrize("first, second", [(10e6, 30e6), (30e6, 10e6)])
 def test_band_overlap_takes_the_least_pair_in_either_order(first, second):
     table = bands()
-    for code, extra in ((5, first), (50, second)):
+    for code, extra in ((8, first), (48, second)):
         for end in ("low", "high"):
-            for lower in range(code + 1, osc.CODES):
+            for lower in range(code, osc.CODES):
                 table[(lower, end)] -= extra
     assert osc.band_overlap(table) == pytest.approx(100 * (80e6 - 20e6 - 30e6) / 80e6)
+
+
+def test_band_overlap_reads_only_adjacent_pairs():
+    with pytest.raises(ValueError):
+        osc.band_overlap(bands(), pairs=((3, 5),))
+    assert osc.band_overlap(bands(), pairs=((5, 4),)) == pytest.approx(75.0)
 
 
 def test_band_overlap_rejects_missing_or_garbled_tables():
@@ -128,7 +140,7 @@ def test_band_overlap_rejects_missing_or_garbled_tables():
     with pytest.raises(ValueError):
         osc.band_overlap(table)
     table = bands()
-    table[(9, "low")], table[(9, "high")] = table[(9, "high")], table[(9, "low")]
+    table[(4, "low")], table[(4, "high")] = table[(4, "high")], table[(4, "low")]
     with pytest.raises(ValueError):
         osc.band_overlap(table)
 
@@ -161,54 +173,21 @@ def test_proportional_step_rejects_garbled_input():
 # sweep and holds
 # ============================================================================
 
-def test_sweep_reads_every_code_once_and_the_range_codes_at_both_ends():
-    sweep = [state for state in osc.sweep() if state.fine != "mid"]
-    read = [(state.code, state.fine) for state in sweep]
-    assert len(read) == len(set(read))
-    assert {code for code, _ in read} == set(range(osc.CODES))
-    both = {code for code in range(osc.CODES) if (code, "low") in read and (code, "high") in read}
-    assert both == osc.range_codes() == {0, 8, 16, 24, 32, 40, 48, 56, 63}
-    assert len(read) == osc.CODES + len(both)
-    assert all(state.prop == 0 for state in sweep)
+def test_sweep_reads_each_code_of_the_pairs_at_both_ends_once():
+    read = [(state.code, state.fine) for state in osc.sweep()
+            if state.fine != "mid" and not (state.settle or state.walk)]
+    assert len(read) == len(set(read)) == 2 * len(osc.read_codes())
+    assert {0, 15, 16, 31, 32, 47, 48, 63} <= set(osc.read_codes())
+    assert all(abs(first - second) == 1 for first, second in osc.PAIRS)
 
 
-# ============================================================================
-# complete_ends
-# ============================================================================
-
-def test_complete_ends_interpolates_the_fine_span():
-    # span 80 MHz at code 0, 40 MHz at code 8: code 2 is read low only, code 6 high only
-    table = {(0, "low"): 8.60e9, (0, "high"): 8.68e9, (8, "low"): 8.40e9, (8, "high"): 8.44e9,
-             (2, "low"): 8.55e9, (6, "high"): 8.50e9}
-    table.update({(code, "low"): 8.6e9 - code * 25e6 for code in range(1, osc.CODES) if code not in (6, 8)})
-    complete = osc.complete_ends(table)
-    assert complete[(2, "high")] == pytest.approx(8.55e9 + 70e6)
-    assert complete[(6, "low")] == pytest.approx(8.50e9 - 50e6)
-    # beyond the last code read at both ends the span stays at its value there
-    assert complete[(20, "high")] - complete[(20, "low")] == pytest.approx(40e6)
-    assert complete[(0, "high")] == 8.68e9
-
-
-def test_complete_ends_rejects_gaps_and_a_reversed_bank():
-    table = {(code, "low"): 8.6e9 - code * 20e6 for code in range(osc.CODES)}
-    with pytest.raises(ValueError):
-        osc.complete_ends(table)
-    table[(0, "high")], table[(8, "high")] = 8.68e9, 8.40e9 + 80e6
-    assert len(osc.complete_ends(table)) == 2 * osc.CODES
-    del table[(30, "low")]
-    with pytest.raises(ValueError):
-        osc.complete_ends(table)
-    table[(30, "low")] = 8.0e9
-    table[(8, "high")] = 8.3e9
-    with pytest.raises(ValueError):
-        osc.complete_ends(table)
-
-
-def test_sweep_changes_one_input_a_state():
+def test_sweep_changes_one_kind_of_input_a_state():
     states = osc.sweep()
     for before, after in zip(states, states[1:]):
-        moved = bin(before.code ^ after.code).count("1") + (before.fine != after.fine) + (before.prop != after.prop)
-        assert moved == 1
+        kinds = [before.code != after.code, before.fine != after.fine, before.prop != after.prop,
+                 before.supply != after.supply, before.inject != after.inject]
+        # only the step out of the proportional toggles moves code and fine bank at once
+        assert sum(kinds) == (2 if before.fine == "mid" and after.fine != "mid" else 1)
 
 
 def test_sweep_starts_with_the_proportional_toggles_at_mid_code():
@@ -217,10 +196,19 @@ def test_sweep_starts_with_the_proportional_toggles_at_mid_code():
         (osc.MID_CODE, "mid", level) for level in (0, 1, 0, 1, 0)]
 
 
-def test_sweep_reaches_the_end_codes_after_the_regulator_drift():
-    codes = [state.code for state in osc.sweep()]
-    assert codes[5] == osc.MID_CODE
-    assert min(codes.index(0), codes.index(osc.CODES - 1)) > len(codes) // 4
+def test_sweep_steps_no_more_than_the_band_search():
+    states = osc.sweep()
+    assert max(abs(before.code - after.code) for before, after in zip(states, states[1:])) <= 16
+
+
+def test_sweep_ends_with_the_largest_step_then_reference_then_supply():
+    tail = osc.sweep()[-4:]
+    assert (tail[0].code, tail[1].code) == (31, 32)
+    assert [(state.supply, state.inject, state.settle) for state in tail[1:]] == [
+        (0, 0, True), (0, 1, True), (1, 1, True)]
+    holds = [osc.hold(before, after) for before, after in zip(tail, tail[1:])]
+    assert holds == [osc.HOLD_BANK, osc.HOLD_GAIN, osc.HOLD_SUPPLY]
+    assert not any(state.settle or state.supply or state.inject for state in osc.sweep(trim=False))
 
 
 def state(code, fine="low", prop=0):
@@ -228,17 +216,13 @@ def state(code, fine="low", prop=0):
 
 
 @pytest.mark.parametrize("before, after, expected", [
-    (state(0), state(1), osc.HOLD_IN[0]),
-    (state(1), state(0), osc.HOLD_OUT[0]),
-    (state(40), state(56), osc.HOLD_IN[4]),
-    (state(24), state(8), osc.HOLD_OUT[4]),
-    (state(31), state(32), osc.HOLD_IN[5]),
-    (state(32), state(31), osc.HOLD_OUT[5]),
-    (state(5, "low"), state(5, "high"), osc.HOLD_RAISE),
-    (state(5, "high"), state(5, "low"), osc.HOLD_LOWER),
-    (state(32, "mid"), state(32, "low"), osc.HOLD_LOWER),
+    (state(0), state(1), osc.HOLD_CODE),
+    (state(15), state(16), osc.HOLD_SEGMENT),
+    (state(32), state(31), osc.HOLD_SEGMENT),
+    (state(5, "low"), state(5, "high"), osc.HOLD_FINE),
+    (state(32, "mid"), state(32, "low"), osc.HOLD_FINE),
     (state(32, "mid", 0), state(32, "mid", 1), osc.HOLD_PROP),
-    (state(4, "high"), state(12, "low"), max(osc.HOLD_IN[3], osc.HOLD_LOWER)),
+    (state(31, "high"), osc.State(32, "high", settle=True), osc.HOLD_BANK),
 ])
 def test_hold_follows_the_change(before, after, expected):
     assert osc.hold(before, after) == pytest.approx(expected)
@@ -254,6 +238,7 @@ def test_state_ends_add_the_holds_from_start():
     ends = osc.state_ends(states)
     assert ends[0] == pytest.approx(osc.START)
     assert np.diff(ends) == pytest.approx([osc.hold(a, b) for a, b in zip(states, states[1:])])
+    assert osc.change_times(states)[1:] == pytest.approx(ends[:-1])
 
 
 # ============================================================================
@@ -267,87 +252,141 @@ def test_noise_current_is_the_tank_loss_thermal_noise():
         math.sqrt(398.15 / 233.15), rel=1e-9)
 
 
-def test_deck_starts_from_rest_in_one_run(tmp_path):
-    environment = {"corner": "tt", "vdd": 1.2, "temp": 27.0,
-                   "header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice"}
-    text = osc.deck(osc.sweep(), environment, [Path("osc.spice")])
+def environment(tmp_path):
+    return {"corner": "tt", "vdd": 1.2, "temp": 27.0,
+            "header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice"}
+
+
+@pytest.mark.parametrize("trim", [True, False])
+def test_deck_starts_from_rest_in_one_run(tmp_path, trim):
+    text = osc.deck(osc.sweep(trim), environment(tmp_path), [Path("osc.spice")], trim)
     lines = [line.lower() for line in text.splitlines()]
     assert sum(line.startswith("tran ") for line in lines) == 1
     assert not any(line.startswith((".ic", ".nodeset", "ikick")) for line in lines)
-    assert sum("trrandom(2 " in line for line in lines) == 2
+    assert sum("trrandom(2 " in line for line in lines) == 1
     step = float(next(line for line in lines if line.startswith("tran ")).split()[-1])
-    assert step == pytest.approx(1 / (100 * 8e9))
+    assert step == pytest.approx(1 / (osc.STEPS * 8e9))
+    assert any(line.startswith("xosc ") and line.endswith((" vk ib3 b0 b1 b2 b3 b4 b5", " vb b0 b1 b2 b3 b4 b5"))
+               for line in lines)
+    assert any(line.startswith("iinject xosc.xcore.vtr 0 pwl(") for line in lines) == trim
 
 
-def test_deck_switches_the_noise_off_and_resumes():
-    environment = {"corner": "tt", "vdd": 1.2, "temp": 27.0,
-                   "header": Path("header.spice"), "netlist": Path("netlist.spice")}
-    lines = osc.deck(osc.sweep(), environment, []).lower().splitlines()
+def test_deck_switches_the_noise_off_and_resumes(tmp_path):
+    lines = osc.deck(osc.sweep(), environment(tmp_path), [], True).lower().splitlines()
     order = [next(index for index, line in enumerate(lines) if line.startswith(word))
-             for word in ("setseed", "stop when time", "tran ", "alter @inoise_osc", "alter @inoise_fixed",
-                          "delete all", "resume", "wrdata")]
+             for word in ("setseed", "stop when time", "tran ", "alter @inoise", "delete all", "resume", "wrdata")]
     assert order == sorted(order)
     assert "[ 2 1 0 0 0 ]" in lines[order[3]]
 
 
+def test_supply_steps_down_by_five_percent_over_a_nanosecond(tmp_path):
+    states = osc.sweep()
+    lines = osc.deck(states, environment(tmp_path), [], True).splitlines()
+    source = next(line for line in lines if line.startswith("VDD VDD 0 pwl("))
+    values = [float(word) for word in source[source.index("(") + 1:-1].split()]
+    change = osc.change_times(states)[-1]
+    assert values == pytest.approx([0.0, 1.2, change, 1.2, change + 1e-9, 1.14])
+
+
 # ============================================================================
-# figures
+# Measurements on synthetic waveforms
 # ============================================================================
 
-def readings(table, swing, fixed_swing):
-    results = []
-    for name, variant, states in osc.segments():
-        items = []
-        for state in states:
-            if state.fine == "mid":
-                f = 7.96e9 + (0.3e6 if state.prop else 0.0)
-            else:
-                f = table[(state.code, state.fine)]
-            items.append((state, f, (swing if variant == "osc" else fixed_swing)(state)))
-        results.append((name, variant, items))
-    return results
+def test_trap_bias_follows_the_step():
+    t = np.arange(0, 2e-9, 2.5e-12)
+    assert osc.trap_bias(t, 8e9, 0, 2e-9) == pytest.approx((2 * math.pi / 50) ** 2 / 12, rel=1e-6)
+    t = np.arange(0, 2e-9, 1.25e-12)
+    assert osc.trap_bias(t, 8e9, 0, 2e-9) == pytest.approx((2 * math.pi / 100) ** 2 / 12, rel=1e-6)
+    with pytest.raises(ValueError):
+        osc.trap_bias(t, 8e9, 3e-9, 4e-9)
 
 
 @pytest.mark.parametrize("rising", [True, False])
-def test_figures_pick_each_worst_in_either_order(rising):
-    def ramp(base, slope):
-        return lambda state: base + slope * (state.code if rising else osc.CODES - 1 - state.code)
+def test_settling_time_reads_the_last_cycle_outside_the_band(rising):
+    # swing steps at cycle 10 and rings until cycle 30, then holds
+    final = 0.5
 
-    values = osc.figures(readings(bands(), ramp(1.8, 0.004), ramp(1.5, 0.006)))
-    assert values["f_low_ghz"] == pytest.approx(8.6 - 63 * 0.02)
-    assert values["f_high_ghz"] == pytest.approx(8.68)
-    assert values["band_overlap_pct"] == pytest.approx(75.0)
-    assert values["swing_min_vpp"] == pytest.approx(1.8)
-    assert values["swing_max_vpp"] == pytest.approx(1.8 + 0.252)
-    assert values["swing_ratio"] == pytest.approx(2.052 / 1.8)
-    assert values["fixed_swing_min_vpp"] == pytest.approx(1.5)
-    assert values["fixed_swing_max_vpp"] == pytest.approx(1.5 + 0.378)
-    assert values["fixed_swing_ratio"] == pytest.approx(1.878 / 1.5)
-    assert values["prop_mhz"] == pytest.approx(0.3)
-    assert values["fine_unit_mhz"] == pytest.approx(80 / 31)
-    assert values["trap_bias_pct"] == pytest.approx(100 * (2 * math.pi / 100) ** 2 / 12)
+    def amplitude(t):
+        cycle = t * FREQUENCY
+        ring = np.where((cycle >= 10) & (cycle < 30), 0.1 * (1 if rising else -1) * np.cos(np.pi * cycle / 3), 0.0)
+        return final + ring
+
+    t, v = tank(amplitude, cycles=60)
+    change = crossing(10)
+    settle = osc.settling_time(t, v, change, t[-1] - 0.5 * PERIOD)
+    assert 18 * PERIOD < settle < 21 * PERIOD
 
 
-def test_figures_take_the_fine_end_that_sets_the_swing():
-    def by_end(low, high):
-        return lambda state: low if state.fine == "low" else high
-
-    values = osc.figures(readings(bands(), by_end(1.7, 1.9), by_end(1.6, 1.4)))
-    assert (values["swing_min_vpp"], values["swing_max_vpp"]) == pytest.approx((1.7, 1.9))
-    assert (values["fixed_swing_min_vpp"], values["fixed_swing_max_vpp"]) == pytest.approx((1.4, 1.6))
+def test_settling_time_is_zero_for_a_steady_tank_and_long_for_squegging():
+    t, v = tank(lambda t: np.full_like(t, 0.5), cycles=60)
+    assert osc.settling_time(t, v, crossing(5), t[-1] - 0.5 * PERIOD) == 0.0
+    t, v = tank(lambda t: 0.5 + 0.2 * np.sin(2 * np.pi * t * FREQUENCY / 12), cycles=60)
+    assert osc.settling_time(t, v, crossing(5), t[-1] - 0.5 * PERIOD) > 45 * PERIOD
 
 
-def test_figures_reject_an_incomplete_run():
-    def flat(state):
-        return 2.0
+def tail_current(t, share):
+    """Pulses of peak 1 mA at the tank's peaks with share of it at the zero crossings."""
+    phase = 2 * np.pi * (FREQUENCY * t - OFFSET)
+    return 1e-3 * (share + (1 - share) * np.sin(phase) ** 2)
 
-    complete = readings(bands(), flat, flat)
-    cut = [(name, variant, items[1:]) for name, variant, items in complete]
-    no_fixed = complete[:1]
-    no_toggle = [(name, variant, [item for item in items if item[0].prop == 0])
-                 for name, variant, items in complete]
-    fixed_short = [complete[0], (complete[1][0], complete[1][1],
-                                 [item for item in complete[1][2] if item[0].code != 40])]
-    for results in (cut, no_fixed, no_toggle, fixed_short):
-        with pytest.raises(ValueError):
-            osc.figures(results)
+
+@pytest.mark.parametrize("share", [0.1, 0.3])
+def test_zero_crossing_share_known_answer(share):
+    t, v = tank(lambda t: np.full_like(t, 0.5))
+    assert osc.zero_crossing_share(t, v, tail_current(t, share), t[0], t[-1]) == pytest.approx(share, abs=0.01)
+
+
+def test_zero_crossing_share_rejects_a_dead_tank_or_no_current():
+    t, v = tank(lambda t: np.full_like(t, 0.5))
+    with pytest.raises(ValueError):
+        osc.zero_crossing_share(t, np.zeros_like(t) + 0.8, tail_current(t, 0.2), t[0], t[-1])
+    with pytest.raises(ValueError):
+        osc.zero_crossing_share(t, v, np.zeros_like(t), t[0], t[-1])
+
+
+def test_returned_share_known_answer():
+    before = {"vt": 0.530, "vtr": 0.530, "vreg": 0.94}
+    # reference moved 10 mV, the loop returned 8 mV: share 0.8, gain 4
+    after = {"vt": 0.538, "vtr": 0.540, "vreg": 0.94}
+    assert osc.returned_share(before, after) == pytest.approx(0.8)
+    # a VREG move that the divider carries is not the loop's doing
+    carried = 0.010 * 0.530 / 0.94
+    after = {"vt": 0.538 + carried, "vtr": 0.540 + carried, "vreg": 0.95}
+    assert osc.returned_share(before, after) == pytest.approx(0.8)
+    # a loop that returns nothing, or pushes the wrong way
+    assert osc.returned_share(before, {"vt": 0.530, "vtr": 0.540, "vreg": 0.94}) == pytest.approx(0.0)
+    assert osc.returned_share(before, {"vt": 0.525, "vtr": 0.540, "vreg": 0.94}) == pytest.approx(-0.5)
+    with pytest.raises(ValueError):
+        osc.returned_share(before, dict(before))
+
+
+def test_trim_time_constant_of_an_exponential():
+    t = np.arange(0, 60e-9, 2.5e-12)
+    vt = 0.53 + 0.01 * (1 - np.exp(-np.clip(t - 5e-9, 0, None) / 12e-9)) * (t >= 5e-9)
+    assert osc.trim_time_constant(t, vt, 5e-9, 60e-9) == pytest.approx(12e-9, rel=0.1)
+    with pytest.raises(ValueError):
+        osc.trim_time_constant(t, np.full_like(t, 0.53), 5e-9, 60e-9)
+
+
+def stress_data(plate_level, plate_swing, swing=0.5):
+    t = np.arange(0, 2e-9, 2.5e-12)
+    wave = np.sin(2 * np.pi * FREQUENCY * t)
+    data = {"time": t, "outp": 0.95 + swing * wave, "outn": 0.95 - swing * wave}
+    for bit in range(6):
+        data[f"platep{bit}"] = plate_level + plate_swing * wave
+        data[f"platen{bit}"] = plate_level - plate_swing * wave
+    return data
+
+
+def test_stress_takes_the_plate_against_its_gate_and_the_tank_against_a_low_control():
+    # tank peak 1.45 V against D = 0 beats the 0.6 V plate plus its 0.5 V swing
+    data = stress_data(0.6, 0.5)
+    assert osc.stress(data, osc.State(0, "low"), 1.2, 0, 2e-9) == pytest.approx(1.45, abs=2e-3)
+    # plates held at VDD would put 1.7 V across an off switch's gate oxide
+    data = stress_data(1.2, 0.5)
+    assert osc.stress(data, osc.State(0, "low"), 1.2, 0, 2e-9) == pytest.approx(1.7, abs=2e-3)
+    # plates of an on bit sit near 0 V under their gate at VDD
+    data = stress_data(0.0, 0.05)
+    assert osc.stress(data, osc.State(63, "high", 1), 1.2, 0, 2e-9) == pytest.approx(1.45, abs=2e-3)
+    data = stress_data(0.0, 0.3)
+    assert osc.stress(data, osc.State(63, "high", 1), 1.2, 0, 2e-9) == pytest.approx(1.5, abs=2e-3)

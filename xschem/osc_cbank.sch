@@ -16,7 +16,8 @@ C {ipin.sym} -200 -290 0 0 {name=p8 lab=B0}
 C {iopin.sym} -200 -260 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -200 -230 0 0 {name=p10 lab=VSS}
 T {Junction areas are left to the kit pre_layout formula, and ng is set as drawn.} 0 -540 0 0 0.2 0.2 {}
-T {An off bit holds its plates at VDD through rhigh to keep the switch junctions reverse biased under the full swing.} 0 -515 0 0 0.2 0.2 {}
+T {An off bit holds its plates at VDD/2 through a pair of equal rhigh, so the plate swing stays within the
+thin-oxide rating from gate to plate and the junctions stay reverse biased. Each pair halves to the same shunt as one resistor.} 0 -515 0 0 0.2 0.2 {}
 T {bit 0} 0 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -330 0 0 {name=C1 model=cap_cmim w=2.710e-6 l=2.710e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -360 0 0 {name=l1 lab=OUTP}
@@ -44,11 +45,11 @@ C {lab_pin.sym} 230 120 0 0 {name=l14 lab=B0}
 C {lab_pin.sym} 270 150 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 270 120 0 0 {name=l16 lab=VSS}
 T {minimum} 290 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 150 -200 0 0 {name=R0 w=0.5e-6 l=34.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 150 -200 0 0 {name=R0 w=0.5e-6 l=68.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 -230 0 0 {name=l17 lab=PLATEP0}
 C {lab_pin.sym} 150 -170 0 0 {name=l18 lab=OFF0}
 T {plate bias, RC near 1.5 ns on every bit} 165 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 150 200 0 0 {name=R1 w=0.5e-6 l=34.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 150 200 0 0 {name=R1 w=0.5e-6 l=68.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 170 0 0 {name=l19 lab=PLATEN0}
 C {lab_pin.sym} 150 230 0 0 {name=l20 lab=OFF0}
 T {same as the OUTP plate} 165 190 0 0 0.2 0.2 {}
@@ -79,11 +80,11 @@ C {lab_pin.sym} 730 120 0 0 {name=l34 lab=B1}
 C {lab_pin.sym} 770 150 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 770 120 0 0 {name=l36 lab=VSS}
 T {minimum} 790 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 650 -200 0 0 {name=R2 w=0.5e-6 l=17.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 650 -200 0 0 {name=R2 w=0.5e-6 l=34.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 650 -230 0 0 {name=l37 lab=PLATEP1}
 C {lab_pin.sym} 650 -170 0 0 {name=l38 lab=OFF1}
 T {plate bias, RC near 1.5 ns on every bit} 665 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 650 200 0 0 {name=R3 w=0.5e-6 l=17.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 650 200 0 0 {name=R3 w=0.5e-6 l=34.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 650 170 0 0 {name=l39 lab=PLATEN1}
 C {lab_pin.sym} 650 230 0 0 {name=l40 lab=OFF1}
 T {same as the OUTP plate} 665 190 0 0 0.2 0.2 {}
@@ -114,11 +115,11 @@ C {lab_pin.sym} 1230 120 0 0 {name=l54 lab=B2}
 C {lab_pin.sym} 1270 150 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1270 120 0 0 {name=l56 lab=VSS}
 T {half the PMOS width} 1290 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1150 -200 0 0 {name=R4 w=0.5e-6 l=8.500e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1150 -200 0 0 {name=R4 w=0.5e-6 l=17.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 -230 0 0 {name=l57 lab=PLATEP2}
 C {lab_pin.sym} 1150 -170 0 0 {name=l58 lab=OFF2}
 T {plate bias, RC near 1.5 ns on every bit} 1165 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1150 200 0 0 {name=R5 w=0.5e-6 l=8.500e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1150 200 0 0 {name=R5 w=0.5e-6 l=17.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 170 0 0 {name=l59 lab=PLATEN2}
 C {lab_pin.sym} 1150 230 0 0 {name=l60 lab=OFF2}
 T {same as the OUTP plate} 1165 190 0 0 0.2 0.2 {}
@@ -149,11 +150,11 @@ C {lab_pin.sym} 1730 120 0 0 {name=l74 lab=B3}
 C {lab_pin.sym} 1770 150 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1770 120 0 0 {name=l76 lab=VSS}
 T {half the PMOS width} 1790 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1650 -200 0 0 {name=R6 w=0.5e-6 l=4.250e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1650 -200 0 0 {name=R6 w=0.5e-6 l=8.500e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1650 -230 0 0 {name=l77 lab=PLATEP3}
 C {lab_pin.sym} 1650 -170 0 0 {name=l78 lab=OFF3}
 T {plate bias, RC near 1.5 ns on every bit} 1665 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1650 200 0 0 {name=R7 w=0.5e-6 l=4.250e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1650 200 0 0 {name=R7 w=0.5e-6 l=8.500e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1650 170 0 0 {name=l79 lab=PLATEN3}
 C {lab_pin.sym} 1650 230 0 0 {name=l80 lab=OFF3}
 T {same as the OUTP plate} 1665 190 0 0 0.2 0.2 {}
@@ -190,11 +191,11 @@ C {lab_pin.sym} 2230 120 0 0 {name=l98 lab=B4}
 C {lab_pin.sym} 2270 150 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 2270 120 0 0 {name=l100 lab=VSS}
 T {half the PMOS width} 2290 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2150 -200 0 0 {name=R8 w=0.5e-6 l=2.125e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2150 -200 0 0 {name=R8 w=0.5e-6 l=4.250e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2150 -230 0 0 {name=l101 lab=PLATEP4}
 C {lab_pin.sym} 2150 -170 0 0 {name=l102 lab=OFF4}
 T {plate bias, RC near 1.5 ns on every bit} 2165 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2150 200 0 0 {name=R9 w=0.5e-6 l=2.125e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2150 200 0 0 {name=R9 w=0.5e-6 l=4.250e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2150 170 0 0 {name=l103 lab=PLATEN4}
 C {lab_pin.sym} 2150 230 0 0 {name=l104 lab=OFF4}
 T {same as the OUTP plate} 2165 190 0 0 0.2 0.2 {}
@@ -243,11 +244,11 @@ C {lab_pin.sym} 2730 120 0 0 {name=l130 lab=B5}
 C {lab_pin.sym} 2770 150 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 2770 120 0 0 {name=l132 lab=VSS}
 T {half the PMOS width} 2790 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2650 -200 0 0 {name=R10 w=0.5e-6 l=1.060e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2650 -200 0 0 {name=R10 w=0.5e-6 l=2.120e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2650 -230 0 0 {name=l133 lab=PLATEP5}
 C {lab_pin.sym} 2650 -170 0 0 {name=l134 lab=OFF5}
 T {plate bias, RC near 1.5 ns on every bit} 2665 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2650 200 0 0 {name=R11 w=0.5e-6 l=1.060e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2650 200 0 0 {name=R11 w=0.5e-6 l=2.120e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2650 170 0 0 {name=l135 lab=PLATEN5}
 C {lab_pin.sym} 2650 230 0 0 {name=l136 lab=OFF5}
 T {same as the OUTP plate} 2665 190 0 0 0.2 0.2 {}
@@ -259,3 +260,82 @@ C {capa.sym} 3250 0 0 0 {name=CW1 m=1 value=4f}
 C {lab_pin.sym} 3250 -30 0 0 {name=l139 lab=OUTN}
 C {lab_pin.sym} 3250 30 0 0 {name=l140 lab=VSS}
 T {wire estimate, 40 um tank bus at 0.1 fF/um} 3265 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 70 -200 0 0 {name=R12 w=0.5e-6 l=68.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 70 -230 0 0 {name=l200 lab=PLATEP0}
+C {lab_pin.sym} 70 -170 0 0 {name=l201 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 70 200 0 0 {name=R13 w=0.5e-6 l=68.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 70 170 0 0 {name=l202 lab=PLATEN0}
+C {lab_pin.sym} 70 230 0 0 {name=l203 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 570 -200 0 0 {name=R14 w=0.5e-6 l=34.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 570 -230 0 0 {name=l204 lab=PLATEP1}
+C {lab_pin.sym} 570 -170 0 0 {name=l205 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 570 200 0 0 {name=R15 w=0.5e-6 l=34.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 570 170 0 0 {name=l206 lab=PLATEN1}
+C {lab_pin.sym} 570 230 0 0 {name=l207 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1070 -200 0 0 {name=R16 w=0.5e-6 l=17.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1070 -230 0 0 {name=l208 lab=PLATEP2}
+C {lab_pin.sym} 1070 -170 0 0 {name=l209 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1070 200 0 0 {name=R17 w=0.5e-6 l=17.000e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1070 170 0 0 {name=l210 lab=PLATEN2}
+C {lab_pin.sym} 1070 230 0 0 {name=l211 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1570 -200 0 0 {name=R18 w=0.5e-6 l=8.500e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1570 -230 0 0 {name=l212 lab=PLATEP3}
+C {lab_pin.sym} 1570 -170 0 0 {name=l213 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1570 200 0 0 {name=R19 w=0.5e-6 l=8.500e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1570 170 0 0 {name=l214 lab=PLATEN3}
+C {lab_pin.sym} 1570 230 0 0 {name=l215 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 2070 -200 0 0 {name=R20 w=0.5e-6 l=4.250e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2070 -230 0 0 {name=l216 lab=PLATEP4}
+C {lab_pin.sym} 2070 -170 0 0 {name=l217 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 2070 200 0 0 {name=R21 w=0.5e-6 l=4.250e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2070 170 0 0 {name=l218 lab=PLATEN4}
+C {lab_pin.sym} 2070 230 0 0 {name=l219 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 2570 -200 0 0 {name=R22 w=0.5e-6 l=2.120e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2570 -230 0 0 {name=l220 lab=PLATEP5}
+C {lab_pin.sym} 2570 -170 0 0 {name=l221 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 2570 200 0 0 {name=R23 w=0.5e-6 l=2.120e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2570 170 0 0 {name=l222 lab=PLATEN5}
+C {lab_pin.sym} 2570 230 0 0 {name=l223 lab=VSS}
+T {Plate wire estimates} 0 700 0 0 0.3 0.3 {}
+C {capa.sym} 0 800 0 0 {name=CW0P m=1 value=1f}
+C {lab_pin.sym} 0 770 0 0 {name=l300 lab=PLATEP0}
+C {lab_pin.sym} 0 830 0 0 {name=l301 lab=VSS}
+C {capa.sym} 0 1000 0 0 {name=CW0N m=1 value=1f}
+C {lab_pin.sym} 0 970 0 0 {name=l302 lab=PLATEN0}
+C {lab_pin.sym} 0 1030 0 0 {name=l303 lab=VSS}
+T {wire estimate, switch to plates} 20 760 0 0 0.2 0.2 {}
+C {capa.sym} 300 800 0 0 {name=CW1P m=1 value=1f}
+C {lab_pin.sym} 300 770 0 0 {name=l304 lab=PLATEP1}
+C {lab_pin.sym} 300 830 0 0 {name=l305 lab=VSS}
+C {capa.sym} 300 1000 0 0 {name=CW1N m=1 value=1f}
+C {lab_pin.sym} 300 970 0 0 {name=l306 lab=PLATEN1}
+C {lab_pin.sym} 300 1030 0 0 {name=l307 lab=VSS}
+T {wire estimate, switch to plates} 320 760 0 0 0.2 0.2 {}
+C {capa.sym} 600 800 0 0 {name=CW2P m=1 value=2f}
+C {lab_pin.sym} 600 770 0 0 {name=l308 lab=PLATEP2}
+C {lab_pin.sym} 600 830 0 0 {name=l309 lab=VSS}
+C {capa.sym} 600 1000 0 0 {name=CW2N m=1 value=2f}
+C {lab_pin.sym} 600 970 0 0 {name=l310 lab=PLATEN2}
+C {lab_pin.sym} 600 1030 0 0 {name=l311 lab=VSS}
+T {wire estimate, switch to plates} 620 760 0 0 0.2 0.2 {}
+C {capa.sym} 900 800 0 0 {name=CW3P m=1 value=2f}
+C {lab_pin.sym} 900 770 0 0 {name=l312 lab=PLATEP3}
+C {lab_pin.sym} 900 830 0 0 {name=l313 lab=VSS}
+C {capa.sym} 900 1000 0 0 {name=CW3N m=1 value=2f}
+C {lab_pin.sym} 900 970 0 0 {name=l314 lab=PLATEN3}
+C {lab_pin.sym} 900 1030 0 0 {name=l315 lab=VSS}
+T {wire estimate, switch to plates} 920 760 0 0 0.2 0.2 {}
+C {capa.sym} 1200 800 0 0 {name=CW4P m=1 value=3f}
+C {lab_pin.sym} 1200 770 0 0 {name=l316 lab=PLATEP4}
+C {lab_pin.sym} 1200 830 0 0 {name=l317 lab=VSS}
+C {capa.sym} 1200 1000 0 0 {name=CW4N m=1 value=3f}
+C {lab_pin.sym} 1200 970 0 0 {name=l318 lab=PLATEN4}
+C {lab_pin.sym} 1200 1030 0 0 {name=l319 lab=VSS}
+T {wire estimate, switch to plates} 1220 760 0 0 0.2 0.2 {}
+C {capa.sym} 1500 800 0 0 {name=CW5P m=1 value=4f}
+C {lab_pin.sym} 1500 770 0 0 {name=l320 lab=PLATEP5}
+C {lab_pin.sym} 1500 830 0 0 {name=l321 lab=VSS}
+C {capa.sym} 1500 1000 0 0 {name=CW5N m=1 value=4f}
+C {lab_pin.sym} 1500 970 0 0 {name=l322 lab=PLATEN5}
+C {lab_pin.sym} 1500 1030 0 0 {name=l323 lab=VSS}
+T {wire estimate, switch to plates} 1520 760 0 0 0.2 0.2 {}

@@ -11,8 +11,9 @@ C {iopin.sym} -600 -390 0 0 {name=p3 lab=OUTN}
 C {opin.sym} -600 -360 0 0 {name=p4 lab=VK}
 C {ipin.sym} -600 -330 0 0 {name=p5 lab=T1}
 C {ipin.sym} -600 -300 0 0 {name=p6 lab=T0}
-C {iopin.sym} -600 -270 0 0 {name=p7 lab=VSS}
-T {MOS junction areas come from w and ng (pre_layout), so ng is set as drawn} -600 -300 0 0 0.2 0.2 {}
+C {ipin.sym} -600 -270 0 0 {name=p8 lab=IB}
+C {iopin.sym} -600 -240 0 0 {name=p7 lab=VSS}
+T {MOS junction areas come from w and ng (pre_layout), so ng is set as drawn} -600 -200 0 0 0.2 0.2 {}
 T {Cross pair} 0 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MC1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cross pair, gm to start at code 63 with margin} 60 -220 0 0 0.2 0.2 {}
@@ -139,3 +140,115 @@ C {lab_pin.sym} 1100 620 0 0 {name=l69 lab=VREG}
 C {lab_pin.sym} 1100 680 0 0 {name=l70 lab=VK}
 T {RPU must not be weakened much. It also releases VK when the swing falls,
 and a slower release made the amplitude loop squeg.} 1100 760 0 0 0.2 0.2 {}
+C {capa.sym} 1400 650 0 0 {name=CW4 m=1 value=6f}
+T {wire estimate, 40 um from the detector} 1420 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1400 620 0 0 {name=l71 lab=VK}
+C {lab_pin.sym} 1400 680 0 0 {name=l72 lab=VSS}
+C {capa.sym} 1600 650 0 0 {name=CW5 m=1 value=9f}
+T {wire estimate, 60 um over the tail gates} 1620 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 620 0 0 {name=l73 lab=GA}
+C {lab_pin.sym} 1600 680 0 0 {name=l74 lab=VSS}
+C {capa.sym} 1800 650 0 0 {name=CW6 m=1 value=9f}
+T {wire estimate, matches GA} 1820 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 620 0 0 {name=l75 lab=GB}
+C {lab_pin.sym} 1800 680 0 0 {name=l76 lab=VSS}
+T {Amplitude trim} 0 940 0 0 0.3 0.3 {}
+T {The trim only shifts the DC level of GA and GB across RBA and RBB, so the detector keeps driving VK
+within a cycle. A trim that drove VK itself would squeg, because the swing has a pole faster than the gate pole.
+RR1 and RR2 set the swing, about 1.8 Vpp once settled. CX sets a closed-loop time constant of at least 10 ns at every corner.} 0 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MRA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica detector, senses the trough only} 60 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1070 0 0 {name=l77 lab=VT}
+C {lab_pin.sym} -20 1100 0 0 {name=l78 lab=OUTP}
+C {lab_pin.sym} 20 1130 0 0 {name=l79 lab=OUTN}
+C {lab_pin.sym} 20 1100 0 0 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=MRB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MRA} 360 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1070 0 0 {name=l81 lab=VT}
+C {lab_pin.sym} 280 1100 0 0 {name=l82 lab=OUTN}
+C {lab_pin.sym} 320 1130 0 0 {name=l83 lab=OUTP}
+C {lab_pin.sym} 320 1100 0 0 {name=l84 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 1100 0 0 {name=CTH model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+T {replica hold} 640 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1070 0 0 {name=l85 lab=VT}
+C {lab_pin.sym} 600 1130 0 0 {name=l86 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 900 1100 0 0 {name=RTP w=0.5e-6 l=16.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {replica pull-up, twice RPU for its quarter width} 940 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1070 0 0 {name=l87 lab=VREG}
+C {lab_pin.sym} 900 1130 0 0 {name=l88 lab=VT}
+C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RR1 w=0.5e-6 l=16.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {trough reference, top} 1240 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 1070 0 0 {name=l89 lab=VREG}
+C {lab_pin.sym} 1200 1130 0 0 {name=l90 lab=VTR}
+C {sg13g2_pr/rppd.sym} 1500 1100 0 0 {name=RR2 w=0.5e-6 l=24.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {trough reference, bottom} 1540 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 1070 0 0 {name=l91 lab=VTR}
+C {lab_pin.sym} 1500 1130 0 0 {name=l92 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1800 1100 0 0 {name=CTR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {keeps tank ripple off the reference} 1840 1030 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 1070 0 0 {name=l93 lab=VTR}
+C {lab_pin.sym} 1800 1130 0 0 {name=l94 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MP1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reference input, IB is its tail} 60 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1370 0 0 {name=l95 lab=IB}
+C {lab_pin.sym} -20 1400 0 0 {name=l96 lab=VTR}
+C {lab_pin.sym} 20 1430 0 0 {name=l97 lab=MD}
+C {lab_pin.sym} 20 1400 0 0 {name=l98 lab=IB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MP2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica input, matches MP1} 360 1330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1370 0 0 {name=l99 lab=IB}
+C {lab_pin.sym} 280 1400 0 0 {name=l100 lab=VT}
+C {lab_pin.sym} 320 1430 0 0 {name=l101 lab=TX}
+C {lab_pin.sym} 320 1400 0 0 {name=l102 lab=IB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MN3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, long for gain} 60 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1570 0 0 {name=l103 lab=MD}
+C {lab_pin.sym} -20 1600 0 0 {name=l104 lab=MD}
+C {lab_pin.sym} 20 1630 0 0 {name=l105 lab=VSS}
+C {lab_pin.sym} 20 1600 0 0 {name=l106 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1600 0 0 {name=MN4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MN3} 360 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1570 0 0 {name=l107 lab=TX}
+C {lab_pin.sym} 280 1600 0 0 {name=l108 lab=MD}
+C {lab_pin.sym} 320 1630 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 320 1600 0 0 {name=l110 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CX model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+T {sets the trim pole} 640 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 1570 0 0 {name=l111 lab=TX}
+C {lab_pin.sym} 600 1630 0 0 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MSA l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trim sink on GA} 960 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1570 0 0 {name=l113 lab=GA}
+C {lab_pin.sym} 880 1600 0 0 {name=l114 lab=TX}
+C {lab_pin.sym} 920 1630 0 0 {name=l115 lab=TSA}
+C {lab_pin.sym} 920 1600 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/rppd.sym} 900 1800 0 0 {name=RSA w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {degeneration, sets the loop gain} 940 1730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1770 0 0 {name=l117 lab=TSA}
+C {lab_pin.sym} 900 1830 0 0 {name=l118 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MSB l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MSA} 1260 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1570 0 0 {name=l119 lab=GB}
+C {lab_pin.sym} 1180 1600 0 0 {name=l120 lab=TX}
+C {lab_pin.sym} 1220 1630 0 0 {name=l121 lab=TSB}
+C {lab_pin.sym} 1220 1600 0 0 {name=l122 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=RSB w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {matches RSA} 1240 1730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 1770 0 0 {name=l123 lab=TSB}
+C {lab_pin.sym} 1200 1830 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1500 1600 0 0 {name=RUA w=0.5e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {gate lift that the sink trims back} 1540 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 1570 0 0 {name=l125 lab=VREG}
+C {lab_pin.sym} 1500 1630 0 0 {name=l126 lab=GA}
+C {sg13g2_pr/rppd.sym} 1800 1600 0 0 {name=RUB w=0.5e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {matches RUA} 1840 1530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 1570 0 0 {name=l127 lab=VREG}
+C {lab_pin.sym} 1800 1630 0 0 {name=l128 lab=GB}
+C {capa.sym} 2000 -150 0 0 {name=CW7 m=1 value=8f}
+T {wire estimate, 80 um to the divider and buffer inputs} 2020 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 -180 0 0 {name=l129 lab=OUTP}
+C {lab_pin.sym} 2000 -120 0 0 {name=l130 lab=VSS}
+C {capa.sym} 2200 -150 0 0 {name=CW8 m=1 value=8f}
+T {wire estimate, matches CW7} 2220 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2200 -180 0 0 {name=l131 lab=OUTN}
+C {lab_pin.sym} 2200 -120 0 0 {name=l132 lab=VSS}

@@ -1,0 +1,205 @@
+# ============================================================================
+# test_budget.py  known-answer tests of the phase-noise and jitter budget
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from budget import isf, jitter, loop, sources   # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F0   = 8e9
+FREF = 250e6
+
+
+# ============================================================================
+# Impulse sensitivity
+# ============================================================================
+
+def irregular_phases(count, seed=3):
+    return np.sort(np.random.default_rng(seed).uniform(0, 2 * math.pi, count))
+
+
+def test_sinusoidal_sensitivity_gives_its_rms():
+    phases = irregular_phases(14)
+    amplitude = 2.0e12
+    values = amplitude * np.cos(phases + 0.7)
+    fit = isf.fourier_fit(phases, values, 4)
+    on_grid = isf.evaluate(fit, isf.grid())
+    assert isf.rms(on_grid) == pytest.approx(amplitude / math.sqrt(2), rel=1e-9)
+    assert isf.gamma_rms(on_grid, 1 / amplitude) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+
+def test_fit_keeps_a_second_harmonic_and_offset():
+    phases = irregular_phases(10, seed=5)
+    values = 0.3 + np.sin(2 * phases)
+    fit = isf.fourier_fit(phases, values, 2)
+    assert fit[0] == pytest.approx(0.3, abs=1e-9)
+    assert isf.rms(isf.evaluate(fit, isf.grid())) == pytest.approx(math.sqrt(0.09 + 0.5), rel=1e-9)
+
+
+def test_white_source_through_sinusoidal_sensitivity():
+    # h = A cos x with a stationary white S gives L = (A^2/2) S / (2 (2 pi f)^2)
+    amplitude, density, offset = 1.0e12, 1.0e-22, 1e6
+    h = amplitude * np.cos(isf.grid())
+    rate = isf.white_density(h, np.full(h.size, density))
+    expected = amplitude ** 2 / 2 * density / (2 * (2 * math.pi * offset) ** 2)
+    assert isf.phase_noise(rate, offset) == pytest.approx(expected, rel=1e-9)
+    assert isf.dbc(expected) == pytest.approx(10 * math.log10(expected))
+
+
+def test_cyclostationary_source_uses_the_effective_sensitivity():
+    x = isf.grid()
+    h = np.cos(x)
+    # white noise gated to the half cycle where cos x > 0 gives half the stationary rate
+    gated = np.where(np.cos(x) > 0, 1.0, 0.0)
+    assert isf.white_density(h, gated) == pytest.approx(0.25, rel=1e-3)
+    # flicker sees the cycle mean of h sqrt(S): cos x over that half cycle averages 1/pi
+    assert isf.flicker_density(h, gated) == pytest.approx((1 / math.pi) ** 2, rel=1e-3)
+    # and a stationary flicker source through a sensitivity without a mean is lost
+    assert isf.flicker_density(h, np.ones_like(x)) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_supply_noise_through_pushing():
+    offsets = np.array([1e5, 1e6])
+    level = isf.supply_phase_noise(50e6, np.array([1e-16, 1e-16]), offsets)
+    assert level[1] == pytest.approx((50e6) ** 2 * 1e-16 / (2 * 1e12))
+    assert level[0] / level[1] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("phases, values, harmonics", [
+    ([0.1, 0.2, 0.3], [1, 2, 3], 2),          # too few samples
+    ([0.1, 0.1, 0.1, 0.1, 0.1, 0.1], [1, 2, 3, 4, 5, 6], 2),   # bunched
+    ([0.1, 0.2, float("nan"), 0.4], [1, 2, 3, 4], 1),
+    ([0.1, 0.2, 0.3, 0.4], [1, 2, 3], 1),     # lengths differ
+])
+def test_fit_refuses_bad_samples(phases, values, harmonics):
+    with pytest.raises(ValueError):
+        isf.fourier_fit(phases, values, harmonics)
+
+
+def test_densities_refuse_bad_input():
+    with pytest.raises(ValueError):
+        isf.white_density([1.0, 2.0], [1.0])
+    with pytest.raises(ValueError):
+        isf.white_density([1.0, 2.0], [1.0, -1.0])
+    with pytest.raises(ValueError):
+        isf.flicker_density([1.0, 2.0], ["a", "b"])
+    with pytest.raises(ValueError):
+        isf.phase_noise(1.0, 0.0)
+    with pytest.raises(ValueError):
+        isf.dbc(0.0)
+
+
+# ============================================================================
+# Sources and integration
+# ============================================================================
+
+def test_white_density_integrates_to_its_rms():
+    grid = np.geomspace(1e3, 1e9, 50)
+    density = np.full(grid.size, 4e-30)
+    assert sources.integrate(grid, density, 1e4, 1e8) == pytest.approx(math.sqrt(4e-30 * (1e8 - 1e4)), rel=1e-6)
+
+
+def test_white_jitter_per_cycle_comes_back():
+    grid = np.geomspace(1e3, FREF / 2, 200)
+    rms = 0.3e-12
+    assert sources.integrate(grid, sources.white(grid, rms, FREF), 1e3, FREF / 2) == \
+        pytest.approx(rms, rel=1e-4)
+
+
+def test_phase_noise_integrates_with_the_single_sideband_factor():
+    # L(f) = L1 (1 MHz / f)^2 gives sigma^2 = 2 L1 (1e6)^2 (1/f1 - 1/f2) / (2 pi f0)^2
+    grid = np.geomspace(1e3, 1e9, 61)
+    level = -110.0
+    dbc = level - 20 * np.log10(grid / 1e6)
+    density = sources.jitter_density(dbc, F0)
+    expected = math.sqrt(2 * 10 ** (level / 10) * 1e12 * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * F0)
+    assert sources.integrate(grid, density, 1e4, 1e8) == pytest.approx(expected, rel=1e-3)
+
+
+def test_reference_profile():
+    levels = sources.reference_dbc(np.array([1e4, 1e5, 3.16e5, 1e7]))
+    assert levels[0] == pytest.approx(-140.0)
+    assert levels[1] == pytest.approx(-150.0)
+    assert levels[2] == pytest.approx(-155.0, abs=0.01)
+    assert levels[3] == pytest.approx(-155.0)
+
+
+def test_modulator_variance():
+    grid = np.geomspace(1e3, FREF / 2, 400)
+    unit = 2.4e6
+    rms = sources.integrate(grid, sources.modulator(grid, unit, FREF, F0), 1e3, FREF / 2)
+    assert rms == pytest.approx(unit / F0 / FREF / math.sqrt(12), rel=1e-4)
+
+
+def test_integrate_refuses_bad_input():
+    grid = np.geomspace(1e3, 1e9, 10)
+    with pytest.raises(ValueError):
+        sources.integrate(grid, np.ones(9), 1e4, 1e8)
+    with pytest.raises(ValueError):
+        sources.integrate(grid, -np.ones(10), 1e4, 1e8)
+    with pytest.raises(ValueError):
+        sources.integrate(grid, np.ones(10), 1e2, 1e8)
+    with pytest.raises(ValueError):
+        sources.integrate(grid[::-1], np.ones(10), 1e4, 1e8)
+
+
+# ============================================================================
+# Loop
+# ============================================================================
+
+def test_filter_gains_from_the_logic():
+    high, low = loop.filter_shifts(ROOT / "rtl" / "loop_filter.sv")
+    assert (high, low) == (5, 9)
+
+
+def test_filter_gains_missing(tmp_path):
+    broken = tmp_path / "loop_filter.sv"
+    broken.write_text("module loop_filter #(parameter int KI_HI_SHIFT = 5) ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        loop.filter_shifts(broken)
+
+
+def test_transfers_at_the_ends():
+    gear = loop.gears(0.3e6, 2.4e6, ROOT / "rtl" / "loop_filter.sv")[0]
+    kbb = loop.decision_gain(0.5e-12)
+    jitter_transfer, error = loop.transfers(gear, kbb, np.array([1e3, 120e6]), FREF, F0)
+    assert abs(jitter_transfer[0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(error[0]) < 1e-3
+    assert abs(error[1]) > 0.5
+    bandwidth = loop.bandwidth(gear, kbb, FREF, F0)
+    # proportional gain per cycle Kbb T dfp / f0 sets the bandwidth near G fref / (2 pi)
+    gain = kbb / FREF * 0.3e6 / F0
+    assert bandwidth == pytest.approx(gain * FREF / (2 * math.pi), rel=0.5)
+
+
+def test_decision_gain():
+    assert loop.decision_gain(1e-12) == pytest.approx(math.sqrt(2 / math.pi) * 1e12)
+    with pytest.raises(ValueError):
+        loop.decision_gain(0.0)
+
+
+def test_reference_part_scales_with_its_density():
+    gear = loop.gears(0.3e6, 2.4e6, ROOT / "rtl" / "loop_filter.sv")[0]
+    offsets = np.geomspace(1e3, 1e9, 25)
+    oscillator = {"core": (offsets, -90 - 20 * np.log10(offsets / 1e6))}
+    quiet = jitter.locked_jitter(gear, F0, FREF, oscillator, {"in": lambda f: sources.white(f, 0.1e-12, FREF)})
+    loud = jitter.locked_jitter(gear, F0, FREF, oscillator, {"in": lambda f: sources.white(f, 0.2e-12, FREF)})
+    assert loud["parts"]["in"] > 1.5 * quiet["parts"]["in"]
+    assert loud["total"] > quiet["total"]
+    for result in (quiet, loud):
+        assert result["total"] == pytest.approx(math.sqrt(sum(v ** 2 for v in result["parts"].values())))
+
+
+def test_oscillator_noise_must_cover_the_loop_band():
+    gear = loop.gears(0.3e6, 2.4e6, ROOT / "rtl" / "loop_filter.sv")[0]
+    offsets = np.geomspace(1e4, 1e7, 10)
+    with pytest.raises(ValueError):
+        jitter.locked_jitter(gear, F0, FREF, {"core": (offsets, -100 * np.ones(10))}, {})

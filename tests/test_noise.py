@@ -1,0 +1,228 @@
+# ============================================================================
+# test_noise.py  known-answer tests of the noise bench measurements
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+import noise
+
+PERIOD = 125e-12
+
+
+# ============================================================================
+# Synthetic crossings
+# ============================================================================
+
+def crossings(kicks, steps, length=60e-9, drift=2e-4):
+    """Rising and falling crossings of a tank whose period drifts, stepped after each kick."""
+    count = int(length / (PERIOD / 2))
+    index = np.arange(count)
+    nominal = index * PERIOD / 2
+    edges = nominal + drift * PERIOD * (index / count) ** 2 * count / 40
+    for when, step in zip(kicks, steps):
+        edges = edges + np.where(nominal > when, step, 0.0)
+    return edges
+
+
+def test_kick_steps_recovered_over_a_drifting_baseline():
+    kicks = 10e-9 + 3e-9 * np.arange(12) + 0.013e-9
+    steps = 1e-15 * np.array([40, -35, 12, -60, 5, 80, -20, 33, -47, 18, 66, -9])
+    found, residual = noise.kick_steps(crossings(kicks, steps), kicks)
+    assert found == pytest.approx(steps, abs=0.05e-15)
+    assert residual < 0.05e-15
+
+
+def test_kick_step_sign_is_a_later_crossing():
+    kicks = 10e-9 + 3e-9 * np.arange(4)
+    found, _ = noise.kick_steps(crossings(kicks, [50e-15, 0, 0, 0]), kicks)
+    assert found[0] > 40e-15
+    found, _ = noise.kick_steps(crossings(kicks, [-50e-15, 0, 0, 0]), kicks)
+    assert found[0] < -40e-15
+
+
+def test_kick_steps_refuse_kicks_too_close_or_outside():
+    kicks = np.array([10e-9, 11e-9])
+    with pytest.raises(ValueError):
+        noise.kick_steps(crossings(kicks, [0, 0]), kicks)
+    with pytest.raises(ValueError):
+        noise.kick_steps(crossings([10e-9], [0], length=11e-9), np.array([10e-9]))
+
+
+# ============================================================================
+# Sensitivity fits
+# ============================================================================
+
+def synthetic_kicks(offset):
+    """Kicks as the plan places them, with steps from known sensitivities (rad/C)."""
+    rising = np.arange(2000) * PERIOD
+    kicks, steps, truth = [], [], {}
+    amplitude = {"outp": 6e11, "tail": 1e11, "ga": -2e12, "vk": 3e11, "s1": 5e10}
+    for index, (node, charge, phase) in enumerate(noise.kick_plan()):
+        setting = noise.KICKS[node]
+        when = (100 + 24 * index + phase) * PERIOD
+        angle = 2 * math.pi * setting["fold"] * phase
+        h = amplitude[node] * (math.cos(angle) if node in ("outp", "tail") else 1.0)
+        shift = h * charge + offset
+        kicks.append({"index": index, "node": node, "charge": charge, "time": when, "period": PERIOD})
+        steps.append(-shift * PERIOD / (2 * math.pi))
+        truth[node] = amplitude[node]
+    return kicks, np.array(steps), rising, truth
+
+
+@pytest.mark.parametrize("offset", [0.0, 3e-4, -3e-4])
+def test_sensitivity_fits_recover_each_node_and_the_offset(offset):
+    kicks, steps, rising, truth = synthetic_kicks(offset)
+    fits, found = noise.sensitivity_fits(kicks, steps, rising)
+    assert found == pytest.approx(offset, abs=1e-9)
+    grid = 2 * math.pi * np.arange(64) / 64
+    outp = noise.sensitivity(fits, "outp", grid)
+    assert outp == pytest.approx(truth["outp"] * np.cos(grid), abs=1e-3 * truth["outp"])
+    assert noise.sensitivity(fits, "ga", grid) == pytest.approx(np.full(64, truth["ga"]), rel=1e-6)
+    # mirrors half a cycle later, quiet nodes zero
+    assert noise.sensitivity(fits, "outn", grid) == pytest.approx(-outp, abs=1e-3 * truth["outp"])
+    assert noise.sensitivity(fits, "vss", grid) == pytest.approx(np.zeros(64))
+
+
+def test_sensitivity_fits_need_every_planned_kick():
+    kicks, steps, rising, _ = synthetic_kicks(0.0)
+    with pytest.raises(noise.BenchError):
+        noise.sensitivity_fits(kicks[:-1], steps[:-1], rising)
+
+
+def test_negated_node_follows_its_mirror():
+    fits = {"tx": {"value": 2e12, "fold": 0, "phases": [], "values": [2e12]}}
+    assert noise.sensitivity(fits, "md", [0.0, 1.0]) == pytest.approx([-2e12, -2e12])
+
+
+# ============================================================================
+# Slow kicks and steps
+# ============================================================================
+
+def test_slow_sensitivities_against_the_twin():
+    times = noise.schedule()
+    still = np.arange(int(times["end"] / PERIOD)) * PERIOD
+    active = still.copy()
+    shifts = {"tx": -200e-15}
+    for (node, _), when in zip(noise.SLOW_KICKS.items(), times["kicks"]):
+        # each phase settles with a 5 ns time constant
+        active = active + shifts[node] * np.where(still > when, 1 - np.exp(-(still - when) / 5e-9), 0.0)
+    found, moving = noise.slow_sensitivities(active, still, times, PERIOD)
+    for node, setting in noise.SLOW_KICKS.items():
+        expected = -2 * math.pi * shifts[node] / PERIOD / setting["charge"]
+        assert found[node] == pytest.approx(expected, rel=1e-3)
+        assert moving[node] < 1e-3
+
+
+def test_slow_sensitivities_report_a_phase_still_moving():
+    times = noise.schedule()
+    still = np.arange(int(times["end"] / PERIOD)) * PERIOD
+    when = times["kicks"][0]
+    active = still - 100e-15 * np.clip((still - when) / 100e-9, 0, None)
+    _, moving = noise.slow_sensitivities(active, still, times, PERIOD)
+    assert moving["tx"] == pytest.approx(noise.SLOW_WINDOW / (times["push_on"] - when), rel=0.1)
+
+
+def test_slow_sensitivities_refuse_twins_that_differ_at_the_start():
+    times = noise.schedule()
+    still = np.arange(int(times["end"] / PERIOD)) * PERIOD
+    with pytest.raises(ValueError):
+        noise.slow_sensitivities(still + 5e-15, still, times, PERIOD)
+
+
+def test_step_gain_against_the_twin():
+    still = np.arange(2000) * PERIOD
+    moved = 0.4e6
+    on, off = 100e-9, 103e-9
+    # frequency raised by moved from on, as a growing phase advance
+    active = still - np.clip(still - on, 0, None) * moved * PERIOD
+    assert noise.step_gain(active, still, on, off) == pytest.approx(moved, rel=2e-3)
+    assert noise.step_gain(active, still, on, 110e-9) == pytest.approx(moved, rel=2e-3)
+    assert noise.step_gain(still, still, on, off) == pytest.approx(0.0, abs=1.0)
+    lowered = still + np.clip(still - on, 0, None) * moved * PERIOD
+    assert noise.step_gain(lowered, still, on, off) == pytest.approx(-moved, rel=2e-3)
+
+
+# ============================================================================
+# Simulator output
+# ============================================================================
+
+def test_read_kicks_checks_every_line():
+    plan = [("outp", 5e-15, 0.1), ("tail", -3e-15, 0.2)]
+    good = "kick 0 outp 5e-15 1.6e-08 1.27e-10\nkick 1 tail -3e-15 1.9e-08 1.27e-10\n"
+    assert [kick["time"] for kick in noise.read_kicks(good, plan)] == [1.6e-08, 1.9e-08]
+    with pytest.raises(noise.BenchError):
+        noise.read_kicks(good.splitlines()[0], plan)
+    with pytest.raises(noise.BenchError):
+        noise.read_kicks(good.replace("1.9e-08", "nan"), plan)
+    with pytest.raises(noise.BenchError):
+        noise.read_kicks(good.replace("tail", "outp"), plan)
+
+
+def test_read_spectra(tmp_path):
+    frequencies = noise.noise_frequencies()
+    path = tmp_path / "devices.txt"
+    rows = [(f, 1e-12) for f in frequencies] * 2
+    path.write_text("".join(f"{f:.8e} {v:.8e}\n" for f, v in rows))
+    spectra = noise.read_spectra(path, 2)
+    assert spectra.shape == (2, frequencies.size)
+    assert spectra[0, 0] == pytest.approx(1e-24)
+    with pytest.raises(noise.BenchError):
+        noise.read_spectra(path, 3)
+    path.write_text("".join(f"{f:.8e} {v:.8e}\n" for f, v in rows[:-1]) + "garbled line\n")
+    with pytest.raises(noise.BenchError):
+        noise.read_spectra(path, 2)
+    with pytest.raises(noise.BenchError):
+        noise.read_spectra(tmp_path / "missing.txt", 2)
+
+
+def test_split_density_white_and_flicker():
+    frequencies = noise.noise_frequencies()
+    density = 1e-24 + 1e-18 / frequencies
+    white, flicker = noise.split_density(frequencies, density)
+    assert white == pytest.approx(1e-24, rel=1e-3)
+    at = np.argmin(abs(frequencies - 1e6))
+    assert flicker[at] == pytest.approx(1e-24, rel=1e-2)
+
+
+# ============================================================================
+# Phase noise of one device
+# ============================================================================
+
+def test_white_device_across_the_tank():
+    # a device from OUTP to VSS with h = A cos x and a stationary white density S
+    amplitude, density = 6e11, 4e-24
+    fits = {"outp": {"fit": (0.0, np.array([amplitude]), np.array([0.0])), "fold": 1}}
+    device = {"model": "sg13_lv_nmos", "local": ["outp", "g", "vss", "vss"]}
+    frequencies = noise.noise_frequencies()
+    spectra = np.full((noise.PHASES, frequencies.size), density)
+    level = noise.device_phase_noise(fits, device, spectra, frequencies, [1e6])[0]
+    expected = amplitude ** 2 / 2 * density / (2 * (2 * math.pi * 1e6) ** 2)
+    assert level == pytest.approx(expected, rel=1e-6)
+    # the same device between OUTP and OUTN sees h(x) - h(x + pi) = 2 A cos x, four times the noise
+    device["local"] = ["outp", "g", "outn", "vss"]
+    level = noise.device_phase_noise(fits, device, spectra, frequencies, [1e6])[0]
+    assert level == pytest.approx(4 * expected, rel=1e-6)
+
+
+def test_toggle_gain_cancels_a_steady_drift():
+    t = np.arange(200000) * 1e-13
+    on, off, after = 5e-9, 7.5e-9, 10e-9
+    drift, moved = 5e12, 0.3e6          # Hz/s and Hz
+    frequency = 8e9 + drift * t + np.where((t > on) & (t < off), moved, 0.0)
+    phase = np.cumsum(frequency) * 1e-13
+    rising = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    assert noise.toggle_gain(rising, on, off, after) == pytest.approx(moved, rel=0.02)
+    lowered = np.interp(np.arange(1, int(phase[-1]) - 10), phase - 2 * np.cumsum(
+        np.where((t > on) & (t < off), moved, 0.0)) * 1e-13, t)
+    assert noise.toggle_gain(lowered, on, off, after) == pytest.approx(-moved, rel=0.02)
+
+
+def test_every_node_kicked_in_both_signs():
+    plan = noise.kick_plan()
+    assert len(plan) == sum(setting["count"] for setting in noise.KICKS.values())
+    for node in noise.KICKS:
+        charges = [charge for name, charge, _ in plan if name == node]
+        assert sum(charge > 0 for charge in charges) - sum(charge < 0 for charge in charges) in (0, 1)

@@ -1,3 +1,9 @@
 # Oscillator sweep over the run time limit
 
-With both oscillators in one ngspice session at 100 steps a cycle, both fine ends of all 64 codes and holds long enough to read each state within 0.5 MHz and 0.3 % of its settled value, the osc bench simulated 685 ns and was stopped by signoff's 25-minute limit at tt. The two-oscillator deck runs at about 0.2 ns of simulated time a second. The sweep now reads every code at the fine end it is at and only the range codes (every eighth and the last) at both ends, and the fine span of the other codes is interpolated in code between them for the band overlap. Halving the holds, to 2.5 to 8.5 ns by the bit that moves, passed at tt (worst drift 1.74 %) and at fast, but a scratch run at slow failed the 2 % swing guard at code 35 (2.8 %), because the amplitude loop rings longest there. The holds for a bit switched in are now 4.5 to 12.5 ns and those for a bit switched out 2.5 to 7.5 ns, which keeps the drift near 1 % at slow, and the sweep simulates 322 ns.
+With both oscillators in one ngspice session at 100 steps a cycle, both fine ends of all 64 codes and holds long enough to read each state within 0.5 MHz and 0.3 % of its settled value, the osc bench simulated 685 ns and was stopped by signoff's 25-minute limit at tt. Reading every code at one fine end and the range codes at both, with holds of 2.5 to 12.5 ns, brought it to 322 ns, about 30 CPU-minutes a corner, and every time-out was tripled to let it finish.
+
+The bench now runs each oscillator in its own ngspice session, both at once, at 36 steps a cycle. Trap then reads the frequency about 0.25 % low, and every frequency is divided by one less the bias computed from the steps taken in its own window (the printed trap_bias_pct is the largest). The prop step, the fine unit and the band overlap are differences and barely move with it. Only the codes that a row judges are read, each at both fine ends: eight adjacent pairs across the carries of bits 2 to 5 (0 and 1, 3 and 4, 7 and 8, 15 and 16, 31 and 32, 47 and 48, 55 and 56, 62 and 63). They hold both range ends and the ends of the four tail segments, where the swing extremes lie. No band is interpolated, and the overlap between codes inside a group of eight is not read. Three codes (48, 16 and 31) are passed through unread so that no step exceeds 16 codes. A coarse step is held 6 ns, or 9 ns when bit 4 or 5 moves, and a fine step 3.5 ns. At 2 ns and 2.5 ns a fine step left 2.2 % and 2.1 % of swing drift across the window at fast, against the bench's 2 % guard.
+
+The self-biased session adds the 31-to-32 step held 70 ns, a 5 µA step into the trim reference held 70 ns and a 5 % supply step held 25 ns, and simulates 415 ns. The fixed-bias session reads the same pairs in 234 ns. Each session prints its own CPU time, and the oscillator results give both.
+
+The trim settles with a time constant of 10 to 28 ns, so a swing read 6 to 9 ns after a coarse step still carries part of the fast loop's error. At code 32 (fine high) at tt the sweep read 2.03 Vpp, and the same state read 1.92 Vpp after a 45 ns hold (scratch settings with the reference at 0.565 of VREG).
