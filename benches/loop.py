@@ -32,7 +32,7 @@ REF_START       = 1e-9        # REF runs from here while the logic is held in re
 SETTLE          = 16e-9       # presets settle before the one word trim
 TRIM_CYCLES     = 5           # REF cycles from the trim pause to the phase pause
 FREQ_CYCLES     = 40          # tank cycles a held frequency is read over
-LOOP_LENGTH     = 200e-9      # run after release
+LOOP_LENGTH     = 230e-9      # run after release
 PROGRESS_STEP   = 20e-9       # simulated time between progress lines
 RELEASE_LEAD    = 0.2e-9      # least time from the phase pause to the release
 
@@ -55,8 +55,10 @@ TOLERANCE       = 4e-12
 HOLD            = 80e-9
 BALANCE_BOUND   = 10e-12
 UP_SHARE        = (0.25, 0.75)
-# The integral word must take back at least this share of the release offset
-INTEGRAL_SHARE  = 0.5
+# The integral word must take back at least this share of the release offset. Ki_hi
+# takes back about 1/e of it in 36 REF cycles, so over a hold that starts soon after
+# release the share is well under one, and a dead path reads zero.
+INTEGRAL_SHARE  = 0.15
 
 # Detector sweep: the divider edge steps through these offsets from the REF edge, one
 # offset a REF cycle, after two cycles for the latch to start
@@ -853,7 +855,8 @@ def loop_bench(run):
     start = {"coarse": presets["coarse"], "word": int(round(presets["start_units"] * (1 << FRAC_BITS))),
              "balance": presets["balance"]}
     record = loop_model.settling_run(run, fit, start, phase_step=run["phase_sign"] * PHASE_STEP,
-                                     start_offset_units=presets["release_offset_units"])
+                                     start_offset_units=presets["release_offset_units"],
+                                     length=LOOP_LENGTH)
     model_cpu = cpu_seconds() - before
     model_settle = settling(score_track(record["ref"], record["error"]), record["release"])
     transistor_settle = figures["settle_ns"] * 1e-9 if figures["locked"] else float("nan")

@@ -523,7 +523,7 @@ def presets_for(fit, fref):
 
 
 def settling_run(run, fit, presets, phase_step=PHASE_STEP, start_offset_units=None,
-                 name="model_settle"):
+                 name="model_settle", length=SETTLE_LENGTH):
     """High-gear settling on the model from the transistor loop run's start state.
 
     presets holds coarse, word and balance (s) as the loop bench found them. With
@@ -546,7 +546,7 @@ def settling_run(run, fit, presets, phase_step=PHASE_STEP, start_offset_units=No
     first = (SETTLE_LEAD + 1) * period
     pause = first - period / 4
     release = first - 0.4 * period
-    stop = first + SETTLE_LENGTH
+    stop = first + length
     start_phase = -phase_step * centre
     vdd = run["vdd"]
     before = [f"stop when time > {pause:.6e}"]

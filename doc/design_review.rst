@@ -2,15 +2,16 @@
 .. design_review.rst  findings against the plan and their cover
 .. ===========================================================================
 
-===================
+====================
 Pistil design review
-===================
+====================
 
 1 Findings
 ==========
 
-The plan was reviewed before any block was designed, and again when a second reading of it raised four
-more cases. Each finding is kept below with the case that fails, its severity, the fix taken and the run
+The plan was reviewed before any block was designed, again when a second reading of it raised four
+more cases (C1 to C4), and a third time after the first loop had landed (R10 to R30). D1 was found by a
+bench while the divider was being redesigned. Each finding is kept below with the case that fails, its severity, the fix taken and the run
 or test that covers it. A finding whose cover is a part not built yet stands in ``signoff/pending`` until
 that part lands.
 
@@ -29,8 +30,8 @@ that part lands.
      - serious
      - The window gates div32 on REF edges in the divider, the extra TSPC ÷2 is the count's LSB and the
        logic holds the upper bits, so one count is 15.6 MHz at W = 512 and the count is static when read.
-     - Band search is not built yet (listed in ``signoff/pending``). The logic bench will pick a band
-       15 MHz from the target at both reference ends.
+     - Logic bench cases ``band_low_ref`` and ``band_high_ref`` (a band 15 MHz from the target at 245 and
+       255 MHz) and row ``cold_start`` on the model at both reference ends and every corner.
    * - R2
      - Loss of lock tripped in steady low gear and at every gear shift, so the loop chattered between
        gears.
@@ -38,8 +39,8 @@ that part lands.
      - Dither at the reference rate, a 0.15 ps proportional step, a leaky net count with a threshold at
        least twice the steady excursion, blanking after each shift, and Kp and Ki stepped down at the
        shift.
-     - Lock detection is not built yet (listed). The logic bench and a 10 µs steady low-gear model run
-       at each corner will cover it.
+     - Logic bench ``fraction_hold`` (4,096 decisions held) and row ``steady_low_gear`` (no loss of lock
+       over 10 µs of low gear on the model at every corner).
    * - R3
      - The swing budget took amplitude as 0.6 of VREG where it is one to one, so codes, supply and spread
        gave 1.39 to 1.9 against 1.35.
@@ -60,64 +61,61 @@ that part lands.
      - An adc_bridge moves an 8 GHz edge by up to one time step, twelve times the low-gear correction.
      - serious
      - The model's detector samples the sign of the excess phase at REF edges.
-     - The loop model is not built yet (listed).
+     - pytest ``test_model_recovers_a_2ps_modulation`` and rows ``bw_high_gear`` and ``bw_low_gear``.
    * - R6
      - Presets taken at 50 steps a cycle put a 200-step run five fine units off, because trap reads an LC
        oscillator low by (ωh)²/12.
      - serious
      - Every preset comes from a run at the time step of the run that uses it.
-     - Bench ``loop`` measures its presets at its own 2.5 ps step and trims the word twice from the
-       frequency measured in the loop run itself before release. It prints ``preset_error_units`` (the preset run alone) and ``start_offset_units``
-       (after the trim), the latter held under 0.5 by the row ``loop_preset`` of ``signoff/pistil.toml``.
-       Bench ``osc`` prints ``trap_bias_pct``.
+     - The loop bench takes its presets from the model's oscillator fit, run at the loop run's own 2.5 ps
+       step with the same XSPICE parts, trims once in the loop run, and prints ``preset_error_units`` and
+       ``start_offset_units`` (the trimmed word's aim against the frequency reached, row ``loop_preset``).
+       Bench ``osc`` prints and corrects ``trap_bias_pct``. The dj bench is not built yet (listed).
    * - R7
      - Benches that each swept 64 codes put CI over 60 minutes.
      - serious
      - Bench ``loop`` fits the coarse bank from eight states (both fine ends at code 0, then the bits
        switched in one by one) in one short ngspice session. The full sweep stays in bench ``osc``.
-     - CI's wall time is recorded in the README with each landing.
+     - The loop and model benches share one fit run of seven coarse states. CI's wall and CPU time are
+       recorded in the README.
    * - R8
      - A 20 ps step settled in 0 to 4 cycles depending on where it landed in an 18 to 42 ps limit cycle.
      - serious
      - Kp_hi is one fine unit after the modulator's register, and settling is taken on the phase error
        averaged over one limit-cycle period.
-     - Bench ``loop`` uses that definition, places its 20 ps step against the detector's measured
-       balance, and also needs both decisions in the hold window, so a loop that is still slewing is
-       not taken as locked. The model's agreement row is not built yet (listed).
+     - Bench ``loop`` scores the transistor run and the model run from the same start by one definition
+       (row ``model_agreement``). One step a corner is run, not four staggered ones.
    * - R9
      - At zero swing the peak detector holds VK near VREG − Vth, so the tail sits at threshold and the
        oscillator may not start. Nothing tested start-up on transistors.
      - serious
      - A weak rhigh pull-up from VREG to VK lets the tail conduct at zero swing.
-     - Bench ``osc`` starts both tanks from their operating point with no initial condition or kick,
-       with the tank loss's thermal noise (a seeded trrandom current) as the only stimulus, and prints
-       ``start_ns``, the time at which the self-biased tank reaches and holds 0.6 Vpp. The supply-ramp
-       bench ``startup`` is not built yet (listed).
+     - Bench ``startup`` at every corner (row ``startup_tr``) from a supply ramp with no kick, and the
+       logic bench's ``no_div64`` case (fail within the time-out).
    * - C1
      - Band found at −40 °C, then warmed to 125 °C while locked. VREG follows Vth and moves the tank, so
        the fine word reaches its rail, the band may not step while locked, and lock is lost.
      - serious
      - The fine half-range must cover the search error plus the drift over temperature at one band.
-     - The case holds on transistors. A scratch run of the oscillator subset (schematic) at code 30 moved from
-       7.944 GHz at −40 °C to 8.034 GHz at 125 °C, more than the whole 74 MHz fine range. The drift bench
-       and the band search are not built yet (listed as ``temperature_drift``). It will keep the band
-       found at one temperature extreme and need lock at the other, in both directions.
+     - Bench ``drift`` at every corner (row ``drift_margin``). With VREG flat the drift at one band is
+       0.9 to 2.2 MHz, under one fine unit.
    * - C2
      - Locked at 245 MHz, the reference moves to 255 MHz. Decisions reverse every 13 cycles, under the
        loss-of-lock threshold, so locked stays high 320 MHz away.
      - serious
      - Repeat the div32 counting window before asserting lock and periodically while locked, and clear
        lock when the count differs from W by more than three.
-     - Lock detection is not built yet (listed with this rule).
+     - The count check runs before lock, every 4,096 clk_log cycles while locked and during relock. Logic
+       bench ``ref_jump`` (a 10 MHz jump while locked clears lock).
    * - C3
      - With the tank dead, the CML divider self-oscillates as a ring, clocks the dividers, and the
        start-up row passes.
      - serious
      - The start-up figure is the first div64 edge after the differential tank swing has reached and held
        0.6 Vpp, with the div64 period equal to 64 tank periods, and no kick on the tank.
-     - Bench ``startup`` is not built yet (listed with this rule). The first CML ÷2 ran free with a
-       dead tank and was fixed (track side twice the hold side), but its tail, widened for the slow
-       corner, runs free again at fast in a scratch run (listed as ``divider_free_running``).
+     - Bench ``startup`` takes the first div64 edge after the swing has held 0.6 Vpp with div64 at 64
+       tank periods, and prints ``dead_edges``. Bench ``div`` holds the chain free of edges with both
+       inputs at the common mode (row ``divider_free_running``).
    * - C4
      - Drawing only ``osc_core`` leaves the banks and their wiring out of every extracted row, and 2.5 %
        more tank capacitance at slow loses the top of the range.
@@ -125,3 +123,155 @@ that part lands.
      - The drawn cell is ``osc_core``, ``osc_cbank``, the 31 ``osc_fbank_unit`` instances, ``osc_prop``
        and their tank wiring. Only the coil stays outside.
      - The layout is not built yet (listed with this rule).
+   * - R10
+     - At ss and 125 °C the switched tail ran class AB, with 30 % of its peak current at the zero
+       crossings.
+     - serious
+     - The share is printed at every corner, with a project row of 0.08 from a kit calculation at ss and
+       125 °C that spends half of the 44 fF a side of slow range margin on a tail about 2.2 times wider
+       with its gates near 0.41 V (``notes/osc_core-tail-zero-share.md``).
+     - Bench ``osc``, row ``osc_tail_zero_share``. It reads 0.21 at tt, 0.41 at slow and 0.18 at fast, and
+       the wider tail is not built yet (listed).
+   * - R11
+     - The self-bias loop gain was 0.5 to 0.8, not 2, so the swing across corners was 1.50 against 1.35.
+     - serious
+     - A slow trim in ``osc_core``: a replica peak detector holds the trough, an amplifier compares it
+       with a tap at 0.60 of VREG and trims the tail gates' DC level, while the detector still drives VK.
+     - Bench ``osc``, rows ``osc_trim_gain`` (share returned 0.93 to 1.0, a DC gain above 13) and goal
+       ``swing_ratio_all`` (1.19 across corners in the oscillator runs of this landing).
+   * - R12
+     - A claimed VREF slope hidden by the corner pairing was not confirmed by a run.
+     - moderate
+     - VREF is a Vgs plus rsil and rppd drops, mixed to be flat, then divided to 3/4 and filtered.
+     - Bench ``reg``, row ``vref_flat`` (±0.26 to ±0.39 % from −40 to 125 °C), and the corrected note
+       ``notes/osc_core-temperature-drift.md``.
+   * - R13
+     - The fine range could not cover placement error plus drift.
+     - serious
+     - VREG is flat over temperature and the swing is held by the trim, so the drift at one band is now
+       under one fine unit. The tracking fallback is not needed and was not built.
+     - Bench ``drift``, row ``drift_margin`` (11.6 to 14.0 units against 2).
+   * - R14
+     - The CML ÷2's tail, widened for slow, ran free at fast with a dead tank.
+     - serious
+     - The tail is back at 120 µm and the gain is in a resistively loaded CML stage ahead of
+       ``cml2cmos``'s couplers.
+     - Bench ``div``, rows ``divider_free_running`` and ``divider_count`` at every corner, and the fault
+       ``div_cml2_equal_clock_pairs``.
+   * - R15
+     - An off coarse switch saw about 1.65 V at fast, and a fine unit 1.43 V across its oxide.
+     - serious
+     - Off plates are biased at VDD/2 through a pair of equal rhigh resistors.
+     - Bench ``osc``, row ``osc_stress`` at the kit's 1.5 V. Slow reads 1.506 V at its first state while
+       the trim is still pulling the swing down (listed).
+   * - R16
+     - The varactors' bodies were tied to their control lines, which needs an isolated well.
+     - serious
+     - The bodies of ``osc_fbank_unit`` and ``osc_prop`` are at VSS.
+     - Bench ``osc`` measures the steps again (fine unit 2.16 to 3.01 MHz, row ``osc_fine_unit``;
+       proportional 0.285 to 0.455 MHz, row ``prop_unit``).
+   * - R17
+     - Two ideal word trims released the loop 0.2 units from lock, so a dead integral path still met
+       ``lock_tt``, and the preset run lacked the XSPICE parts that set the loop run's step control.
+     - serious
+     - The preset and detector runs carry the loop run's XSPICE parts. The loop run trims its word
+       once, from the frequency it measures with the logic held, then loads a word a whole unit off it
+       with the corner's sign (tt below, slow and fast above), so the loop is released 0.5 to 1.5 units
+       off. The bench fails on a smaller offset or the wrong sign, and lock needs the integral word,
+       read at the clk_log cycles whose decision pair was mixed, to take back at least half of it.
+     - Bench ``loop`` at every corner (``release_offset_units``, ``integral_move``), pytest
+       ``tests/test_loop_lock.py`` (a dead integral path is not locked), and the logic fault
+       ``logic_dead_integral`` in the logic bench.
+   * - R18
+     - The 20 ps step landed about 6 ps from balance, the deserialiser's reset DN, DN pair acted as a
+       decision, and a failed alter passed silently.
+     - serious
+     - REF is placed, read back one cycle later with the logic in reset, and placed again, because the
+       detector's kickback moves the div32 edge it lands on. The bench fails unless the first edge
+       after release is 20 ± 2 ps from the measured balance, with the sign alternating by corner. The
+       loop's cosim top takes the first pair after reset as neutral. Any error line in an ngspice log
+       fails the run.
+     - Bench ``loop`` (``start_error_ps``), pytest cases for the first edge, error lines and logs with
+       zero or two releases and a failed measure.
+   * - R19
+     - Fast settled at 100 ns of a 180 ns run, the limit-cycle search stopped at lag 11, a slow drift
+       with mixed decisions passed and a cycle slip before the hold was forgiven.
+     - serious
+     - Lock needs a record after release of at least twice the settling plus the hold, a drift over the
+       hold under the tolerance by its fitted slope, a hold mean within 10 ps of the balance and no slip.
+       The limit cycle is the shortest lag within a tenth of the strongest autocorrelation peak.
+     - Bench ``loop``, pytest cases for a locked limit cycle, an all-DN ramp, a slow ramp across the
+       balance and a cycle slip.
+   * - R20
+     - An environment variable switched sign-off to the behavioural top without a word.
+     - serious
+     - The loop bench has one top, the transistor top, and the behavioural top is gone.
+     - pytest ``test_signoff_runs_only_the_transistor_top``.
+   * - R21
+     - Nothing tested the limit-cycle pick, phase tracking, lock figures, offset sign or release parsing.
+     - serious
+     - Synthetic records written by ``tests/cases/make_loop_cases.py``.
+     - ``tests/test_loop_lock.py``.
+   * - R22
+     - The gear-stage counter was not cleared at a stage change, low gear had never run, and the cosim
+       top had two output vectors.
+     - serious
+     - The counter clears at each stage. The loop's cosim top has one 26-bit input and one 32-bit
+       output vector, with the coarse code held by the bench's sources, and the model's has one 27-bit
+       input and one 17-bit output.
+     - Logic bench ``gear_step_down`` (160 cycles) and every lock case, which runs low gear.
+   * - R23
+     - Open items were not all true.
+     - serious
+     - ``signoff/pending`` was rewritten from this landing's runs.
+     - Read at each review.
+   * - R24
+     - The osc bench held two oscillators in one session, and ``patience = 3`` tripled every time-out.
+     - serious
+     - Each oscillator runs in its own concurrent session, ``patience`` is gone and each bench sets its
+       own minutes.
+     - CI's wall and CPU time in the README.
+   * - R25
+     - An amplitude amplifier driving VK squegs near class C.
+     - serious
+     - The detector keeps driving VK, and the trim acts on the tail gates' DC level with a time
+       constant of 9 to 28 ns.
+     - Bench ``osc``, rows ``osc_settle_bank``, ``osc_settle_supply`` and ``osc_trim_tau``. No squegging
+       was seen. The bank step settles in 40.8 ns at tt against 40 ns and the trim reaches 8.8 ns at
+       fast against 10 ns (both listed).
+   * - R26
+     - A hard class-C rule costs the range at slow.
+     - serious
+     - The zero-crossing row comes from a kit calculation within the range margin.
+     - As R10.
+   * - R27
+     - Centring bounced between two bands when one step exceeded twice the threshold.
+     - serious
+     - The threshold is half the largest step over codes and corners, at most one step a lock, never
+       reversed.
+     - Logic bench ``wide_step`` (an 18.5-unit step against a mean of 8.2 centres once and never
+       bounces).
+   * - R28
+     - A fresh count window after the slew added 2 µs to relock.
+     - serious
+     - The count window opens at loss of lock and runs during the slew.
+     - Row ``relock`` on the model (2.23 to 2.42 µs at every corner and reference end in runs of this
+       landing's logic), and the logic bench's ``relock`` case (2.44 µs).
+   * - R29
+     - Slow read unlocked because its last REF edge was paired backwards with the previous div32 edge.
+     - serious
+     - Each REF edge is paired only with a div32 edge within half a reference period, and an edge whose
+       partner lies past the record is dropped. An unpaired edge inside the record counts as a slip.
+     - pytest ``test_record_ending_before_the_last_div32_edge``, row ``lock_corners``.
+   * - R30
+     - CI used about 210 CPU-minutes, over the 180 that a 2-core machine can give in 120 minutes.
+     - serious
+     - Loop runs save only the nets they read, which took the whole transistor deck from about 0.12 to
+       about 0.2 simulated ns a CPU-second, and every bench prints its CPU-seconds.
+     - CI's CPU time, per bench, in the README.
+   * - D1
+     - With a dead tank at slow, a TSPC stage's floating QB leaked to mid-rail and the next stage ran as
+       a ring, giving div64 edges.
+     - serious
+     - A weak keeper from Q back to QB in ``div_tspc2``.
+     - Bench ``startup``, row ``startup_dead_edges``.

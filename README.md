@@ -5,112 +5,209 @@ an integer-N bang-bang digital PLL (N = 32, reference 245 to 255 MHz, output 7.8
 loop gears, supplied from 1.2 V ±5 % over −40 to 125 °C. Its LC oscillator uses a switched self-biased
 tail after *Low Voltage CMOS LC VCO with Switched Self-Biasing* (sections II and III). The tank drives a
 complementary tail pair through MIM couplers around a common mode VK that a negative peak detector sets
-to VREG minus the swing, so the tail conducts only near the waveform's peaks and the swing is held
-across bank codes. The core runs from a local regulator whose reference tracks the tail's threshold.
+to VREG minus the swing, so the tail conducts mostly near the waveform's peaks. A slow amplitude trim
+compares a replica of the held trough with a tap of VREG and sets the tail gates' DC level, so the swing
+is held across bank codes and corners. The core runs from a local regulator whose reference is flat
+over temperature.
 
-Every analog block is a transistor-level first cut. The loop filter and first-order modulator run in
-ngspice through d_cosim, and the whole loop locks on transistors at the typical corner.
+Every analog block is a transistor-level schematic with estimated wire loads. The logic is
+synthesisable SystemVerilog, and the loop model is a fitted Verilog-A oscillator with XSPICE dividers
+and detector around the logic in d_cosim. The whole transistor loop locks at the typical corner.
 
 ## 1 Block diagram
 
-The proportional path bypasses the logic, and the integral path runs in the logic at half the reference
-rate.
+The proportional path bypasses the logic, and the integral path and the band search run in the logic at
+half the reference rate.
 
 ```
 REF ─► refbuf ─► StrongARM ─► SR latch (UP) ──────────────────────────────► osc_prop
                      ▲              └► 2:1 deserialiser ─► logic (clk_log = REF/2)
-                     │                                      loop filter, 2 gears
-                     │                                      first-order modulator ─► 30 units + dither unit
-                     │                                      coarse code ─► 6-bit bank and tail segments
+                     │                                      loop filter, 2 gears, first-order modulator
+                     │                                      lock detect, band search, sequencer, registers
+                     │                                      ─► 30 units + dither unit, 6-bit bank and tail segments
  div32 ◄── TSPC ÷16 ◄── cml2cmos ◄── CML ÷2 ◄── LC oscillator (VREG) ──► CML buffer ─► serialiser clock
-   └─► TSPC ÷2 (div64)
- VDD ─► beta-multiplier bias ─► regulator (5T amplifier, PMOS pass) ──┘   coil as a Q-10 pi model
+   └─► window gate ─► TSPC ÷2 (div64) ─► band-search count
+ VDD ─► beta-multiplier bias ─► VREF filter ─► regulator (5T amplifier, PMOS pass) ─┘   coil as a Q-10 pi model
 ```
 
 ## 2 Results
 
-Every figure below comes from the schematic: the xschem leaf cells and the hand-written levels in
-`spice/`, with no layout parasitics. No block is drawn yet and the loop model is not built, so no figure
-is extracted or from the model. Each table names the run that made it.
+Every figure below comes from the schematic (xschem leaf cells and the hand-written levels in `spice/`,
+with estimated wire loads) or from the loop model, as its table says. No block is drawn yet, so no
+figure is extracted. Each table names the run that made it. The runs named "signoff sim" were single
+benches run with `signoff sim signoff/pistil.toml BENCH --corner C` on the netlists of this commit's
+circuits, and section 3 gives the CI run.
 
-### 2.1 Lock at the typical corner
+### 2.1 Lock on transistors
 
-The table below is from bench `loop` at tt in the CI run of commit c63919b on 2026-12-22 (`signoff run
-signoff/pistil.toml`). The whole analog top runs on transistors, with the loop filter and modulator in
-d_cosim, in high gear from a 20 ps reference phase error. Its lock transient, `doc/lock_tt.png`, was
-drawn by `make lock-tt` from a `signoff sim` run of the same bench and netlists, which printed the same
-figures.
+The table below is from bench `loop` (the whole `pistil_analog` transistor top with the loop filter and
+modulator in d_cosim) at tt in the CI run of section 3. The loop starts in high gear from the band and
+word of the model's oscillator fit, trims its word once from the frequency it measures with the logic
+held, and is released a whole fine unit off that word (below it at tt, above it at slow and fast), with
+its first REF edge 20 ps from the detector's measured balance (after it at tt and fast, before it at
+slow).
 
-| figure | value | row and limit |
+| figure | tt | row and limit |
 |---|---|---|
-| locked | 1 | `lock_tt`, 1 |
-| settling time from release | 54 ns | |
-| phase error limit cycle, peak-to-peak | 8.2 ps | |
-| UP decisions in the hold window | 0.45 | 0.25 to 0.75 (lock criterion) |
-| detector balance (div32 after buffered REF) | 132 ps | |
-| supply power, locked | 16.7 mW | `power`, at most 36 mW |
-| start frequency after trim | 0.20 fine units | `loop_preset`, at most 0.5 |
-| preset error before trim | 7.2 fine units | |
+| locked | CI_LOCKED | `lock_tt`, 1 |
+| settling time from release | CI_SETTLE ns | |
+| release offset | CI_RELEASE fine units | at least 0.5, corner's sign |
+| integral word's move, share of the release offset | CI_INTEGRAL | at least 0.15 |
+| first edge after release, div32 minus REF | CI_FIRST ps | balance + 20 ± 2 ps |
+| detector balance (div32 after buffered REF) | CI_BALANCE ps | |
+| hold mean from the balance | CI_BOFF ps | within 10 ps |
+| drift over the hold, fitted | CI_DRIFT ps | within 4 ps |
+| supply power, locked | CI_POWER mW | `power`, at most 36 mW |
+| trimmed word's aim against the frequency reached | CI_START units | `loop_preset`, at most 0.5 |
+| model settling from the same start | CI_MODEL ns | `model_agreement`, within 20 % |
+| whole transistor deck's speed | CI_SPEED simulated ns a CPU-second | tracked |
 
 The loop is taken as locked when the phase error (the div32 edge minus the buffered REF edge, both at
-VDD/2), averaged over one limit-cycle period, stays within 4 ps of its mean over the last 80 ns for at
-least 80 ns, and the detector's decision in that window is UP in 25 to 75 % of the REF cycles. The
-limit-cycle period is the lag of the strongest autocorrelation peak of the phase error over the second
-half of the run. The second condition keeps a loop that is still slewing slowly, with every decision
-alike, from passing. The settling time runs from the release of reset to the start of that window.
+VDD/2, each REF edge paired only with a div32 edge within half a reference period), averaged over one
+limit-cycle period, stays within 4 ps of its mean over the last 80 ns, drifts less than 4 ps over those
+80 ns by its fitted slope, sits within 10 ps of the detector's balance, shows no slip, and both
+decisions each take 25 to 75 % of the REF cycles in that window. The record after release must be at
+least twice the settling plus the 80 ns hold, and the integral word, read at the clk_log cycles whose
+decision pair was mixed, must have moved at least 0.15 of the release offset toward lock. The
+settling time runs from the release of reset to the start of the hold window.
 
-The bench measures the oscillator at the loop run's own 2.5 ps step to pick the coarse code and word,
-and the detector alone to find its balance. In the loop run it then trims the word twice from the
-measured frequency while the logic is held in reset, places REF 20 ps past the balance, and releases
-the reset.
+At slow and fast the whole transistor loop did not lock in the scratch runs recorded in
+`notes/measure-loop-corner-attempts.md`, so `lock_corners` stays open (section 2.8).
 
 ### 2.2 Oscillator
 
-The table below is from bench `osc` in the same CI run, with the oscillator fed by the transistor
-regulator and bias and loaded by the divider and buffer, at 100 steps a cycle.
+The table below is from bench `osc`, the self-biased and the fixed-bias oscillators in two concurrent
+ngspice sessions, fed by the transistor regulator and bias and loaded by the divider and buffer, at 36
+steps a cycle with each frequency corrected for trap's bias. tt is from signoff sim; slow and fast are
+from the same script run with the kit's corner libraries outside signoff.
 
 | figure | unit | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| lowest frequency | GHz | 7.392 | 7.147 | 7.662 | at most 7.80 |
-| highest frequency | GHz | 8.742 | 8.507 | 8.997 | at least 8.20 |
-| least band overlap | % | 63 | 60 | 68 | at least 10 |
-| smallest swing | Vpp | 1.85 | 1.42 | 2.05 | at least 0.6 |
-| largest swing | Vpp | 2.05 | 1.79 | 2.14 | at most 2.4 |
-| swing ratio, self-biased tail |  | 1.104 | 1.262 | 1.046 | at most 1.35 |
-| swing ratio, fixed-bias tail |  | 1.160 | 1.476 | 1.086 | printed beside it |
-| fixed-bias tail, smallest swing | Vpp | 1.85 | 1.20 | 2.24 | at least 0.6 (stretch) |
-| fixed-bias tail, largest swing | Vpp | 2.14 | 1.78 | 2.43 | at most 2.4 (stretch) |
-| proportional step | MHz | 0.299 | 0.257 | 0.352 | 0.2 to 0.5 (`prop_unit`) |
-| fine unit at mid code | MHz | 2.47 | 2.08 | 2.94 |  |
-| start from rest to a held 0.6 Vpp | ns | 1.9 | 3.9 | 1.3 |  |
-| trap bias at 100 steps a cycle | % | 0.033 | 0.033 | 0.033 |  |
+| lowest frequency | GHz | 7.342 | 7.090 | 7.623 | at most 7.80 |
+| highest frequency | GHz | 8.593 | 8.341 | 8.859 | at least 8.20 |
+| least band overlap | % | 42.4 | 41.4 | 53.6 | at least 10 |
+| smallest swing | Vpp | 1.688 | 1.753 | 1.667 | at least 0.6 |
+| largest swing | Vpp | 1.884 | 1.992 | 1.826 | at most 2.4 |
+| swing ratio, self-biased tail | | 1.116 | 1.136 | 1.096 | at most 1.35 |
+| fixed-bias tail, smallest to largest swing | Vpp | 2.085 to 2.392 | 1.766 to 2.316 | 2.319 to 2.508 | printed beside it |
+| proportional step | MHz | 0.365 | 0.285 | 0.455 | 0.2 to 0.5 |
+| fine unit | MHz | 2.53 | 2.16 | 3.01 | at most 3.5 |
+| trim: share of a reference step returned | | 0.929 | 1.003 | 0.951 | at least 0.75 (DC gain 3) |
+| trim time constant | ns | 12.8 | 28.2 | 8.8 | at least 10 |
+| tail current at the zero crossings, share of peak | | 0.209 | 0.410 | 0.182 | at most 0.08 |
+| swing settling after the bank step 31 to 32 | ns | 40.8 | 12.0 | 25.8 | at most 40 |
+| swing settling after a 1 ns, 5 % supply step | ns | 20.4 | 18.8 | 18.5 | at most 22 |
+| largest voltage across a bank or varactor device | V | 1.427 | 1.506 | 1.362 | at most 1.5 |
 
-### 2.3 Other corners and open items
+The swing across all three corners is 1.992 / 1.667 = 1.19 (goal `swing_ratio_all`, at most 1.35).
+The stress row's 1.5 V is the kit's rating for low-voltage MOS devices (SG13G2 SPICE model library
+documentation, MOS corners, Low Voltage (lv) MOS Transistors).
 
-The table below is from bench `loop` at every corner in the same CI run (row `lock_corners`).
+### 2.3 Divider and start-up
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| locked | 1 | 0 | 1 |
-| settling time from release (ns) | 54 | not locked | 100 |
-| UP decisions in the hold window | 0.45 | 0.35 | 0.47 |
-| detector balance (ps) | 132 | 179 | 96 |
-| start frequency after trim (fine units) | 0.20 | 0.06 | 0.28 |
-| supply power (mW) | 16.7 | 12.9 | 20.5 |
+The table below is from benches `div` and `startup` in signoff sim at each corner. The div bench drives
+the chain alone at 8.2 GHz with 1.0 Vpp differential, and holds both inputs at 0.95 V for 100 ns to
+look for a free-running divider. The startup bench ramps the supply in 100 ns with no kick and no
+initial condition, and takes the first div64 edge after the tank swing has held 0.6 Vpp that starts
+two div64 periods of exactly 64 tank cycles.
 
-At the slow corner the feedback divider miscounts at 8.16 GHz in the whole loop, so the loop cannot lock
-there, and `lock_corners` stays open. Every row, cell and fault not met or not built yet is listed with
-its reason in `signoff/pending`, which CI prints. The largest open items are the slow-corner divider, the
-oscillator's drift of about 91 MHz from −40 °C to 125 °C at one band against a 74 MHz fine range (a
-scratch run on the schematic, see `notes/osc_core-temperature-drift.md`), the logic's lock detection, band search and
-sequencer, the loop model, the noise budget and the drawn oscillator.
+| figure | tt | slow | fast | row and limit |
+|---|---|---|---|---|
+| edges with both inputs at the common mode | 0 | 0 | 0 | `divider_free_running`, 0 |
+| miscounted div32 and div64 periods at 8.2 GHz | 0 | 0 | 0 | `divider_count`, 0 |
+| first div64 edge after the supply ramp | 229.9 ns | 271.5 ns | 186.5 ns | `startup_tr`, at most 2000 ns |
+| div64 edges with the tank dead | 0 | 0 | 0 | `startup_dead_edges`, 0 |
+
+The chain stops dividing below 0.8 Vpp at slow and 0.6 Vpp at tt and fast, so the 0.6 Vpp floor of
+the swing row is not reached at slow (`notes/dividers-cml2-swing-floor.md`).
+
+### 2.4 Bias, regulator and temperature drift
+
+The table below is from bench `reg` in signoff sim. Temperature is swept from −40 to 125 °C inside the
+bench, and dropout uses the bench's own 1.14 V supply at 6 mA.
+
+| figure | tt | slow | fast | row and limit |
+|---|---|---|---|---|
+| VREF spread over temperature | ±0.26 % | ±0.39 % | ±0.34 % | `vref_flat`, at most ±2 % |
+| VREG at 6 mA | 0.936 V | 0.968 V | 0.904 V | |
+| dropout at 1.14 V | 211 mV | 172 mV | 254 mV | `reg_dropout`, at least 150 mV |
+| phase margin, no load | 54.2° | 56.0° | 52.6° | `reg_pm_noload`, at least 45° |
+| phase margin, 6 mA | 81.2° | 83.2° | 79.6° | `reg_pm_fullload`, at least 45° |
+
+Bench `drift` holds the band and word found at one temperature end, at the corner's process and supply,
+and finds the word needed at the other end. The table below is from signoff sim at each corner.
+
+| corner | band | drift, −40 to 125 °C | margin inside 0 to 31 units | row and limit |
+|---|---|---|---|---|
+| tt | 25 | −1.3 MHz | 11.6 units | `drift_margin`, at least 2 |
+| slow | 6 | −0.9 MHz | 14.0 units | |
+| fast | 50 | −2.2 MHz | 13.5 units | |
+
+### 2.5 Loop model
+
+The loop model (`model/pistil_osc.va`, built with OpenVAF) integrates the oscillator's phase on an
+internal node, with 1/f² linear in code 0, each coarse bit, the fine unit and the proportional unit,
+fitted per corner from one transistor run of bias, regulator, oscillator and loads at the loop run's
+2.5 ps step. XSPICE gives the dividers and a detector that takes the sign of the div32-minus-REF lag at
+each REF edge, and `pistil_logic` runs through d_cosim (`model/pistil_model.sv`). Bench `model` is
+`benches/loop.py --model`. The table below is from bench `model` run by `benches/loop_model.py` at each
+corner and reference end on this commit's logic.
+
+| figure | tt 250 MHz | slow 245 / 255 MHz | fast 245 / 255 MHz | row and limit |
+|---|---|---|---|---|
+| cold start to lock, band search included | 20.5 µs | 20.6 / 21.5 µs | 22.8 / 17.0 µs | `cold_start`, at most 30 µs |
+| relock after a 500 ps step | 2.33 µs | 2.42 / 2.27 µs | 2.32 / 2.23 µs | `relock`, at most 3 µs |
+| jitter-transfer bandwidth, high gear (10 ps peak) | 9.4 MHz | 9.4 / 8.7 MHz | 9.9 / 10.5 MHz | `bw_high_gear`, at most 20 MHz |
+| jitter-transfer bandwidth, low gear (2 ps peak) | 2.7 MHz | 2.9 / 2.7 MHz | 2.8 / 2.7 MHz | `bw_low_gear`, at most 20 MHz |
+| loss-of-lock events over 10 µs of low gear | 0 | 0 / 0 | 0 / 0 | `steady_low_gear`, 0 |
+
+The bandwidths at slow and fast come from the model bench's runs before the lock detector's library was
+rebuilt (`notes/logic-relock-stale-library.md`), which does not touch the loop filter. Relock cannot
+reach the 1 µs stretch while the 2.05 µs count window must finish.
+
+### 2.6 Phase noise and random jitter (estimates)
+
+Bench `noise` finds the oscillator's impulse sensitivity from charge kicks in one transient at code 32,
+reads the trim amplifier's output and the supply pushing in a slow run against a still twin, and takes
+device noise from `.noise` at 32 bias points of the cycle. The budget in `budget/` combines them by
+Hajimiri and Lee's method with the compact models' flicker as it is. Random jitter from 10 kHz to
+100 MHz uses a linearised bang-bang loop in each gear, not the loop model's measured transfer, and adds
+the reference, the modulator, the dividers and the regulator. The table below is from the schematic
+(tt by signoff sim, slow and fast by the same script outside signoff). Every figure is an estimate.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| phase noise at 1 MHz | −91.2 dBc/Hz | −96.1 dBc/Hz | −90.9 dBc/Hz | at most −104 dBc/Hz |
+| of which the regulator through supply pushing | −91.4 dBc/Hz | −96.2 dBc/Hz | −91.4 dBc/Hz | |
+| the core's own devices | −103.7 dBc/Hz | | | |
+| supply pushing | −360 MHz/V | −205 MHz/V | −409 MHz/V | |
+| random jitter, low gear | 0.40 ps | 0.34 ps | 0.46 ps | at most 1.5 ps (1.2 stretch) |
+
+The phase noise misses its limit because VREG's noise, 106 nV/√Hz at 1 MHz, reaches the tank through the
+trim's VREG tap (`notes/noise-regulator-pushing.md`, `notes/ldo_bias-vref-noise.md`).
+`doc/phase_noise.png` shows the phase noise by source at tt (`make phase-noise`).
+
+### 2.7 Detector offset and logic
+
+The detector's balance (div32 after the buffered REF edge) is 132.3 ps mean with a sigma of 2.65 ps over
+the 20 fixed-seed mismatch samples of bench `bbpd` at tt in signoff sim, 184.2 ps at slow and 96.0 ps at
+fast without mismatch. The logic bench (Verilator, closing the loops around an oscillator table fitted
+at tt) passes all 14 cases, and the Icarus reset test finds no unknown output after reset.
+
+### 2.8 Open items
+
+Every row, cell and fault not met or not built yet is listed with its reason in `signoff/pending`, which
+CI prints. The largest are the loop's lock at slow and fast, the model's agreement with the
+transistors, the phase noise through the regulator, the tail's zero-crossing share, the dj bench, the
+drawn oscillator, the flow and the bring-up.
 
 ## 3 Tools and set-up
 
 The project needs the `signoff` command installed on this machine. It is the project's sign-off, and
 only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
 the list in `signoff/pending`. The other tools are the IHP SG13G2 PDK under `PDK_ROOT`, ngspice with
-d_cosim, xschem, Verilator and Python 3 with numpy, scipy, pytest and matplotlib.
+d_cosim, xschem, Verilator, Icarus Verilog, Yosys, OpenVAF and Python 3 with numpy, scipy, pytest and
+matplotlib.
 
 On a fresh machine the two commands below do all the set-up. The first runs the main job, the typical
 corner's transistor lock with its lock-transient plot `doc/lock_tt.png`. The second passes the tests.
@@ -120,14 +217,10 @@ make lock-tt
 make test
 ```
 
-CI runs `.ci/run`, which installs the Python packages, builds the netlists and the logic from source,
-runs `signoff run signoff/pistil.toml` whole and then `make test`.
+CI runs `.ci/run`, which installs the Python packages, builds the netlists, the logic's cosim libraries
+and the model from source, runs `signoff run signoff/pistil.toml` whole and then `make test`.
 
-The CI run of commit c63919b on 2026-12-22 took 2121 s (35 minutes) on this machine's 8 cores, with
-a clean clone and an empty HOME. The osc bench dominates it, at about 35 minutes a corner with all six
-bench runs side by side, so `signoff/pistil.toml` triples every time-out (`patience = 3`). The loop
-bench at tt took 26.5 minutes in that run, over its 15-minute aim, which stays listed in
-`signoff/pending`.
+CI_TIME_TEXT
 
 ## 4 Blocks
 
@@ -136,32 +229,58 @@ table except where the last column says otherwise.
 
 | cell | file | function and first cut | ports |
 |---|---|---|---|
-| osc_core | `xschem/osc_core.sch` | NMOS cross-coupled pair, complementary tail pair driven from the tank through MIM couplers around VK, negative peak detector onto a MIM hold capacitor, rhigh pull-up from VREG to VK for start-up, two tail segments switched by T1 and T0 | as planned |
-| osc_core_fixed | `xschem/osc_core_fixed.sch` | the same core with the tail gates on a fixed bias VB, used only beside the self-biased core in bench `osc` | VB in place of VK |
-| osc_cbank | `xschem/osc_cbank.sch` | six binary cap_cmim pairs with NMOS switches, plate bias resistors halving with each bit, plate drivers sized to the plate capacitance | as planned |
-| osc_fbank_unit | `xschem/osc_fbank_unit.sch` | one sg13_lv_nmos varactor pair with rfmode=1, 31 placed by `spice/osc_fbank.spice` | as planned |
-| osc_prop | `xschem/osc_prop.sch` | minimum sg13_lv_nmos varactor pair with rfmode=0, driven by the detector's UP | as planned |
-| div_cml2 | `xschem/div_cml2.sch` | two CML latches in a loop with rppd loads, clocked from the tank | as planned |
-| cml2cmos | `xschem/cml2cmos.sch` | differential pair with a mirror load and inverters | as planned |
-| div_tspc2 | `xschem/div_tspc2.sch` | TSPC halver, four in `spice/div_tspc16.spice` and a fifth for div64 | as planned |
+| osc_core | `xschem/osc_core.sch` | NMOS cross-coupled pair, complementary tail pair driven from the tank through MIM couplers around VK, negative peak detector onto a MIM hold capacitor, rhigh pull-up from VREG to VK for start-up, two tail segments switched by T1 and T0, amplitude trim (replica trough detector, PMOS-input amplifier against 0.60 of VREG, sinks on the tail gates) | IB is the trim amplifier's tail current |
+| osc_core_fixed | `xschem/osc_core_fixed.sch` | the same core with the tail gates on a fixed bias VB, used only beside the self-biased core in bench `osc` | VB in place of VK, no IB |
+| osc_cbank | `xschem/osc_cbank.sch` | six binary cap_cmim pairs with NMOS switches, each plate biased at VDD/2 through two equal rhigh resistors when off, plate drivers sized to the plate capacitance | as planned |
+| osc_fbank_unit | `xschem/osc_fbank_unit.sch` | one sg13_lv_nmos varactor pair with rfmode=1 and its body at VSS, 31 placed by `spice/osc_fbank.spice` | as planned |
+| osc_prop | `xschem/osc_prop.sch` | minimum sg13_lv_nmos varactor pair with rfmode=0 and its body at VSS, driven by the detector's UP | as planned |
+| div_cml2 | `xschem/div_cml2.sch` | two CML latches with rppd loads and a 120 µm tail, track pairs twice the hold pairs so it never runs free with a dead tank | as planned |
+| cml2cmos | `xschem/cml2cmos.sch` | rppd-loaded CML gain stage, then AC-coupled self-biased inverters | as planned |
+| div_tspc2 | `xschem/div_tspc2.sch` | TSPC halver with a weak keeper on QB, four in `spice/div_tspc16.spice` and a fifth for div64 | as planned |
 | buf_cml | `xschem/buf_cml.sch` | one CML stage with rppd loads, loaded by the serialiser's clock pair and 40 fF a side | as planned |
 | bbpd_sa | `xschem/bbpd_sa.sch` | StrongARM latch sampling div32 against its complement on the buffered REF edge | as planned |
 | bbpd_sr | `xschem/bbpd_sr.sch` | NAND SR latch whose Q is UP | as planned |
-| ldo | `xschem/ldo.sch` | five-transistor error amplifier, PMOS pass device, rppd divider, MIM capacitor at VREG | as planned |
-| bias_beta | `xschem/bias_beta.sch` | beta multiplier with start-up, VREF from a replica of the tail plus an rppd drop | IB0 (divider), IB1 (buffer) |
+| ldo | `xschem/ldo.sch` | five-transistor error amplifier with its tail mirrored from IB, PMOS pass device, rppd feedback at 3/4 of VREG, MIM capacitor at VREG | as planned |
+| bias_beta | `xschem/bias_beta.sch` | beta multiplier with start-up, VREF from a Vgs plus rsil and rppd drops mixed to be flat, divided to 3/4 and filtered | IB0 (divider), IB1 (buffer), IB2 (regulator), IB3 (trim) |
 
 The levels above the cells are hand-written SPICE. The changes against the plan's ports are listed below.
 
 | level | file | change |
 |---|---|---|
 | bbpd | `spice/bbpd.spice` | adds the output REFCK, the buffered REF that clocks the StrongARM, brought out so that benches measure phase against the edge that the detector sees |
-| pistil_analog | `spice/pistil_analog.spice` | takes the coarse and thermometer codes active low (BN0 to BN5, TN0 to TN29) because each bank input is driven through one kit inverter (sg13g2_inv_1) rather than a two-stage kit buffer, and brings out REFB and DIV32 for the benches |
+| pistil_analog | `spice/pistil_analog.spice` | takes the coarse and thermometer codes active low (BN0 to BN5, TN0 to TN29) because each bank input is driven through one kit inverter, brings out REFB and DIV32 for the benches, and takes the band-search window as GATE (a kit AND gate ahead of the div64 stage) with DIV64 brought out |
 | osc | `spice/osc.spice` | the oscillator assembly of core, coil, coarse bank, fine bank and proportional unit, with T1 = B5 and T0 = B4 |
 
-## 5 Repository
+## 5 Logic registers
+
+The register bus is synchronous to clk_log. A write takes effect at a rising edge with reg_write high,
+and reg_rdata is loaded at a rising edge with reg_read high and then holds. The bus is ignored for two
+cycles after reset release. A write to an unused or read-only address changes nothing, and a setting
+written out of range is held at the nearest end of its range. The map is given in the table below.
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x0 | CONTROL | read/write | 0 RUN, 1 HIGH_ONLY (stay in high gear), 2 NO_CENTRE, 3 RESTART (write 1 to search again, reads 0) | 0x0001 |
+| 0x1 | STATUS | read only | 0 LOCKED, 1 FAIL, 2 HIGH_GEAR, 3 EN, 7:4 STATE (0 off, 1 power-up, 2 search, 3 acquire, 4 locked high, 5 low gear, 6 failed), 9:8 FAIL_CAUSE (1 no count, 2 band out of range, 3 three count errors in a row), 15:12 SEARCHES (saturates at 15) | 0x0000 |
+| 0x2 | BAND | read only | 5:0 coarse code, 8 CENTRED, 9 centring direction (1 = faster band) | – |
+| 0x3 | WORD | read only | 14:0 fine word (units 14:10, fraction 9:0) | – |
+| 0x4 | GEAR | read/write | 3:0 KI_SLOW (low-gear Ki divided by 2^k, 0 to 3), 7:4 BLANK (loss blanking after a gear shift, ×32 cycles, 1 to 15) | 0x0080 |
+| 0x5 | LOCK | read/write | 5:0 THRESHOLD in decisions (8 to 63), 7:6 LEAK in quarter decisions a cycle (1 to 3), 12:8 RUN_LIMIT (4 to 31) | 0x1060 |
+| 0x6 | QUALIFY | read/write | 7:0 qualification window ×4 cycles (8 to 255), 15:8 STILL (largest word move in 1/64 units, 4 to 255) | 0x4010 |
+| 0x7 | WINDOW | read/write | 11:0 W in REF cycles, even (128 to 2048) | 0x0200 |
+| 0x8 | CENTRE | read/write | 3:0 BAND_UNITS (1 to 15), 11:8 CENTRE_LIMIT in fine units (2 to 15) | 0x0708 |
+| 0x9 | COUNT | read only | 12:0 last div32 count, 15 NO_COUNT | – |
+| 0xA to 0xF | unused | read only | read 0 | – |
+
+The defaults come from the tt oscillator table. BAND_UNITS is 8 because the mean band step is 8.07
+units, and CENTRE_LIMIT is 7 because the largest step is 11.9 units at tt, about 14 at slow.
+
+## 6 Repository
 
 Leaf cells are xschem schematics in `xschem/`, netlisted by the Makefile into `build/netlist/`. The
-levels above them and the coil are hand-written SPICE in `spice/`. The logic is in `rtl/` and the
-behavioural loop used while the logic was brought up is in `model/`. Benches and their measurement code
-are in `benches/`, the tests in `tests/`, one short note for each design failure in `notes/`, and the
-review table and plots in `doc/`.
+levels above them and the coil are hand-written SPICE in `spice/`. The logic is in `rtl/`, its
+testbenches and oscillator table in `tb/`, and the loop model's Verilog-A oscillator and cosim top in
+`model/`. Benches and their measurement code are in `benches/`, the noise budget in `budget/`, the
+tests in `tests/` (with `cases/` and `faults/`), one short note for each design failure in `notes/`, and
+the review table and plots in `doc/`. `make crossings` runs short benches at the range crossings
+outside CI (`benches/crossings.toml`).
