@@ -36,12 +36,12 @@ Every figure below comes from the schematic (xschem leaf cells and the hand-writ
 with estimated wire loads) or from the loop model, as its table says. No block is drawn yet, so no
 figure is extracted. Each table names the run that made it. The runs named "signoff sim" were single
 benches run with `signoff sim signoff/pistil.toml BENCH --corner C` on the netlists of this commit's
-circuits, and section 3 gives the CI run.
+circuits, and section 3 gives the CI run (commit b5e5357).
 
 ### 2.1 Lock on transistors
 
 The table below is from bench `loop` (the whole `pistil_analog` transistor top with the loop filter and
-modulator in d_cosim) at tt in the CI run of section 3. The loop starts in high gear from the band and
+modulator in d_cosim) at tt in the CI run of commit b5e5357 on 2026-12-22 (section 3). The loop starts in high gear from the band and
 word of the model's oscillator fit, trims its word once from the frequency it measures with the logic
 held, and is released a whole fine unit off that word (below it at tt, above it at slow and fast), with
 its first REF edge 20 ps from the detector's measured balance (after it at tt and fast, before it at
@@ -49,18 +49,18 @@ slow).
 
 | figure | tt | row and limit |
 |---|---|---|
-| locked | CI_LOCKED | `lock_tt`, 1 |
-| settling time from release | CI_SETTLE ns | |
-| release offset | CI_RELEASE fine units | at least 0.5, corner's sign |
-| integral word's move, share of the release offset | CI_INTEGRAL | at least 0.15 |
-| first edge after release, div32 minus REF | CI_FIRST ps | balance + 20 ± 2 ps |
-| detector balance (div32 after buffered REF) | CI_BALANCE ps | |
-| hold mean from the balance | CI_BOFF ps | within 10 ps |
-| drift over the hold, fitted | CI_DRIFT ps | within 4 ps |
-| supply power, locked | CI_POWER mW | `power`, at most 36 mW |
-| trimmed word's aim against the frequency reached | CI_START units | `loop_preset`, at most 0.5 |
-| model settling from the same start | CI_MODEL ns | `model_agreement`, within 20 % |
-| whole transistor deck's speed | CI_SPEED simulated ns a CPU-second | tracked |
+| locked | 1 | `lock_tt`, 1 |
+| settling time from release | 69 ns | |
+| release offset | −1.15 fine units | at least 0.5, corner's sign |
+| integral word's move, share of the release offset | 0.43 | at least 0.15 |
+| first edge after release, div32 minus REF | 141.5 ps | balance + 20 ± 2 ps |
+| detector balance (div32 after buffered REF) | 121.7 ps | |
+| hold mean from the balance | 6.1 ps | within 10 ps |
+| drift over the hold, fitted | −0.85 ps | within 4 ps |
+| supply power, locked | 17.4 mW | `power`, at most 36 mW |
+| trimmed word's aim against the frequency reached | 0.08 units | `loop_preset`, at most 0.5 |
+| model settling from the same start | 146 ns (111 % off) | `model_agreement`, within 20 % |
+| whole transistor deck's speed | 0.22 simulated ns a CPU-second | tracked |
 
 The loop is taken as locked when the phase error (the div32 edge minus the buffered REF edge, both at
 VDD/2, each REF edge paired only with a div32 edge within half a reference period), averaged over one
@@ -71,8 +71,11 @@ least twice the settling plus the 80 ns hold, and the integral word, read at the
 decision pair was mixed, must have moved at least 0.15 of the release offset toward lock. The
 settling time runs from the release of reset to the start of the hold window.
 
-At slow and fast the whole transistor loop did not lock in the scratch runs recorded in
-`notes/measure-loop-corner-attempts.md`, so `lock_corners` stays open (section 2.8).
+Its lock transient is `doc/lock_tt.png`, drawn by `benches/plot_lock.py` from that run's folder. At slow
+the same CI run was released 2.25 fine units fast and every decision in the hold window was DN, and at
+fast the bench stopped because its first REF edge landed 105.6 ps against 108.6 ± 2 ps, so
+`lock_corners` stays open (section 2.8 and `notes/measure-loop-corner-attempts.md`). The model, started
+from the tt run's measured release offset, settled in 146 ns against the transistors' 69 ns.
 
 ### 2.2 Oscillator
 
@@ -220,7 +223,29 @@ make test
 CI runs `.ci/run`, which installs the Python packages, builds the netlists, the logic's cosim libraries
 and the model from source, runs `signoff run signoff/pistil.toml` whole and then `make test`.
 
-CI_TIME_TEXT
+The CI run of commit b5e5357 on 2026-12-22 (a clean clone with an empty HOME, on this machine's 8 cores)
+ended SIGNOFF OPEN, with every failure on `signoff/pending`, and 297 tests passed. It took 2507 s of wall
+time (42 minutes, over the 30-minute aim) and 223 CPU-minutes (user and system time of `.ci/run` and its
+children), over the 180 CPU-minutes that a 2-core machine can give within CI's 120-minute stop. Both
+are listed in `signoff/pending`. The table below gives each bench's CPU time in that run, summed over its
+corners and runs, from the `cpu_s` that each bench prints.
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| loop | tt, slow, fast (fast stopped at its first-edge check after the whole run) | about 74 |
+| osc | tt, slow, fast, two sessions each | 35.9 |
+| model | three corners at three reference frequencies | 35.7 |
+| noise | tt, slow, fast | 24.9 |
+| drift | tt, slow, fast | 14.4 |
+| startup | tt, slow, fast | 7.7 |
+| bbpd | 20 mismatch samples at tt | 5.7 |
+| div | tt, slow, fast | 4.8 |
+| logic, reg | one and three runs | 0.5 |
+| faults | logic bench once, div and model benches at three corners | about 17 |
+
+The whole transistor loop is the largest share. It simulates about 0.22 ns a CPU-second, so one
+corner's run of 250 ns costs about 25 CPU-minutes, under the 30 minutes past which the specification's
+two-run form may stand in for it.
 
 ## 4 Blocks
 
