@@ -33,14 +33,40 @@ lock-tt: build/.deps all
 	grep -q "^row lock_tt, met" build/lock-tt.log
 	python3 benches/plot_lock.py build/signoff/pistil.sim.loop/spec/loop/tt doc/lock_tt.png
 
+# ---- Whole transistor loop at slow and fast, outside CI --------------------------
+
+# About 35 CPU-minutes a corner, both corners at once. CI runs the two runs that
+# stand in for it there. Each corner's figures go to build/lock-corners/CORNER.log,
+# and the target fails unless both locked.
+.PHONY: lock-corners
+lock-corners: build/.deps all
+	@mkdir -p build/lock-corners
+	python3 benches/loop.py --whole --corner slow --dir build/lock-corners/slow > build/lock-corners/slow.log & \
+	python3 benches/loop.py --whole --corner fast --dir build/lock-corners/fast > build/lock-corners/fast.log ; \
+	wait
+	grep -H "^locked = \|^settle_ns = \|^release_offset_units = " build/lock-corners/slow.log build/lock-corners/fast.log
+	grep -q "^locked = 1" build/lock-corners/slow.log
+	grep -q "^locked = 1" build/lock-corners/fast.log
+
+# ---- Low-gear deterministic jitter, outside CI -----------------------------------
+
+# About 60 CPU-minutes at slow. signoff sim exits non-zero while the row is open.
+.PHONY: dj
+dj: build/.deps all
+	signoff sim benches/dj.toml dj --corner slow | tee build/dj.log
+
 # ---- Range crossings, outside CI ----------------------------------------------
 
-CROSSING_BENCHES ?= bbpd
+# Each block's shortest bench, about 70 CPU-minutes at the four crossings, of
+# which osc takes about 50. The logic has no analog corner, so no crossing.
+# CROSSING_FLAGS=--keep reads crossings that an interrupted run already finished.
+CROSSING_BENCHES ?= reg div bbpd startup osc
 CROSSING_REPORT  ?= doc/crossings.md
+CROSSING_FLAGS   ?=
 
 .PHONY: crossings
 crossings: build/.deps all
-	python3 benches/crossings.py --report $(CROSSING_REPORT) $(CROSSING_BENCHES)
+	python3 benches/crossings.py --report $(CROSSING_REPORT) $(CROSSING_FLAGS) $(CROSSING_BENCHES)
 
 netlists: $(NETLISTS)
 

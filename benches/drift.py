@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import os
 import re
 import resource
 import sys
@@ -18,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import corner  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 
@@ -339,42 +339,23 @@ def settings(argv=None):
     if args.steps and not args.corner:
         parser.error("--steps needs --corner")
 
-    if args.corner:
-        corner = loop.CORNERS[args.corner]
-        folder = ROOT / "build" / "ldo_bias" / "drift" / args.corner
-        if args.steps:
-            folder = folder.with_name(f"{args.corner}_{args.steps}")
-        folder = folder.resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(
-            f".lib {loop.KIT}/models/cornerMOSlv.lib {corner['mos']}\n"
-            f".lib {loop.KIT}/models/cornerRES.lib {corner['res']}\n"
-            f".lib {loop.KIT}/models/cornerCAP.lib {corner['cap']}\n"
-            f".temp {corner['temp']}\n")
-        netlist = folder / "netlist.spice"
-        cells = sorted((ROOT / "build" / "netlist").glob("*.spice"))
-        netlist.write_text("".join(f".include {cell}\n" for cell in cells))
-        run = {"vdd": corner["vdd"], "fref": corner["fref"], "dir": folder,
-               "header": header, "netlist": netlist,
-               "step": 1 / (F_DESIGN * args.steps) if args.steps else STEP}
-    else:
-        try:
-            run = {"vdd": float(os.environ["SIGNOFF_VDD"]),
-                   "fref": float(os.environ["SIGNOFF_FREF"]),
-                   "dir": Path(os.environ["SIGNOFF_DIR"]).resolve(),
-                   "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                   "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-                   "step": STEP}
-        except KeyError as missing:
-            raise loop.BenchError(f"{missing.args[0]} is not set (use --corner outside signoff)")
+    try:
+        if args.corner:
+            folder = ROOT / "build" / "ldo_bias" / "drift" / args.corner
+            if args.steps:
+                folder = folder.with_name(f"{args.corner}_{args.steps}")
+            run = corner.write_files(args.corner, folder, cells=sorted(corner.NETLISTS.glob("*.spice")))
+            run["step"] = 1 / (F_DESIGN * args.steps) if args.steps else STEP
+        else:
+            run = corner.from_environment(["vdd", "fref", "dir", "header", "netlist"])
+            run["step"] = STEP
+    except corner.CornerError as error:
+        raise loop.BenchError(str(error)) from None
 
     for needed in (OSC_LEVEL, run["header"], run["netlist"]):
         if not Path(needed).is_file():
             raise loop.BenchError(f"missing {needed}")
-    init = run["dir"] / ".spiceinit"
-    if not init.exists():
-        init.write_text(loop.SPICEINIT.format(kit=loop.KIT))
+    corner.write_spiceinit(run["dir"])
     return run
 
 

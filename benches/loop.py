@@ -19,6 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import corner      # noqa: E402
 import loop_model  # noqa: E402
 import measure     # noqa: E402
 
@@ -29,22 +30,40 @@ import measure     # noqa: E402
 
 STEP            = 2.5e-12     # 50 steps a cycle at 8 GHz, shared by every deck here
 REF_START       = 1e-9        # REF runs from here while the logic is held in reset
-SETTLE          = 16e-9       # presets settle before the one word trim
+SETTLE          = 32e-9       # presets settle before the one word trim
 TRIM_CYCLES     = 5           # REF cycles from the trim pause to the phase pause
 FREQ_CYCLES     = 40          # tank cycles a held frequency is read over
-LOOP_LENGTH     = 230e-9      # run after release
+LOOP_LENGTH     = 320e-9      # whole loop run after release
+LONG_LENGTH     = 480e-9      # the same with --whole at the corners that run two runs in CI
+CHECK_CYCLES    = 10          # REF cycles after release in the run started in lock
 PROGRESS_STEP   = 20e-9       # simulated time between progress lines
+
+# Preset run: the oscillator circuit at the fit's band and word, read at PRESET_FIRST,
+# moved to the word that the reading asks for, and read again at PRESET_LENGTH. At
+# slow the tank moved by under 0.1 units after the first 5 ns of a 4-unit move, while
+# the amplitude trim still settled, so each stretch is set by the slow nets' start.
+PRESET_FIRST    = 50e-9
+PRESET_LENGTH   = 100e-9
+UNIT_SPAN       = 2           # least word move, in units, that the unit is measured over
 RELEASE_LEAD    = 0.2e-9      # least time from the phase pause to the release
 
-# Start off the answer. The word is released a whole unit from the trimmed word, so
-# the start error is 0.5 to 1.5 units, more than Kp_hi and osc_prop hold between
-# them inside the decision share below. The first REF edge lands PHASE_STEP from
-# the detector's balance. Signs alternate between corners as (phase, frequency).
-RELEASE_UNITS   = 1.0
+# Start off the answer. The word is released RELEASE_UNITS from the trimmed word,
+# more than Kp_hi and osc_prop hold between them inside the decision share below.
+# The first REF edge lands PHASE_STEP from the detector's balance. Signs alternate
+# between corners as (phase, frequency).
+RELEASE_UNITS   = 0.8
 LEAST_OFFSET    = 0.5
 PHASE_STEP      = 20e-12
 PHASE_ACCURACY  = 2e-12
 START_SIGNS     = {"tt": (1, -1), "slow": (-1, 1), "fast": (1, 1)}
+
+# The whole loop settles in about 100 to 190 ns from 0.5 to 1.5 units on the model,
+# so its record of twice that plus the hold, with the presets, takes over 30
+# CPU-minutes a corner at 0.22 simulated ns a CPU-second. At the other corners the
+# two runs stand in for it: the model's settling run fitted at the corner, and
+# CHECK_CYCLES REF cycles on transistors started in lock. --whole runs the whole
+# loop at any corner.
+WHOLE_CORNERS   = ("tt",)
 
 # Lock holds when the phase error, averaged over one limit cycle, stays within
 # TOLERANCE of its final mean for HOLD, drifts less than TOLERANCE over the hold by
@@ -70,10 +89,9 @@ FINE_UNITS      = 31
 THERM_UNITS     = 30
 COARSE_BITS     = 6
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT      = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT      = corner.KIT
 COSIM    = ROOT / "build" / "cosim" / "pistil_cosim.so"
-STDCELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+STDCELLS = corner.STDCELLS
 TOP      = ROOT / "spice" / "pistil_analog.spice"
 LEVELS   = sorted((ROOT / "spice").glob("*.spice"))
 
@@ -84,25 +102,22 @@ PORTS = (["VDD", "VSS", "EN", "REF", "RST_B"]
          + [f"TN{unit}" for unit in range(THERM_UNITS)]
          + ["DTH0", "DTH1", "CLK_LOG", "DEC0", "DEC1", "CKP", "CKN", "DIV32", "REFB", "GATE", "DIV64"])
 
-PROBES = ["vreg", "vk"]
+PROBES = ["vreg", "vk", "xosc.xcore.tx"]
+CORE_HELD = ["tx"]
+# A 10 Gohm shunt on every node lets the operating point solve with the start values.
+# Without it gmin and source stepping failed on the buffer's tail node at fast, and
+# the transient fallback drops every .ic. It draws under 0.1 nA from any node.
+SHUNT = 1e10
 RESISTORS = ("rppd", "rhigh", "rsil")
 
-CORNERS = {
-    "tt":   {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.20, "temp": 27,  "fref": 250e6},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.14, "temp": 125, "fref": 255e6},
-    "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vdd": 1.26, "temp": -40, "fref": 245e6},
-}
+CORNERS  = corner.CORNERS
+SPICEINIT = corner.SPICEINIT
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi {kit}/osdi/psp103.osdi
-osdi {kit}/osdi/psp103_nqs.osdi
-osdi {kit}/osdi/r3_cmc.osdi
-osdi {kit}/osdi/mosvar.osdi
-"""
-
-# ngspice writes these when a run goes wrong in a way that its exit code can miss
-LOG_ERRORS = re.compile(r"(?im)^.*(\berror\b|simulation\(s\) aborted|timestep too small).*$")
+# ngspice writes these when a run goes wrong in a way that its exit code can miss.
+# Its transient operating point is the fallback after gmin and source stepping
+# fail, and it drops every .ic, so a preset start would silently be lost.
+LOG_ERRORS = re.compile(r"(?im)^.*(\berror\b|simulation\(s\) aborted|timestep too small|"
+                        r"transient op started).*$")
 
 
 class BenchError(Exception):
@@ -126,46 +141,29 @@ def settings(argv=None, environ=None):
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
     parser.add_argument("--model", action="store_true",
                         help="stop after the oscillator fit and the model's runs (bench model)")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole transistor loop at any corner (make lock-corners)")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        corner = CORNERS[args.corner]
-        folder = Path(args.dir or ROOT / "build" / "loop" / args.corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(
-            f".lib {KIT}/models/cornerMOSlv.lib {corner['mos']}\n"
-            f".lib {KIT}/models/cornerRES.lib {corner['res']}\n"
-            f".lib {KIT}/models/cornerCAP.lib {corner['cap']}\n"
-            f".temp {corner['temp']}\n")
-        netlist = folder / "netlist.spice"
-        cells = [STDCELLS] + sorted((ROOT / "build" / "netlist").glob("*.spice"))
-        netlist.write_text("".join(f".include {cell}\n" for cell in cells))
-        run = {"corner": args.corner, "vdd": corner["vdd"], "fref": corner["fref"],
-               "dir": folder, "header": header, "netlist": netlist}
-    else:
-        try:
-            run = {"corner": environ["SIGNOFF_CORNER"],
-                   "vdd": float(environ["SIGNOFF_VDD"]),
-                   "fref": float(environ["SIGNOFF_FREF"]),
-                   "dir": Path(environ["SIGNOFF_DIR"]).resolve(),
-                   "header": Path(environ["SIGNOFF_HEADER"]).resolve(),
-                   "netlist": Path(environ["SIGNOFF_NETLIST"]).resolve()}
-        except KeyError as missing:
-            raise BenchError(f"{missing.args[0]} is not set (use --corner outside signoff)")
+    try:
+        if args.corner:
+            run = corner.write_files(args.corner, args.dir or ROOT / "build" / "loop" / args.corner)
+        else:
+            run = corner.from_environment(["corner", "vdd", "fref", "dir", "header", "netlist"], environ)
+    except corner.CornerError as error:
+        raise BenchError(str(error)) from None
 
     run["slow_nodes"] = slow_nodes(run)
     if run["corner"] not in START_SIGNS:
         raise BenchError(f"no start signs for corner {run['corner']!r}")
     run["phase_sign"], run["frequency_sign"] = START_SIGNS[run["corner"]]
     run["model_only"] = args.model
+    run["whole"] = args.whole or run["corner"] in WHOLE_CORNERS
     for needed in (TOP, COSIM, loop_model.OSDI, loop_model.MODEL_LOGIC, run["header"], run["netlist"]):
         if not Path(needed).is_file():
             raise BenchError(f"missing {needed}")
     check_fresh()
-    init = run["dir"] / ".spiceinit"
-    if not init.exists():
-        init.write_text(SPICEINIT.format(kit=KIT))
+    corner.write_spiceinit(run["dir"])
     return run
 
 
@@ -210,13 +208,15 @@ def top_copy(name):
 
 
 def tank_kick():
-    """A 100 fC differential charge on the tank a little after the start.
+    """A 600 fC differential charge on the tank a little after the start.
 
-    An initial condition across the tank would set a DC current of about 180 mA
-    in the coil's 1.1 ohm halves at the operating point, and that current rings
-    the tank far past its swing and pumps charge into VREG.
+    The tank starts near its swing, because the tail gates start from the preset
+    run at their class-C bias and a smaller kick decays for 20 ns before the
+    pull-up on VK restarts the tank. An initial condition across the tank would
+    set a DC current of about 180 mA in the coil's 1.1 ohm halves at the
+    operating point, and that current rings the tank far past its swing.
     """
-    return "IKICK tankp tankn PULSE(0 2m 100p 10p 10p 50p 1)"
+    return "IKICK tankp tankn PULSE(0 12m 100p 10p 10p 50p 1)"
 
 
 def internal_nodes(netlist, cell):
@@ -243,16 +243,20 @@ def internal_nodes(netlist, cell):
 
 
 def slow_nodes(run):
-    """Nets of the bias, the regulator and the oscillator core, named from the top.
+    """Nets of the bias, the regulator and the amplitude trim, named from the top.
 
     These hold the long time constants (the reference filter, the regulator's
-    capacitors, the amplitude hold and its trim), so the loop run takes them from
-    the preset run rather than waiting tens of nanoseconds for them to settle.
+    capacitors and the trim's integrator), so the loop run takes them from the
+    preset run rather than waiting tens of nanoseconds for them to settle.
     """
     netlist = ROOT / "build" / "netlist"
     nodes = [f"xbias.{net}" for net in internal_nodes(netlist / "bias_beta.spice", "bias_beta")]
     nodes += [f"xldo.{net}" for net in internal_nodes(netlist / "ldo.spice", "ldo")]
-    nodes += [f"xosc.xcore.{net}" for net in internal_nodes(netlist / "osc_core.spice", "osc_core")]
+    # Of the core only the trim's integrator is taken. The tail gates and the
+    # detector's holds follow the tank within nanoseconds, and an .ic on them left
+    # the operating point unsolvable at slow and fast, where ngspice then fell back
+    # to a transient operating point that drops every .ic.
+    nodes += [f"xosc.xcore.{net}" for net in CORE_HELD]
     return nodes + ["vref", "vreg", "vk"]
 
 
@@ -340,22 +344,109 @@ def simulate(run, name, deck, outputs, progress=None):
 # ============================================================================
 
 def find_presets(run, fit):
-    """Coarse code, word and start voltages from the fit, and the detector's balance.
-
-    The fit's own frequencies choose the band and word, and the slow nets start
-    from the fit state whose code is nearest the band.
-    """
+    """Coarse code from the fit, then the word, fine unit and start voltages from the preset run."""
     target = 32 * run["fref"]
     presets = loop_model.presets_for(fit, run["fref"])
-    presets["fine_unit_mhz"] = loop_model.unit_hz(fit, target)[0] / 1e6
+    presets["fit_units"] = presets["units"]
+    presets["fit_unit_mhz"] = loop_model.unit_hz(fit, target)[0] / 1e6
     presets["f_code0_ghz"] = loop_model.fit_frequency(fit, 0, 0) / 1e9
     codes = {state[0]: state[1] for state in loop_model.fit_states()}
     nearest = min(fit["nodes"], key=lambda name: abs(codes[name] - presets["coarse"]))
-    run["bias"] = fit["nodes"][nearest]
+
+    simulate(run, "preset", preset_deck(run, presets, fit["nodes"][nearest]), [],
+             progress=r"preset read \S+")
+    log = (run["dir"] / "preset.log").read_text(errors="replace")
+    presets.update(preset_word(presets, printed(log, "first"), printed(log, "second"),
+                               printed(log, "moved"), target))
+    run["bias"] = {node: printed(log, f"node{index}") for index, node in enumerate(run["slow_nodes"])}
 
     sweep = measure.read_wrdata(run["dir"] / "detector_wave.txt", ["refb", "div", "up"])
     presets["balance"] = detector_balance(run, sweep)
     return presets
+
+
+def preset_word(presets, first, second, moved, target):
+    """Word and fine unit from the preset run's two readings, by a secant.
+
+    The fit's unit is read 5 ns after its fine step, before the amplitude trim
+    has followed, and at fast it is about half the settled unit. The two readings
+    are each settled, so where the word moved at least UNIT_SPAN units between
+    them their slope is the unit.
+    """
+    start = int(round(presets["fit_units"]))
+    unit = presets["fit_unit_mhz"] * 1e6
+    if abs(moved - start) >= UNIT_SPAN:
+        unit = (second - first) / (moved - start)
+    if not unit > 0:
+        raise BenchError(f"the preset run's word moved from {start} to {moved:g} units and the "
+                         f"tank from {first:.6e} to {second:.6e} Hz, so no fine unit follows")
+    units = moved + (target - second) / unit
+    if not 0 <= units <= INT_MAX + 0.99:
+        raise BenchError(f"the preset run puts 32 x f_ref at {units:.2f} units, outside the fine range")
+    return {"units": units, "word": int(round(units)) << FRAC_BITS, "fine_unit_mhz": unit / 1e6,
+            "preset_first_hz": first, "preset_second_hz": second, "preset_moved_units": moved}
+
+
+def preset_deck(run, presets, start_nodes):
+    """The fit's oscillator circuit held at the band and moved once in word.
+
+    The slow nets start from the fit state nearest the band and end as the
+    loop run's start. The XSPICE parts keep the steps of the loop run.
+    """
+    vdd = run["vdd"]
+    target = 32 * run["fref"]
+    start = int(round(presets["fit_units"]))
+    unit = presets["fit_unit_mhz"] * 1e6
+    sources = [f"VB{bit} b{bit} 0 {vdd * ((presets['coarse'] >> bit) & 1):g}" for bit in range(COARSE_BITS)]
+    sources += [f"VD{unit_index} d{unit_index} 0 {vdd * int(unit_index < start):g}"
+                for unit_index in range(FINE_UNITS)]
+    sources.append("VP p 0 0")
+    window = 1.25e-9
+    nodes = run["slow_nodes"]
+    move = [
+        *held_frequency("first", PRESET_FIRST, target),
+        f"let moved = floor({start} + (({target:.9e} - first) / {unit:.6e}) + 0.5)",
+        "if moved < 0",
+        "let moved = 0",
+        "end",
+        f"if moved > {INT_MAX}",
+        f"let moved = {INT_MAX}",
+        "end",
+        "print moved",
+        "echo preset read first",
+    ]
+    for index in range(FINE_UNITS):
+        move += [f"let level = {vdd:g} * ({index} lt moved)", f"alter vd{index} dc = $&level"]
+    averages = [f"meas tran node{index} avg v({node}) from={PRESET_LENGTH - window:.6e} "
+                f"to={PRESET_LENGTH:.6e}" for index, node in enumerate(nodes)]
+    return "\n".join([
+        "* pistil preset run at the loop's band",
+        f".include {run['header']}",
+        f".include {run['netlist']}",
+        *[f".include {level}" for level in LEVELS if level != TOP],
+        "",
+        f".option klu rshunt={SHUNT:g}",
+        *loop_model.oscillator_circuit(run),
+        *sources,
+        *xspice_parts(vdd),
+        ".ic " + " ".join(f"v({node})={value:g}" for node, value in start_nodes.items()),
+        "",
+        ".control",
+        "set wr_vecnames=0",
+        "save v(ckp) v(ckn) " + " ".join(f"v({node})" for node in nodes),
+        f"stop when time > {PRESET_FIRST:.6e}",
+        f"tran {STEP:g} {PRESET_LENGTH:.6e} 0 {STEP:g}",
+        *move,
+        "delete all",
+        "resume",
+        *held_frequency("second", PRESET_LENGTH, target),
+        "echo preset read second",
+        *averages,
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 def oscillator_fit(run):
@@ -441,13 +532,13 @@ def detector_balance(run, data):
 # Stage b: loop run
 # ============================================================================
 
-def schedule(run):
+def schedule(run, length=LOOP_LENGTH):
     """Trim pause and phase pause, each in a low half of REF, and the run's end."""
     period = 1.0 / run["fref"]
     cycles = int(np.ceil((SETTLE - REF_START) / period))
     trim = REF_START + (cycles + 0.75) * period
     phase = trim + TRIM_CYCLES * period
-    return trim, phase, phase + RELEASE_LEAD + 3 * period + LOOP_LENGTH
+    return trim, phase, phase + RELEASE_LEAD + 3 * period + length
 
 
 def held_frequency(name, pause, target):
@@ -461,11 +552,11 @@ def held_frequency(name, pause, target):
     ]
 
 
-def loop_deck(run, presets):
+def loop_deck(run, presets, length=LOOP_LENGTH, release_units=RELEASE_UNITS, tank=False):
     vdd = run["vdd"]
     period = 1.0 / run["fref"]
     high = period / 2 - 50e-12
-    trim, phase, stop = schedule(run)
+    trim, phase, stop = schedule(run, length)
     coarse, word = presets["coarse"], presets["word"]
     lead = presets["balance"] + run["phase_sign"] * PHASE_STEP
     word_bits = FRAC_BITS + 5
@@ -473,23 +564,19 @@ def loop_deck(run, presets):
     unit = presets["fine_unit_mhz"] * 1e6
     scale = 1 << FRAC_BITS
 
-    # Logic input vector, top bit first. Bits 20 to 15 are spare. The word's bits
-    # come from sources that the trim can alter.
+    # Logic input vector, top bit first. Bit 20 (the low-gear start) and bits 19
+    # to 15 are held low. The word's bits come from sources that the trim can alter.
     control = (["clk_d", "rst_n_d", "dec1_d", "dec0_d", "one_d"] + ["zero_d"] * COARSE_BITS
                + [f"word{bit}_d" for bit in reversed(range(word_bits))])
     word_sources = [f"VWORD{bit} word{bit} 0 {vdd * ((word >> bit) & 1):g}" for bit in range(word_bits)]
-    word_nodes = " ".join(f"word{bit}" for bit in range(word_bits))
-    word_digital = " ".join(f"word{bit}_d" for bit in range(word_bits))
-    bank_digital = ["dth1_d", "dth0_d"] + [f"t{unit}_d" for unit in reversed(range(THERM_UNITS))]
-    bank_analog = ["dth1", "dth0"] + [f"tn{unit}" for unit in reversed(range(THERM_UNITS))]
-    bank_driven = [name if name.startswith("dth") else "~" + name for name in bank_digital]
     coarse_sources = [f"VBN{bit} bn{bit} 0 {0 if (coarse >> bit) & 1 else vdd:g}"
                       for bit in range(COARSE_BITS)]
 
     # The trim reads the frequency with the logic holding the preset's integer
-    # part, takes the word that would put the tank on target, and loads the word a
-    # whole unit off it toward the corner's frequency sign. A short reset pulse
-    # loads it. The phase pause reads the frequency again as the release offset.
+    # part, takes the word that would put the tank on target, and loads the word
+    # release_units off it toward the corner's frequency sign. A short reset pulse
+    # loads it. The phase pause reads the frequency again as the release offset,
+    # with the word's integer part on the bank while the logic is held in reset.
     reset_points = f"0 {vdd} 10p {vdd} 20p 0"
     pulse = [trim + 0.1e-9, trim + 0.15e-9, trim + 0.5e-9, trim + 0.55e-9]
     reset_points += (f" {pulse[0]:.6e} 0 {pulse[1]:.6e} {vdd}"
@@ -497,14 +584,13 @@ def loop_deck(run, presets):
     trim_control = [
         *held_frequency("preset", trim, target),
         f"let trimmed = {word >> FRAC_BITS} - (preset - {target:.9e}) / {unit:.6e}",
-        f"let start = floor(trimmed + {run['frequency_sign'] * RELEASE_UNITS:g} + 0.5)",
-        "if start < 0",
-        "let start = 0",
+        f"let word = floor((trimmed + {run['frequency_sign'] * release_units:g}) * {scale} + 0.5)",
+        "if word < 0",
+        "let word = 0",
         "end",
-        f"if start > {INT_MAX}",
-        f"let start = {INT_MAX}",
+        f"if word > {(INT_MAX + 1) * scale - 1}",
+        f"let word = {(INT_MAX + 1) * scale - 1}",
         "end",
-        f"let word = start * {scale}",
         "print trimmed",
         "print word",
     ]
@@ -540,7 +626,7 @@ def loop_deck(run, presets):
         top_copy("pistil_loop"),
         "",
         # KLU takes about 15 % off this deck's run time, and no noise analysis runs here
-        ".option klu",
+        f".option klu rshunt={SHUNT:g}",
         f"VDD vdd 0 {vdd}",
         f"VEN en 0 {vdd}",
         f"VHI hi 0 {vdd}",
@@ -558,14 +644,7 @@ def loop_deck(run, presets):
         *serialiser_load(vdd),
         initial_conditions(run),
         "",
-        "* logic",
-        "ACONST [hi 0] [one_d zero_d] logic_adc",
-        "AIN [clk_log rst_b dec1 dec0] [clk_d rst_n_d dec1_d dec0_d] logic_adc",
-        f"AWORD [{word_nodes}] [{word_digital}] logic_adc",
-        f"ALOGIC [{' '.join(control)}]",
-        f"+ [{' '.join(bank_digital)}] logic_logic",
-        f"AOUT [{' '.join(bank_driven)}] [{' '.join(bank_analog)}] logic_dac",
-        *bridge_models(vdd, "logic"),
+        *logic_block(vdd, control, word_bits),
         ".save " + " ".join(saved),
         "",
         # The run pauses three times in a low half of REF. At the first pause the word
@@ -580,11 +659,54 @@ def loop_deck(run, presets):
         f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
         *trim_control,
         *held_frequency("held", phase, target),
+        *ref_placement(vdd, period, phase, lead, "held", reset_points),
+        *progress,
+        f"let units = {units}",
+        "wrdata loop_wave.txt v(div32) v(refb) i(vdd) v(dec0) v(dec1) v(clk_log) units"
+        + "".join(f" v(xtop.{node})" for node in PROBES) + (" v(ckp) v(ckn)" if tank else ""),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def logic_block(vdd, control, word_bits):
+    """The loop logic in d_cosim with its bridges, driving the bank inputs of the top."""
+    word_nodes = " ".join(f"word{bit}" for bit in range(word_bits))
+    word_digital = " ".join(f"word{bit}_d" for bit in range(word_bits))
+    bank_digital = ["dth1_d", "dth0_d"] + [f"t{unit}_d" for unit in reversed(range(THERM_UNITS))]
+    bank_analog = ["dth1", "dth0"] + [f"tn{unit}" for unit in reversed(range(THERM_UNITS))]
+    bank_driven = [name if name.startswith("dth") else "~" + name for name in bank_digital]
+    return [
+        "* logic",
+        "ACONST [hi 0] [one_d zero_d] logic_adc",
+        "AIN [clk_log rst_b dec1 dec0] [clk_d rst_n_d dec1_d dec0_d] logic_adc",
+        f"AWORD [{word_nodes}] [{word_digital}] logic_adc",
+        f"ALOGIC [{' '.join(control)}]",
+        f"+ [{' '.join(bank_digital)}] logic_logic",
+        f"AOUT [{' '.join(bank_driven)}] [{' '.join(bank_analog)}] logic_dac",
+        *bridge_models(vdd, "logic"),
+    ]
+
+
+def ref_placement(vdd, period, phase, lead, held, reset_points):
+    """Control lines that place REF's edge lead before a div32 edge and release the reset.
+
+    held names the tank frequency read at the phase pause. The detector's
+    kickback moves the div32 edge that a REF edge lands on, so the first
+    placement is read back and the next edge placed from it.
+    """
+    high = period / 2 - 50e-12
+    reads = [
         f"meas tran tdiv when v(div32)={vdd / 2:g} rise=last",
         f"meas tran trefb when v(refb)={vdd / 2:g} rise=last",
         f"meas tran tsource when v(ref_source)={vdd / 2:g} rise=last",
         "let lag = trefb - tsource",
-        "let divperiod = 32 / held",
+    ]
+    return [
+        *reads,
+        f"let divperiod = 32 / {held}",
         # first placement, with the logic still in reset
         f"let cycles = ceil(({phase + RELEASE_LEAD + 25e-12:.6e} + lag + {lead:.6e} - tdiv) / divperiod)",
         f"let first = tdiv + cycles * divperiod - {lead:.6e}",
@@ -594,27 +716,14 @@ def loop_deck(run, presets):
         "delete all",
         "stop when time > $&check",
         "resume",
-        # The detector's kickback moves the div32 edge that a REF edge lands on, so
-        # the first placement is read back and the next edge placed from it.
-        f"meas tran tdiv when v(div32)={vdd / 2:g} rise=last",
-        f"meas tran trefb when v(refb)={vdd / 2:g} rise=last",
-        f"meas tran tsource when v(ref_source)={vdd / 2:g} rise=last",
-        "let lag = trefb - tsource",
+        *reads,
         f"let delay = tdiv + divperiod - {lead:.6e} - lag - 25e-12",
         f"let release = delay + lag + 25e-12 - {period / 4:.9e}",
         "let released = release + 50e-12",
         f"alter @vrefs[pulse] = [ 0 {vdd} $&delay 50p 50p {high:g} {period:.9e} ]",
         f"alter @vrst[pwl] = [ {reset_points} $&release 0 $&released {vdd} ]",
         "print release",
-        *progress,
-        f"let units = {units}",
-        "wrdata loop_wave.txt v(div32) v(refb) i(vdd) v(dec0) v(dec1) v(clk_log) units"
-        + "".join(f" v(xtop.{node})" for node in PROBES),
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]
 
 
 def initial_conditions(run):
@@ -626,10 +735,11 @@ def initial_conditions(run):
 
 
 WAVES = ["div32", "refb", "supply", "dec0", "dec1", "clk_log", "units"] + PROBES
+TANK_WAVES = WAVES + ["ckp", "ckn"]
 
 
-def read_waves(folder):
-    return measure.read_wrdata(Path(folder) / "loop_wave.txt", WAVES)
+def read_waves(folder, names=WAVES):
+    return measure.read_wrdata(Path(folder) / "loop_wave.txt", names)
 
 
 def edges(data, name, vdd):
@@ -654,30 +764,33 @@ def read_release(path):
     return printed(Path(path).read_text(errors="replace"), "release")
 
 
-def run_loop(run, presets):
+def run_loop(run, presets, length=LOOP_LENGTH, release_units=RELEASE_UNITS, tank=False):
     before = cpu_seconds()
-    simulate(run, "loop", loop_deck(run, presets), ["loop_wave.txt"], progress=r"progress \d+ ns of \d+ ns")
+    deck = loop_deck(run, presets, length, release_units, tank)
+    simulate(run, "loop", deck, ["loop_wave.txt"], progress=r"progress \d+ ns of \d+ ns")
     cpu = cpu_seconds() - before
     log = (run["dir"] / "loop.log").read_text(errors="replace")
     release = printed(log, "release")
-    _, phase, stop = schedule(run)
+    _, phase, stop = schedule(run, length)
     if not RELEASE_LEAD * 0.99 < release - phase < RELEASE_LEAD + 3 / run["fref"]:
         raise BenchError(f"release at {release:g} s does not follow the pause at {phase:g} s")
-    data = read_waves(run["dir"])
+    data = read_waves(run["dir"], TANK_WAVES if tank else WAVES)
 
     target = 32 * run["fref"]
     unit = presets["fine_unit_mhz"] * 1e6
-    fraction = (presets["word"] & ((1 << FRAC_BITS) - 1)) / (1 << FRAC_BITS)
-    # How far the fit missed, before the trim, and how far the trimmed word's
-    # frequency lands from its aim, which is start_offset_units
-    presets["preset_error_units"] = (printed(log, "preset") - target) / unit + fraction
+    scale = 1 << FRAC_BITS
+    preset_fraction = (presets["word"] % scale) / scale
+    word = printed(log, "word")
+    # How far the presets missed, before the trim, and how far the trimmed word's
+    # frequency lands from its aim, which is start_offset_units. While the logic
+    # is held in reset the bank carries the word's integer part alone, and the
+    # fraction is added to both readings.
+    presets["preset_error_units"] = (printed(log, "preset") - target) / unit + preset_fraction
     presets["trimmed_units"] = printed(log, "trimmed")
-    presets["start_units"] = printed(log, "word") / (1 << FRAC_BITS)
-    presets["release_offset_units"] = (printed(log, "held") - target) / unit
+    presets["start_units"] = word / scale
+    presets["release_offset_units"] = (printed(log, "held") - target) / unit + (word % scale) / scale
     presets["deck_speed_ns_per_cpu_s"] = stop * 1e9 / cpu if cpu > 0 else float("nan")
     presets["loop_cpu_s"] = cpu
-
-    check_release_offset(presets["release_offset_units"], run["frequency_sign"])
     return data, release
 
 
@@ -743,11 +856,12 @@ def settling(track, release):
 
 
 def integral_levels(data, vdd, period, release):
-    """Integral word in units at each clk_log cycle whose decision pair was mixed.
+    """Integral word in units at each clk_log cycle after release.
 
-    Kp_hi adds or takes one unit when both decisions of a pair agree, so only
-    cycles after a mixed pair show the integral word alone. The dither unit's
-    share over the cycle stands for the word's fraction.
+    The bank carries the integral word's integer part, the dither unit for its
+    fraction and Kp_hi, one unit up or down where both decisions of the pair
+    agree, so that unit is taken off by the pair read at the same edge. The
+    dither unit's share over the cycle stands for the word's fraction.
     """
     clock = edges(data, "clk_log", vdd)
     clock = clock[(clock > release) & (clock + 2 * period < data["time"][-1])]
@@ -759,8 +873,8 @@ def integral_levels(data, vdd, period, release):
     # dither unit takes each of its values for one REF period
     count = (np.interp(clock + 0.5 * period, data["time"], data["units"])
              + np.interp(clock + 1.5 * period, data["time"], data["units"])) / 2
-    mixed = newer != older
-    return clock[mixed], count[mixed]
+    proportional = np.where(newer & older, 1.0, np.where(~newer & ~older, -1.0, 0.0))
+    return clock, count - proportional
 
 
 def lock_figures(run, presets, data, release):
@@ -827,6 +941,64 @@ def lock_figures(run, presets, data, release):
     return figures
 
 
+def check_figures(run, presets, data, release):
+    """Count and correction of the transistor run started in lock.
+
+    Every div32 period after release must hold exactly 32 tank periods, and the
+    loop must act against the phase step: the decisions of the first cycles, the
+    bank and the phase error must all move toward the balance.
+    """
+    vdd = run["vdd"]
+    period = 1.0 / run["fref"]
+    ref = edges(data, "refb", vdd)
+    ref = ref[ref > release]
+    ref, error, unpaired = measure.pair_edges(ref, edges(data, "div32", vdd), period,
+                                              release, data["time"][-1])
+    if ref.size < CHECK_CYCLES:
+        raise BenchError(f"only {ref.size} REF edges after release have a div32 edge beside them, "
+                         f"{CHECK_CYCLES} needed")
+    ref, error = ref[:CHECK_CYCLES], error[:CHECK_CYCLES]
+    expected = presets["balance"] + run["phase_sign"] * PHASE_STEP
+    if ref[0] > release + period or abs(error[0] - expected) > PHASE_ACCURACY:
+        raise BenchError(f"the first REF edge after release landed {error[0] * 1e12:.1f} ps, "
+                         f"not {expected * 1e12:.1f} +- {PHASE_ACCURACY * 1e12:.0f} ps")
+
+    divider = edges(data, "div32", vdd)
+    divider = divider[divider > release]
+    tank = measure.crossings(data["time"], data["ckp"] - data["ckn"], 0.0, "rise")
+    counts = [int(np.count_nonzero((tank >= start) & (tank < stop)))
+              for start, stop in zip(divider[:-1], divider[1:])]
+    if len(counts) < CHECK_CYCLES - 1:
+        raise BenchError(f"only {len(counts)} whole div32 periods after release")
+
+    # UP speeds the tank up, which is wanted while div32 lags beyond the balance
+    lag = error[0] - presets["balance"]
+    wanted = 1.0 if lag > 0 else 0.0
+    early = ref[:4] + 0.75 * period
+    agree = float(np.mean((np.interp(early, data["time"], data["dec1"]) > vdd / 2) == wanted))
+    # the bank's mean over the second half against the released word, fraction included
+    late = data["units"][data["time"] > ref[CHECK_CYCLES // 2]]
+    bank_move = (float(np.mean(late)) - presets["start_units"]) * (1 if wanted else -1)
+    correction = -np.sign(lag) * (error[-1] - error[0])
+
+    checks = {
+        "count of 32 in every period": all(count == 32 for count in counts) and unpaired == 0,
+        "first decisions against the step": agree >= 0.75,
+        "bank moved against the step": bank_move > 0,
+        "phase moved toward the balance": correction > 0,
+    }
+    for name, passed in checks.items():
+        print(f"check in lock {name}: {'met' if passed else 'missed'}", file=sys.stderr)
+    return {
+        "check_passed": int(all(checks.values())),
+        "count_errors": sum(count != 32 for count in counts),
+        "decision_agreement": agree,
+        "bank_move_units": bank_move,
+        "correction_ps": correction * 1e12,
+        "start_error_ps": float(error[0]) * 1e12,
+    }
+
+
 # ============================================================================
 # Main
 # ============================================================================
@@ -839,7 +1011,7 @@ def model_bench(run):
 
 
 def loop_bench(run):
-    """Bench loop: presets, the whole transistor loop, then the model from the same start."""
+    """Bench loop: presets, then the whole transistor loop or the two runs in its place."""
     # The detector sweep and the oscillator fit are independent, so they share the cores
     with ThreadPoolExecutor(max_workers=min(2, os.cpu_count() or 1)) as pool:
         detector = pool.submit(simulate, run, "detector", detector_deck(run), ["detector_wave.txt"])
@@ -847,31 +1019,18 @@ def loop_bench(run):
         detector.result()
         fit = fit.result()
     presets = find_presets(run, fit)
-    data, release = run_loop(run, presets)
-    figures = lock_figures(run, presets, data, release)
-
-    # Model from the same start: coarse code, released word, release offset and step
-    before = cpu_seconds()
-    start = {"coarse": presets["coarse"], "word": int(round(presets["start_units"] * (1 << FRAC_BITS))),
-             "balance": presets["balance"]}
-    record = loop_model.settling_run(run, fit, start, phase_step=run["phase_sign"] * PHASE_STEP,
-                                     start_offset_units=presets["release_offset_units"],
-                                     length=LOOP_LENGTH)
-    model_cpu = cpu_seconds() - before
-    model_settle = settling(score_track(record["ref"], record["error"]), record["release"])
-    transistor_settle = figures["settle_ns"] * 1e-9 if figures["locked"] else float("nan")
-    figures["model_settle_ns"] = model_settle * 1e9
-    figures["settle_err_pct"] = 100 * abs(model_settle - transistor_settle) / transistor_settle
-    model_span = record["ref"][-1] - record["release"]
-    figures["model_speed_ratio"] = ((model_span * 1e9 / model_cpu)
-                                    / presets["deck_speed_ns_per_cpu_s"])
-
+    figures = whole_loop(run, fit, presets) if run["whole"] else two_runs(run, fit, presets)
+    figures["whole_loop"] = int(run["whole"])
     figures.update({
         "preset_coarse": presets["coarse"],
         "preset_word": presets["word"],
         "preset_units": float(presets["units"]),
         "f_code0_ghz": presets["f_code0_ghz"],
         "fine_unit_mhz": presets["fine_unit_mhz"],
+        "fit_unit_mhz": presets["fit_unit_mhz"],
+        "fit_units": presets["fit_units"],
+        "preset_moved_units": presets["preset_moved_units"],
+        "preset_second_ghz": presets["preset_second_hz"] / 1e9,
         "detector_balance_ps": presets["balance"] * 1e12,
         "trimmed_units": presets["trimmed_units"],
         "start_units": presets["start_units"],
@@ -881,6 +1040,65 @@ def loop_bench(run):
                                   - (presets["start_units"] - presets["trimmed_units"])),
         "deck_speed_ns_per_cpu_s": presets["deck_speed_ns_per_cpu_s"],
         "loop_cpu_s": presets["loop_cpu_s"],
+    })
+    return figures
+
+
+def whole_loop(run, fit, presets):
+    """The whole transistor loop released off, then the model from the same start."""
+    length = LOOP_LENGTH if run["corner"] in WHOLE_CORNERS else LONG_LENGTH
+    data, release = run_loop(run, presets, length=length)
+    check_release_offset(presets["release_offset_units"], run["frequency_sign"])
+    figures = lock_figures(run, presets, data, release)
+
+    # Model from the same start: coarse code, released word, release offset and step.
+    # The offset goes over in hertz, because the model's unit is the fit's.
+    before = cpu_seconds()
+    start = {"coarse": presets["coarse"], "word": int(round(presets["start_units"] * (1 << FRAC_BITS))),
+             "balance": presets["balance"]}
+    offset = presets["release_offset_units"] * presets["fine_unit_mhz"] / presets["fit_unit_mhz"]
+    record = loop_model.settling_run(run, fit, start, phase_step=run["phase_sign"] * PHASE_STEP,
+                                     start_offset_units=offset, length=length)
+    model_cpu = cpu_seconds() - before
+    model_settle = settling(score_track(record["ref"], record["error"]), record["release"])
+    transistor_settle = figures["settle_ns"] * 1e-9 if figures["locked"] else float("nan")
+    figures["model_settle_ns"] = model_settle * 1e9
+    figures["settle_err_pct"] = 100 * abs(model_settle - transistor_settle) / transistor_settle
+    model_span = record["ref"][-1] - record["release"]
+    figures["model_speed_ratio"] = ((model_span * 1e9 / model_cpu)
+                                    / presets["deck_speed_ns_per_cpu_s"])
+    return figures
+
+
+def two_runs(run, fit, presets):
+    """The model's settling run fitted at this corner, and the transistors started in lock.
+
+    locked needs both: the model settled and held within a record of at least
+    twice its settling plus the hold, and the transistor run shows the count
+    and a correction of the right sign. settle_err_pct has no transistor
+    settling here and prints nan.
+    """
+    data, release = run_loop(run, presets, length=CHECK_CYCLES / run["fref"], release_units=0.0, tank=True)
+    figures = check_figures(run, presets, data, release)
+
+    length = 2 * LOOP_LENGTH
+    offset = run["frequency_sign"] * RELEASE_UNITS
+    word = int(round((presets["trimmed_units"] + offset) * (1 << FRAC_BITS)))
+    start = {"coarse": presets["coarse"], "word": word, "balance": presets["balance"]}
+    record = loop_model.settling_run(run, fit, start, phase_step=run["phase_sign"] * PHASE_STEP,
+                                     start_offset_units=offset * presets["fine_unit_mhz"]
+                                     / presets["fit_unit_mhz"], length=length)
+    track = score_track(record["ref"], record["error"])
+    locked, settle, _ = measure.lock_state(track["times"], track["averaged"] - track["offset"],
+                                           TOLERANCE, HOLD)
+    model_record = record["ref"][-1] - record["release"]
+    model_locked = locked and model_record >= 2 * (settle - record["release"]) + HOLD
+    print(f"model settling run: {'locked' if model_locked else 'not locked'}", file=sys.stderr)
+    figures.update({
+        "locked": int(model_locked and figures["check_passed"] == 1),
+        "model_locked": int(model_locked),
+        "model_settle_ns": (settle - record["release"]) * 1e9 if locked else float("nan"),
+        "settle_err_pct": float("nan"),
     })
     return figures
 

@@ -4,8 +4,10 @@
 # ============================================================================
 
 import argparse
+import fcntl
+import hashlib
+import json
 import math
-import os
 import re
 import resource
 import subprocess
@@ -19,6 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import corner   # noqa: E402
 import measure  # noqa: E402
 
 
@@ -30,17 +33,10 @@ OSDI          = ROOT / "build" / "model" / "pistil_osc.osdi"
 MODEL_LOGIC   = ROOT / "build" / "model" / "lib" / "pistil_model.so"
 LOOP_LOGIC    = ROOT / "build" / "cosim" / "pistil_cosim.so"
 
-PDK_ROOT      = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT           = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
-STDCELLS      = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-SPICEINIT     = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
-    f"osdi {KIT}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
-
-CORNERS = {
-    "tt":   {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.20, "temp": 27,  "fref": 250e6},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.14, "temp": 125, "fref": 255e6},
-    "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vdd": 1.26, "temp": -40, "fref": 245e6},
-}
+KIT           = corner.KIT
+STDCELLS      = corner.STDCELLS
+SPICEINIT     = corner.SPICEINIT
+CORNERS       = corner.CORNERS
 
 # Oscillator fit: one transistor run of bias, regulator, oscillator and its loads
 FIT_STEP      = 2.5e-12         # the transistor loop run's step, so agreement compares like with like
@@ -61,6 +57,11 @@ COARSE_BITS   = 6
 
 # Model runs
 MAX_STEP      = 50e-12          # 80 steps a REF cycle, 40 a tap cycle
+# The cold start and the transfers only need the sign of the lag at each REF edge
+# and the tap's count, so they run at 20 steps a REF cycle. Against 50 ps the
+# bandwidths and the relock moved by under 3 % at every corner and the cold lock not
+# at all, for a third of the CPU (notes/model-run-step.md).
+LONG_STEP     = 200e-12
 TAP_DIVIDE    = 16              # the oscillator hands the dividers f/16 from its phase
 REF_EDGE      = 20.0            # tanh sharpness of the REF wave
 LOGIC_DELAY   = 100e-12
@@ -199,8 +200,11 @@ def stepped(name, node, levels, vdd, start=None):
     return f"{name} {node} 0 PWL({values})"
 
 
-def fit_deck(run, step=FIT_STEP, extra=(), saved=()):
-    """Bias, regulator and oscillator with the divider's first stages and the buffer."""
+def oscillator_circuit(run):
+    """Bias, regulator and oscillator with the divider's first stages and the buffer.
+
+    The bank inputs are left as nets b0..b5, d0..d30 and p for the caller's sources.
+    """
     vdd = run["vdd"]
     files = [run["netlist"]] + sorted((ROOT / "spice").glob("*.spice"))
     ports = subckt_ports(files)
@@ -216,7 +220,6 @@ def fit_deck(run, step=FIT_STEP, extra=(), saved=()):
     halver = dict(nets, CK="ck4g", Q="half", QB="halfb")
     buffer = dict(nets, INP="outp", INN="outn", OUTP="ckp", OUTN="ckn", IB="ib1")
 
-    states = fit_states()
     circuit = [
         f"VDD vdd 0 {vdd}",
         f"VEN en 0 {vdd}",
@@ -228,17 +231,25 @@ def fit_deck(run, step=FIT_STEP, extra=(), saved=()):
         instance("XTSPC", "div_tspc2", halver, ports),
         instance("XBUF", "buf_cml", buffer, ports),
         *[line.format(vdd=vdd) for line in SERIALISER_LOAD],
-        stepped("VP", "p", [state[3] for state in states], vdd),
     ]
+    # A charge on the tank starts it. An initial condition across the tank would set
+    # about 40 to 180 mA in the coil's DC path at the operating point, which rings the
+    # tank far past its swing and pumps VREG up for tens of nanoseconds.
+    circuit.append("IKICK outp outn PULSE(0 2m 100p 10p 10p 50p 1)")
+    return circuit
+
+
+def fit_deck(run, step=FIT_STEP, extra=(), saved=()):
+    """The oscillator circuit with its banks stepped through the fit states."""
+    vdd = run["vdd"]
+    states = fit_states()
+    circuit = oscillator_circuit(run)
+    circuit.append(stepped("VP", "p", [state[3] for state in states], vdd))
     for bit in range(COARSE_BITS):
         circuit.append(stepped(f"VB{bit}", f"b{bit}", [(state[1] >> bit) & 1 for state in states], vdd))
     for unit in range(FINE_UNITS):
         circuit.append(stepped(f"VD{unit}", f"d{unit}", [int(unit < state[2]) for state in states], vdd,
                                start=1))
-    # A charge on the tank starts it. An initial condition across the tank would set
-    # about 40 to 180 mA in the coil's DC path at the operating point, which rings the
-    # tank far past its swing and pumps VREG up for tens of nanoseconds.
-    circuit.append("IKICK outp outn PULSE(0 2m 100p 10p 10p 50p 1)")
     circuit += list(extra)
     vectors = " ".join(["v(ckp)", "v(ckn)"] + [f"v({node})" for node in saved])
 
@@ -315,13 +326,75 @@ def trap_corrected(fit, step):
     return corrected
 
 
+# Cells of the fit deck. Their netlists, the levels, the corner's header and the deck
+# itself make the key under which one fit serves every bench run of the same deck.
+FIT_CELLS = ("bias_beta", "ldo", "osc_core", "osc_cbank", "osc_fbank_unit", "osc_prop",
+             "div_cml2", "cml2cmos", "div_tspc2", "buf_cml")
+FIT_CACHE = ROOT / "build" / "fitcache"
+
+
+def fit_key(run, deck, libraries=()):
+    """Digest of everything the fit deck reads, or None where a cell's netlist is not found.
+
+    Include lines are left out of the deck's text, since each bench run has
+    its own copies of the same files.
+    """
+    digest = hashlib.sha256()
+    digest.update("\n".join(line for line in deck.splitlines()
+                            if not line.lower().startswith(".include")).encode())
+    digest.update(Path(run["header"]).read_bytes())
+    found = {}
+    for line in Path(run["netlist"]).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            path = (Path(run["netlist"]).parent / fields[1].strip("\"'")).resolve()
+            if path.is_file():
+                text = path.read_text(errors="replace")
+                for cell in FIT_CELLS:
+                    if re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
+                        found[cell] = text
+    if set(found) != set(FIT_CELLS):
+        return None
+    for cell in FIT_CELLS:
+        digest.update(found[cell].encode())
+    for level in sorted((ROOT / "spice").glob("*.spice")):
+        digest.update(level.read_bytes())
+    for library in libraries:
+        digest.update(Path(library).read_bytes())
+    return digest.hexdigest()[:24]
+
+
 def fit_oscillator(run, step=FIT_STEP, extra=(), saved=()):
     """Run the fit deck at step and return the model's parameters at this corner.
 
     extra holds more deck lines, and saved names nets whose mean over each
-    state's window comes back under fit["nodes"][state].
+    state's window comes back under fit["nodes"][state]. The loop and model
+    benches fit the same deck at each corner, and the model bench runs at three
+    reference frequencies, so the first run of a deck is kept in build/fitcache
+    and the others read it. The run folder names the entry it read.
     """
-    simulate(run, "model_fit", fit_deck(run, step, extra, saved), ["fit_wave.txt"])
+    deck = fit_deck(run, step, extra, saved)
+    key = fit_key(run, deck, [LOOP_LOGIC] if any("d_cosim" in line for line in extra) else [])
+    if key is None:
+        return fit_run(run, deck, step, saved)
+    FIT_CACHE.mkdir(parents=True, exist_ok=True)
+    entry = FIT_CACHE / f"{key}.json"
+    with open(FIT_CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if entry.is_file():
+            (run["dir"] / "model_fit.spice").write_text(deck)
+            (run["dir"] / "model_fit.cached").write_text(f"fit read from {entry}\n")
+            print(f"oscillator fit: read from {entry.name}", file=sys.stderr, flush=True)
+            return json.loads(entry.read_text())
+        fit = fit_run(run, deck, step, saved)
+        partial = entry.with_suffix(".partial")
+        partial.write_text(json.dumps(fit))
+        partial.replace(entry)
+        return fit
+
+
+def fit_run(run, deck, step, saved):
+    simulate(run, "model_fit", deck, ["fit_wave.txt"])
     data = measure.read_wrdata(run["dir"] / "fit_wave.txt", ["ckp", "ckn", *saved])
     differential = data["ckp"] - data["ckn"]
     freq, drift, nodes = {}, 0.0, {}
@@ -353,14 +426,16 @@ def osc_model_line(fit, centre, offset=0.0):
 
 
 def model_deck(run, fit, *, logic, stop, delay, reset, phase, gear=None, presets=None,
-               offset=0.0, before=(), after=(), waves=(), grid=None, output="model_wave.txt"):
+               offset=0.0, before=(), after=(), waves=(), grid=None, output="model_wave.txt",
+               step=MAX_STEP):
     """Behavioural loop around the fitted oscillator.
 
     logic is "loop" (the transistor loop's cosim top, with presets and a gear input)
     or "full" (pistil_logic). delay is the REF delay in ps as a B-source expression,
     reset the RST_B PWL points, and phase the oscillator's starting phase in cycles.
     before and after are control lines around the tran command, and grid, when
-    given, is the spacing on which the waves are written to output.
+    given, is the spacing on which the waves are written to output. step is the
+    largest time step.
     """
     vdd, fref = run["vdd"], run["fref"]
     centre = 32 * fref
@@ -468,7 +543,7 @@ def model_deck(run, fit, *, logic, stop, delay, reset, phase, gear=None, presets
         f"pre_osdi {OSDI}",
         "set wr_vecnames=0",
         *before,
-        f"tran {grid or 10e-12:g} {stop:.6e} 0 {MAX_STEP:g}",
+        f"tran {grid or 10e-12:g} {stop:.6e} 0 {step:g}",
         *after,
         *([f"linearize {' '.join(waves)}"] if grid else []),
         f"wrdata {output} {' '.join(waves)}",
@@ -666,7 +741,8 @@ def transfer_run(run, fit, presets, gear, peak, tones_mhz=TONES_MHZ, name=None):
     deck = model_deck(run, fit, logic="loop", stop=stop, delay=modulation(peak, plan),
                       reset=f"0 {vdd} 10p {vdd} 20p 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd} 1 {vdd}",
                       phase=0.0, gear=gear_points, presets=presets,
-                      waves=["v(ph)", "v(delay)"], grid=0.25 / fref, output=f"{name}_wave.txt")
+                      waves=["v(ph)", "v(delay)"], grid=0.25 / fref, output=f"{name}_wave.txt",
+                      step=LONG_STEP)
     simulate(run, name, deck, [f"{name}_wave.txt"])
     data = measure.read_wrdata(run["dir"] / f"{name}_wave.txt", ["ph", "delay"])
 
@@ -708,14 +784,17 @@ def cold_deck(run, fit, output):
         "end",
         "let tramp = tstep + 20e-12",
         f"alter @vstep[pwl] = [ 0 0 $&tstep 0 $&tramp {RELOCK_STEP * 1e12:g} 1 {RELOCK_STEP * 1e12:g} ]",
-        "print tlock tstep",
+        f"let tend = tstep + {RELOCK_SPAN + 0.1e-6:.6e}",
+        "print tlock tstep tend",
         "delete all",
+        "stop when time > $&tend",
         "resume",
     ]
     reset = f"0 0 {RESET_TIME:.6e} 0 {RESET_TIME + 20e-12:.6e} {vdd} 1 {vdd}"
     deck = model_deck(run, fit, logic="full", stop=stop, delay="V(step)", reset=reset, phase=0.0,
                       before=before, after=after,
-                      waves=[f"v({wave})" for wave in COLD_WAVES], grid=SAMPLE_GRID, output=output)
+                      waves=[f"v({wave})" for wave in COLD_WAVES], grid=SAMPLE_GRID, output=output,
+                      step=LONG_STEP)
     deck = deck.replace("VSHIFT shift 0 0", "VSHIFT shift 0 0\nVSTEP step 0 PWL(0 0 1 0)")
     return deck, stop
 
@@ -768,10 +847,11 @@ def cold_run(run, fit, name="model_cold"):
     deck, _ = cold_deck(run, fit, f"{name}_wave.txt")
     simulate(run, name, deck, [f"{name}_wave.txt"], may_fail=["tlock"])
     data = measure.read_wrdata(run["dir"] / f"{name}_wave.txt", COLD_WAVES)
-    # A run that never locked stops at the pause, and linearize pads the rest with zeros
-    if not re.search(r"(?m)^tstep\s*=", (run["dir"] / f"{name}.log").read_text(errors="replace")):
-        kept = data["time"] <= COLD_LIMIT + 0.5e-6
-        data = {key: value[kept] for key, value in data.items()}
+    # The run stops at the pause when it never locked, and otherwise once the relock
+    # span is over, and linearize pads the rest with zeros
+    end = re.search(r"(?m)^tend\s*=\s*(\S+)", (run["dir"] / f"{name}.log").read_text(errors="replace"))
+    kept = data["time"] <= (float(end.group(1)) if end else COLD_LIMIT + 0.5e-6)
+    data = {key: value[kept] for key, value in data.items()}
     return cold_figures(data["time"], data["locked"], data["fail"], data["delay"], run["vdd"])
 
 
@@ -787,37 +867,19 @@ def settings(argv=None):
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        corner = CORNERS[args.corner]
-        folder = Path(args.dir or ROOT / "build" / "model" / args.corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(
-            f".lib {KIT}/models/cornerMOSlv.lib {corner['mos']}\n"
-            f".lib {KIT}/models/cornerRES.lib {corner['res']}\n"
-            f".lib {KIT}/models/cornerCAP.lib {corner['cap']}\n"
-            f".temp {corner['temp']}\n")
-        netlist = folder / "netlist.spice"
-        cells = [STDCELLS] + sorted((ROOT / "build" / "netlist").glob("*.spice"))
-        netlist.write_text("".join(f".include {cell}\n" for cell in cells))
-        run = {"vdd": corner["vdd"], "fref": args.fref or corner["fref"], "dir": folder,
-               "header": header, "netlist": netlist}
-    else:
-        try:
-            run = {"vdd": float(os.environ["SIGNOFF_VDD"]),
-                   "fref": float(os.environ["SIGNOFF_FREF"]),
-                   "dir": Path(os.environ["SIGNOFF_DIR"]).resolve(),
-                   "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                   "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve()}
-        except KeyError as missing:
-            raise BenchError(f"{missing.args[0]} is not set (use --corner outside signoff)")
+    try:
+        if args.corner:
+            run = corner.write_files(args.corner, args.dir or ROOT / "build" / "model" / args.corner)
+            run["fref"] = args.fref or run["fref"]
+        else:
+            run = corner.from_environment(["vdd", "fref", "dir", "header", "netlist"])
+    except corner.CornerError as error:
+        raise BenchError(str(error)) from None
 
     for needed in (OSDI, MODEL_LOGIC, LOOP_LOGIC, run["header"], run["netlist"]):
         if not Path(needed).is_file():
             raise BenchError(f"missing {needed} (make model cosim)")
-    init = run["dir"] / ".spiceinit"
-    if not init.exists():
-        init.write_text(SPICEINIT)
+    corner.write_spiceinit(run["dir"])
     return run
 
 

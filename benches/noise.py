@@ -6,7 +6,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import resource
 import subprocess
@@ -20,8 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import corner                                   # noqa: E402
+import loop_model                               # noqa: E402
 import measure                                  # noqa: E402
-from budget import isf, jitter, loop as loop_budget, sources   # noqa: E402
+from budget import isf, jitter, sources, transfer   # noqa: E402
 
 
 # ============================================================================
@@ -57,6 +58,13 @@ NOISE_POINTS  = 4           # .noise points a decade
 NOISE_START   = 1e3
 NOISE_STOP    = 1e10
 WHITE_FROM    = 1e9         # device densities from here up are taken as white
+# The reference buffer and the StrongARM are not simulated for noise. Their jitter is
+# taken as a stated white 0.3 ps rms a decision, a pessimistic allowance for a chain
+# of kit inverters and a latch.
+DETECTOR_RMS  = 0.3e-12
+# The loop model's transfer runs at 32 x fref, placed at code 32 with each coarse bit
+# this many fine units wide, so that no other code reaches the target
+MODEL_BAND    = 40
 PROGRESS      = 60          # seconds between progress lines
 
 # Kicks by node: count, charge, fold and Fourier terms. A fold of 2 marks a node that
@@ -91,22 +99,9 @@ NEGATED = {"md": "tx"}
 SERIALISER_TAIL = 1e-3
 WIRE_LOAD       = 40e-15
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT      = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-CORNERS = {
-    "tt":   {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.20, "temp": 27,  "fref": 250e6},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.14, "temp": 125, "fref": 255e6},
-    "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vdd": 1.26, "temp": -40, "fref": 245e6},
-}
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi {kit}/osdi/psp103.osdi
-osdi {kit}/osdi/psp103_nqs.osdi
-osdi {kit}/osdi/r3_cmc.osdi
-osdi {kit}/osdi/mosvar.osdi
-"""
+KIT      = corner.KIT
+CORNERS  = corner.CORNERS
+SPICEINIT = corner.SPICEINIT
 
 LEVELS = ["osc.spice", "osc_fbank.spice", "coil_pi.spice"]
 
@@ -145,43 +140,25 @@ def settings(argv=None):
     parser.add_argument("--plot", help="also draw the phase noise by source into this PNG")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        corner = CORNERS[args.corner]
-        folder = Path(args.dir or ROOT / "build" / "noise" / args.corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(
-            f".lib {KIT}/models/cornerMOSlv.lib {corner['mos']}\n"
-            f".lib {KIT}/models/cornerRES.lib {corner['res']}\n"
-            f".lib {KIT}/models/cornerCAP.lib {corner['cap']}\n"
-            f".temp {corner['temp']}\n")
-        netlist = folder / "netlist.spice"
-        cells = sorted((ROOT / "build" / "netlist").glob("*.spice"))
-        netlist.write_text("".join(f".include {cell}\n" for cell in cells))
-        run = {"corner": args.corner, "vdd": corner["vdd"], "temp": float(corner["temp"]),
-               "fref": corner["fref"], "dir": folder, "header": header, "netlist": netlist}
-    else:
-        wanted = {"corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP",
-                  "fref": "SIGNOFF_FREF", "dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER",
-                  "netlist": "SIGNOFF_NETLIST"}
-        missing = [name for name in wanted.values() if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"not set: {', '.join(missing)} (use --corner outside signoff)")
-        run = {key: os.environ[name] for key, name in wanted.items()}
-        for key in ("vdd", "temp", "fref"):
-            try:
-                run[key] = float(run[key])
-            except ValueError:
-                raise BenchError(f"{wanted[key]} is not a number: {run[key]!r}") from None
-        for key in ("dir", "header", "netlist"):
-            run[key] = Path(run[key]).resolve()
+    try:
+        if args.corner:
+            run = corner.write_files(args.corner, args.dir or ROOT / "build" / "noise" / args.corner,
+                                     cells=sorted(corner.NETLISTS.glob("*.spice")))
+        else:
+            run = corner.from_environment(["corner", "vdd", "temp", "fref", "dir", "header", "netlist"])
+    except corner.CornerError as error:
+        raise BenchError(str(error)) from None
 
     for needed in [run["header"], run["netlist"]] + [ROOT / "spice" / level for level in LEVELS]:
         if not Path(needed).is_file():
             raise BenchError(f"missing {needed}")
-    init = run["dir"] / ".spiceinit"
-    if not init.exists():
-        init.write_text(SPICEINIT.format(kit=KIT))
+    # the loop model's oscillator and the loop's cosim library, each against its sources
+    for built, origins in ((loop_model.OSDI, [ROOT / "model" / "pistil_osc.va"]),
+                           (loop_model.LOOP_LOGIC, list((ROOT / "rtl").glob("*.sv")))):
+        newest = max(origin.stat().st_mtime for origin in origins)
+        if not built.is_file() or built.stat().st_mtime < newest:
+            raise BenchError(f"{built} is missing or older than its sources (make model cosim)")
+    corner.write_spiceinit(run["dir"])
     run["plot"] = Path(args.plot).resolve() if args.plot else None
     return run
 
@@ -415,10 +392,33 @@ def circuit(run, library, push=None, toggled=None):
         f"CWIREP ckp 0 {WIRE_LOAD:g}",
         f"CWIREN ckn 0 {WIRE_LOAD:g}",
         "",
-        # A split of 0.4 V stopped the start at 25 and 40 steps a cycle (time step too small)
-        f".ic v(outp)={0.75 * vdd + START_SPLIT / 2:g} v(outn)={0.75 * vdd - START_SPLIT / 2:g}",
+        # A split of 0.4 V stopped the start at 25 and 40 steps a cycle (time step too small).
+        # The split sits on the operating point's VREG, because a common mode above it
+        # shuts the pass device and the tank dies before VREG recovers.
+        *([f".ic v(outp)={run['common'] + START_SPLIT / 2:.6f} v(outn)={run['common'] - START_SPLIT / 2:.6f}"]
+          if "common" in run else []),
         "",
     ]
+
+
+OP_LINE = re.compile(r"^v\(vreg\)\s*=\s*(\S+)\s*$", re.M)
+
+
+def operating_vreg(run, library, log):
+    """VREG at the operating point with the tank left free, for the tank's start."""
+    deck = "\n".join([f"* noise bench operating point at {run['corner']}", *circuit(run, library),
+                      ".control", "op", "print v(vreg)", "quit", ".endc", ".end"]) + "\n"
+    text = simulate(run, "start", deck, [], log)
+    found = OP_LINE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the operating point printed {len(found)} values of VREG, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"the operating point printed VREG = {found[0]!r}") from None
+    if not 0.3 * run["vdd"] < value < run["vdd"]:
+        raise BenchError(f"VREG at the operating point is {value:.3f} V")
+    return value
 
 
 def kick_deck(run, library, saved):
@@ -1050,6 +1050,45 @@ def oscillator_noise(fits, devices, device_spectra, tank_density, vreg_density, 
 
 
 # ============================================================================
+# Loop model's jitter transfer
+# ============================================================================
+
+def transfer_fit(fref, unit_hz, prop_hz):
+    """Loop model parameters with this run's fine unit and proportional step at 32 x fref.
+
+    Code 32 holds the target at mid fine range, and every other code lies more than
+    the fine range away, so the model's presets take code 32.
+    """
+    for name, value in (("fine unit", unit_hz), ("proportional step", prop_hz)):
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"the {name} must be a positive frequency, not {value!r}")
+    target = 32 * fref / 1e9
+    slope = -2 * target ** -3 / 1e9             # 1/GHz^2 per Hz at the target
+    fine, prop = slope * unit_hz, slope * prop_hz
+    coarse = [-MODEL_BAND * fine * (1 << bit) for bit in range(6)]
+    base = target ** -2 - coarse[5] - fine * 15.5
+    return {"base": base, "coarse": coarse, "fine": fine, "prop": prop}
+
+
+def model_transfers(run, figures, log):
+    """Jitter transfer of the loop model in each gear, measured as bench model measures it."""
+    fit = transfer_fit(run["fref"], figures["unit"], figures["prop"])
+    presets = loop_model.presets_for(fit, run["fref"])
+    model_run = {"vdd": run["vdd"], "fref": run["fref"], "dir": run["dir"]}
+    results = {}
+    for gear, peak in (("low", loop_model.LOW_PEAK), ("high", loop_model.HIGH_PEAK)):
+        began = time.monotonic()
+        try:
+            results[gear] = loop_model.transfer_run(model_run, fit, presets, gear, peak,
+                                                    name=f"transfer_{gear}")
+        except loop_model.BenchError as error:
+            raise BenchError(str(error)) from None
+        log(f"transfer_{gear}: model bandwidth {results[gear]['bandwidth'] / 1e6:.2f} MHz "
+            f"after {time.monotonic() - began:.0f} s")
+    return results
+
+
+# ============================================================================
 # Main
 # ============================================================================
 
@@ -1063,6 +1102,8 @@ def measure_runs(run, library, devices, log):
     """Kick run, slow run and still twin two at a time, then the noise decks."""
     from concurrent.futures import ThreadPoolExecutor
 
+    run["common"] = operating_vreg(run, library, log)
+    log(f"VREG at the operating point {run['common']:.4f} V, the tank's start common mode")
     edge_sets = edge_devices(library)
     saved_nodes = sorted({node for device in devices for node in device["nodes"] if node != "0"}
                          | {node for found in edge_sets.values() for device in found for node in device["nodes"]
@@ -1207,18 +1248,24 @@ def main(argv=None):
 
     # Estimates only: ngspice devices are silent in transient
     log("phase noise: Hajimiri and Lee from the kicks' sensitivities and .noise at the cycle's bias points")
-    log("random jitter: linearised bang-bang loop in each gear, gain from the rms phase error at the "
-        "decision; the loop model's measured transfer is not used; the reference buffer and StrongARM "
-        "are not simulated for noise")
-    gear_list = loop_budget.gears(figures["prop"], figures["unit"], ROOT / "rtl" / "loop_filter.sv")
+    log("random jitter: the loop model's jitter transfer in each gear from its tone runs, with this "
+        "run's fine unit and proportional step; simulated: oscillator, regulator through pushing and "
+        "dividers; stated: reference profile, modulator as uniform over one unit, and the reference "
+        f"buffer and StrongARM as {DETECTOR_RMS * 1e12:g} ps rms a decision")
+    measured = model_transfers(run, figures, log)
     oscillator = {group: (offsets, 10 * np.log10(parts[group])) for group in GROUPS}
     inputs = {"reference": lambda grid: sources.reference(grid, figures["f0"]),
-              "dividers": lambda grid: sources.white(grid, dividers, run["fref"])}
-    results = {gear.name: jitter.locked_jitter(gear, figures["f0"], run["fref"], oscillator, inputs)
-               for gear in gear_list}
+              "dividers": lambda grid: sources.white(grid, dividers, run["fref"]),
+              "detector": lambda grid: sources.white(grid, DETECTOR_RMS, run["fref"])}
+    results = {}
+    for name, found in measured.items():
+        tones, response = transfer.measured(found["tones"], found["gains"], found["phases"])
+        results[name] = jitter.locked_jitter(tones, response, figures["f0"], run["fref"], figures["unit"],
+                                             oscillator, inputs)
+        results[name]["bandwidth"] = found["bandwidth"]
+        results[name]["tones"] = found
     # The row takes low gear, in which the loop stays once locked. High gear is printed
-    # beside it, but its limit cycle holds the linearised loop near the edge of
-    # stability, so its peaking and figure are rough.
+    # beside it.
     values["rj_rms_ps"] = results["low"]["total"] * 1e12
     for name, result in results.items():
         values[f"rj_rms_{name}_gear_ps"] = result["total"] * 1e12

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import os
 import re
 import resource
 import subprocess
@@ -14,6 +13,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import corner  # noqa: E402
 
 # ============================================================================
 # Settings
@@ -30,26 +32,18 @@ FEEDBACK      = "FB"       # regulator node that the feedback pair's gate sits o
 AC_START      = 1.0
 AC_STOP       = 10e9
 AC_POINTS     = 40         # a decade
+NOISE_LOAD    = 5e-3       # core's mean current at mid code
+NOISE_AT      = 1e6        # offset that the phase-noise row reads
+NOISE_START   = 1e4
+NOISE_STOP    = 1e8
+NOISE_POINTS  = 10         # a decade, so NOISE_AT is a point
 
 # The receiving blocks take each IBn in a diode-connected NMOS
 DIODE_LOAD    = "sg13_lv_nmos w=10u l=1u ng=2"
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT      = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
-CORNERS = {
-    "tt":   {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "vdd": 1.20, "temp": 27},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "vdd": 1.14, "temp": 125},
-    "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "vdd": 1.26, "temp": -40},
-}
-
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-osdi {KIT}/osdi/psp103.osdi
-osdi {KIT}/osdi/psp103_nqs.osdi
-osdi {KIT}/osdi/r3_cmc.osdi
-osdi {KIT}/osdi/mosvar.osdi
-"""
+KIT       = corner.KIT
+CORNERS   = corner.CORNERS
+SPICEINIT = corner.SPICEINIT
 
 
 class BenchError(Exception):
@@ -72,41 +66,21 @@ def settings(argv=None):
     if (args.vdd or args.res) and not args.corner:
         parser.error("--vdd and --res need --corner")
 
-    if args.corner:
-        corner = dict(CORNERS[args.corner])
-        corner["vdd"] = args.vdd or corner["vdd"]
-        corner["res"] = args.res or corner["res"]
-        folder = Path(args.dir or ROOT / "build" / "ldo_bias" / args.corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(
-            f".lib {KIT}/models/cornerMOSlv.lib {corner['mos']}\n"
-            f".lib {KIT}/models/cornerRES.lib {corner['res']}\n"
-            f".lib {KIT}/models/cornerCAP.lib {corner['cap']}\n"
-            f".temp {corner['temp']}\n")
-        netlist = folder / "netlist.spice"
-        cells = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("bias_beta", "ldo")]
-        netlist.write_text("".join(f".include {cell}\n" for cell in cells))
-        run = {"vdd": corner["vdd"], "temp": corner["temp"], "dir": folder,
-               "header": header, "netlist": netlist}
-    else:
-        try:
-            run = {"vdd": float(os.environ["SIGNOFF_VDD"]),
-                   "temp": float(os.environ["SIGNOFF_TEMP"]),
-                   "dir": Path(os.environ["SIGNOFF_DIR"]).resolve(),
-                   "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                   "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve()}
-        except KeyError as missing:
-            raise BenchError(f"{missing.args[0]} is not set (use --corner outside signoff)")
-        except ValueError as error:
-            raise BenchError(f"a corner setting is not a number: {error}")
+    try:
+        if args.corner:
+            folder = args.dir or ROOT / "build" / "ldo_bias" / args.corner
+            override = {key: value for key, value in (("vdd", args.vdd), ("res", args.res)) if value}
+            cells = [corner.NETLISTS / f"{cell}.spice" for cell in ("bias_beta", "ldo")]
+            run = corner.write_files(args.corner, folder, corner=override, cells=cells)
+        else:
+            run = corner.from_environment(["vdd", "temp", "dir", "header", "netlist"])
+    except corner.CornerError as error:
+        raise BenchError(str(error)) from None
 
     for needed in (run["header"], run["netlist"]):
         if not needed.is_file():
             raise BenchError(f"missing {needed}")
-    init = run["dir"] / ".spiceinit"
-    if not init.exists():
-        init.write_text(SPICEINIT)
+    corner.write_spiceinit(run["dir"])
     return run
 
 
@@ -257,6 +231,23 @@ def read_table(path, columns):
     return scale, values
 
 
+def density_at(freq, density, at):
+    """Noise density at one frequency, interpolated on log scales."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise ValueError("noise needs matching frequency and density arrays of at least 2 points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise ValueError("noise contains nan or inf")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("noise frequencies must be positive and rising")
+    if np.any(density <= 0):
+        raise ValueError("noise density must be positive")
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the noise run, {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(10 ** np.interp(np.log10(at), np.log10(freq), np.log10(density)))
+
+
 # ============================================================================
 # Decks
 # ============================================================================
@@ -338,6 +329,29 @@ def ac_deck(run, block):
     ])
 
 
+def noise_deck(run):
+    """VREG noise with the core's mean current drawn from it."""
+    return "\n".join([
+        "* pistil regulator output noise",
+        circuit(run),
+        "VNIN nin 0 dc 0 ac 1",
+        "RNIN nin 0 1",
+        "",
+        ".control",
+        "set wr_vecnames=0",
+        f"alter iload dc={NOISE_LOAD:g}",
+        "op",
+        "print v(vreg)",
+        f"noise v(vreg) vnin dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}",
+        "setplot previous",
+        "wrdata noise.txt onoise_spectrum",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
 def simulate(run, name, deck):
     path = run["dir"] / f"{name}.sp"
     path.write_text(deck)
@@ -376,6 +390,7 @@ def dc_figures(run):
         "vref_spread_pct":  spread_pct(full["vref"]),
         "vref_v":           full["vref"][here],
         "vreg_v":           full["vreg"][here],
+        "vreg_core_v":      core["vreg"][here],
         "vreg_min_v":       running.min(),
         "vreg_max_v":       running.max(),
         "vreg_spread_pct":  spread_pct(running),
@@ -418,6 +433,39 @@ def ac_figures(run):
     return figures
 
 
+def printed_level(text, name="v(vreg)"):
+    """The one value that ngspice printed for name."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} printed values of {name}, one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{name} = {found[0]} is not a number") from None
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is not finite")
+    return value
+
+
+def noise_figures(run, running):
+    """VREG noise at three offsets, once the noise run's VREG is checked against the DC sweeps.
+
+    A current-source load lets DC analysis settle on a wrong solution, so VREG at the
+    noise run's operating point must lie within 10 mV of the 4 to 6 mA sweeps at the
+    run's temperature.
+    """
+    level = printed_level((run["dir"] / "reg_noise.log").read_text(errors="replace"))
+    low, high = min(running), max(running)
+    if not low - 0.01 <= level <= high + 0.01:
+        raise BenchError(f"VREG is {level:.4f} V in the noise run, not {low:.4f} to {high:.4f} V")
+    freq, (density,) = read_table(run["dir"] / "noise.txt", [1])
+    density = density[:, 0]
+    figures = {f"vreg_noise_{name}_nv": 1e9 * density_at(freq, density, at)
+               for name, at in (("100khz", 1e5), ("1mhz", NOISE_AT), ("10mhz", 1e7))}
+    figures["vreg_noise_run_v"] = level
+    return figures
+
+
 # ============================================================================
 # Main
 # ============================================================================
@@ -427,9 +475,11 @@ def main(argv=None):
     block = loop_break_copy(subcircuit(netlist_text(run["netlist"]), "ldo"))
     simulate(run, "reg_dc", dc_deck(run))
     simulate(run, "reg_ac", ac_deck(run, block))
+    simulate(run, "reg_noise", noise_deck(run))
 
     values = dc_figures(run)
     values.update(ac_figures(run))
+    values.update(noise_figures(run, (values["vreg_core_v"], values["vreg_v"])))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     values["cpu_s"] = usage.ru_utime + usage.ru_stime
     for key, value in values.items():

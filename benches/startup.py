@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+import corner
 import div_edges
 import measure
 
@@ -45,14 +46,8 @@ LOGIC_LOAD      = 3e-15    # logic input on DIV64
 
 LEVEL_CELLS = ["osc", "div_tspc16"]
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-osdi {KIT}/osdi/psp103.osdi
-osdi {KIT}/osdi/psp103_nqs.osdi
-osdi {KIT}/osdi/r3_cmc.osdi
-osdi {KIT}/osdi/mosvar.osdi
-"""
+KIT       = corner.KIT
+SPICEINIT = corner.SPICEINIT
 
 
 # ============================================================================

@@ -11,7 +11,7 @@ Pistil design review
 
 The plan was reviewed before any block was designed, again when a second reading of it raised four
 more cases (C1 to C4), and a third time after the first loop had landed (R10 to R30). D1 was found by a
-bench while the divider was being redesigned. Each finding is kept below with the case that fails, its severity, the fix taken and the run
+bench while the divider was being redesigned, and D2 to D5 by the loop and dj benches at slow and fast. Each finding is kept below with the case that fails, its severity, the fix taken and the run
 or test that covers it. A finding whose cover is a part not built yet stands in ``signoff/pending`` until
 that part lands.
 
@@ -275,3 +275,38 @@ that part lands.
      - serious
      - A weak keeper from Q back to QB in ``div_tspc2``.
      - Bench ``startup``, row ``startup_dead_edges``.
+   * - D2
+     - The oscillator fit held each bank state 5 to 7 ns while its amplitude trim still rose from 0 V
+       (40 ns at fast, over 60 ns at slow). The fit missed the lock word by 2 to 11 units, its fine unit
+       at fast read 6 % low, and the loop run, started from the nearest fit state, drifted 0.03 units a
+       nanosecond through its trim and release.
+     - serious
+     - A preset run of the fit's circuit at the loop's band reads the tank at 50 ns, moves the word once
+       and reads again at 100 ns; the word and the fine unit come from the two readings, and its end
+       state starts the loop run.
+     - Row ``loop_preset`` at every corner; pytest ``test_preset_word_*``;
+       ``notes/measure-loop-preset-run.md``.
+   * - D3
+     - At slow and fast the loop deck's operating point failed gmin and source stepping, and ngspice's
+       transient fallback dropped every start value, so the trim started discharged. A 100 fC kick
+       from the preset tail bias let the tank die for 20 ns.
+     - serious
+     - Start values only on the bias, the regulator, VREF, VREG, VK and the trim's integrator, a 10 Gohm
+       shunt on every node, a 600 fC kick, and any "Transient op started" line fails the bench.
+     - pytest ``test_log_error_lines_are_found``; ``notes/measure-loop-ic-dropped.md``.
+   * - D4
+     - From a settled start and a release of 0.5 to 1.5 units the whole loop settles in 70 to 190 ns, so
+       its record of twice that plus the hold takes over 30 CPU-minutes a corner.
+     - moderate
+     - The whole loop runs at tt in CI. At slow and fast CI runs the specification's two runs: the
+       model's settling run fitted at the corner and ten REF cycles on transistors started in lock,
+       checked for the count and for a correction of the right sign. ``make lock-corners`` runs the whole
+       loop there with a 480 ns record.
+     - Rows ``lock_tt`` and ``lock_corners``; pytest ``test_in_lock_*``; ``make lock-corners``.
+   * - D5
+     - The integral check read the word only at clk_log cycles with a mixed decision pair, and a limit
+       cycle of two UP and two DN decisions has none, so a locked tt run read no integral move.
+     - moderate
+     - The bank is read at every clk_log cycle and Kp_hi's unit is taken off by the pair read at the
+       same edge.
+     - Row ``lock_tt``; pytest ``test_integral_levels_take_off_kp`` and ``test_dead_integral_path_is_not_locked``.

@@ -19,6 +19,8 @@ module loop_filter #(
   input  logic                          rst_n,
   input  logic [1:0]                    dec,
   input  logic                          gear,
+  // 1 starts the filter in its last low-gear stage out of reset, for transistor runs
+  input  logic                          preset_low,
   input  logic [INT_BITS+FRAC_BITS-1:0] preset_word,
   output logic [INT_BITS+FRAC_BITS-1:0] modulator_in,
   output logic signed [1:0]             prop
@@ -61,7 +63,7 @@ module loop_filter #(
   // Gear stages
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      stage       <= '0;
+      stage       <= preset_low ? 3'(LAST_STAGE) : '0;
       stage_count <= '0;
     end else if (gear) begin
       stage       <= '0;

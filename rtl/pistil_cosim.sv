@@ -14,7 +14,8 @@
 //   23      dec[1]              newer decision of the pair
 //   22      dec[0]              older decision of the pair
 //   21      gear                1 = high gear
-//   20:15   spare               tied low
+//   20      preset_low          1 = start in the last low-gear stage (with gear 0)
+//   19:15   spare               tied low
 //   14:0    preset_word[14:0]   integer part 14:10, fraction 9:0
 //
 // bank[31:0], output
@@ -30,12 +31,14 @@ module pistil_cosim (
   logic        rst_n;
   logic [1:0]  dec;
   logic        gear;
+  logic        preset_low;
   logic [14:0] preset_word;
 
   assign clk         = control[25];
   assign rst_n       = control[24];
   assign dec         = control[23:22];
   assign gear        = control[21];
+  assign preset_low  = control[20];
   assign preset_word = control[14:0];
 
   // First pair after reset
@@ -63,6 +66,7 @@ module pistil_cosim (
     .rst_n        (rst_n),
     .dec          (decision),
     .gear         (gear),
+    .preset_low   (preset_low),
     .preset_word  (preset_word),
     .modulator_in (modulator_in),
     .prop         (prop)

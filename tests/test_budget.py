@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from budget import isf, jitter, loop, sources   # noqa: E402
+from budget import isf, jitter, sources, transfer   # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F0   = 8e9
@@ -152,54 +152,105 @@ def test_integrate_refuses_bad_input():
 
 
 # ============================================================================
-# Loop
+# Loop transfer
 # ============================================================================
 
-def test_filter_gains_from_the_logic():
-    high, low = loop.filter_shifts(ROOT / "rtl" / "loop_filter.sv")
-    assert (high, low) == (5, 9)
+CORNER = 5e6
+TONES  = np.array([1, 2, 3, 4, 6, 8, 12, 16, 24, 32]) * 1e6
 
 
-def test_filter_gains_missing(tmp_path):
-    broken = tmp_path / "loop_filter.sv"
-    broken.write_text("module loop_filter #(parameter int KI_HI_SHIFT = 5) ();\nendmodule\n")
+def first_order(tones=TONES, corner=CORNER):
+    response = 1 / (1 + 1j * tones / corner)
+    return tones, np.abs(response), np.degrees(np.angle(response))
+
+
+def test_transfer_reads_gain_and_phase():
+    tones, response = transfer.measured(*first_order())
+    assert response[4] == pytest.approx(1 / (1 + 1.2j), rel=1e-12)
+
+
+def test_first_order_transfer_between_and_beyond_the_tones():
+    tones, response = transfer.measured(*first_order())
+    grid = np.geomspace(1e3, FREF / 2, 300)
+    jitter_gain, error_gain = transfer.magnitudes(tones, response, grid, FREF)
+    exact = 1 / np.abs(1 + 1j * grid / CORNER)
+    inside = (grid >= 1e6) & (grid <= 32e6)
+    assert np.allclose(jitter_gain[inside], exact[inside], rtol=0.03)
+    assert np.allclose(error_gain[inside], grid[inside] / CORNER * exact[inside], rtol=0.03)
+    # below the lowest tone E falls with frequency and H goes to 1
+    assert error_gain[0] == pytest.approx(1e3 / CORNER, rel=0.05)
+    assert jitter_gain[0] == pytest.approx(1.0, abs=1e-3)
+    # above the top tone H falls as 1/f and E goes to 1
+    assert jitter_gain[-1] == pytest.approx(CORNER / (FREF / 2), rel=0.03)
+    assert error_gain[-1] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_first_order_loop_jitter_by_source():
+    # A white input of sigma a cycle through |H|^2 and an oscillator at A/f^2 through
+    # |E|^2 both integrate to (density fc) [atan(f2/fc) - atan(f1/fc)]
+    tones, response = transfer.measured(*first_order())
+    offsets = np.geomspace(1e3, 1e9, 61)
+    level = -100.0
+    oscillator = {"core": (offsets, level - 20 * np.log10(offsets / 1e6))}
+    sigma = 0.2e-12
+    inputs = {"in": lambda grid: sources.white(grid, sigma, FREF)}
+    result = jitter.locked_jitter(tones, response, F0, FREF, 1e-3, oscillator, inputs)
+    angle = math.atan(1e8 / CORNER) - math.atan(1e4 / CORNER)
+    white = 2 * sigma ** 2 / FREF
+    assert result["parts"]["in"] == pytest.approx(math.sqrt(white * CORNER * angle), rel=0.03)
+    flat = 2 * 10 ** (level / 10) * 1e12 / (2 * math.pi * F0) ** 2
+    assert result["parts"]["core"] == pytest.approx(math.sqrt(flat / CORNER * angle), rel=0.03)
+    assert result["total"] == pytest.approx(math.sqrt(sum(v ** 2 for v in result["parts"].values())))
+
+
+def test_modulator_goes_through_the_error_transfer():
+    # white to fref/2 through |E|^2 = f^2 / (fc^2 + f^2)
+    tones, response = transfer.measured(*first_order())
+    offsets = np.geomspace(1e3, 1e9, 7)
+    quiet = {"core": (offsets, np.full(offsets.size, -250.0))}
+    unit = 2.4e6
+    result = jitter.locked_jitter(tones, response, F0, FREF, unit, quiet, {})
+    white = 2 * (unit / F0 / FREF) ** 2 / 12 / FREF
+    band = (1e8 - 1e4) - CORNER * (math.atan(1e8 / CORNER) - math.atan(1e4 / CORNER))
+    assert result["parts"]["modulator"] == pytest.approx(math.sqrt(white * band), rel=0.03)
+
+
+@pytest.mark.parametrize("peak_at", [0, 9])
+def test_peaking_takes_the_largest_gain(peak_at):
+    tones, gains, phases = first_order()
+    gains = np.full(tones.size, 0.5)
+    gains[peak_at] = 1.25
+    _, response = transfer.measured(tones, gains, phases)
+    offsets = np.geomspace(1e3, 1e9, 7)
+    result = jitter.locked_jitter(tones, response, F0, FREF, 1e6, {"core": (offsets, -120 * np.ones(7))}, {})
+    assert result["peaking_db"] == pytest.approx(20 * math.log10(1.25))
+
+
+@pytest.mark.parametrize("tones, gains, phases", [
+    ([1e6, 2e6], [1.0, 0.9], [0.0, -10.0]),                         # too few tones
+    ([1e6, 3e6, 2e6], [1.0, 0.9, 0.8], [0.0, -10.0, -20.0]),        # not rising
+    ([1e6, 2e6, 3e6], [1.0, 0.0, 0.8], [0.0, -10.0, -20.0]),        # a dead tone
+    ([1e6, 2e6, 3e6], [1.0, float("nan"), 0.8], [0.0, -10.0, -20.0]),
+    ([1e6, 2e6, 3e6], [1.0, 0.9], [0.0, -10.0, -20.0]),             # lengths differ
+    ([1e6, 2e6, 3e6], ["a", 0.9, 0.8], [0.0, -10.0, -20.0]),
+])
+def test_transfer_refuses_bad_tones(tones, gains, phases):
     with pytest.raises(ValueError):
-        loop.filter_shifts(broken)
+        transfer.measured(tones, gains, phases)
 
 
-def test_transfers_at_the_ends():
-    gear = loop.gears(0.3e6, 2.4e6, ROOT / "rtl" / "loop_filter.sv")[0]
-    kbb = loop.decision_gain(0.5e-12)
-    jitter_transfer, error = loop.transfers(gear, kbb, np.array([1e3, 120e6]), FREF, F0)
-    assert abs(jitter_transfer[0]) == pytest.approx(1.0, abs=1e-3)
-    assert abs(error[0]) < 1e-3
-    assert abs(error[1]) > 0.5
-    bandwidth = loop.bandwidth(gear, kbb, FREF, F0)
-    # proportional gain per cycle Kbb T dfp / f0 sets the bandwidth near G fref / (2 pi)
-    gain = kbb / FREF * 0.3e6 / F0
-    assert bandwidth == pytest.approx(gain * FREF / (2 * math.pi), rel=0.5)
-
-
-def test_decision_gain():
-    assert loop.decision_gain(1e-12) == pytest.approx(math.sqrt(2 / math.pi) * 1e12)
+def test_transfer_grid_must_fit_the_tones():
+    tones, response = transfer.measured(*first_order())
     with pytest.raises(ValueError):
-        loop.decision_gain(0.0)
-
-
-def test_reference_part_scales_with_its_density():
-    gear = loop.gears(0.3e6, 2.4e6, ROOT / "rtl" / "loop_filter.sv")[0]
-    offsets = np.geomspace(1e3, 1e9, 25)
-    oscillator = {"core": (offsets, -90 - 20 * np.log10(offsets / 1e6))}
-    quiet = jitter.locked_jitter(gear, F0, FREF, oscillator, {"in": lambda f: sources.white(f, 0.1e-12, FREF)})
-    loud = jitter.locked_jitter(gear, F0, FREF, oscillator, {"in": lambda f: sources.white(f, 0.2e-12, FREF)})
-    assert loud["parts"]["in"] > 1.5 * quiet["parts"]["in"]
-    assert loud["total"] > quiet["total"]
-    for result in (quiet, loud):
-        assert result["total"] == pytest.approx(math.sqrt(sum(v ** 2 for v in result["parts"].values())))
+        transfer.magnitudes(tones, response, np.geomspace(1e3, 1e9, 50), FREF)
+    with pytest.raises(ValueError):
+        transfer.magnitudes(tones, response, np.geomspace(2e6, FREF / 2, 50), FREF)
+    with pytest.raises(ValueError):
+        transfer.magnitudes(tones, np.ones(tones.size, dtype=complex), np.geomspace(1e3, FREF / 2, 50), FREF)
 
 
 def test_oscillator_noise_must_cover_the_loop_band():
-    gear = loop.gears(0.3e6, 2.4e6, ROOT / "rtl" / "loop_filter.sv")[0]
+    tones, response = transfer.measured(*first_order())
     offsets = np.geomspace(1e4, 1e7, 10)
     with pytest.raises(ValueError):
-        jitter.locked_jitter(gear, F0, FREF, {"core": (offsets, -100 * np.ones(10))}, {})
+        jitter.locked_jitter(tones, response, F0, FREF, 1e6, {"core": (offsets, -100 * np.ones(10))}, {})

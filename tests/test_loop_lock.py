@@ -105,6 +105,8 @@ def test_release_read_from_a_good_log():
 def test_log_error_lines_are_found():
     assert loop.log_errors("Note: no compatibility mode\nError: unknown subckt: xfoo\n")
     assert loop.log_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    # the fallback operating point drops the preset .ic values
+    assert loop.log_errors("Warning: source stepping failed\nNote: Transient op started\n")
     assert not loop.log_errors("Circuit: * pistil\nDoing analysis at TEMP = 27\n")
 
 
@@ -183,3 +185,157 @@ def test_unknown_corner_fails(tmp_path):
                "SIGNOFF_NETLIST": str(tmp_path / "n")}
     with pytest.raises(loop.BenchError):
         loop.settings([], environ)
+
+
+# ============================================================================
+# Preset word from the preset run's two readings
+# ============================================================================
+
+TARGET = 8e9
+
+
+def preset_start(units=16.4, unit_mhz=2.0):
+    return {"fit_units": units, "fit_unit_mhz": unit_mhz}
+
+
+def test_preset_word_secant():
+    # tank rises 3 MHz a unit and lands on target at 13.5 units
+    first = TARGET + (16 - 13.5) * 3e6
+    second = TARGET + (14 - 13.5) * 3e6
+    result = loop.preset_word(preset_start(), first, second, 14, TARGET)
+    assert result["fine_unit_mhz"] == pytest.approx(3.0)
+    assert result["units"] == pytest.approx(13.5)
+    assert result["word"] == 14 << loop.FRAC_BITS
+
+
+def test_preset_word_small_move_keeps_fit_unit():
+    first = TARGET + 1.0e6
+    second = TARGET + 0.6e6
+    result = loop.preset_word(preset_start(), first, second, 17, TARGET)
+    assert result["fine_unit_mhz"] == pytest.approx(2.0)
+    assert result["units"] == pytest.approx(17 - 0.3)
+
+
+def test_preset_word_low_side_sign():
+    # the tank sits below target, so the word must rise
+    first = TARGET - 3.5 * 3e6
+    second = TARGET - 0.5 * 3e6
+    result = loop.preset_word(preset_start(units=12.0), first, second, 15, TARGET)
+    assert result["fine_unit_mhz"] == pytest.approx(3.0)
+    assert result["units"] == pytest.approx(15.5)
+
+
+def test_preset_word_reversed_slope_fails():
+    with pytest.raises(loop.BenchError):
+        loop.preset_word(preset_start(), TARGET - 3e6, TARGET + 3e6, 14, TARGET)
+
+
+def test_preset_word_outside_range_fails():
+    with pytest.raises(loop.BenchError):
+        loop.preset_word(preset_start(units=29.0), TARGET - 20e6, TARGET - 17e6, 30, TARGET)
+
+
+# ============================================================================
+# Transistor run started in lock (two-run form)
+# ============================================================================
+
+BALANCE = 130e-12
+RELEASE = 1.0e-9
+
+
+def in_lock_record(drift=-1.5e-12, dropped=None, up=True, first=20e-12, cycles=12):
+    """REF, div32, decisions, bank and tank of a short run after release."""
+    step = 2e-12
+    time = np.arange(0.0, RELEASE + (cycles + 1.5) * PERIOD, step)
+    ref = RELEASE + 0.5e-9 + PERIOD * np.arange(cycles)
+    div = ref + BALANCE + first + drift * np.arange(cycles)
+    # tank rising crossings, 32 to each div32 period and half a tank period after
+    # its edges, one left out where asked
+    crossings = []
+    for index in range(cycles - 1):
+        period = (div[index + 1] - div[index]) / 32
+        crossings += [div[index] + (tick + 0.5) * period for tick in range(32) if (index, tick) != dropped]
+    tick = (div[1] - div[0]) / 32
+    crossings = np.concatenate(([div[0] - 1.5 * tick, div[0] - 0.5 * tick], crossings,
+                                [div[-1] + 0.5 * tick, div[-1] + 1.5 * tick]))
+    phase = np.interp(time, crossings, np.arange(crossings.size),
+                      left=-1.0, right=float(crossings.size))
+    tank = np.where((time > crossings[0]) & (time < crossings[-1]), np.sin(2 * np.pi * phase), 0.0)
+
+    def square(edges):
+        return 1.2 * (((time[:, None] >= edges) & (time[:, None] < edges + PERIOD / 2)).any(axis=1))
+
+    return {
+        "time": time, "refb": square(ref), "div32": square(div),
+        "dec1": np.full(time.size, 1.2 if up else 0.0),
+        "units": np.where(time > RELEASE + 8e-9, 16.0 + (1 if up else -1), 16.0),
+        "ckp": tank / 2, "ckn": -tank / 2,
+    }
+
+
+def check(data, sign=1):
+    settings = dict(run_settings(sign), vdd=1.2)
+    presets = {"balance": BALANCE, "start_units": 16.0}
+    return loop.check_figures(settings, presets, data, RELEASE)
+
+
+def test_in_lock_count_and_correction():
+    result = check(in_lock_record())
+    assert result["check_passed"] == 1
+    assert result["count_errors"] == 0
+    assert result["correction_ps"] == pytest.approx(13.5, abs=1.0)
+    assert result["start_error_ps"] == pytest.approx(150.0, abs=0.1)
+
+
+def test_in_lock_missing_tank_period():
+    result = check(in_lock_record(dropped=(3, 10)))
+    assert result["count_errors"] == 1
+    assert result["check_passed"] == 0
+
+
+def test_in_lock_phase_moving_away():
+    result = check(in_lock_record(drift=+1.5e-12))
+    assert result["correction_ps"] < 0
+    assert result["check_passed"] == 0
+
+
+def test_in_lock_decisions_of_the_wrong_sign():
+    result = check(in_lock_record(up=False))
+    assert result["decision_agreement"] == 0.0
+    assert result["bank_move_units"] < 0
+    assert result["check_passed"] == 0
+
+
+def test_in_lock_early_step_wants_down():
+    # div32 leads the balance by the step, so DN is the right answer
+    result = check(in_lock_record(first=-20e-12, drift=+1.5e-12, up=False), sign=-1)
+    assert result["check_passed"] == 1
+
+
+def test_in_lock_first_edge_off_its_step_fails():
+    with pytest.raises(loop.BenchError, match="first REF edge"):
+        check(in_lock_record(first=25e-12))
+
+
+def test_in_lock_short_record_fails():
+    with pytest.raises(loop.BenchError, match="REF edges after release"):
+        check(in_lock_record(cycles=6))
+
+
+def test_integral_levels_take_off_kp():
+    # pairs alternate UU and DD, so none is mixed; during each clk_log cycle the bank
+    # shows the word 15.25 plus Kp_hi's unit from the pair read at the edge starting it
+    time = np.arange(0.0, 80e-9, 10e-12)
+    clock = 2e-9 + 2 * PERIOD * np.arange(9)
+    pair_up = np.arange(9) % 2 == 0
+    high = ((time[:, None] >= clock) & (time[:, None] < clock + PERIOD)).any(axis=1)
+    cycle = np.searchsorted(clock, time, side="right") - 1
+    decision = np.where(pair_up[np.clip(cycle, 0, 8)], 1.2, 0.0)
+    step = np.where(pair_up[np.clip(cycle - 1, 0, 8)], 1.0, -1.0)
+    units = 15.25 + np.where(cycle >= 1, step, 0.0)
+    data = {"time": time, "clk_log": 1.2 * high, "dec0": decision, "dec1": decision, "units": units}
+    found, level = loop.integral_levels(data, 1.2, PERIOD, clock[0] + PERIOD)
+    assert found.size >= 4
+    assert np.allclose(level, 15.25)
+    # read without taking Kp_hi off, the same bank would swing by a whole unit
+    assert np.ptp(units[time > clock[1]]) == pytest.approx(2.0)

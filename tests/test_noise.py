@@ -226,3 +226,56 @@ def test_every_node_kicked_in_both_signs():
     for node in noise.KICKS:
         charges = [charge for name, charge, _ in plan if name == node]
         assert sum(charge > 0 for charge in charges) - sum(charge < 0 for charge in charges) in (0, 1)
+
+
+# ============================================================================
+# Loop model's transfer
+# ============================================================================
+
+@pytest.mark.parametrize("fref", [245e6, 255e6])
+def test_transfer_fit_holds_the_measured_steps_at_code_32(fref):
+    unit, prop = 2.6e6, 0.35e6
+    fit = noise.transfer_fit(fref, unit, prop)
+    presets = noise.loop_model.presets_for(fit, fref)
+    assert presets["coarse"] == 32
+    assert presets["units"] == pytest.approx(15.5, abs=1e-6)
+    centre = 32 * fref
+    assert noise.loop_model.fit_frequency(fit, 32, 15.5) == pytest.approx(centre, rel=1e-9)
+    fine, step = noise.loop_model.unit_hz(fit, centre)
+    assert fine == pytest.approx(unit, rel=1e-9)
+    assert step == pytest.approx(prop, rel=1e-9)
+    # a unit switched in raises the frequency by about one unit
+    moved = noise.loop_model.fit_frequency(fit, 32, 16.5) - noise.loop_model.fit_frequency(fit, 32, 15.5)
+    assert moved == pytest.approx(unit, rel=0.01)
+
+
+@pytest.mark.parametrize("unit, prop", [(0.0, 0.3e6), (2.6e6, -0.3e6), (float("nan"), 0.3e6)])
+def test_transfer_fit_refuses_a_dead_step(unit, prop):
+    with pytest.raises(noise.BenchError):
+        noise.transfer_fit(250e6, unit, prop)
+
+
+# ============================================================================
+# Tank start
+# ============================================================================
+
+def operating_point(monkeypatch, text):
+    monkeypatch.setattr(noise, "circuit", lambda run, library: [])
+    monkeypatch.setattr(noise, "simulate", lambda run, name, deck, outputs, log: text)
+    return noise.operating_vreg({"corner": "tt", "vdd": 1.2}, {}, print)
+
+
+def test_operating_vreg_read_from_the_log(monkeypatch):
+    assert operating_point(monkeypatch, "Circuit: x\nv(vreg) = 9.310000e-01\nngspice done\n") == \
+        pytest.approx(0.931)
+
+
+@pytest.mark.parametrize("text", [
+    "no value here\n",
+    "v(vreg) = 9.3e-01\nv(vreg) = 9.4e-01\n",       # printed twice
+    "v(vreg) = nine\n",
+    "v(vreg) = 1.3e-01\n",                         # regulator not up
+])
+def test_operating_vreg_refuses_a_bad_reading(monkeypatch, text):
+    with pytest.raises(noise.BenchError):
+        operating_point(monkeypatch, text)

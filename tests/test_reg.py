@@ -159,3 +159,89 @@ def test_subcircuit_joins_continuations():
     assert block.splitlines()[0] == ".subckt ldo VDD VREF EN IB VREG  VSS"
     with pytest.raises(reg.BenchError):
         reg.subcircuit(text, "nothing")
+
+
+def test_loop_break_ignores_switches_beside_the_feedback_node():
+    switched = LDO.replace(".ends", "XMSDP FBL SUB FB FB sg13_lv_pmos w=20u l=0.13u ng=1 m=1\n"
+                                    "XMSDN FBL SU FB VSS sg13_lv_nmos w=10u l=0.13u ng=1 m=1\n.ends")
+    lines = reg.loop_break_copy(switched).splitlines()
+    assert "XMN2 MD BRK CS VSS sg13_lv_nmos w=16u l=1u ng=8 m=1" in lines
+    assert "XMSDP FBL SUB FB FB sg13_lv_pmos w=20u l=0.13u ng=1 m=1" in lines
+
+
+# ============================================================================
+# Output noise
+# ============================================================================
+
+def test_density_at_reads_a_grid_point():
+    freq = np.logspace(4, 8, 41)
+    density = 5e-9 * np.ones_like(freq)
+    density[freq > 2e6] = 1e-9
+    assert reg.density_at(freq, density, 1e6) == pytest.approx(5e-9, rel=1e-9)
+
+
+def test_density_at_interpolates_on_log_scales():
+    # 1/f in density between grid points of 1 and 10 MHz reads 1/sqrt(10) of
+    # the 1 MHz value at 3.16 MHz, not the linear midpoint
+    freq = np.array([1e6, 1e7])
+    density = np.array([10e-9, 1e-9])
+    assert reg.density_at(freq, density, 10 ** 6.5) == pytest.approx(10e-9 / math.sqrt(10), rel=1e-6)
+    assert reg.density_at(freq, density, 2e6) == pytest.approx(5e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "falling", "zero", "outside"])
+def test_density_at_rejects_bad_input(case):
+    freq, density, at = np.array([1e5, 1e6, 1e7]), np.array([3e-8, 2e-8, 1e-8]), 1e6
+    if case == "short":
+        freq, density = freq[:1], density[:1]
+    elif case == "nan":
+        density[1] = float("nan")
+    elif case == "falling":
+        freq = freq[::-1]
+    elif case == "zero":
+        density[0] = 0.0
+    else:
+        at = 2e7
+    with pytest.raises(ValueError):
+        reg.density_at(freq, density, at)
+
+
+def noise_run(folder, level=0.93, text=None):
+    freq = np.logspace(4, 8, 41)
+    density = 2e-14 / np.sqrt(freq) + 3e-9
+    (folder / "noise.txt").write_text(text if text is not None else
+                                      "".join(f"{f:.8e} {d:.8e}\n" for f, d in zip(freq, density)))
+    (folder / "reg_noise.log").write_text(f"Circuit: pistil\nv(vreg) = {level:.10e}\nNo. of Data Rows : 41\n")
+    return {"dir": folder}
+
+
+def test_noise_figures_from_wrdata(tmp_path):
+    figures = reg.noise_figures(noise_run(tmp_path), (0.935, 0.929))
+    assert figures["vreg_noise_1mhz_nv"] == pytest.approx(1e9 * (2e-14 / 1e3 + 3e-9), rel=1e-6)
+    assert figures["vreg_noise_100khz_nv"] > figures["vreg_noise_1mhz_nv"] > figures["vreg_noise_10mhz_nv"]
+    assert figures["vreg_noise_run_v"] == pytest.approx(0.93)
+
+
+@pytest.mark.parametrize("running", [(0.935, 0.929), (0.929, 0.935)])
+def test_noise_figures_refuse_a_wrong_operating_point(tmp_path, running):
+    with pytest.raises(reg.BenchError):
+        reg.noise_figures(noise_run(tmp_path, level=-1.6), running)
+    with pytest.raises(reg.BenchError):
+        reg.noise_figures(noise_run(tmp_path, level=0.96), running)
+    assert reg.noise_figures(noise_run(tmp_path, level=0.938), running)["vreg_noise_run_v"] == pytest.approx(0.938)
+
+
+@pytest.mark.parametrize("text", ["", "1e4 1e-9\n", "1e4 1e-9 7\n1e5 1e-9 7\n", "1e4 oops\n1e8 1e-9\n"])
+def test_noise_figures_reject_garbled(tmp_path, text):
+    with pytest.raises(ValueError):
+        reg.noise_figures(noise_run(tmp_path, text=text), (0.935, 0.929))
+
+
+@pytest.mark.parametrize("log", ["", "v(vreg) = 0.93\nv(vreg) = 0.94\n", "v(vreg) = oops\n", "v(vreg) = nan\n"])
+def test_printed_level_rejects_missing_or_garbled(log):
+    with pytest.raises(ValueError):
+        reg.printed_level(log)
+
+
+def test_printed_level_reads_ngspice_print():
+    assert reg.printed_level("Note: x\nv(vreg) = 9.3001434812e-01\n") == pytest.approx(0.93001434812)

@@ -117,6 +117,7 @@ def record(name):
         "units":   bank,
         "vreg":    (np.array([0.0, end]), np.array([0.95, 0.95])),
         "vk":      (np.array([0.0, end]), np.array([0.45, 0.45])),
+        "xosc.xcore.tx": (np.array([0.0, end]), np.array([0.60, 0.60])),
     }
     grid = np.unique(np.concatenate([times for times, _ in columns.values()]))
     grid = grid[grid <= end]

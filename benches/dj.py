@@ -1,0 +1,471 @@
+#!/usr/bin/env python3
+# ============================================================================
+# dj.py  low-gear deterministic jitter on the transistor loop
+# ============================================================================
+
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop        # noqa: E402
+import loop_model  # noqa: E402
+import measure     # noqa: E402
+
+
+# ============================================================================
+# Settings
+# ============================================================================
+
+STEP            = 0.625e-12   # 200 steps a cycle at 8 GHz, in every deck of this bench
+FIRST_READ      = 30e-9       # the slow nets settle from the fit state before the first reading
+SECOND_CYCLES   = 10          # REF cycles from each reading to the next
+THIRD_CYCLES    = 10
+PHASE_CYCLES    = 2           # REF cycles from the third reading to the phase pause
+RUN_LENGTH      = 120e-9      # low gear after release
+PROGRESS_STEP   = 10e-9
+UNIT_SPAN       = 2           # least move, in units, that the two readings take a slope over
+
+# The kept stretch starts at the second reversal of the decisions, and never sooner
+# than LEAST_SKIP REF cycles after release.
+LEAST_SKIP      = 4
+START_BOUND     = 0.5         # fine units between the trimmed word and 32 x f_ref
+UP_SHARE        = (0.1, 0.9)  # outside this the decisions run one way and lock is lost
+
+WAVES = ["tankp", "tankn", "ckp", "ckn", "div32", "refb", "dec1"]
+
+
+class BenchError(Exception):
+    pass
+
+
+# ============================================================================
+# Presets
+# ============================================================================
+
+def fit_at_step(fit, step):
+    """The model's fit moved from its own step to step, by trap's (wh)^2/12."""
+    true = loop_model.trap_corrected(fit, fit["step"])
+    # trap_corrected takes the bias at the fitted code-0 frequency, and so does this
+    centre = 1e9 / math.sqrt(fit["base"])
+    scale = (1 - (2 * math.pi * centre * step) ** 2 / 12) ** -2
+    moved = dict(true)
+    for key in ("base", "fine", "prop"):
+        moved[key] = true[key] * scale
+    moved["coarse"] = [value * scale for value in true["coarse"]]
+    moved["step"] = step
+    return moved
+
+
+def start_presets(run, fit):
+    """Band, first word, fine and proportional units from the fit, and the start voltages.
+
+    The band comes from the fit moved to this bench's step. The word itself is
+    read again in the loop run at this step, so the fit's word only starts it.
+    """
+    target = 32 * run["fref"]
+    moved = fit_at_step(fit, STEP)
+    presets = loop_model.presets_for(moved, run["fref"])
+    fine, prop = loop_model.unit_hz(moved, target)
+    presets.update({"first_units": int(round(presets["units"])), "fit_unit_hz": fine, "prop_hz": prop})
+    codes = {state[0]: state[1] for state in loop_model.fit_states()}
+    nearest = min(fit["nodes"], key=lambda name: abs(codes[name] - presets["coarse"]))
+    run["bias"] = fit["nodes"][nearest]
+    return presets
+
+
+def detector_run(run):
+    """The loop bench's detector sweep, at this bench's step."""
+    # detector_deck reads the loop module's step
+    loop.STEP = STEP
+    loop.simulate(run, "detector", loop.detector_deck(run), ["detector_wave.txt"])
+    sweep = measure.read_wrdata(run["dir"] / "detector_wave.txt", ["refb", "div", "up"])
+    return loop.detector_balance(run, sweep)
+
+
+# ============================================================================
+# Loop run
+# ============================================================================
+
+def schedule(run):
+    """Three readings and the phase pause, each in a low half of REF, and the end."""
+    period = 1.0 / run["fref"]
+    cycles = int(np.ceil((FIRST_READ - loop.REF_START) / period))
+    first = loop.REF_START + (cycles + 0.75) * period
+    second = first + SECOND_CYCLES * period
+    third = second + THIRD_CYCLES * period
+    phase = third + PHASE_CYCLES * period
+    return first, second, third, phase, phase + loop.RELEASE_LEAD + 3 * period + RUN_LENGTH
+
+
+def reset_pulse(at):
+    """A short reset release inside a pause, so the logic loads the new word."""
+    return f" {at + 0.1e-9:.6e} 0 {at + 0.15e-9:.6e} {{vdd}} {at + 0.5e-9:.6e} {{vdd}} {at + 0.55e-9:.6e} 0"
+
+
+def clipped_word(name, scale, top):
+    """Control lines that set the vector word from name units, held inside the word's range."""
+    return [f"let word = floor({name} * {scale} + 0.5)",
+            "if word < 0", "let word = 0", "end",
+            f"if word > {top}", f"let word = {top}", "end"]
+
+
+def load_word(vdd, word_bits):
+    """Control lines that drive the word sources from the vector word."""
+    lines = []
+    for bit in range(word_bits):
+        lines += [f"let level = {vdd:g} * (floor(word / {1 << bit}) - 2 * floor(word / {2 << bit}))",
+                  f"alter vword{bit} dc = $&level"]
+    return lines
+
+
+def read_tank(name, pause, target, vdd, prop_hz):
+    """Held frequency before pause, moved to an even UP share.
+
+    osc_prop follows UP while the logic is held, and in lock UP takes about half
+    the cycles, so the reading is moved by the proportional unit to that share.
+    """
+    window = loop.FREQ_CYCLES / target + 0.5e-9
+    return [
+        *loop.held_frequency(f"{name}raw", pause, target),
+        f"meas tran {name}up avg v(xtop.up) from={pause - window:.6e} to={pause:.6e}",
+        f"let {name} = {name}raw + (0.5 - {name}up / {vdd:g}) * {prop_hz:.6e}",
+        f"print {name}",
+    ]
+
+
+def dj_deck(run, presets):
+    vdd = run["vdd"]
+    period = 1.0 / run["fref"]
+    high = period / 2 - 50e-12
+    first, second, third, phase, stop = schedule(run)
+    target = 32 * run["fref"]
+    coarse, start = presets["coarse"], presets["first_units"]
+    unit, prop_hz = presets["fit_unit_hz"], presets["prop_hz"]
+    lead = presets["balance"]
+    scale = 1 << loop.FRAC_BITS
+    word_bits = loop.FRAC_BITS + 5
+    top = (loop.INT_MAX + 1) * scale - 1
+
+    # Logic input vector, top bit first: low gear (bit 21 low) from its last stage
+    # (bit 20 high), spare bits low, then the word
+    control = (["clk_d", "rst_n_d", "dec1_d", "dec0_d", "zero_d", "one_d"] + ["zero_d"] * 5
+               + [f"word{bit}_d" for bit in reversed(range(word_bits))])
+    word = start * scale
+    word_sources = [f"VWORD{bit} word{bit} 0 {vdd * ((word >> bit) & 1):g}" for bit in range(word_bits)]
+    coarse_sources = [f"VBN{bit} bn{bit} 0 {0 if (coarse >> bit) & 1 else vdd:g}"
+                      for bit in range(loop.COARSE_BITS)]
+
+    base = f"0 {vdd} 10p {vdd} 20p 0"
+    once = base + reset_pulse(first).format(vdd=vdd)
+    twice = once + reset_pulse(second).format(vdd=vdd)
+    thrice = twice + reset_pulse(third).format(vdd=vdd)
+
+    # First reading at the fit's word, then the nearest whole word
+    trims = [
+        *read_tank("first", first, target, vdd, prop_hz),
+        f"let moved = floor({start} + ({target:.9e} - first) / {unit:.6e} + 0.5)",
+        "if moved < 0",
+        "let moved = 0",
+        "end",
+        f"if moved > {loop.INT_MAX}",
+        f"let moved = {loop.INT_MAX}",
+        "end",
+        f"let word = moved * {scale}",
+        "print moved",
+        *load_word(vdd, word_bits),
+        f"alter @vrst[pwl] = [ {once} 1 0 ]",
+        "delete all",
+        f"stop when time > {second:.6e}",
+        "resume",
+        # Second reading, then the word with its fraction. Where the word moved far
+        # enough the two readings give the unit, otherwise the fit's unit serves.
+        # A move of a few units leaves the amplitude trim settling, so a third
+        # reading at the new whole word sets the fraction.
+        *read_tank("second", second, target, vdd, prop_hz),
+        f"let slope = {unit:.6e}",
+        f"let span = abs(moved - {start})",
+        f"if span >= {UNIT_SPAN}",
+        f"let slope = (second - first) / (moved - {start})",
+        "end",
+        "print slope",
+        "let estimate = moved + (" + f"{target:.9e} - second) / slope",
+        "print estimate",
+        *clipped_word("estimate", scale, top),
+        *load_word(vdd, word_bits),
+        f"alter @vrst[pwl] = [ {twice} 1 0 ]",
+        "delete all",
+        f"stop when time > {third:.6e}",
+        "resume",
+        *read_tank("third", third, target, vdd, prop_hz),
+        f"let whole = floor(word / {scale})",
+        "let lockword = whole + (" + f"{target:.9e} - third) / slope",
+        "print lockword",
+        *clipped_word("lockword", scale, top),
+        "print word",
+        *load_word(vdd, word_bits),
+        f"alter @vrst[pwl] = [ {thrice} 1 0 ]",
+        "delete all",
+        f"stop when time > {phase:.6e}",
+        "resume",
+    ]
+
+    # REF is placed as in the loop bench, with its first edge at the balance
+    placement = [
+        *read_tank("held", phase, target, vdd, prop_hz),
+        *loop.ref_placement(vdd, period, phase, lead, "heldraw", thrice),
+    ]
+
+    progress = []
+    for mark in np.arange(phase + PROGRESS_STEP, stop, PROGRESS_STEP):
+        progress += ["delete all", f"stop when time > {mark:.6e}", "resume",
+                     f"echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns"]
+    progress += ["delete all", "resume"]
+
+    saved = ["v(tankp)", "v(tankn)", "v(ckp)", "v(ckn)", "v(div32)", "v(refb)", "v(dec1)",
+             "v(ref_source)", "v(xtop.up)"]
+    return "\n".join([
+        "* pistil low-gear jitter from presets at 200 steps a cycle",
+        loop.includes(run),
+        loop.top_copy("pistil_loop"),
+        "",
+        ".option klu",
+        f"VDD vdd 0 {vdd}",
+        f"VEN en 0 {vdd}",
+        f"VHI hi 0 {vdd}",
+        f"VREFS ref_source 0 PULSE(0 {vdd} {loop.REF_START:g} 50p 50p {high:g} {period:g})",
+        "RREF ref_source ref 50",
+        f"VRST rst_b 0 PWL({base} 1 0)",
+        f"VGATE gate 0 {vdd}",
+        *word_sources,
+        *coarse_sources,
+        loop.top_instance("pistil_loop"),
+        loop.tank_kick(),
+        *loop.serialiser_load(vdd),
+        loop.initial_conditions(run),
+        "",
+        *loop.logic_block(vdd, control, word_bits),
+        ".save " + " ".join(saved),
+        "",
+        ".control",
+        "set wr_vecnames=0",
+        f"stop when time > {first:.6e}",
+        f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        *trims,
+        *placement,
+        *progress,
+        "wrdata dj_wave.txt " + " ".join(saved[:7]),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_dj(run, presets):
+    before = loop.cpu_seconds()
+    loop.simulate(run, "dj", dj_deck(run, presets), ["dj_wave.txt"], progress=r"progress \d+ ns of \d+ ns")
+    cpu = loop.cpu_seconds() - before
+    log = (run["dir"] / "dj.log").read_text(errors="replace")
+    values = {name: loop.printed(log, name)
+              for name in ("first", "moved", "second", "slope", "estimate", "third", "lockword", "word",
+                           "held", "heldup", "release")}
+    _, _, _, phase, stop = schedule(run)
+    if not loop.RELEASE_LEAD * 0.99 < values["release"] - phase < loop.RELEASE_LEAD + 3 / run["fref"]:
+        raise BenchError(f"release at {values['release']:g} s does not follow the pause at {phase:g} s")
+    data = measure.read_wrdata(run["dir"] / "dj_wave.txt", WAVES)
+    values["cpu_s"] = cpu
+    values["speed"] = stop * 1e9 / cpu if cpu > 0 else float("nan")
+    return data, values
+
+
+# ============================================================================
+# Measurement
+# ============================================================================
+
+def tie(rise, fall, period):
+    """Time-interval error of alternating crossings against an ideal clock of period.
+
+    Both edges count, because the half-rate serialiser launches data on each.
+    The ideal clock's phase is set so that the mean error is zero. Every gap
+    must be half a period within a quarter, so a missing, extra or swapped
+    crossing stops the measurement rather than shifting the count.
+    """
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if not period > 0:
+        raise ValueError("period must be positive")
+    if rise.size < 2 or fall.size < 2:
+        raise ValueError(f"{rise.size} rising and {fall.size} falling crossings, at least 2 of each needed")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise ValueError("a crossing time is not finite")
+    times = np.concatenate((rise, fall))
+    kinds = np.concatenate((np.ones(rise.size), np.zeros(fall.size)))
+    order = np.argsort(times, kind="stable")
+    times, kinds = times[order], kinds[order]
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise ValueError("rising and falling crossings do not alternate")
+    gaps = np.diff(times)
+    half = period / 2
+    if np.any(np.abs(gaps - half) > half / 4):
+        worst = gaps[np.argmax(np.abs(gaps - half))]
+        raise ValueError(f"a crossing gap of {worst * 1e12:.2f} ps is not half of {period * 1e12:.2f} ps")
+    error = times - half * np.arange(times.size)
+    return times, error - error.mean()
+
+
+def clock_tie(t, plus, minus, period, start, stop):
+    """TIE of a differential clock's zero crossings between start and stop."""
+    t = np.asarray(t, dtype=float)
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 4:
+        raise ValueError("the window holds fewer than 4 samples")
+    differential = np.asarray(plus, dtype=float)[window] - np.asarray(minus, dtype=float)[window]
+    rise = measure.crossings(t[window], differential, 0.0, "rise")
+    fall = measure.crossings(t[window], differential, 0.0, "fall")
+    return tie(rise, fall, period)
+
+
+def edge_tie(edges, period):
+    """TIE of one edge a period against an ideal clock, mean removed."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"{edges.size} edges, at least 2 finite ones needed")
+    gaps = np.diff(edges)
+    if np.any(np.abs(gaps - period) > period / 4):
+        raise ValueError("an edge gap is not one period")
+    error = edges - period * np.arange(edges.size)
+    return error - error.mean()
+
+
+def kept_start(ref, up, least=LEAST_SKIP):
+    """Index of the first REF edge kept: the second reversal of the decisions.
+
+    A loop started at the balance first runs one way while its phase and the
+    proportional unit find their limit cycle. Two reversals mean it has turned
+    both ways, and least keeps a few cycles out whatever the decisions do.
+    """
+    up = np.asarray(up, dtype=bool)
+    if up.size != np.asarray(ref).size or up.size < least + 2:
+        raise ValueError(f"{up.size} decisions for {np.asarray(ref).size} REF edges")
+    reversals = np.nonzero(up[1:] != up[:-1])[0] + 1
+    if reversals.size < 2:
+        raise ValueError("the decisions reversed fewer than twice, so the loop never turned")
+    return max(int(reversals[1]), least)
+
+
+def dj_figures(run, presets, data, values):
+    vdd = run["vdd"]
+    period = 1.0 / run["fref"]
+    clock = period / 32
+    release = values["release"]
+    time = data["time"]
+    end = time[-1]
+
+    # Phase error at each buffered REF edge after release
+    ref = loop.edges(data, "refb", vdd)
+    ref = ref[(ref > release) & (ref + 0.75 * period < end)]
+    ref, error, unpaired = measure.pair_edges(ref, loop.edges(data, "div32", vdd), period, release, end)
+    slips = unpaired + measure.slips(error, period)
+    # DEC1 holds each REF cycle's decision from the falling edge after it
+    up = np.interp(ref + 0.75 * period, time, data["dec1"]) > vdd / 2
+    try:
+        first = kept_start(ref, up)
+    except ValueError as failure:
+        raise ValueError(f"{failure} (phase error {error[0] * 1e12:.1f} to {error[-1] * 1e12:.1f} ps "
+                         f"over {ref.size} REF cycles, UP share {np.mean(up):.2f})") from None
+    begin = ref[first]
+    kept_error = error[first:]
+    up_share = float(np.mean(up[first:]))
+    cycle = loop.limit_cycle_period(kept_error, longest=kept_error.size // 2)
+
+    crossing, tank = clock_tie(time, data["tankp"], data["tankn"], clock, begin, end)
+    _, buffered = clock_tie(time, data["ckp"], data["ckn"], clock, begin, end)
+    divided = loop.edges(data, "div32", vdd)
+    divided = edge_tie(divided[(divided >= begin) & (divided <= end)], period)
+
+    unit = values["slope"]
+    fraction = values["word"] / (1 << loop.FRAC_BITS) - math.floor(values["word"] / (1 << loop.FRAC_BITS))
+    start_offset = (values["held"] - 32 * run["fref"]) / unit + fraction
+    figures = {
+        "dj_pp_ps": float(np.ptp(tank)) * 1e12,
+        "dj_buffer_pp_ps": float(np.ptp(buffered)) * 1e12,
+        "dj_div32_pp_ps": float(np.ptp(divided)) * 1e12,
+        "dj_drift_ps": measure.drift_slope(crossing, tank) * (crossing[-1] - crossing[0]) * 1e12,
+        "phase_pp_ps": float(np.ptp(kept_error)) * 1e12,
+        "phase_from_balance_ps": (float(np.mean(kept_error)) - presets["balance"]) * 1e12,
+        "limit_cycle_refs": cycle,
+        "up_share": up_share,
+        "slips": slips,
+        "skipped_ns": (begin - release) * 1e9,
+        "kept_ns": (end - begin) * 1e9,
+        "start_error_ps": (float(error[0]) - presets["balance"]) * 1e12,
+        "start_offset_units": start_offset,
+        "lock_word_units": values["word"] / (1 << loop.FRAC_BITS),
+        "estimate_units": values["estimate"],
+        "third_offset_units": (values["third"] - 32 * run["fref"]) / unit,
+        "first_offset_units": (values["first"] - 32 * run["fref"]) / unit,
+        "moved_units": values["moved"],
+        "fine_unit_mhz": unit / 1e6,
+        "fit_unit_mhz": presets["fit_unit_hz"] / 1e6,
+        "preset_coarse": presets["coarse"],
+        "detector_balance_ps": presets["balance"] * 1e12,
+        "deck_speed_ns_per_cpu_s": values["speed"],
+        "dj_run_cpu_s": values["cpu_s"],
+    }
+
+    checks = {
+        "no slip": slips == 0,
+        "decisions mixed": UP_SHARE[0] <= up_share <= UP_SHARE[1],
+        "started near lock": abs(start_offset) <= START_BOUND,
+    }
+    return figures, checks
+
+
+# ============================================================================
+# Main
+# ============================================================================
+
+def dj_bench(run):
+    # The detector sweep and the oscillator fit are independent, so they share the cores
+    with ThreadPoolExecutor(max_workers=min(2, os.cpu_count() or 1)) as pool:
+        balance = pool.submit(detector_run, run)
+        fit = pool.submit(loop.oscillator_fit, run)
+        balance = balance.result()
+        fit = fit.result()
+    presets = start_presets(run, fit)
+    presets["balance"] = balance
+    print(f"dj bench: band {presets['coarse']}, first word {presets['first_units']} units, "
+          f"balance {balance * 1e12:.1f} ps", file=sys.stderr)
+    data, values = run_dj(run, presets)
+    return dj_figures(run, presets, data, values)
+
+
+def main(argv=None):
+    started = loop.cpu_seconds()
+    try:
+        run = loop.settings(argv)
+        figures, checks = dj_bench(run)
+    except (BenchError, loop.BenchError, loop_model.BenchError, ValueError) as error:
+        print(f"dj bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures["cpu_s"] = loop.cpu_seconds() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, passed in checks.items():
+        print(f"dj check {name}: {'met' if passed else 'missed'}", file=sys.stderr)
+    if not all(checks.values()):
+        print("dj bench failed: the loop left lock or never started near it", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,227 @@
+# ============================================================================
+# test_dj.py  jitter measurement of the low-gear bench
+# ============================================================================
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+import dj
+import loop_model
+import measure
+
+PERIOD = 1 / 8.16e9
+
+
+def crossings_with(error_of, count=2000, period=PERIOD):
+    """Alternating rising and falling crossings of an ideal clock plus error_of(t)."""
+    times = np.arange(count) * period / 2 + 3e-9
+    times = times + error_of(times)
+    return times[0::2], times[1::2]
+
+
+# ============================================================================
+# TIE of the crossings
+# ============================================================================
+
+def test_sinusoidal_tie_reads_its_peak_to_peak():
+    rise, fall = crossings_with(lambda t: 1.5e-12 * np.sin(2 * np.pi * 37e6 * t))
+    _, error = dj.tie(rise, fall, PERIOD)
+    assert np.ptp(error) == pytest.approx(3e-12, abs=0.02e-12)
+    assert abs(np.mean(error)) < 1e-18
+
+
+def test_square_tie_reads_its_peak_to_peak():
+    rise, fall = crossings_with(lambda t: np.where(np.sin(2 * np.pi * 20e6 * t) > 0, 1e-12, -0.6e-12))
+    _, error = dj.tie(rise, fall, PERIOD)
+    assert np.ptp(error) == pytest.approx(1.6e-12, abs=1e-16)
+
+
+def test_duty_cycle_error_counts_on_both_edges():
+    rise, fall = crossings_with(lambda t: np.zeros_like(t))
+    _, error = dj.tie(rise, fall + 0.5e-12, PERIOD)
+    assert np.ptp(error) == pytest.approx(0.5e-12, abs=1e-16)
+    assert error[1] > error[0]
+
+
+def test_frequency_offset_does_not_read_small():
+    rise, fall = crossings_with(lambda t: np.zeros_like(t), count=2000, period=PERIOD * (1 + 1e-4))
+    _, error = dj.tie(rise, fall, PERIOD)
+    # 1000 cycles at 100 ppm drift by 12.3 ps end to end
+    assert np.ptp(error) == pytest.approx(1000 * PERIOD * 1e-4, rel=0.01)
+
+
+def test_swapped_edges_fail():
+    rise, fall = crossings_with(lambda t: np.zeros_like(t), count=40)
+    rise, fall = rise.copy(), fall.copy()
+    rise[5], fall[5] = fall[5], rise[5]
+    with pytest.raises(ValueError, match="alternate"):
+        dj.tie(rise, fall, PERIOD)
+
+
+def test_missing_crossing_fails():
+    rise, fall = crossings_with(lambda t: np.zeros_like(t), count=40)
+    with pytest.raises(ValueError):
+        dj.tie(np.delete(rise, 7), np.delete(fall, 7), PERIOD)
+
+
+@pytest.mark.parametrize("rise, fall", [([], []), ([1e-9], [1.06e-9]), ([1e-9, np.nan], [1.06e-9, 1.2e-9])])
+def test_empty_or_garbled_crossings_fail(rise, fall):
+    with pytest.raises(ValueError):
+        dj.tie(rise, fall, PERIOD)
+
+
+# ============================================================================
+# TIE from a waveform
+# ============================================================================
+
+def test_clock_tie_from_a_sampled_tank():
+    step = 0.625e-12
+    t = np.arange(0, 60e-9, step)
+    shift = 1e-12 * np.sin(2 * np.pi * 50e6 * t)
+    plus = 0.9 * np.sin(2 * np.pi * (t - shift) / PERIOD)
+    _, error = dj.clock_tie(t, plus, -plus, PERIOD, 5e-9, 55e-9)
+    assert np.ptp(error) == pytest.approx(2e-12, abs=0.03e-12)
+
+
+def test_clock_tie_with_an_empty_window_fails():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        dj.clock_tie(t, np.sin(t), -np.sin(t), PERIOD, 2e-9, 3e-9)
+
+
+def test_garbled_wave_file_fails(tmp_path):
+    path = tmp_path / "dj_wave.txt"
+    path.write_text("1e-12 0.1 1e-12 0.2\n2e-12 nope 2e-12 0.3\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, ["tankp", "tankn"])
+    path.write_text("")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, ["tankp", "tankn"])
+
+
+def test_div32_tie_sees_a_frequency_offset_and_a_missing_edge():
+    ref = 1 / 255e6
+    edges = 10e-9 + np.arange(40) * ref * (1 + 2e-4)
+    assert np.ptp(dj.edge_tie(edges, ref)) == pytest.approx(39 * ref * 2e-4, rel=1e-6)
+    with pytest.raises(ValueError):
+        dj.edge_tie(np.delete(edges, 10), ref)
+
+
+# ============================================================================
+# Kept stretch
+# ============================================================================
+
+def test_kept_stretch_starts_at_the_second_reversal():
+    ref = np.arange(20.0)
+    up = [1, 1, 1, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1]
+    assert dj.kept_start(ref, up, least=4) == 8
+    down = [0, 0, 0, 0, 0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0]
+    assert dj.kept_start(ref, down, least=4) == 8
+    assert dj.kept_start(ref, up, least=12) == 12
+
+
+def test_one_way_decisions_fail():
+    with pytest.raises(ValueError, match="never turned"):
+        dj.kept_start(np.arange(20.0), [1] * 19 + [0])
+    with pytest.raises(ValueError):
+        dj.kept_start(np.arange(20.0), [1, 0] * 5)
+
+
+# ============================================================================
+# Presets and deck
+# ============================================================================
+
+def fake_fit(step):
+    fit = {"base": (8.0) ** -2, "coarse": [1e-4 * (1 << bit) for bit in range(6)], "fine": -1e-5,
+           "prop": -1.5e-6, "step": step}
+    return fit
+
+
+def test_fit_moves_to_the_finer_step():
+    fit = fake_fit(2.5e-12)
+    same = dj.fit_at_step(fit, 2.5e-12)
+    assert same["base"] == pytest.approx(fit["base"], rel=1e-12)
+    finer = dj.fit_at_step(fit, 0.625e-12)
+    rise = loop_model.fit_frequency(finer, 0, 0) / loop_model.fit_frequency(fit, 0, 0) - 1
+    # (wh)^2/12 at 8 GHz is 0.132 % at 2.5 ps and 0.0082 % at 0.625 ps
+    x = lambda h: (2 * math.pi * 8e9 * h) ** 2 / 12
+    assert rise == pytest.approx(x(2.5e-12) - x(0.625e-12), rel=0.02)
+
+
+def test_deck_starts_in_low_gear_at_the_fine_step():
+    run = {"vdd": 1.14, "fref": 255e6, "header": "header.spice", "netlist": "netlist.spice"}
+    presets = {"coarse": 6, "first_units": 17, "fit_unit_hz": 2.2e6, "prop_hz": 0.28e6, "balance": 170e-12}
+    deck = dj.dj_deck(run, presets)
+    control = re.search(r"(?m)^ALOGIC \[(.*?)\]", deck).group(1).split()
+    assert len(control) == 26
+    # top bit first: bit 21 is the gear (low), bit 20 the low-gear preset (high)
+    assert control[25 - 21] == "zero_d"
+    assert control[25 - 20] == "one_d"
+    assert re.search(r"(?m)^tran 6\.25e-13 ", deck)
+    for line in re.findall(r"(?m)^alter @vrst\[pwl\] = \[(.*)\]$", deck):
+        times = [float(value.replace("p", "e-12")) for value in line.split()[0::2]
+                 if not value.startswith("$")]
+        assert times == sorted(times)
+
+
+# ============================================================================
+# Figures from a synthetic locked record
+# ============================================================================
+
+FREF = 255e6
+VDD = 1.14
+
+
+def square(t, edges, high):
+    """A wave at VDD for high seconds after each edge."""
+    index = np.searchsorted(edges, t, side="right") - 1
+    since = t - edges[np.clip(index, 0, None)]
+    return np.where((index >= 0) & (since < high), VDD, 0.0)
+
+
+def locked_record(tank_ppm=0.0, up=None):
+    period = 1 / FREF
+    t = np.arange(0, 150e-9, 1e-12)
+    ref = 2e-9 + period * np.arange(40)
+    # edges on the 1 ps grid, so the square waves' crossings are exact
+    wobble = np.tile([1e-12, -1e-12], 20)
+    div = ref + 170e-12 + wobble
+    decisions = (wobble < 0) if up is None else np.asarray(up, dtype=bool)
+    held = decisions.astype(float) * VDD
+    index = np.clip(np.searchsorted(ref + 0.5 * period, t, side="right") - 1, 0, None)
+    dec1 = np.where(t >= ref[0] + 0.5 * period, held[index], 0.0)
+    shift = 1e-12 * np.sin(2 * np.pi * 30e6 * t)
+    tank = 0.8 * np.sin(2 * np.pi * 32 * FREF * (1 + tank_ppm * 1e-6) * (t - shift))
+    data = {"time": t, "tankp": tank / 2, "tankn": -tank / 2, "ckp": tank / 2, "ckn": -tank / 2,
+            "div32": square(t, div, period / 2), "refb": square(t, ref, period / 2), "dec1": dec1}
+    unit = 2.2e6
+    values = {"release": 10e-9, "slope": unit, "word": int(14.5 * 1024), "held": 32 * FREF - 0.5 * unit,
+              "first": 32 * FREF + 3 * unit, "moved": 14.0, "estimate": 14.4, "third": 32 * FREF - 0.4 * unit,
+              "speed": 0.07, "cpu_s": 100.0}
+    presets = {"balance": 170e-12, "fit_unit_hz": unit, "coarse": 6}
+    return {"vdd": VDD, "fref": FREF}, presets, data, values
+
+
+def test_figures_of_a_locked_record():
+    figures, checks = dj.dj_figures(*locked_record())
+    assert figures["dj_pp_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["phase_pp_ps"] == pytest.approx(2.0, abs=0.01)
+    assert abs(figures["phase_from_balance_ps"]) < 0.05
+    assert figures["limit_cycle_refs"] == 2
+    assert figures["up_share"] == pytest.approx(0.5, abs=0.05)
+    assert figures["start_offset_units"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["slips"] == 0
+    assert all(checks.values())
+
+
+def test_figures_of_a_fast_tank_read_large():
+    figures, _ = dj.dj_figures(*locked_record(tank_ppm=100))
+    assert figures["dj_pp_ps"] > 10
+
+
+def test_one_way_decisions_fail_the_figures():
+    with pytest.raises(ValueError):
+        dj.dj_figures(*locked_record(up=[1] * 40))

@@ -1,13 +1,26 @@
-# bias_beta: VREF noise sets most of the VREG noise at 1 MHz
+# ldo and bias_beta: VREG noise at 1 MHz
 
-The noise bench traced its phase-noise miss at 1 MHz to VREG noise through the supply pushing (notes/noise-regulator-pushing.md). A scratch `.noise` run of bias and regulator alone at tt, with 5 mA drawn from VREG, gave 106 nV/√Hz at VREG and 78 nV/√Hz at VREF at 1 MHz. The regulator multiplies VREF by 4/3, so VREF accounts for about 104 of the 106 nV/√Hz. The 220 kΩ divider alone gives 60 nV/√Hz, and the multiplier's own devices give the rest. The 0.25 pF filter cap puts the corner at 2.9 MHz, so at 1 MHz it hardly filters.
+The noise bench traced its phase-noise miss at 1 MHz to VREG noise through the supply pushing (notes/noise-regulator-pushing.md). A `.noise` run of bias and regulator alone at tt, with 5 mA drawn from VREG, gave 106 nV/√Hz at VREG. Its contributions at 1 MHz are listed in the table below.
 
-A larger filter cap lowers it, as the table below shows for the same run. Each entry is the VREG noise at 1 MHz and the filter's time constant.
+| source | share of 106 nV/√Hz |
+|---|---|
+| VREF through the 4/3 gain (divider 65 %, multiplier devices 45 %) | 104 nV/√Hz |
+| error amplifier, pair and mirror | 17 nV/√Hz |
+| rppd feedback string (0.9 kΩ at FB) | 5 nV/√Hz |
 
-| filter cap | VREG noise at 1 MHz | time constant |
-|---|---|---|
-| 0.25 pF (now) | 106 nV/√Hz | 55 ns |
-| 2 pF (37 µm × 37 µm) | 38 nV/√Hz | 0.44 µs |
-| 8 pF (73 µm × 73 µm) | 20 nV/√Hz | 1.8 µs |
+Each source was lowered in the regulator and the bias. The table below gives the same run on the present cells (bench `reg`, figure `vreg_noise_1mhz_nv`).
 
-Any filter whose corner lies well below 1 MHz has a time constant well above 160 ns, whatever its resistor. The cap was not enlarged, because 1 % settling then takes 2 µs or more after power-up, against the 1 µs that the power-up budget gives bias and regulator (notes/ldo_bias-vref-filter-start.md). A cap of 8 pF needs a start-up bypass of the divider's upper resistor, for example a PMOS switch that EN closes for the first microsecond through an RC delay. That bypass changes the power-up sequence and is to be reviewed before it is built. It would remove the divider noise and filter the multiplier noise, but the pushing of the trough reference from VREG remains.
+| corner | VREG noise at 1 MHz | at 100 kHz | at 10 MHz |
+|---|---|---|---|
+| tt | 5.4 nV/√Hz | 19.7 nV/√Hz | 4.7 nV/√Hz |
+| slow | 7.1 nV/√Hz | 20.9 nV/√Hz | 5.4 nV/√Hz |
+| fast | 4.4 nV/√Hz | 20.1 nV/√Hz | 3.7 nV/√Hz |
+
+1. The reference is filtered in ldo by 2.2 MΩ of rhigh and a 10 pF MIM capacitor on the pair's gate (VIN), a corner near 7 kHz. The filter resistor's own noise reaches VREG at 1.3 nV/√Hz at 1 MHz, and the bias devices' at under 0.3 nV/√Hz. A filter this slow needs a start-up path, described in notes/ldo_bias-vref-filter-start.md.
+2. The feedback string is four rhigh units of 2.9 MΩ with 10 pF from VREG to FB, so the string's noise is shunted above a few kHz and the amplifier sees nearly all of VREG at 1 MHz. A separate rppd string of 1.6 kΩ takes over the bleeder's job (600 µA) and gives the low-impedance 3/4 tap FBL for start-up.
+3. The pair is 320 µm × 1 µm and runs at 100 µA a side in weak inversion (2.4 mS). The mirror is 200 µm × 2 µm, with half the pair's gm (notes/ldo_bias-pair-headroom.md). The Miller capacitor grew to 16 pF to hold the crossover near 20 MHz.
+4. The tail gate is filtered by 1.1 MΩ and a 3 pF MOS capacitor, because the bias mirrors' noise reached VREG through the tail at 2 nV/√Hz.
+
+The amplifier now sets most of what is left (pair 2.5 and mirror 2.4 to 2.7 nV/√Hz a device at tt).
+
+The regulator described here was not kept, because it slowed the swing's recovery from a supply step past its row (notes/ldo_bias-low-noise-supply-step.md).

@@ -20,3 +20,18 @@ The open causes are the trim's accuracy while the amplitude trim still settles (
 28 ns) and the fit's fine unit at fast. A release more than about 1.5 units off needs longer than the
 230 ns record at Ki_hi. The specification's two-run form was not used, because the whole loop takes
 about 22 CPU-minutes a corner, under its 30 minutes.
+
+4. A preset run at the loop's band and word (notes/measure-loop-preset-run.md), start values that the
+   operating point keeps (notes/measure-loop-ic-dropped.md) and a release 0.8 units off with the
+   word's fraction. The trim then missed its aim by 0.06 to 0.36 units. From that settled start the
+   whole loop settled in 69 ns at tt (released 1.16 units slow), 166 ns at slow (1.08 units fast), and
+   the slow run's 320 ns record was short of twice that plus the hold. The earlier 69 ns at tt in CI
+   had been helped by a tank that still drifted toward lock after release.
+
+The whole loop from 0.5 to 1.5 units off needs 70 to 190 ns to settle on the model, so its record with
+the presets takes over 30 CPU-minutes a corner at 0.22 simulated ns a CPU-second. CI therefore runs the
+specification's two runs at slow and fast (the model's settling run fitted at the corner and ten REF
+cycles on transistors started in lock), and `make lock-corners` runs the whole loop there with a 480 ns
+record. On the schematic of this change both corners' two runs passed: slow counted 32 in every
+div32 period and moved 8.3 ps toward the balance in ten cycles, fast 12.1 ps, and the model settled in
+104 and 124 ns.

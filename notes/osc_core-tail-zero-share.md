@@ -15,3 +15,14 @@ The table below lists the result for a few gate levels.
 | 0.33 | 0.032 | 754 | 55 |
 
 The osc bench read 8.32 GHz as the highest frequency at slow, 120 MHz above 8.20 GHz, which is about 44 fF a side of tank capacitance. The row keeps half of that for the drawn oscillator's wiring, so it allows a share of at most 0.08 at every state and corner, which a tail about 2.2 times wider with its gates near 0.41 V at slow would reach. The drawn design does not meet it yet.
+
+## Attempts on the schematic
+
+Two wider tails were run in scratch decks at slow (ss, 1.14 V, 125 °C), code 63 with every fine unit off, with the bias, regulator and loads of bench `osc`, and the share was read as the bench reads it at 89 ns. The unchanged core read 0.41 in the same deck.
+
+| attempt | tail a side (µm) | couplers (µm square) | other changes | share | gate level (V) | frequency |
+|---|---|---|---|---|---|---|
+| 1 | 306 (240, 22, 44) | 19 | gate lift RUA cut to a trickle (200 µm), sinks 16 µm by 0.5 µm over 5 µm of rppd | 0.22 | 0.49 | code 63 fell 2.7 % (7.074 to 6.881 GHz) |
+| 2 | 420 (330, 30, 60) | 24 | as attempt 1, CT1 and CT2 cut to 10.1 µm square | 0.105 | 0.42 | code 63 at 7.066 GHz, code 0 at 8.263 GHz uncorrected for trap |
+
+The coupled gate swing falls as the tail's gate capacitance grows, so the couplers must grow with the tail, and the share falls more slowly than the calculation above assumed. Attempt 2 brought the share within 0.025 of the row, but the tank then started to 2.93 Vpp at code 0 before the trim caught it, and the tail gates' sensitivity to noise rises with the tail's transconductance, which works against the phase noise row. Neither was adopted, and the row stays open. A third attempt would widen the tail to about 500 µm a side with 26 µm couplers and needs the trim's start to be bounded first.
