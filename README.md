@@ -216,8 +216,8 @@ and misses the trim gain at ff hot and low supply and the stress limit at ss wit
 Bench `dj` (`benches/dj.py`) runs the whole transistor loop at slow in low gear at 200 steps a cycle,
 from a word read three times at that step and a release at the detector's balance. It costs about 60
 CPU-minutes, a third of CI's budget, so it runs as `make dj` outside CI. In its one complete run (slow,
-schematic, outside signoff on the working tree before commit 849d296, with the regulator and core of
-that commit) the tank ran about
+schematic, outside signoff on the working tree before commit 849d296, while a regulator that was not
+kept stood in the tree) the tank ran about
 0.16 units fast with every decision DN, and its TIE walked 5.3 ps in 128 ns without reaching lock, so
 `dj_low_gear` stays open (`notes/dj-word-trim.md`).
 
