@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+import corner
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,14 +75,8 @@ LEVEL_CELLS = ["osc", "osc_fixed", "ldo", "bias_beta", "div_cml2", "cml2cmos", "
 
 TAIL_DEVICES = ["xmta", "xmtb", "xm0a", "xm0b", "xm1a", "xm1b"]
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-osdi {KIT}/osdi/psp103.osdi
-osdi {KIT}/osdi/psp103_nqs.osdi
-osdi {KIT}/osdi/r3_cmc.osdi
-osdi {KIT}/osdi/mosvar.osdi
-"""
+KIT       = corner.KIT
+SPICEINIT = corner.SPICEINIT
 
 
 # ============================================================================

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -16,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import corner   # noqa: E402
 import measure  # noqa: E402
 
 
@@ -35,19 +35,13 @@ TEMP        = 27
 FINE_UNITS  = 31
 COARSE_BITS = 6
 
-KIT      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-STDCELLS = KIT.parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+KIT      = corner.KIT
+STDCELLS = corner.STDCELLS
 LEAVES   = ["bias_beta", "ldo", "osc_core", "osc_cbank", "osc_fbank_unit", "osc_prop",
             "div_cml2", "cml2cmos", "div_tspc2", "buf_cml"]
 LEVELS   = ["osc.spice", "osc_fbank.spice", "coil_pi.spice"]
 
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-osdi {KIT}/osdi/psp103.osdi
-osdi {KIT}/osdi/psp103_nqs.osdi
-osdi {KIT}/osdi/r3_cmc.osdi
-osdi {KIT}/osdi/mosvar.osdi
-"""
+SPICEINIT = corner.SPICEINIT
 
 # Nets of the cut-down top, by cell and port. The bias currents follow the
 # bias_beta port order: IB0 divider, IB1 buffer, IB2 regulator, IB3 oscillator.
