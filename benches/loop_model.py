@@ -3,16 +3,13 @@
 # loop_model.py  oscillator fit and behavioural loop runs
 # ============================================================================
 
-import argparse
 import fcntl
 import hashlib
 import json
 import math
 import re
-import resource
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,7 +18,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import corner   # noqa: E402
 import measure  # noqa: E402
 
 
@@ -33,10 +29,6 @@ OSDI          = ROOT / "build" / "model" / "pistil_osc.osdi"
 MODEL_LOGIC   = ROOT / "build" / "model" / "lib" / "pistil_model.so"
 LOOP_LOGIC    = ROOT / "build" / "cosim" / "pistil_cosim.so"
 
-KIT           = corner.KIT
-STDCELLS      = corner.STDCELLS
-SPICEINIT     = corner.SPICEINIT
-CORNERS       = corner.CORNERS
 
 # Oscillator fit: one transistor run of bias, regulator, oscillator and its loads
 FIT_STEP      = 2.5e-12         # the transistor loop run's step, so agreement compares like with like
@@ -333,32 +325,54 @@ FIT_CELLS = ("bias_beta", "ldo", "osc_core", "osc_cbank", "osc_fbank_unit", "osc
 FIT_CACHE = ROOT / "build" / "fitcache"
 
 
+def cell_blocks(text):
+    """Each .subckt block of a netlist's text, by the cell's name in lower case."""
+    blocks = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*", text):
+        blocks.setdefault(match.group(1).lower(), match.group(0))
+    return blocks
+
+
 def fit_key(run, deck, libraries=()):
     """Digest of everything the fit deck reads, or None where a cell's netlist is not found.
 
-    Include lines are left out of the deck's text, since each bench run has
-    its own copies of the same files.
+    The cells are taken from the netlist's own .subckt blocks and from the files
+    it includes, since signoff writes them inline and --corner as includes.
+    Include lines and the header's comments are left out, since each bench run
+    has its own copies of the same files, and so is the header's fref when
+    nothing the fit reads names it, so the model bench's three references share
+    one fit.
     """
-    digest = hashlib.sha256()
-    digest.update("\n".join(line for line in deck.splitlines()
-                            if not line.lower().startswith(".include")).encode())
-    digest.update(Path(run["header"]).read_bytes())
-    found = {}
-    for line in Path(run["netlist"]).read_text(errors="replace").splitlines():
+    netlist = Path(run["netlist"])
+    texts = [netlist.read_text(errors="replace")]
+    for line in texts[0].splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include":
-            path = (Path(run["netlist"]).parent / fields[1].strip("\"'")).resolve()
+            path = (netlist.parent / fields[1].strip("\"'")).resolve()
             if path.is_file():
-                text = path.read_text(errors="replace")
-                for cell in FIT_CELLS:
-                    if re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
-                        found[cell] = text
-    if set(found) != set(FIT_CELLS):
+                texts.append(path.read_text(errors="replace"))
+    found = {}
+    for text in texts:
+        for cell, block in cell_blocks(text).items():
+            found.setdefault(cell, block)
+    if any(cell not in found for cell in FIT_CELLS):
         return None
+
+    levels = [level.read_text() for level in sorted((ROOT / "spice").glob("*.spice"))]
+    body = [line for line in deck.splitlines() if not line.lower().startswith(".include")]
+    read = "\n".join(body + [found[cell] for cell in FIT_CELLS] + levels)
+    header = [line for line in Path(run["header"]).read_text().splitlines()
+              if line.strip() and not line.startswith("*")]
+    if "fref" not in read.lower():
+        header = [line for line in header if not re.match(r"(?i)\.param\s+fref\s*=", line)]
+
+    digest = hashlib.sha256()
+    digest.update("\n".join(body).encode())
+    digest.update("\n".join(header).encode())
     for cell in FIT_CELLS:
         digest.update(found[cell].encode())
-    for level in sorted((ROOT / "spice").glob("*.spice")):
-        digest.update(level.read_bytes())
+    for level in levels:
+        digest.update(level.encode())
     for library in libraries:
         digest.update(Path(library).read_bytes())
     return digest.hexdigest()[:24]
@@ -856,32 +870,8 @@ def cold_run(run, fit, name="model_cold"):
 
 
 # ============================================================================
-# Setup and main
+# Model bench figures
 # ============================================================================
-
-def settings(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", choices=sorted(CORNERS),
-                        help="run outside signoff with a header written from the kit")
-    parser.add_argument("--fref", type=float, help="reference outside signoff (Hz)")
-    parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
-    args = parser.parse_args(argv)
-
-    try:
-        if args.corner:
-            run = corner.write_files(args.corner, args.dir or ROOT / "build" / "model" / args.corner)
-            run["fref"] = args.fref or run["fref"]
-        else:
-            run = corner.from_environment(["vdd", "fref", "dir", "header", "netlist"])
-    except corner.CornerError as error:
-        raise BenchError(str(error)) from None
-
-    for needed in (OSDI, MODEL_LOGIC, LOOP_LOGIC, run["header"], run["netlist"]):
-        if not Path(needed).is_file():
-            raise BenchError(f"missing {needed} (make model cosim)")
-    corner.write_spiceinit(run["dir"])
-    return run
-
 
 def model_figures(run, fit):
     """The model bench's runs, two at a time, and their figures."""
@@ -925,29 +915,3 @@ def model_figures(run, fit):
         figures["relock_us"] = cold["relock"] * 1e6
     return figures
 
-
-def main(argv=None):
-    started = time.time()
-    try:
-        run = settings(argv)
-        fit = fit_oscillator(run)
-        print("model bench: oscillator fit done", file=sys.stderr)
-        figures = model_figures(run, fit)
-    except (BenchError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
-    figures["wall_s"] = time.time() - started
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    missing = [name for name in ("cold_lock_us", "lock_losses", "relock_us") if name not in figures]
-    if missing:
-        print(f"model bench: no {', '.join(missing)}, because the cold-start run did not reach "
-              "lock, its steady span or its relock", file=sys.stderr)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -3,6 +3,7 @@
 # osc.py  oscillator bench over the bank codes
 # ============================================================================
 
+import argparse
 import math
 import os
 import re
@@ -56,6 +57,11 @@ PAIRS         = ((47, 48), (55, 56), (62, 63), (32, 31), (15, 16), (7, 8), (3, 4
 WALKS         = {(63, 32): (48,), (1, 31): (16,)}
 HOLD_WALK     = 8e-9
 
+# The fixed-bias tail has no trim, and its swing extremes lie at the tail segments'
+# ends (code 63 with the fine units low and code 0 with them high at every corner), so
+# its session reads only those codes, upward in steps of at most 15 codes.
+FIXED_CODES   = (0, 15, 16, 31, 32, 47, 48, 63)
+
 SUPPLY_STEP   = -0.05      # share of VDD, with a 1 ns ramp
 SUPPLY_RAMP   = 1e-9
 INJECT        = 5e-6       # current into the trough reference, about 25 mV, for the loop gain
@@ -105,8 +111,11 @@ def sweep(trim=True):
     fine ends with one coarse step inside it. The self-biased session ends with the
     largest coarse step (31 to 32, every bit and both segments), a step of the trim
     reference and a supply step, each held long enough to settle. The codes of WALKS
-    are passed through unread on the way between pairs.
+    are passed through unread on the way between pairs. The fixed-bias session
+    reads the codes of FIXED_CODES alone.
     """
+    if not trim:
+        return fixed_sweep()
     states = [State(MID_CODE, "mid", level) for level in (0, 1, 0, 1, 0)]
     fine = "high"
     for first, second in PAIRS:
@@ -116,13 +125,22 @@ def sweep(trim=True):
             states.append(State(code, fine))
             fine = "low" if fine == "high" else "high"
             states.append(State(code, fine))
-    if trim:
-        for code in WALKS[(states[-1].code, MID_CODE - 1)]:
-            states.append(State(code, states[-1].fine, walk=True))
-        states.append(State(MID_CODE - 1, states[-1].fine, walk=True))
-        states.append(State(MID_CODE, states[-1].fine, settle=True))
-        states.append(State(MID_CODE, states[-1].fine, inject=1, settle=True))
-        states.append(State(MID_CODE, states[-1].fine, supply=1, inject=1, settle=True))
+    for code in WALKS[(states[-1].code, MID_CODE - 1)]:
+        states.append(State(code, states[-1].fine, walk=True))
+    states.append(State(MID_CODE - 1, states[-1].fine, walk=True))
+    states.append(State(MID_CODE, states[-1].fine, settle=True))
+    states.append(State(MID_CODE, states[-1].fine, inject=1, settle=True))
+    states.append(State(MID_CODE, states[-1].fine, supply=1, inject=1, settle=True))
+    return states
+
+
+def fixed_sweep():
+    """Each code of FIXED_CODES at both fine ends, the fine end alternating."""
+    states, fine = [], "high"
+    for code in FIXED_CODES:
+        states.append(State(code, fine))
+        fine = "low" if fine == "high" else "high"
+        states.append(State(code, fine))
     return states
 
 
@@ -597,9 +615,10 @@ def figures(self_biased, fixed, data, states):
         table[key] = reading["f"]
     if {code for code, _ in table} != set(read_codes()) or len(table) != 2 * len(read_codes()):
         raise ValueError("the sweep does not read every code of the pairs at both fine ends")
-    fixed_swings = [r["swing"] for r in fixed if r["state"].fine != "mid"]
-    if len(fixed_swings) != len(table):
-        raise ValueError("the fixed-bias tail was not read at every state of the sweep")
+    fixed_swings = [r["swing"] for r in fixed]
+    fixed_read = sorted((r["state"].code, r["state"].fine) for r in fixed)
+    if fixed_read != sorted((code, fine) for code in FIXED_CODES for fine in ("low", "high")):
+        raise ValueError("the fixed-bias tail was not read at both fine ends of every code of FIXED_CODES")
 
     mid = [r for r in self_biased if r["state"].fine == "mid"]
     if [r["state"].prop for r in mid] != [0, 1, 0, 1, 0]:
@@ -644,28 +663,38 @@ def figures(self_biased, fixed, data, states):
 # Main
 # ============================================================================
 
-def environment():
-    wanted = {"corner": "SIGNOFF_CORNER", "vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP",
-              "dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST"}
-    missing = [variable for variable in wanted.values() if not os.environ.get(variable)]
-    if missing:
-        raise ValueError(f"not set: {', '.join(missing)}")
-    found = {key: os.environ[variable] for key, variable in wanted.items()}
-    for key in ("vdd", "temp"):
+# The bench's cells, as signoff/pistil.toml lists them, for runs outside signoff
+BENCH_CELLS = ["osc_core", "osc_core_fixed", "osc_cbank", "osc_fbank_unit", "osc_prop",
+               "div_cml2", "cml2cmos", "buf_cml", "ldo", "bias_beta"]
+
+
+def settings(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=sorted(corner.CORNERS),
+                        help="run outside signoff with a header written from the kit")
+    parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
+    args = parser.parse_args(argv)
+
+    if not args.corner:
         try:
-            found[key] = float(found[key])
-        except ValueError:
-            raise ValueError(f"{wanted[key]} is not a number: {found[key]!r}") from None
-    for key in ("header", "netlist"):
-        found[key] = Path(found[key]).resolve()
-        if not found[key].is_file():
-            raise ValueError(f"{found[key]} does not exist")
-    return found
+            return corner.from_environment(["corner", "vdd", "temp", "dir", "header", "netlist"])
+        except corner.CornerError as error:
+            raise ValueError(str(error)) from None
+
+    # The cells go inline, as signoff writes them, because level_files reads the
+    # cells that the netlist itself defines
+    cells = [corner.NETLISTS / f"{cell}.spice" for cell in BENCH_CELLS]
+    missing = [str(path) for path in cells if not path.is_file()]
+    if missing:
+        raise ValueError(f"missing {', '.join(missing)} (make netlists)")
+    run = corner.write_files(args.corner, args.dir or ROOT / "build" / "osc" / args.corner, cells=cells)
+    run["netlist"].write_text("".join(path.read_text() for path in cells))
+    return run
 
 
-def main():
+def main(argv=None):
     began = time.monotonic()
-    env = environment()
+    env = settings(argv)
     work = Path(env["dir"]).resolve()
     includes = level_files(env["netlist"])
 

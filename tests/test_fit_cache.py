@@ -75,3 +75,39 @@ def test_missing_cell_runs_the_fit(tmp_path, monkeypatch):
     monkeypatch.setattr(loop_model, "fit_run", lambda run, deck, step, saved: {"base": 1.0})
     assert loop_model.fit_oscillator(corner_files(tmp_path / "a", found)) == {"base": 1.0}
     assert not (tmp_path / "cache").exists()
+
+
+def inline_files(folder, cells, header="* corner tt\n.temp 27\n"):
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(header)
+    blocks = [f"* {cell}\n.subckt {cell} A B\n{body}\n.ends\n" for cell, body in cells.items()]
+    (folder / "netlist.spice").write_text("* cells of the bench\n" + "".join(blocks))
+    return {"dir": folder, "header": folder / "header.spice", "netlist": folder / "netlist.spice"}
+
+
+def test_inline_cells_give_the_included_key(tmp_path):
+    included = loop_model.fit_key(corner_files(tmp_path / "a", cells()), DECK)
+    inline = loop_model.fit_key(inline_files(tmp_path / "b", cells()), DECK)
+    assert inline is not None
+    assert inline == included
+    patched = inline_files(tmp_path / "c", cells(osc_core="R1 A B 3k"))
+    assert loop_model.fit_key(patched, DECK) != inline
+
+
+def test_inline_netlist_without_a_cell_is_none(tmp_path):
+    found = cells()
+    del found["osc_prop"]
+    assert loop_model.fit_key(inline_files(tmp_path / "a", found), DECK) is None
+
+
+def test_reference_frequency_shares_a_fit_the_deck_does_not_read(tmp_path):
+    header = "* tt\n.temp 27\n.param fref=250000000.0\n"
+    other = "* tt fref=245000000.0\n.temp 27\n.param fref=245000000.0\n"
+    first = loop_model.fit_key(inline_files(tmp_path / "a", cells(), header), DECK)
+    second = loop_model.fit_key(inline_files(tmp_path / "b", cells(), other), DECK)
+    assert first == second
+    reading = DECK + "BREF ref 0 V = sin(6.28 * {fref} * time)\n"
+    assert (loop_model.fit_key(inline_files(tmp_path / "c", cells(), header), reading)
+            != loop_model.fit_key(inline_files(tmp_path / "d", cells(), other), reading))
+    hot = "* tt\n.temp 125\n.param fref=250000000.0\n"
+    assert loop_model.fit_key(inline_files(tmp_path / "e", cells(), hot), DECK) != first

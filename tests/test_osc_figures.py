@@ -211,6 +211,15 @@ def test_sweep_ends_with_the_largest_step_then_reference_then_supply():
     assert not any(state.settle or state.supply or state.inject for state in osc.sweep(trim=False))
 
 
+def test_fixed_sweep_reads_the_segment_ends_at_both_fine_ends_once():
+    states = osc.sweep(trim=False)
+    read = [(state.code, state.fine) for state in states]
+    assert sorted(read) == sorted((code, fine) for code in (0, 15, 16, 31, 32, 47, 48, 63)
+                                  for fine in ("low", "high"))
+    assert max(abs(before.code - after.code) for before, after in zip(states, states[1:])) <= 16
+    assert all(state.prop == 0 and not state.walk for state in states)
+
+
 def state(code, fine="low", prop=0):
     return osc.State(code, fine, prop)
 
