@@ -33,6 +33,11 @@ LOOP_LOGIC    = ROOT / "build" / "cosim" / "pistil_cosim.so"
 # Oscillator fit: one transistor run of bias, regulator, oscillator and its loads
 FIT_STEP      = 2.5e-12         # the transistor loop run's step, so agreement compares like with like
 
+# Solver options of every transistor deck that serves the loop run. At reltol 2e-3 the
+# whole deck takes about a fifth fewer Newton iterations than at 1e-3 and half the
+# rejected steps, and the fit's code-0 frequency moved by 20 kHz at tt.
+DECK_OPTIONS  = "klu reltol=2e-3"
+
 # The core's amplitude trim takes tens of nanoseconds to settle from the operating
 # point, and the frequency follows the amplitude, so the first state waits for it
 FIT_SETTLE    = 40e-9
@@ -251,7 +256,7 @@ def fit_deck(run, step=FIT_STEP, extra=(), saved=()):
         f".include {run['netlist']}",
         *[f".include {level}" for level in sorted((ROOT / "spice").glob("*.spice"))],
         "",
-        ".option klu",
+        f".option {DECK_OPTIONS}",
         *circuit,
         "",
         ".control",
