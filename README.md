@@ -78,9 +78,12 @@ The table below is from bench `loop` in the CI run of commit 849d296 (section 3)
 The lock transient is `doc/lock_tt.png`, drawn by `benches/plot_lock.py` from that run's folder. The
 model settled in 122 ns, 87 % later than the transistors from the same start, and at slow and fast
 there is no transistor settling to compare, so `model_agreement` stays open
-(`notes/model-agreement-settled-start.md`). `make lock-corners` was started on this commit but stopped
-before it finished, to leave the cores to CI, so the whole loop at slow and fast has no recorded run
-of this design yet.
+(`notes/model-agreement-settled-start.md`).
+
+`make lock-corners` ran the whole transistor loop at slow and fast on commit c550c46 (schematic, same
+circuits), with a 480 ns record. Both locked with every lock check met. From 1.07 and 0.95 fine units
+off, the loop settled in 189 ns at slow and 152 ns at fast, and the model from the same starts in 139
+and 173 ns (27 % and 14 % off). The run took 50 and 54 CPU-minutes (`notes/measure-loop-corners-long.md`).
 
 ### 2.2 Oscillator
 
