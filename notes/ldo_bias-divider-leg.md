@@ -6,4 +6,4 @@ A first try fed the 16 µA from an extra 32 µm PMOS beside MP2. The divider's c
 
 The VR leg now runs at 500 µA, ten times MP1, with M1, RD and RT ten times as wide, so VR and its slope are unchanged and the divider takes about 3 % of the leg, as the old one took 1.7 %. RS was shortened to keep its share of M1's current. VREF now spreads ±0.28 % at tt, ±0.31 % at slow and ±0.41 % at fast, and IB0 to IB3 move by 0.5 %. The leg costs 0.54 mW.
 
-The regulator described here was not kept, because it slowed the swing's recovery from a supply step past its row (notes/ldo_bias-low-noise-supply-step.md).
+The parts described here are in the regulator now drawn, whose pass device is driven through a mirror so that a supply step no longer slows the swing's recovery (notes/ldo_bias-mirror-driven-pass.md).

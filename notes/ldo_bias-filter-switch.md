@@ -7,4 +7,4 @@ Two layouts of the reference filter were tried before the present one, in which 
 
 The first layout also used NMOS-only switches, and DC analysis with a current source as the load then found a second solution with VREG at −1.6 V. A negative FBL turned the open NMOS from FBL to VF on, which carried VIN and VREF below ground and turned the pass device off. Every switch on VIN and FB now carries a PMOS beside any NMOS, and VIN no longer connects to FBL.
 
-The regulator described here was not kept, because it slowed the swing's recovery from a supply step past its row (notes/ldo_bias-low-noise-supply-step.md).
+The parts described here are in the regulator now drawn, whose pass device is driven through a mirror so that a supply step no longer slows the swing's recovery (notes/ldo_bias-mirror-driven-pass.md).

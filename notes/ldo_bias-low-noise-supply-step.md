@@ -22,3 +22,7 @@ stays open with the regulator's noise in it. The settling figure does not fall s
 Miller capacitor, so the trim's loss of the trough, not the regulator's speed alone, sets it. A next
 attempt should hold the pass gate to VDD at high frequency without the 52 mV dip, or give the trim's
 sinks headroom at the stepped supply.
+
+The pass gate is now a diode node on VDD, driven through a mirror, and the Miller capacitors sit on
+the amplifier's output, so VREG holds on the step and the low-noise parts are kept
+(notes/ldo_bias-mirror-driven-pass.md).

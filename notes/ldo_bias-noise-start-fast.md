@@ -6,4 +6,4 @@ The start does not occur in the chip, where the supply ramps over 100 ns (notes/
 
 Two faster amplifiers were tried. A 160 µm × 2 µm pair on a 400 µA tail raised the noise at 1 MHz to 6.2 nV/√Hz at tt and 8.4 at slow. A 12 pF Miller capacitor left 47.7° at fast with no load. Neither was kept. With the tank's .ic moved to the running VREG (0.897 V) in a copy of the bench, the fast corner ran through and gave −99.9 dBc/Hz at 1 MHz, of which the regulator through −471 MHz/V of pushing is −116.8 dBc/Hz and the core's own devices −100.0 dBc/Hz. The bench's start is left to the noise bench, which should take the tank's common mode from the running VREG.
 
-The regulator described here was not kept, because it slowed the swing's recovery from a supply step past its row (notes/ldo_bias-low-noise-supply-step.md).
+The parts described here are in the regulator now drawn, whose pass device is driven through a mirror so that a supply step no longer slows the swing's recovery (notes/ldo_bias-mirror-driven-pass.md).

@@ -4,4 +4,4 @@ With the 320 µm pair in weak inversion its Vgs fell to 0.26 V at ss and 125 °C
 
 A 2 µm pair (320 or 480 µm wide) did not help (13.5 and 18.6 mV), and raised the noise at 1 MHz to 6.4 nV/√Hz at tt. The mirror is now 200 µm × 2 µm, which leaves the diode at about 0.5 V. The offset there is 3.5 mV, the crossing's dropout 168.7 mV, and the noise at tt rose only from 5.2 to 5.4 nV/√Hz. The larger mirror lowered the margin at fast to 47.5° at no load, so the Miller capacitor went from 12 to 16 pF (now 52.9°).
 
-The regulator described here was not kept, because it slowed the swing's recovery from a supply step past its row (notes/ldo_bias-low-noise-supply-step.md).
+The parts described here are in the regulator now drawn, whose pass device is driven through a mirror so that a supply step no longer slows the swing's recovery (notes/ldo_bias-mirror-driven-pass.md).

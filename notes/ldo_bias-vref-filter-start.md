@@ -18,4 +18,4 @@ Three failures were met on the way:
 - PMOS switches with their wells at VDD passed almost nothing at 0.7 V at ss and −40 °C (body effect), so FB stayed 90 mV off FBL and VREG settled 115 mV low. The PMOS wells are now tied to VIN and FB, and an NMOS sits beside each.
 - The tail filter alone delayed the amplifier by its 4 µs time constant, and VREG ran uncontrolled to 0.54 V meanwhile. MSTN bypasses it during start-up.
 
-The regulator described here was not kept, because it slowed the swing's recovery from a supply step past its row (notes/ldo_bias-low-noise-supply-step.md).
+The parts described here are in the regulator now drawn, whose pass device is driven through a mirror so that a supply step no longer slows the swing's recovery (notes/ldo_bias-mirror-driven-pass.md).

@@ -9,3 +9,17 @@ The trough reference VTR is a divider at 0.60 of VREG. Filtering it well below 1
 ## Larger sinks and mirror
 
 Sinks of 16 µm by 1 µm (four times the area at the same W/L) and a mirror of 4 µm by 4 µm were expected to take about 1.5 dB off the core's total at tt by their flicker alone. The sinks' gates add about 0.15 to 0.2 pF at TX, so the trim's slew fell by about half, and after the step from code 32 to 31 the swing took 12 ns to recover at tt against 7 ns for the drawn sizes (notes/osc_core-trim-start.md). They were not kept. Sinks of the same area at a lower W/L, with CX cut by the added gate capacitance, and a trim amplifier with a slew boost are the next steps. Neither was simulated in the noise bench.
+
+## With the mirror-driven regulator
+
+With VREG at 4.4 to 7.2 nV/√Hz at 1 MHz (notes/ldo_bias-mirror-driven-pass.md) the noise bench gives
+-105.8 dBc/Hz at tt, -110.5 at slow and -101.6 at fast (schematic, `benches/noise.py --corner C` on
+that regulator). The regulator's share is now -117.5 to -121.4 dBc/Hz. At fast the group of detector,
+trim amplifier and bias gives -102.4 dBc/Hz, led by the trim amplifier's input pair MP1 and MP2
+(-109.0 and -109.1 dBc/Hz), its mirror load MN3 and MN4 (-110.3 and -110.9) and the trim sinks MSA
+and MSB (-112.1 each); at slow the same pair gives -116.6 and -117.4. They reach the tank through the
+trim loop, whose sensitivity at TX is highest at fast, where the tail is most sensitive to its gate.
+The row needs about 2.4 dB less at fast. The next step is the trim amplifier's gate area (its pair and
+mirror at four times the area for about 6 dB less flicker), which the trim's time constant bounds:
+at fast it is already below its row, and a larger L raises the amplifier's output resistance and slows
+the trim at tt, where the bank step's settling is at 39.6 ns against 40. It was not simulated.
