@@ -25,20 +25,31 @@ import measure     # noqa: E402
 
 STEP            = 0.625e-12   # 200 steps a cycle at 8 GHz, in every deck of this bench
 FIRST_READ      = 30e-9       # the slow nets settle from the fit state before the first reading
-SECOND_CYCLES   = 10          # REF cycles from each reading to the next
-THIRD_CYCLES    = 10
-PHASE_CYCLES    = 2           # REF cycles from the third reading to the phase pause
-RUN_LENGTH      = 120e-9      # low gear after release
+READINGS        = 3           # tank readings with the logic held, the word moved after each
+READ_CYCLES     = 10          # REF cycles from each reading to the next
+PHASE_CYCLES    = 2           # REF cycles from the last reading to the phase pause
 PROGRESS_STEP   = 10e-9
-UNIT_SPAN       = 2           # least move, in units, that the two readings take a slope over
+UNIT_SPAN       = 2           # least move, in units, that the first two readings take a slope over
+# Later readings take the slope over the last two, where the word moved at least
+# LOCAL_SPAN units, because the fine units differ by up to a third along the bank
+LOCAL_SPAN      = 1
 
-# The kept stretch starts at the second reversal of the decisions, and never sooner
-# than LEAST_SKIP REF cycles after release.
+# The loop is released in high gear, which takes the rest of the word error back
+# with Ki_hi (1/e in about 36 REF cycles), and is moved to its last low-gear stage
+# at the first reversal of the decisions after HIGH_GEAR, so the phase starts low
+# gear near the balance. Without a reversal in SWITCH_CYCLES it moves at the end of
+# that window. LOW_LENGTH runs from the start of the window.
+HIGH_GEAR       = 110e-9
+SWITCH_CYCLES   = 8
+LOW_LENGTH      = 120e-9
+
+# The kept stretch starts at the second reversal of the decisions in low gear, and
+# never sooner than LEAST_SKIP REF cycles after the move.
 LEAST_SKIP      = 4
-START_BOUND     = 0.5         # fine units between the trimmed word and 32 x f_ref
+START_BOUND     = 0.5         # fine units between the released word and 32 x f_ref
 UP_SHARE        = (0.1, 0.9)  # outside this the decisions run one way and lock is lost
 
-WAVES = ["tankp", "tankn", "ckp", "ckn", "div32", "refb", "dec1"]
+WAVES = ["tankp", "tankn", "ckp", "ckn", "div32", "refb", "dec1", "dec0", "clk_log", "units"]
 
 
 class BenchError(Exception):
@@ -93,15 +104,19 @@ def detector_run(run):
 # Loop run
 # ============================================================================
 
+NAMES = ("first", "second", "third", "fourth")
+
+
 def schedule(run):
-    """Three readings and the phase pause, each in a low half of REF, and the end."""
+    """Readings and the phase pause, each in a low half of REF, the switch window and the end."""
     period = 1.0 / run["fref"]
     cycles = int(np.ceil((FIRST_READ - loop.REF_START) / period))
     first = loop.REF_START + (cycles + 0.75) * period
-    second = first + SECOND_CYCLES * period
-    third = second + THIRD_CYCLES * period
-    phase = third + PHASE_CYCLES * period
-    return first, second, third, phase, phase + loop.RELEASE_LEAD + 3 * period + RUN_LENGTH
+    readings = first + READ_CYCLES * period * np.arange(READINGS)
+    phase = readings[-1] + PHASE_CYCLES * period
+    window = phase + np.ceil(HIGH_GEAR / period) * period
+    checks = window + period * np.arange(SWITCH_CYCLES + 1)
+    return readings, phase, checks, window + LOW_LENGTH
 
 
 def reset_pulse(at):
@@ -140,11 +155,44 @@ def read_tank(name, pause, target, vdd, prop_hz):
     ]
 
 
+def gear_levels(vdd, at):
+    """PWL points of the gear and skip_stages inputs, moving to low gear at at."""
+    return (f"0 {vdd:g} {at + 0.1e-9:.6e} {vdd:g} {at + 0.15e-9:.6e} 0",
+            f"0 0 {at + 0.1e-9:.6e} 0 {at + 0.15e-9:.6e} {vdd:g}")
+
+
+def switch_control(vdd, checks, stop):
+    """Control lines that move the loop to low gear at the first reversal of DEC1.
+
+    Each check is one REF period after the last, so DEC1 holds one new decision
+    at each. The sources already move at the window's end, where no reversal came.
+    """
+    lines = ["let switched = 0", f"let switchtime = {checks[-1]:.6e}"]
+    for index, at in enumerate(checks):
+        gear, skip = gear_levels(vdd, at)
+        lines += ["delete all", f"stop when time > {at:.6e}", "resume",
+                  f"echo progress {at * 1e9:.0f} ns of {stop * 1e9:.0f} ns",
+                  f"meas tran decision{index} find v(dec1) at={at - 20e-12:.6e}"]
+        if index == 0 or index == len(checks) - 1:
+            continue
+        lines += [
+            "if switched < 0.5",
+            f"if abs(decision{index} - decision{index - 1}) > {vdd / 2:g}",
+            f"alter @vgear[pwl] = [ {gear} ]",
+            f"alter @vskip[pwl] = [ {skip} ]",
+            f"let switchtime = {at:.6e}",
+            "let switched = 1",
+            "end",
+            "end",
+        ]
+    return lines + ["print switchtime", "print switched"]
+
+
 def dj_deck(run, presets):
     vdd = run["vdd"]
     period = 1.0 / run["fref"]
     high = period / 2 - 50e-12
-    first, second, third, phase, stop = schedule(run)
+    readings, phase, checks, stop = schedule(run)
     target = 32 * run["fref"]
     coarse, start = presets["coarse"], presets["first_units"]
     unit, prop_hz = presets["fit_unit_hz"], presets["prop_hz"]
@@ -153,23 +201,22 @@ def dj_deck(run, presets):
     word_bits = loop.FRAC_BITS + 5
     top = (loop.INT_MAX + 1) * scale - 1
 
-    # Logic input vector, top bit first: low gear (bit 21 low) from its last stage
-    # (bit 20 high), spare bits low, then the word
-    control = (["clk_d", "rst_n_d", "dec1_d", "dec0_d", "zero_d", "one_d"] + ["zero_d"] * 5
+    # Logic input vector, top bit first: gear (bit 21) and skip_stages (bit 20) from
+    # their own sources, spare bits low, then the word
+    control = (["clk_d", "rst_n_d", "dec1_d", "dec0_d", "gear_d", "skip_d"] + ["zero_d"] * 5
                + [f"word{bit}_d" for bit in reversed(range(word_bits))])
     word = start * scale
     word_sources = [f"VWORD{bit} word{bit} 0 {vdd * ((word >> bit) & 1):g}" for bit in range(word_bits)]
     coarse_sources = [f"VBN{bit} bn{bit} 0 {0 if (coarse >> bit) & 1 else vdd:g}"
                       for bit in range(loop.COARSE_BITS)]
+    gear, skip = gear_levels(vdd, checks[-1])
 
     base = f"0 {vdd} 10p {vdd} 20p 0"
-    once = base + reset_pulse(first).format(vdd=vdd)
-    twice = once + reset_pulse(second).format(vdd=vdd)
-    thrice = twice + reset_pulse(third).format(vdd=vdd)
 
     # First reading at the fit's word, then the nearest whole word
+    reset = base + reset_pulse(readings[0]).format(vdd=vdd)
     trims = [
-        *read_tank("first", first, target, vdd, prop_hz),
+        *read_tank("first", readings[0], target, vdd, prop_hz),
         f"let moved = floor({start} + ({target:.9e} - first) / {unit:.6e} + 0.5)",
         "if moved < 0",
         "let moved = 0",
@@ -180,15 +227,13 @@ def dj_deck(run, presets):
         f"let word = moved * {scale}",
         "print moved",
         *load_word(vdd, word_bits),
-        f"alter @vrst[pwl] = [ {once} 1 0 ]",
+        f"alter @vrst[pwl] = [ {reset} 1 0 ]",
         "delete all",
-        f"stop when time > {second:.6e}",
+        f"stop when time > {readings[1]:.6e}",
         "resume",
         # Second reading, then the word with its fraction. Where the word moved far
         # enough the two readings give the unit, otherwise the fit's unit serves.
-        # A move of a few units leaves the amplitude trim settling, so a third
-        # reading at the new whole word sets the fraction.
-        *read_tank("second", second, target, vdd, prop_hz),
+        *read_tank("second", readings[1], target, vdd, prop_hz),
         f"let slope = {unit:.6e}",
         f"let span = abs(moved - {start})",
         f"if span >= {UNIT_SPAN}",
@@ -198,38 +243,55 @@ def dj_deck(run, presets):
         "let estimate = moved + (" + f"{target:.9e} - second) / slope",
         "print estimate",
         *clipped_word("estimate", scale, top),
-        *load_word(vdd, word_bits),
-        f"alter @vrst[pwl] = [ {twice} 1 0 ]",
-        "delete all",
-        f"stop when time > {third:.6e}",
-        "resume",
-        *read_tank("third", third, target, vdd, prop_hz),
-        f"let whole = floor(word / {scale})",
-        "let lockword = whole + (" + f"{target:.9e} - third) / slope",
-        "print lockword",
-        *clipped_word("lockword", scale, top),
-        "print word",
-        *load_word(vdd, word_bits),
-        f"alter @vrst[pwl] = [ {thrice} 1 0 ]",
-        "delete all",
-        f"stop when time > {phase:.6e}",
-        "resume",
+        "let secondwhole = moved",
     ]
+
+    # Each later reading is taken at the whole word that the last one asked for and
+    # sets the fraction again
+    for index, at in enumerate(readings[1:], start=1):
+        reset += reset_pulse(at).format(vdd=vdd)
+        following = readings[index + 1] if index + 1 < READINGS else phase
+        trims += [*load_word(vdd, word_bits),
+                  f"alter @vrst[pwl] = [ {reset} 1 0 ]",
+                  "delete all",
+                  f"stop when time > {following:.6e}",
+                  "resume"]
+        if index + 1 < READINGS:
+            before, name = NAMES[index], NAMES[index + 1]
+            trims += [*read_tank(name, following, target, vdd, prop_hz),
+                      f"let {name}whole = floor(word / {scale})",
+                      f"if abs({name}whole - {before}whole) >= {LOCAL_SPAN}",
+                      f"let slope = ({name} - {before}) / ({name}whole - {before}whole)",
+                      "end",
+                      f"let {name}slope = slope",
+                      f"print {name}slope",
+                      f"let {name}word = {name}whole + ({target:.9e} - {name}) / slope",
+                      f"print {name}word",
+                      *clipped_word(f"{name}word", scale, top)]
+    trims.append("print word")
 
     # REF is placed as in the loop bench, with its first edge at the balance
     placement = [
         *read_tank("held", phase, target, vdd, prop_hz),
-        *loop.ref_placement(vdd, period, phase, lead, "heldraw", thrice),
+        *loop.ref_placement(vdd, period, phase, lead, "heldraw", reset),
     ]
 
     progress = []
-    for mark in np.arange(phase + PROGRESS_STEP, stop, PROGRESS_STEP):
+    for mark in np.arange(phase + PROGRESS_STEP, checks[0], PROGRESS_STEP):
+        progress += ["delete all", f"stop when time > {mark:.6e}", "resume",
+                     f"echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns"]
+    progress += switch_control(vdd, checks, stop)
+    for mark in np.arange(checks[-1] + PROGRESS_STEP, stop, PROGRESS_STEP):
         progress += ["delete all", f"stop when time > {mark:.6e}", "resume",
                      f"echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns"]
     progress += ["delete all", "resume"]
 
+    # Thermometer units on, from the active-low drives, plus the dither unit
+    units = " + ".join([f"(v(tn{index}) lt {vdd / 2:g})" for index in range(loop.THERM_UNITS)]
+                       + [f"(v(xtop.d30) gt {vdd / 2:g})"])
     saved = ["v(tankp)", "v(tankn)", "v(ckp)", "v(ckn)", "v(div32)", "v(refb)", "v(dec1)",
-             "v(ref_source)", "v(xtop.up)"]
+             "v(dec0)", "v(clk_log)", "v(ref_source)", "v(xtop.up)", "v(xtop.d30)"]
+    saved += [f"v(tn{index})" for index in range(loop.THERM_UNITS)]
     return "\n".join([
         "* pistil low-gear jitter from presets at 200 steps a cycle",
         loop.includes(run),
@@ -243,6 +305,8 @@ def dj_deck(run, presets):
         "RREF ref_source ref 50",
         f"VRST rst_b 0 PWL({base} 1 0)",
         f"VGATE gate 0 {vdd}",
+        f"VGEAR gear 0 PWL({gear})",
+        f"VSKIP skip 0 PWL({skip})",
         *word_sources,
         *coarse_sources,
         loop.top_instance("pistil_loop"),
@@ -251,16 +315,18 @@ def dj_deck(run, presets):
         loop.initial_conditions(run),
         "",
         *loop.logic_block(vdd, control, word_bits),
+        "AGEAR [gear skip] [gear_d skip_d] logic_adc",
         ".save " + " ".join(saved),
         "",
         ".control",
         "set wr_vecnames=0",
-        f"stop when time > {first:.6e}",
+        f"stop when time > {readings[0]:.6e}",
         f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
         *trims,
         *placement,
         *progress,
-        "wrdata dj_wave.txt " + " ".join(saved[:7]),
+        f"let units = {units}",
+        "wrdata dj_wave.txt " + " ".join(saved[:9]) + " units",
         "quit",
         ".endc",
         ".end",
@@ -273,12 +339,15 @@ def run_dj(run, presets):
     loop.simulate(run, "dj", dj_deck(run, presets), ["dj_wave.txt"], progress=r"progress \d+ ns of \d+ ns")
     cpu = loop.cpu_seconds() - before
     log = (run["dir"] / "dj.log").read_text(errors="replace")
+    later = [name + kind for name in NAMES[2:READINGS] for kind in ("", "slope", "word")]
     values = {name: loop.printed(log, name)
-              for name in ("first", "moved", "second", "slope", "estimate", "third", "lockword", "word",
-                           "held", "heldup", "release")}
-    _, _, _, phase, stop = schedule(run)
+              for name in ["first", "moved", "second", "slope", "estimate", "word", "held", "heldup",
+                           "release", "switchtime", "switched"] + later}
+    _, phase, checks, stop = schedule(run)
     if not loop.RELEASE_LEAD * 0.99 < values["release"] - phase < loop.RELEASE_LEAD + 3 / run["fref"]:
         raise BenchError(f"release at {values['release']:g} s does not follow the pause at {phase:g} s")
+    if not checks[0] < values["switchtime"] <= checks[-1]:
+        raise BenchError(f"the move to low gear at {values['switchtime']:g} s is outside its window")
     data = measure.read_wrdata(run["dir"] / "dj_wave.txt", WAVES)
     values["cpu_s"] = cpu
     values["speed"] = stop * 1e9 / cpu if cpu > 0 else float("nan")
@@ -365,6 +434,7 @@ def dj_figures(run, presets, data, values):
     period = 1.0 / run["fref"]
     clock = period / 32
     release = values["release"]
+    switch = values["switchtime"]
     time = data["time"]
     end = time[-1]
 
@@ -375,14 +445,21 @@ def dj_figures(run, presets, data, values):
     slips = unpaired + measure.slips(error, period)
     # DEC1 holds each REF cycle's decision from the falling edge after it
     up = np.interp(ref + 0.75 * period, time, data["dec1"]) > vdd / 2
+
+    # Low gear takes effect at the clk_log edge after the move
+    low = ref > switch + period
+    high = ~low
+    low_ref, low_error, low_up = ref[low], error[low], up[low]
+    if low_ref.size < LEAST_SKIP + 2:
+        raise ValueError(f"only {low_ref.size} REF edges after the move to low gear")
     try:
-        first = kept_start(ref, up)
+        first = kept_start(low_ref, low_up)
     except ValueError as failure:
-        raise ValueError(f"{failure} (phase error {error[0] * 1e12:.1f} to {error[-1] * 1e12:.1f} ps "
-                         f"over {ref.size} REF cycles, UP share {np.mean(up):.2f})") from None
-    begin = ref[first]
-    kept_error = error[first:]
-    up_share = float(np.mean(up[first:]))
+        raise ValueError(f"{failure} (phase error {low_error[0] * 1e12:.1f} to {low_error[-1] * 1e12:.1f} ps "
+                         f"over {low_ref.size} REF cycles of low gear, UP share {np.mean(low_up):.2f})") from None
+    begin = low_ref[first]
+    kept_error = low_error[first:]
+    up_share = float(np.mean(low_up[first:]))
     cycle = loop.limit_cycle_period(kept_error, longest=kept_error.size // 2)
 
     crossing, tank = clock_tie(time, data["tankp"], data["tankn"], clock, begin, end)
@@ -390,7 +467,15 @@ def dj_figures(run, presets, data, values):
     divided = loop.edges(data, "div32", vdd)
     divided = edge_tie(divided[(divided >= begin) & (divided <= end)], period)
 
-    unit = values["slope"]
+    # Integral word in high gear before the move, and the bank's mean over the kept stretch
+    ticks, level = loop.integral_levels(data, vdd, period, release)
+    last = (ticks < switch) & (ticks > switch - 16 * period)
+    switch_word = float(np.mean(level[last])) if np.any(last) else float("nan")
+    kept = time >= begin
+    low_word = float(np.trapezoid(data["units"][kept], time[kept]) / (end - begin))
+
+    # the unit at the released word, from the last two readings
+    unit = values.get(f"{NAMES[READINGS - 1]}slope", values["slope"])
     fraction = values["word"] / (1 << loop.FRAC_BITS) - math.floor(values["word"] / (1 << loop.FRAC_BITS))
     start_offset = (values["held"] - 32 * run["fref"]) / unit + fraction
     figures = {
@@ -402,15 +487,21 @@ def dj_figures(run, presets, data, values):
         "phase_from_balance_ps": (float(np.mean(kept_error)) - presets["balance"]) * 1e12,
         "limit_cycle_refs": cycle,
         "up_share": up_share,
+        "high_up_share": float(np.mean(up[high][-16:])),
         "slips": slips,
-        "skipped_ns": (begin - release) * 1e9,
+        "high_gear_ns": (switch - release) * 1e9,
+        "switched_on_reversal": int(values["switched"]),
+        "switch_error_ps": (float(low_error[0]) - presets["balance"]) * 1e12,
+        "switch_word_units": switch_word,
+        "low_word_units": low_word,
+        "skipped_ns": (begin - switch) * 1e9,
         "kept_ns": (end - begin) * 1e9,
         "start_error_ps": (float(error[0]) - presets["balance"]) * 1e12,
         "start_offset_units": start_offset,
-        "lock_word_units": values["word"] / (1 << loop.FRAC_BITS),
-        "estimate_units": values["estimate"],
-        "third_offset_units": (values["third"] - 32 * run["fref"]) / unit,
+        "released_word_units": values["word"] / (1 << loop.FRAC_BITS),
         "first_offset_units": (values["first"] - 32 * run["fref"]) / unit,
+        **{f"{name}_offset_units": (values[name] - 32 * run["fref"]) / unit
+           for name in NAMES[2:READINGS] if name in values},
         "moved_units": values["moved"],
         "fine_unit_mhz": unit / 1e6,
         "fit_unit_mhz": presets["fit_unit_hz"] / 1e6,

@@ -19,8 +19,9 @@ module loop_filter #(
   input  logic                          rst_n,
   input  logic [1:0]                    dec,
   input  logic                          gear,
-  // 1 starts the filter in its last low-gear stage out of reset, for transistor runs
-  input  logic                          preset_low,
+  // 1 puts the filter in its last low-gear stage while gear is low, out of reset or
+  // at the next clk edge, for transistor runs
+  input  logic                          skip_stages,
   input  logic [INT_BITS+FRAC_BITS-1:0] preset_word,
   output logic [INT_BITS+FRAC_BITS-1:0] modulator_in,
   output logic signed [1:0]             prop
@@ -63,10 +64,13 @@ module loop_filter #(
   // Gear stages
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      stage       <= preset_low ? 3'(LAST_STAGE) : '0;
+      stage       <= skip_stages ? 3'(LAST_STAGE) : '0;
       stage_count <= '0;
     end else if (gear) begin
       stage       <= '0;
+      stage_count <= '0;
+    end else if (skip_stages) begin
+      stage       <= 3'(LAST_STAGE);
       stage_count <= '0;
     end else if (stage != 3'(LAST_STAGE)) begin
       if (stage_count == 6'(STAGE_CYCLES - 1)) begin

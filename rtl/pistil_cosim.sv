@@ -14,7 +14,7 @@
 //   23      dec[1]              newer decision of the pair
 //   22      dec[0]              older decision of the pair
 //   21      gear                1 = high gear
-//   20      preset_low          1 = start in the last low-gear stage (with gear 0)
+//   20      skip_stages         1 = last low-gear stage while gear is 0, from reset or at once
 //   19:15   spare               tied low
 //   14:0    preset_word[14:0]   integer part 14:10, fraction 9:0
 //
@@ -31,14 +31,14 @@ module pistil_cosim (
   logic        rst_n;
   logic [1:0]  dec;
   logic        gear;
-  logic        preset_low;
+  logic        skip_stages;
   logic [14:0] preset_word;
 
   assign clk         = control[25];
   assign rst_n       = control[24];
   assign dec         = control[23:22];
   assign gear        = control[21];
-  assign preset_low  = control[20];
+  assign skip_stages = control[20];
   assign preset_word = control[14:0];
 
   // First pair after reset
@@ -66,7 +66,7 @@ module pistil_cosim (
     .rst_n        (rst_n),
     .dec          (decision),
     .gear         (gear),
-    .preset_low   (preset_low),
+    .skip_stages  (skip_stages),
     .preset_word  (preset_word),
     .modulator_in (modulator_in),
     .prop         (prop)

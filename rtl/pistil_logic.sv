@@ -242,7 +242,7 @@ module pistil_logic (
     .rst_n        (filter_rst_n),
     .dec          (filter_dec),
     .gear         (gear),
-    .preset_low   (1'b0),
+    .skip_stages  (1'b0),
     .preset_word  (preset_word),
     .modulator_in (word),
     .prop         (prop)

@@ -151,20 +151,69 @@ def test_fit_moves_to_the_finer_step():
     assert rise == pytest.approx(x(2.5e-12) - x(0.625e-12), rel=0.02)
 
 
-def test_deck_starts_in_low_gear_at_the_fine_step():
+def deck_lines():
     run = {"vdd": 1.14, "fref": 255e6, "header": "header.spice", "netlist": "netlist.spice"}
     presets = {"coarse": 6, "first_units": 17, "fit_unit_hz": 2.2e6, "prop_hz": 0.28e6, "balance": 170e-12}
-    deck = dj.dj_deck(run, presets)
+    return run, dj.dj_deck(run, presets)
+
+
+def pwl_points(line):
+    values = [float(value.replace("p", "e-12")) for value in line.split()]
+    return values[0::2], values[1::2]
+
+
+def test_deck_starts_in_high_gear_at_the_fine_step():
+    run, deck = deck_lines()
     control = re.search(r"(?m)^ALOGIC \[(.*?)\]", deck).group(1).split()
     assert len(control) == 26
-    # top bit first: bit 21 is the gear (low), bit 20 the low-gear preset (high)
-    assert control[25 - 21] == "zero_d"
-    assert control[25 - 20] == "one_d"
+    # top bit first: bit 21 is the gear, bit 20 skip_stages
+    assert control[25 - 21] == "gear_d"
+    assert control[25 - 20] == "skip_d"
+    assert re.search(r"(?m)^AGEAR \[gear skip\] \[gear_d skip_d\]", deck)
     assert re.search(r"(?m)^tran 6\.25e-13 ", deck)
     for line in re.findall(r"(?m)^alter @vrst\[pwl\] = \[(.*)\]$", deck):
         times = [float(value.replace("p", "e-12")) for value in line.split()[0::2]
                  if not value.startswith("$")]
         assert times == sorted(times)
+
+
+def test_each_reading_loads_a_word_and_the_last_one_is_printed():
+    run, deck = deck_lines()
+    readings, phase, _, _ = dj.schedule(run)
+    assert len(readings) == dj.READINGS and readings[-1] < phase
+    loads = re.findall(r"(?m)^alter @vrst\[pwl\] = \[(.*)\]$", deck)
+    # one load after each reading, then the release at the phase pause
+    assert len(loads) == dj.READINGS + 1
+    # a pulse is four points after the three of the start, each pulse starting 0.1 ns after its reading
+    starts = [float(value) for value in loads[-2].split()[6::8][:dj.READINGS]]
+    assert starts == pytest.approx(readings + 0.1e-9)
+    assert len(re.findall(r"(?m)^print word$", deck)) == 1
+    assert re.search(r"(?m)^print word$", deck).start() > deck.index(f"stop when time > {phase:.6e}")
+
+
+def test_gear_moves_to_low_at_the_window_end_or_a_reversal():
+    run, deck = deck_lines()
+    _, phase, checks, stop = dj.schedule(run)
+    assert checks[0] - phase == pytest.approx(dj.HIGH_GEAR, abs=1 / run["fref"])
+    assert stop - checks[0] == pytest.approx(dj.LOW_LENGTH)
+
+    # high gear with skip_stages low until the window's end
+    times, gear = pwl_points(re.search(r"(?m)^VGEAR gear 0 PWL\((.*)\)$", deck).group(1))
+    assert gear[0] == pytest.approx(1.14) and gear[-1] == 0
+    assert times[-1] == pytest.approx(checks[-1] + 0.15e-9)
+    times, skip = pwl_points(re.search(r"(?m)^VSKIP skip 0 PWL\((.*)\)$", deck).group(1))
+    assert skip[0] == 0 and skip[-1] == pytest.approx(1.14)
+
+    # every check inside the window may move both inputs at once, after its own pause
+    moves = re.findall(r"(?m)^alter @vgear\[pwl\] = \[(.*)\]$", deck)
+    assert len(moves) == dj.SWITCH_CYCLES - 1
+    for index, line in enumerate(moves, start=1):
+        times, gear = pwl_points(line)
+        assert times[-1] == pytest.approx(checks[index] + 0.15e-9)
+        assert gear[-1] == 0
+    pauses = [float(value) for value in re.findall(r"(?m)^stop when time > (\S+)$", deck)
+              if not value.startswith("$")]
+    assert pauses == sorted(pauses)
 
 
 # ============================================================================
@@ -182,24 +231,36 @@ def square(t, edges, high):
     return np.where((index >= 0) & (since < high), VDD, 0.0)
 
 
-def locked_record(tank_ppm=0.0, up=None):
+def locked_record(tank_ppm=0.0, up=None, high_wobble=1e-12):
+    """A record that runs in high gear to 20 ns and in low gear after, locked at 170 ps.
+
+    The phase wobbles by high_wobble each way in high gear and by 1 ps in low gear.
+    """
     period = 1 / FREF
     t = np.arange(0, 150e-9, 1e-12)
     ref = 2e-9 + period * np.arange(40)
+    switch = 20e-9
     # edges on the 1 ps grid, so the square waves' crossings are exact
-    wobble = np.tile([1e-12, -1e-12], 20)
-    div = ref + 170e-12 + wobble
-    decisions = (wobble < 0) if up is None else np.asarray(up, dtype=bool)
+    sign = np.tile([1.0, -1.0], 20)
+    wobble = np.where(ref > switch + period, 1e-12, high_wobble) * sign
+    div = ref + 170e-12 + np.round(wobble, 13)
+    decisions = (sign < 0) if up is None else np.asarray(up, dtype=bool)
     held = decisions.astype(float) * VDD
     index = np.clip(np.searchsorted(ref + 0.5 * period, t, side="right") - 1, 0, None)
     dec1 = np.where(t >= ref[0] + 0.5 * period, held[index], 0.0)
+    dec0 = np.where(t >= ref[1] + 0.5 * period, held[np.clip(index - 1, 0, None)], 0.0)
     shift = 1e-12 * np.sin(2 * np.pi * 30e6 * t)
     tank = 0.8 * np.sin(2 * np.pi * 32 * FREF * (1 + tank_ppm * 1e-6) * (t - shift))
+    # the bank holds 14 units and the dither unit half the time, so the word is 14.5
+    dither = square(t, ref[0::2] + 0.25 * period, period)
+    units = 14.0 + (dither > VDD / 2)
     data = {"time": t, "tankp": tank / 2, "tankn": -tank / 2, "ckp": tank / 2, "ckn": -tank / 2,
-            "div32": square(t, div, period / 2), "refb": square(t, ref, period / 2), "dec1": dec1}
+            "div32": square(t, div, period / 2), "refb": square(t, ref, period / 2), "dec1": dec1,
+            "dec0": dec0, "clk_log": square(t, ref[0::2] + 0.6 * period, period), "units": units}
     unit = 2.2e6
-    values = {"release": 10e-9, "slope": unit, "word": int(14.5 * 1024), "held": 32 * FREF - 0.5 * unit,
-              "first": 32 * FREF + 3 * unit, "moved": 14.0, "estimate": 14.4, "third": 32 * FREF - 0.4 * unit,
+    values = {"release": 1e-9, "switchtime": switch, "switched": 1.0, "slope": unit,
+              "word": int(14.5 * 1024), "held": 32 * FREF - 0.5 * unit, "first": 32 * FREF + 3 * unit,
+              "moved": 14.0, "estimate": 14.4, "third": 32 * FREF - 0.4 * unit, "thirdslope": unit, "thirdword": 14.6,
               "speed": 0.07, "cpu_s": 100.0}
     presets = {"balance": 170e-12, "fit_unit_hz": unit, "coarse": 6}
     return {"vdd": VDD, "fref": FREF}, presets, data, values
@@ -214,7 +275,24 @@ def test_figures_of_a_locked_record():
     assert figures["up_share"] == pytest.approx(0.5, abs=0.05)
     assert figures["start_offset_units"] == pytest.approx(0.0, abs=1e-9)
     assert figures["slips"] == 0
+    assert figures["low_word_units"] == pytest.approx(14.5, abs=0.01)
+    assert figures["high_gear_ns"] == pytest.approx(19.0)
+    assert figures["third_offset_units"] == pytest.approx(-0.4)
     assert all(checks.values())
+
+
+def test_high_gear_stays_out_of_the_figures():
+    figures, _ = dj.dj_figures(*locked_record(high_wobble=5e-12))
+    assert figures["phase_pp_ps"] == pytest.approx(2.0, abs=0.01)
+    assert figures["switch_error_ps"] == pytest.approx(1.0, abs=0.01)
+    assert figures["skipped_ns"] > 0
+
+
+def test_a_move_too_late_for_low_gear_fails():
+    run, presets, data, values = locked_record()
+    values["switchtime"] = data["time"][-1] - 10e-9
+    with pytest.raises(ValueError, match="low gear"):
+        dj.dj_figures(run, presets, data, values)
 
 
 def test_figures_of_a_fast_tank_read_large():
