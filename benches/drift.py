@@ -29,7 +29,8 @@ import measure  # noqa: E402
 ENDS          = {"cold": -40, "hot": 125}
 FINE_UNITS    = loop.FINE_UNITS      # the word spans 0 to 31 units
 F_DESIGN      = 8e9
-STEP          = loop.STEP
+STEPS         = 36                   # trap's bias is divided out of every state (notes/measure-drift-step.md)
+STEP          = 1 / (STEPS * F_DESIGN)
 EDGE          = 20e-12      # bank input edges
 SETTLE        = 30e-9                # start and regulator settling before the first state
 FINE_HOLD     = 4e-9
