@@ -137,20 +137,20 @@ that part lands.
      - serious
      - A slow trim in ``osc_core``: a replica peak detector holds the trough, an amplifier compares it
        with a tap at 0.60 of VREG and trims the tail gates' DC level, while the detector still drives VK.
-     - Bench ``osc``, rows ``osc_trim_gain`` (share returned 0.93 to 1.0, a DC gain above 13) and goal
-       ``swing_ratio_all`` (1.19 across corners in the oscillator runs of this landing).
+     - Bench ``osc``, rows ``osc_trim_gain`` (share returned 0.92 to 0.99, a DC gain above 11) and goal
+       ``swing_ratio_all`` (1.20 across corners in the CI run of commit 4e201ba).
    * - R12
      - A claimed VREF slope hidden by the corner pairing was not confirmed by a run.
      - moderate
      - VREF is a Vgs plus rsil and rppd drops, mixed to be flat, then divided to 3/4 and filtered.
-     - Bench ``reg``, row ``vref_flat`` (±0.26 to ±0.39 % from −40 to 125 °C), and the corrected note
+     - Bench ``reg``, row ``vref_flat`` (±0.28 to ±0.41 % from −40 to 125 °C), and the corrected note
        ``notes/osc_core-temperature-drift.md``.
    * - R13
      - The fine range could not cover placement error plus drift.
      - serious
      - VREG is flat over temperature and the swing is held by the trim, so the drift at one band is now
        under one fine unit. The tracking fallback is not needed and was not built.
-     - Bench ``drift``, row ``drift_margin`` (11.6 to 14.0 units against 2).
+     - Bench ``drift``, row ``drift_margin`` (9.6 to 14.0 units against 2).
    * - R14
      - The CML ÷2's tail, widened for slow, ran free at fast with a dead tank.
      - serious
@@ -169,16 +169,17 @@ that part lands.
      - serious
      - The bodies of ``osc_fbank_unit`` and ``osc_prop`` are at VSS.
      - Bench ``osc`` measures the steps again (fine unit 2.16 to 3.01 MHz, row ``osc_fine_unit``;
-       proportional 0.285 to 0.455 MHz, row ``prop_unit``).
+       proportional 0.284 to 0.419 MHz, row ``prop_unit``).
    * - R17
      - Two ideal word trims released the loop 0.2 units from lock, so a dead integral path still met
        ``lock_tt``, and the preset run lacked the XSPICE parts that set the loop run's step control.
      - serious
      - The preset and detector runs carry the loop run's XSPICE parts. The loop run trims its word
-       once, from the frequency it measures with the logic held, then loads a word a whole unit off it
-       with the corner's sign (tt below, slow and fast above), so the loop is released 0.5 to 1.5 units
-       off. The bench fails on a smaller offset or the wrong sign, and lock needs the integral word,
-       read at the clk_log cycles whose decision pair was mixed, to take back at least half of it.
+       once, from the frequency it measures with the logic held, then loads a word 0.8 units off it
+       with the corner's sign (tt below, slow and fast above), so the whole loop is released at least
+       0.5 units off. The bench fails on a smaller offset or the wrong sign, and lock needs the integral
+       word, read at the clk_log cycles whose decision pair was mixed, to take back at least 0.15 of it
+       (0.74 at tt in the CI run of commit 4e201ba).
      - Bench ``loop`` at every corner (``release_offset_units``, ``integral_move``), pytest
        ``tests/test_loop_lock.py`` (a dead integral path is not locked), and the logic fault
        ``logic_dead_integral`` in the logic bench.
@@ -267,8 +268,11 @@ that part lands.
      - CI used about 210 CPU-minutes, over the 180 that a 2-core machine can give in 120 minutes.
      - serious
      - Loop runs save only the nets they read, which took the whole transistor deck from about 0.12 to
-       about 0.2 simulated ns a CPU-second, and every bench prints its CPU-seconds.
-     - CI's CPU time, per bench, in the README.
+       about 0.2 simulated ns a CPU-second, and every bench prints its CPU-seconds. The decks that serve
+       the loop run take reltol 2e-3, the model bench's nine runs share one fit a corner, and the drift
+       bench runs at 36 steps a cycle.
+     - CI's CPU time, per bench, in the README. The CI run of commit 4e201ba still used 236.8
+       CPU-minutes on 8 cores (listed as ``ci_cpu_time``).
    * - D1
      - With a dead tank at slow, a TSPC stage's floating QB leaked to mid-rail and the next stage ran as
        a ring, giving div64 edges.

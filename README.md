@@ -28,25 +28,25 @@ REF ─► refbuf ─► StrongARM ─► SR latch (UP) ────────
                      │                                      ─► 30 units + dither unit, 6-bit bank and tail segments
  div32 ◄── TSPC ÷16 ◄── cml2cmos ◄── CML ÷2 ◄── LC oscillator (VREG) ──► CML buffer ─► serialiser clock
    └─► window gate ─► TSPC ÷2 (div64) ─► band-search count
- VDD ─► beta-multiplier bias ─► VREF filter ─► regulator (5T amplifier, PMOS pass) ─┘   coil as a Q-10 pi model
+ VDD ─► beta-multiplier bias ─► VREF filter ─► regulator (5T amplifier, mirror-driven PMOS pass) ─┘   coil as a Q-10 pi model
 ```
 
 ## 2 Results
 
 Every figure below comes from the schematic (xschem leaf cells and the hand-written levels in `spice/`,
 with estimated wire loads) or from the loop model, as its table says. No block is drawn yet, so no
-figure is extracted. Each table names the run that made it. The runs named "signoff sim" were single
-benches run with `signoff sim signoff/pistil.toml BENCH --corner C` on the netlists of this commit's
-circuits, and section 3 gives the CI run (commit b5e5357).
+figure is extracted. Each table names the run that made it. Unless a table says otherwise, it is from
+the CI run of commit 4e201ba (section 3), `signoff run signoff/pistil.toml` on a clean clone.
 
 ### 2.1 Lock on transistors
 
 Bench `loop` takes the band from the model's oscillator fit and then runs a preset run of the fit's
 circuit (bias, regulator, oscillator and its loads) at that band. The preset run reads the tank at
 50 ns, moves the word once to the word that reading asks for, and reads again at 100 ns. The word and
-the fine unit come from the two readings, and the loop run starts from the preset run's bias,
-regulator, VK and trim nets. The loop run trims its word once with the logic held and places its first
-REF edge 20 ps from the detector's measured balance (after it at tt and fast, before it at slow).
+the fine unit come from the two readings (from the fit when the move is under 2 units), and the loop
+run starts from the preset run's bias, regulator, VK and trim nets. The loop run trims its word once
+with the logic held and places its first REF edge 20 ps from the detector's measured balance (after it
+at tt and fast, before it at slow).
 
 At tt the whole `pistil_analog` transistor top runs with the loop filter and modulator in d_cosim,
 released 0.8 fine units below the trimmed word. From 0.5 to 1.5 units off the whole loop settles in 70
@@ -57,66 +57,72 @@ at the trimmed word, which must show exactly 32 tank periods in every div32 peri
 against the phase step, a bank move against it and a phase error moving toward the balance. `make
 lock-corners` runs the whole loop at slow and fast with a 480 ns record.
 
-The table below is from bench `loop` in the CI run of commit 849d296 (section 3), on the schematic.
+The table below is from bench `loop` in the CI run of commit 4e201ba, on the schematic.
 
 | figure | tt (whole loop) | slow (two runs) | fast (two runs) | row and limit |
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | `lock_tt` and `lock_corners`, 1 |
 | settling time from release, transistors | 65 ns | | | |
-| release offset | −1.12 fine units | 0.11 | 0.21 | at least 0.5 for the whole loop |
-| integral word's move, share of the release offset | 0.31 | | | at least 0.15 |
-| trimmed word's aim against the frequency reached | 0.32 units | 0.11 units | 0.21 units | `loop_preset`, at most 0.5 |
-| first edge after release, div32 minus REF | 141.7 ps | 152.4 ps | 108.3 ps | balance ± 20 ± 2 ps |
+| release offset | −0.50 fine units | 0.08 | 0.13 | at least 0.5 for the whole loop |
+| integral word's move, share of the release offset | 0.74 | | | at least 0.15 |
+| trimmed word's aim against the frequency reached | 0.30 units | 0.08 units | 0.13 units | `loop_preset`, at most 0.5 |
+| first edge after release, div32 minus REF | 141.7 ps | 152.5 ps | 108.3 ps | balance ± 20 ± 2 ps |
 | detector balance (div32 after buffered REF) | 121.7 ps | 172.6 ps | 88.6 ps | |
 | div32 periods without exactly 32 tank periods | | 0 | 0 | 0 |
-| phase moved toward the balance in ten cycles | | 6.7 ps | 14.3 ps | more than 0 |
-| hold mean from the balance | 6.7 ps | | | within 10 ps |
-| supply power, locked | 17.4 mW | | | `power`, at most 36 mW |
-| model settling, same start | 122 ns (87 % off) | 111 ns | 120 ns | `model_agreement`, within 20 % |
-| fine unit, preset run (fit) | 1.94 (2.68) MHz | 2.30 (2.74) MHz | 2.97 (2.75) MHz | |
+| phase moved toward the balance in ten cycles | | 8.4 ps | 12.9 ps | more than 0 |
+| hold mean from the balance | 6.8 ps | | | within 10 ps |
+| supply power, locked | 20.2 mW | | | `power`, at most 36 mW |
+| model settling, same start | 89.6 ns (37.9 % off) | 138.8 ns | 160.8 ns | `model_agreement`, within 20 % |
+| fine unit, preset run (fit) | 2.74 (2.74, move under 2 units) MHz | 2.36 (2.69) MHz | 3.07 (2.79) MHz | |
 
 The lock transient is `doc/lock_tt.png`, drawn by `benches/plot_lock.py` from that run's folder. The
-model settled in 122 ns, 87 % later than the transistors from the same start, and at slow and fast
-there is no transistor settling to compare, so `model_agreement` stays open
-(`notes/model-agreement-settled-start.md`).
+phase error falls from 142 ps at release to its hold level, 128.5 ps (6.8 ps from the balance), in
+about 65 ns, and holds there to the last edge at 326 ns. The model settled in 89.6 ns, 37.9 % later than the transistors from
+the same start, and at slow and fast there is no transistor settling to compare, so `model_agreement`
+stays open (`notes/model-agreement-settled-start.md`). The supply power rose from 17.4 mW in the CI run
+of 849d296 to 20.2 mW with the mirror-driven regulator; the regulator and bias alone draw 2.94 mA at tt
+(bench `reg`).
 
-`make lock-corners` ran the whole transistor loop at slow and fast on commit c550c46 (schematic, same
-circuits), with a 480 ns record. Both locked with every lock check met. From 1.07 and 0.95 fine units
-off, the loop settled in 189 ns at slow and 152 ns at fast, and the model from the same starts in 139
-and 173 ns (27 % and 14 % off). The run took 50 and 54 CPU-minutes (`notes/measure-loop-corners-long.md`).
+`make lock-corners` ran the whole transistor loop at slow and fast on commit c550c46 (schematic, with
+the regulator that stood before the mirror-driven one), with a 480 ns record. Both locked with every
+lock check met. From 1.07 and 0.95 fine units off, the loop settled in 189 ns at slow and 152 ns at
+fast, and the model from the same starts in 139 and 173 ns (27 % and 14 % off). The run took 50 and 54
+CPU-minutes (`notes/measure-loop-corners-long.md`). It was not run again on this commit.
 
 ### 2.2 Oscillator
 
 The table below is from bench `osc`, the self-biased and the fixed-bias oscillators in two concurrent
 ngspice sessions, fed by the transistor regulator and bias and loaded by the divider and buffer, at 36
-steps a cycle with each frequency corrected for trap's bias. tt is from signoff sim; slow and fast are
-from the same script run with the kit's corner libraries outside signoff.
+steps a cycle with each frequency corrected for trap's bias, in the CI run of commit 4e201ba.
 
 | figure | unit | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| lowest frequency | GHz | 7.342 | 7.090 | 7.623 | at most 7.80 |
-| highest frequency | GHz | 8.593 | 8.341 | 8.859 | at least 8.20 |
-| least band overlap | % | 42.4 | 41.4 | 53.6 | at least 10 |
-| smallest swing | Vpp | 1.688 | 1.753 | 1.667 | at least 0.6 |
-| largest swing | Vpp | 1.884 | 1.992 | 1.826 | at most 2.4 |
-| swing ratio, self-biased tail | | 1.116 | 1.136 | 1.096 | at most 1.35 |
-| fixed-bias tail, smallest to largest swing | Vpp | 2.085 to 2.392 | 1.766 to 2.316 | 2.319 to 2.508 | printed beside it |
-| proportional step | MHz | 0.365 | 0.285 | 0.455 | 0.2 to 0.5 |
-| fine unit | MHz | 2.53 | 2.16 | 3.01 | at most 3.5 |
-| trim: share of a reference step returned | | 0.929 | 1.003 | 0.951 | at least 0.75 (DC gain 3) |
-| trim time constant | ns | 12.8 | 28.2 | 8.8 | at least 10 |
-| tail current at the zero crossings, share of peak | | 0.209 | 0.410 | 0.182 | at most 0.08 |
-| swing settling after the bank step 31 to 32 | ns | 40.8 | 12.0 | 25.8 | at most 40 |
-| swing settling after a 1 ns, 5 % supply step | ns | 20.4 | 18.8 | 18.5 | at most 22 |
-| largest voltage across a bank or varactor device | V | 1.427 | 1.506 | 1.362 | at most 1.5 |
+| lowest frequency | GHz | 7.343 | 7.091 | 7.624 | at most 7.80 |
+| highest frequency | GHz | 8.594 | 8.341 | 8.863 | at least 8.20 |
+| least band overlap | % | 47.0 | 41.7 | 55.9 | at least 10 |
+| smallest swing | Vpp | 1.679 | 1.745 | 1.661 | at least 0.6 |
+| largest swing | Vpp | 1.892 | 1.996 | 1.838 | at most 2.4 |
+| swing ratio, self-biased tail | | 1.127 | 1.144 | 1.107 | at most 1.35 |
+| fixed-bias tail, smallest to largest swing | Vpp | 1.973 to 2.309 | 1.688 to 2.260 | 2.170 to 2.378 | printed beside it |
+| proportional step | MHz | 0.369 | 0.284 | 0.419 | 0.2 to 0.5 |
+| fine unit | MHz | 2.52 | 2.16 | 3.01 | at most 3.5 |
+| trim: share of a reference step returned | | 0.919 | 0.994 | 0.960 | at least 0.75 (DC gain 3) |
+| trim time constant | ns | 12.8 | 28.8 | 8.3 | at least 10 |
+| tail current at the zero crossings, share of peak | | 0.210 | 0.414 | 0.184 | at most 0.08 |
+| swing settling after the bank step 31 to 32 | ns | 39.6 | 13.0 | 23.9 | at most 40 |
+| swing settling after a 1 ns, 5 % supply step | ns | 5.7 | 13.5 | 2.9 | at most 22 |
+| largest voltage across a bank or varactor device | V | 1.414 | 1.506 | 1.355 | at most 1.5 |
 
-The swing across all three corners is 1.992 / 1.667 = 1.19 (goal `swing_ratio_all`, at most 1.35).
-The stress row's 1.5 V is the kit's rating for low-voltage MOS devices (SG13G2 SPICE model library
-documentation, MOS corners, Low Voltage (lv) MOS Transistors).
+The swing across all three corners is 1.996 / 1.661 = 1.20 (goal `swing_ratio_all`, at most 1.35), and
+the fixed-bias tail's is 2.378 / 1.688 = 1.41. The stress row's 1.5 V is the kit's rating for
+low-voltage MOS devices (SG13G2 SPICE model library documentation, MOS corners, Low Voltage (lv) MOS
+Transistors). With the mirror-driven regulator the swing settles from the supply step in 3 to 14 ns,
+against 18 to 20 ns before, and the bank step's settling at tt fell from 40.8 to 39.6 ns
+(`notes/ldo_bias-mirror-driven-pass.md`).
 
 ### 2.3 Divider and start-up
 
-The table below is from benches `div` and `startup` in signoff sim at each corner. The div bench drives
+The table below is from benches `div` and `startup` in the CI run of commit 4e201ba. The div bench drives
 the chain alone at 8.2 GHz with 1.0 Vpp differential, and holds both inputs at 0.95 V for 100 ns to
 look for a free-running divider. The startup bench ramps the supply in 100 ns with no kick and no
 initial condition, and takes the first div64 edge after the tank swing has held 0.6 Vpp that starts
@@ -126,36 +132,45 @@ two div64 periods of exactly 64 tank cycles.
 |---|---|---|---|---|
 | edges with both inputs at the common mode | 0 | 0 | 0 | `divider_free_running`, 0 |
 | miscounted div32 and div64 periods at 8.2 GHz | 0 | 0 | 0 | `divider_count`, 0 |
-| first div64 edge after the supply ramp | 229.9 ns | 271.5 ns | 186.5 ns | `startup_tr`, at most 2000 ns |
+| first div64 edge after the supply ramp | 338.9 ns | 431.6 ns | 266.7 ns | `startup_tr`, at most 2000 ns |
 | div64 edges with the tank dead | 0 | 0 | 0 | `startup_dead_edges`, 0 |
 
-The chain stops dividing below 0.8 Vpp at slow and 0.6 Vpp at tt and fast, so the 0.6 Vpp floor of
-the swing row is not reached at slow (`notes/dividers-cml2-swing-floor.md`).
+The first edge comes 80 to 160 ns later than with the regulator that stood before (CI run of
+849d296); the cause was not traced. The chain stops dividing
+below 0.8 Vpp at slow and 0.6 Vpp at tt and fast, so the 0.6 Vpp floor of the swing row is not reached
+at slow (`notes/dividers-cml2-swing-floor.md`).
 
 ### 2.4 Bias, regulator and temperature drift
 
-The table below is from bench `reg` in signoff sim, the noise row from runs of commit 849d296. Temperature is swept from −40 to 125 °C inside the
-bench, and dropout uses the bench's own 1.14 V supply at 6 mA. A low-noise regulator met the noise row at
-5.4 nV/√Hz but slowed the swing's recovery from a supply step past `osc_settle_supply`, so it was not
-kept (`notes/ldo_bias-low-noise-supply-step.md`).
+The table below is from bench `reg` in the CI run of commit 4e201ba. Temperature is swept from −40 to
+125 °C inside the bench, and dropout uses the bench's own 1.14 V supply at 6 mA. The regulator's
+amplifier is a low-noise five-transistor stage behind a 7 kHz reference filter, and it drives the PMOS
+pass device through an NMOS pair and a diode mirror, so the pass gate is a diode node on VDD and a
+supply step no longer reaches VREG through the Miller capacitors (`notes/ldo_bias-mirror-driven-pass.md`).
 
 | figure | tt | slow | fast | row and limit |
 |---|---|---|---|---|
-| VREF spread over temperature | ±0.26 % | ±0.39 % | ±0.34 % | `vref_flat`, at most ±2 % |
-| VREG at 6 mA | 0.936 V | 0.968 V | 0.904 V | |
-| dropout at 1.14 V | 211 mV | 172 mV | 254 mV | `reg_dropout`, at least 150 mV |
-| phase margin, no load | 54.2° | 56.0° | 52.6° | `reg_pm_noload`, at least 45° |
-| phase margin, 6 mA | 81.2° | 83.2° | 79.6° | `reg_pm_fullload`, at least 45° |
-| VREG noise at 1 MHz, 5 mA load | 106 nV/√Hz | 110 nV/√Hz | 93 nV/√Hz | `reg_noise_1mhz`, at most 8 nV/√Hz |
+| VREF spread over temperature | ±0.28 % | ±0.31 % | ±0.41 % | `vref_flat`, at most ±2 % |
+| VREG at 6 mA | 0.930 V | 0.967 V | 0.893 V | |
+| dropout at 1.14 V | 213 mV | 173 mV | 261 mV | `reg_dropout`, at least 150 mV |
+| phase margin, no load | 52.7° | 56.7° | 48.8° | `reg_pm_noload`, at least 45° |
+| phase margin, 6 mA | 68.1° | 71.3° | 65.3° | `reg_pm_fullload`, at least 45° |
+| VREG noise at 1 MHz, 5 mA load | 5.5 nV/√Hz | 7.2 nV/√Hz | 4.4 nV/√Hz | `reg_noise_1mhz`, at most 8 nV/√Hz |
+| quiescent current | 2.94 mA | 2.77 mA | 3.20 mA | |
 
 Bench `drift` holds the band and word found at one temperature end, at the corner's process and supply,
-and finds the word needed at the other end. The table below is from signoff sim at each corner.
+and finds the word needed at the other end, both ways. The table below is from the same CI run.
 
-| corner | band | drift, −40 to 125 °C | margin inside 0 to 31 units | row and limit |
+| corner | band, from cold / from hot | drift, warming / cooling | least margin inside 0 to 31 units | row and limit |
 |---|---|---|---|---|
-| tt | 25 | −1.3 MHz | 11.6 units | `drift_margin`, at least 2 |
-| slow | 6 | −0.9 MHz | 14.0 units | |
-| fast | 50 | −2.2 MHz | 13.5 units | |
+| tt | 25 / 26 | +0.9 / −9.2 MHz | 9.6 units | `drift_margin`, at least 2 |
+| slow | 6 / 6 | +1.6 / −1.6 MHz | 13.9 units | |
+| fast | 50 / 50 | +0.5 / −0.5 MHz | 13.8 units | |
+
+At tt the two directions disagree: band 25 moves by +0.9 MHz from −40 to 125 °C and band 26 by +9.2 MHz.
+The bench fits each end's bands from code 0 and each coarse bit alone, and the gap between bands 25 and
+26 is not read directly, so the cooling figure may carry the fit's error at one bit; this was not traced, and
+the margin holds either way. The same runs at 36 steps a cycle gave +0.9 / −9.3 MHz, so the step does not set it.
 
 ### 2.5 Loop model
 
@@ -164,19 +179,22 @@ internal node, with 1/f² linear in code 0, each coarse bit, the fine unit and t
 fitted per corner from one transistor run of bias, regulator, oscillator and loads at the loop run's
 2.5 ps step. XSPICE gives the dividers and a detector that takes the sign of the div32-minus-REF lag at
 each REF edge, and `pistil_logic` runs through d_cosim (`model/pistil_model.sv`). Bench `model` is
-`benches/loop.py --model`. The table below is from bench `model` in the CI run of commit 849d296. The cold start and the
-transfer runs take a 200 ps largest step and the settling run 50 ps. Against 50 ps the bandwidths and
-relock moved by under 3 % and the cold lock not at all (`notes/model-run-step.md`).
+`benches/loop.py --model`. The table below is from bench `model` in the CI run of commit 4e201ba. The
+slow corner's own reference is 255 MHz and the fast corner's 245 MHz. The cold start and the transfer
+runs take a 200 ps largest step and the settling run 50 ps. Against 50 ps the bandwidths and relock
+moved by under 3 % and the cold lock not at all (`notes/model-run-step.md`).
 
 | figure | tt 250 / 245 / 255 MHz | slow 245 / 255 MHz | fast 245 / 255 MHz | row and limit |
 |---|---|---|---|---|
-| cold start to lock, band search included | 18.4 / 23.3 / 22.0 µs | 21.3 / 21.5 µs | 21.6 / 24.6 µs | `cold_start`, at most 30 µs |
-| relock after a 500 ps step | 2.27 / 2.38 / 2.25 µs | 2.44 / 2.26 µs | 2.33 / 2.22 µs | `relock`, at most 3 µs |
-| jitter-transfer bandwidth, high gear (10 ps peak) | 9.6 / 9.2 / 10.0 MHz | 8.9 / 9.6 MHz | 10.0 / 10.8 MHz | `bw_high_gear`, at most 20 MHz |
-| jitter-transfer bandwidth, low gear (2 ps peak) | 2.6 / 2.6 / 2.7 MHz | 2.6 / 2.9 MHz | 3.0 / 2.9 MHz | `bw_low_gear`, at most 20 MHz |
-| loss-of-lock events over 10 µs of low gear | 0 | 0 / 0 | 0 / 0 | `steady_low_gear`, 0 |
+| cold start to lock, band search included | 21.3 / 20.3 / 20.1 µs | 18.1 / 17.0 µs | 17.6 / 28.0 µs | `cold_start`, at most 30 µs |
+| relock after a 500 ps step | 2.28 / 2.33 / 2.24 µs | 2.43 / 2.26 µs | 2.33 / 2.23 µs | `relock`, at most 3 µs |
+| jitter-transfer bandwidth, high gear (10 ps peak) | 9.9 / 9.7 / 10.3 MHz | 8.9 / 9.6 MHz | 10.2 / 10.9 MHz | `bw_high_gear`, at most 20 MHz |
+| jitter-transfer bandwidth, low gear (2 ps peak) | 3.8 / 3.6 / 3.5 MHz | 3.2 / 3.3 MHz | 3.0 / 3.2 MHz | `bw_low_gear`, at most 20 MHz |
+| loss-of-lock events over 10 µs of low gear | 0 / 0 / 0 | 0 / 0 | 0 / 0 | `steady_low_gear`, 0 |
 
-Relock cannot reach the 1 µs stretch while the 2.05 µs count window must finish.
+Relock cannot reach the 1 µs stretch while the 2.05 µs count window must finish. The cold start at fast
+and 255 MHz, 28.0 µs, is the closest to its limit (24.6 µs in the CI run of 849d296); its cause was not
+traced.
 
 ### 2.6 Phase noise and random jitter (estimates)
 
@@ -187,47 +205,56 @@ Hajimiri and Lee's method with the compact models' flicker as it is. Random jitt
 100 MHz uses the loop model's jitter transfer in each gear, measured by the model bench's tone runs with
 the noise run's own fine unit and proportional step. It adds the reference, the modulator, the dividers,
 the regulator, and the reference buffer and StrongARM as a stated 0.3 ps rms per decision. The table
-below is from the CI run of commit 849d296, on the schematic. Every figure is an estimate.
+below is from the CI run of commit 4e201ba, on the schematic. Every figure is an estimate.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| phase noise at 1 MHz | −91.8 dBc/Hz | −97.5 dBc/Hz | −91.2 dBc/Hz | at most −104 dBc/Hz |
-| of which the regulator through supply pushing | −91.9 dBc/Hz | −97.6 dBc/Hz | −91.6 dBc/Hz | |
-| supply pushing | −338 MHz/V | −172 MHz/V | −401 MHz/V | |
-| random jitter, low gear | 0.47 ps | 0.35 ps | 0.52 ps | at most 1.5 ps (1.2 stretch) |
+| phase noise at 1 MHz | −105.8 dBc/Hz | −110.5 dBc/Hz | −101.6 dBc/Hz | at most −104 dBc/Hz |
+| of which detector, trim amplifier and bias | −106.8 dBc/Hz | −112.5 dBc/Hz | −102.4 dBc/Hz | |
+| of which the regulator through supply pushing | −117.5 dBc/Hz | −121.4 dBc/Hz | −118.5 dBc/Hz | |
+| of which the cross-coupled pair, tail, and coil with banks | −119.3, −117.6, −120.0 dBc/Hz | −119.4, −123.2, −120.0 dBc/Hz | −114.6, −112.6, −120.3 dBc/Hz | |
+| supply pushing | −342 MHz/V | −168 MHz/V | −380 MHz/V | |
+| random jitter, low gear | 0.36 ps | 0.31 ps | 0.43 ps | at most 1.5 ps (1.2 stretch) |
 
-The phase noise misses its limit because VREG's noise, about 106 nV/√Hz at 1 MHz, reaches the tank
-through the supply pushing (`notes/noise-regulator-pushing.md`). The core's own devices give about
-−103.7 dBc/Hz at tt and −100 dBc/Hz at fast, so a quiet regulator alone will not meet it at fast.
-`doc/phase_noise.png` shows the phase noise by source at tt (`make phase-noise`).
+With the mirror-driven regulator the regulator's share fell by about 25 dB, and the phase noise meets
+its limit at tt and slow. At fast it misses by 2.4 dB: the trim amplifier's input pair and mirror load
+and the trim sinks set it by their flicker, through the trim loop's sensitivity at TX, which is highest
+at fast (`notes/osc_core-own-noise.md`). `doc/phase_noise.png` shows the phase noise by source at tt,
+drawn by `make phase-noise` on the netlists of commit 4e201ba, which gave the CI run's figures to the
+last digit.
 
 ### 2.7 Detector offset and logic
 
-The detector's balance (div32 after the buffered REF edge) is 132.3 ps mean with a sigma of 2.65 ps over
-the 20 fixed-seed mismatch samples of bench `bbpd` at tt in signoff sim, 184.2 ps at slow and 96.0 ps at
-fast without mismatch. The logic bench (Verilator, closing the loops around an oscillator table fitted
-at tt) passes all 14 cases, and the Icarus reset test finds no unknown output after reset.
+The detector's balance (div32 after the buffered REF edge) is 145.4 ps mean with a sigma of 2.86 ps
+over the 20 fixed-seed mismatch samples of bench `bbpd` at tt, a 3-sigma figure of 154.0 ps, in the CI
+run of commit 4e201ba. The loop bench's own sweep, on the loop's deck with its wiring and step, puts the
+balance at 121.7 ps at tt, 172.6 ps at slow and 88.6 ps at fast. The logic bench (Verilator, closing the
+loops around an oscillator table fitted at tt) prints no failure over its 14 cases, and the Icarus
+reset test finds no unknown output after reset.
 
 ### 2.8 Range crossings, low-gear jitter and open items
 
 Each block's shortest bench ran once at the four range crossings (`make crossings`, `doc/crossings.md`,
-schematic of commit 16de0e6). The regulator, detector and start-up held at all four. The divider stops
-dividing 1.0 Vpp at ss with bcs passives and runs free with a dead tank at ff with wcs passives, and the
-osc bench stops on a still-moving swing after its first coarse step at ss cold and ff with wcs passives,
-and misses the trim gain at ff hot and low supply and the stress limit at ss with bcs passives.
+schematic of commit 16de0e6, with the regulator that stood before the mirror-driven one). The regulator,
+detector and start-up held at all four. The divider stops dividing 1.0 Vpp at ss with bcs passives and
+runs free with a dead tank at ff with wcs passives, and the osc bench stops on a still-moving swing
+after its first coarse step at ss cold and ff with wcs passives, and misses the trim gain at ff hot and
+low supply and the stress limit at ss with bcs passives. The crossings were not run again on this
+commit.
 
-Bench `dj` (`benches/dj.py`) runs the whole transistor loop at slow in low gear at 200 steps a cycle,
-from a word read three times at that step and a release at the detector's balance. It costs about 60
-CPU-minutes, a third of CI's budget, so it runs as `make dj` outside CI. In its one complete run (slow,
-schematic, outside signoff on the working tree before commit 849d296, while a regulator that was not
-kept stood in the tree) the tank ran about
-0.16 units fast with every decision DN, and its TIE walked 5.3 ps in 128 ns without reaching lock, so
-`dj_low_gear` stays open (`notes/dj-word-trim.md`).
+Bench `dj` (`benches/dj.py`) runs the whole transistor loop at slow in low gear at 200 steps a cycle. It
+costs about 113 CPU-minutes, more than half of CI's budget, so it runs as `make dj` outside CI.
+Its run on the circuits and bench of commit a6ba115 (slow, schematic, `make dj` outside signoff's CI
+run) released the loop in high gear at the detector's balance, moved it to low gear at the first
+reversal of the decisions after 125 ns, and kept 48 ns of low gear from the second reversal. The tank's
+TIE spans 1.82 ps peak to peak there against 5 ps (row `dj_low_gear`), of which a fitted drift takes
+0.98 ps, with the decisions mixed and no slip. The run took 113 CPU-minutes, so the row is met outside CI
+and stays listed, with no figure in CI (`notes/dj-word-trim.md`).
 
 Every row, cell and fault not met or not built yet is listed with its reason in `signoff/pending`, which
-CI prints. The largest are the model's agreement with the transistors, the phase noise through the
-regulator, the tail's zero-crossing share, the low-gear jitter, the drawn oscillator, the flow and the
-bring-up.
+CI prints. The largest are the CI's CPU time, the model's agreement with the transistors, the phase
+noise at fast, the tail's zero-crossing share, the drawn oscillator, the flow and the bring-up. The
+low-gear jitter is met only outside CI.
 
 ## 3 Tools and set-up
 
@@ -249,32 +276,34 @@ CI runs `.ci/run`, which installs the Python packages, builds the netlists, the 
 and the model from source, runs `signoff run signoff/pistil.toml` whole and then `make test`.
 
 Three make targets run longer forms outside CI: `make lock-corners` (the whole transistor loop at slow
-and fast, about 35 CPU-minutes a corner), `make dj` (bench `dj` at slow through `benches/dj.toml`, about
-60 CPU-minutes) and `make crossings` (each block's shortest bench at the four range crossings).
+and fast, about 50 CPU-minutes a corner), `make dj` (bench `dj` at slow through `benches/dj.toml`, about
+113 CPU-minutes) and `make crossings` (each block's shortest bench at the four range crossings).
 
-The CI run of commit 849d296 on 2026-12-23 (a clean clone with an empty HOME, on this machine's 8 cores)
-ended SIGNOFF OPEN, with every failure on `signoff/pending`, and 422 tests passed. It took 3173 s of wall
-time (53 minutes, over the 30-minute aim) and 206 CPU-minutes (user and system time of `.ci/run`
-and its children), over the 180 CPU-minutes that a 2-core machine can give within CI's 120-minute
-stop. Both are listed in `signoff/pending`. The table below gives each bench's CPU time in that run,
-summed over its corners and runs, from the `cpu_s` that each bench prints.
+The CI run of commit 4e201ba on 2026-12-23 (a clean clone with an empty HOME, on this machine's 8 cores,
+with one run of `make dj` beside it on one core) ended SIGNOFF OPEN, with every failure on
+`signoff/pending`, and 430 tests passed. It took 3707 s of wall time (62 minutes, over the 30-minute
+aim) and 236.8 CPU-minutes (user and system time of `.ci/run` and its children), over the 180
+CPU-minutes that a 2-core machine can give within CI's 120-minute stop. Both are listed in
+`signoff/pending`. The table below gives each bench's CPU time in that run, summed over its corners and
+runs, from the `cpu_s` that each bench prints.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| loop | whole loop at tt, two runs at slow and fast | 69.6 |
-| model | three corners at three reference frequencies | 27.2 |
-| osc | tt, slow, fast, two sessions each | 35.7 |
-| noise | tt, slow, fast | 26.1 |
-| drift | tt, slow, fast | 13.8 |
-| startup | tt, slow, fast | 7.2 |
-| bbpd, div, logic, reg | 20 mismatch samples at tt, three, one and three runs | about 11 (bbpd and div print no cpu_s; 5.7 and 4.8 in the CI run of b5e5357) |
-| faults | logic bench once, div and model benches at three corners | about 15 (CI's total less the benches) |
+| loop | whole loop at tt (41.7), two runs at slow and fast (18.5 and 19.5) | 79.7 |
+| osc | tt, slow, fast, two sessions each | 44.9 |
+| noise | tt, slow, fast | 38.1 |
+| drift | tt, slow, fast | 21.4 |
+| startup | tt, slow, fast | 13.1 |
+| model | three corners at three reference frequencies, on the shared fit | 5.3 |
+| logic, reg | one and three runs | 0.7 |
+| bbpd, div, faults, build and tests | 20 mismatch samples at tt, three runs, three faults (415 s of wall time) | about 33.6 (CI's total less the benches above; bbpd and div print no cpu_s) |
 
-The whole transistor loop at tt is the largest share. It simulates about 0.22 ns a CPU-second, and its
-390 ns run with its presets takes about 38 CPU-minutes. The model bench fits the oscillator on
-transistors in each of its nine runs, which a fit shared between runs of the same deck was meant to save,
-but signoff's netlist holds the cells inline and the shared fit reads only included netlists, so it did
-not serve the CI run (`notes/model-fit-cache-inline.md`).
+Each bench took 25 to 35 % more CPU time in CI than the same bench run alone with fewer runs beside
+it: the osc bench at tt took 894 CPU-seconds in CI and 692 in `signoff sim` beside about four other
+runs, and at slow 872 against 650. The whole transistor loop at tt is the largest share. It simulates
+about 0.21 ns a CPU-second, and its 388 ns run with its presets takes about 42 CPU-minutes. The shared
+oscillator fit now serves the model bench's nine runs, which took 27 CPU-minutes in the CI run of
+849d296.
 
 ## 4 Blocks
 
@@ -294,7 +323,7 @@ table except where the last column says otherwise.
 | buf_cml | `xschem/buf_cml.sch` | one CML stage with rppd loads, loaded by the serialiser's clock pair and 40 fF a side | as planned |
 | bbpd_sa | `xschem/bbpd_sa.sch` | StrongARM latch sampling div32 against its complement on the buffered REF edge | as planned |
 | bbpd_sr | `xschem/bbpd_sr.sch` | NAND SR latch whose Q is UP | as planned |
-| ldo | `xschem/ldo.sch` | five-transistor error amplifier with its tail mirrored from IB, PMOS pass device, rppd feedback at 3/4 of VREG, MIM capacitor at VREG | as planned |
+| ldo | `xschem/ldo.sch` | reference filtered by 2.2 MΩ of rhigh and 10 pF, low-noise five-transistor error amplifier (320 µm pair) with its filtered tail mirrored from IB, driving the PMOS pass device through an NMOS pair and a diode mirror so that the pass gate is a diode node on VDD, 20 pF Miller capacitors on the amplifier's output, rhigh feedback at 3/4 of VREG with an rppd bleeder, MIM capacitors at VREG, start-up switches that bypass the filters | as planned |
 | bias_beta | `xschem/bias_beta.sch` | beta multiplier with start-up, VREF from a Vgs plus rsil and rppd drops mixed to be flat, divided to 3/4 and filtered | IB0 (divider), IB1 (buffer), IB2 (regulator), IB3 (trim) |
 
 The levels above the cells are hand-written SPICE. The changes against the plan's ports are listed below.

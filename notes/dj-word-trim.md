@@ -24,3 +24,27 @@ detector's balance is known only within its sweep's 6 ps bins (172.6 ps at slow)
 decisions from 173.9 ps down show that the true balance lies above 173.9 ps, so the release also
 started 1 to 3 ps below it. The open fixes are a longer settling before the last reading (or a
 reading that runs on until its drift stops), a finer sweep near the balance, and a longer record.
+
+## Attempt 2: release in high gear, low gear at the first reversal
+
+The dj run now releases the loop in high gear at the detector's balance, so Ki_hi takes back what
+the three readings missed, and moves the filter to its last low-gear stage (`skip_stages` in
+`loop_filter`, set by the cosim top only) at the first reversal of the decisions after 110 ns, or at
+the end of an 8-cycle window. The kept stretch starts at the second reversal in low gear, at least 4
+REF cycles after the move. One run at slow, `make dj` on the circuits and bench of commit a6ba115
+(schematic), beside a CI run on two other cores: the third reading found the tank 0.35 units below
+32 x f_ref, the word was moved to 11.35 units for it, the reading at the phase pause put the release
+on its aim (under 0.001 units off), and the first REF edge landed 0.03 ps from the balance. High gear ran 125 ns
+with its limit cycle of about 6 ps peak to peak and units moving between 10 and 13, and moved to low
+gear on a reversal at 251 ns. In low gear the units held at 11 and 12 (dither), the decisions were
+mixed (UP share 0.42, no slip), and the phase error sat 6.7 ps above the swept balance, rising from
+177.5 to 180.3 ps between 252 ns and the last REF edge at 354 ns, with more UP decisions toward the
+end. Over the kept 48 ns the tank's TIE spans 1.82 ps peak to peak (row `dj_low_gear`, at most 5 ps),
+of which a fitted drift takes 0.98 ps. Both ends of the record were read: the swing is 1.92 Vpp at
+20 ns and 1.85 Vpp at 353 ns.
+
+The row is met by this run, outside CI. The kept stretch is short (12 REF cycles) and the phase still
+drifts across it, so the figure holds the low-gear limit cycle with some of the settling; a longer low
+gear would read the settled cycle alone but costs about 5 CPU-minutes a REF cycle at this step. The
+run took 6803 CPU-seconds (loop run 6380 s at 0.056 simulated ns a CPU-second), more than the 60 to 90
+CPU-minutes of the earlier runs, because its record is 355 ns against 254 ns.
