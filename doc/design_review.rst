@@ -272,7 +272,8 @@ that part lands.
        the loop run take reltol 2e-3, the model bench's nine runs share one fit a corner, and the drift
        bench runs at 36 steps a cycle.
      - CI's CPU time, per bench, in the README. The CI run of commit 4e201ba still used 236.8
-       CPU-minutes on 8 cores (listed as ``ci_cpu_time``).
+       CPU-minutes on 8 cores, and that of a6ba115 pinned to 2 cores 222.0 in 114 minutes of wall time
+       (listed as ``ci_cpu_time``).
    * - D1
      - With a dead tank at slow, a TSPC stage's floating QB leaked to mid-rail and the next stage ran as
        a ring, giving div64 edges.

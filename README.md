@@ -36,7 +36,9 @@ REF ─► refbuf ─► StrongARM ─► SR latch (UP) ────────
 Every figure below comes from the schematic (xschem leaf cells and the hand-written levels in `spice/`,
 with estimated wire loads) or from the loop model, as its table says. No block is drawn yet, so no
 figure is extracted. Each table names the run that made it. Unless a table says otherwise, it is from
-the CI run of commit 4e201ba (section 3), `signoff run signoff/pistil.toml` on a clean clone.
+the CI run of commit 4e201ba (section 3), `signoff run signoff/pistil.toml` on a clean clone. The CI run
+of commit a6ba115 on two cores printed the same figures to the last digit for every bench but `drift`,
+whose step it changes.
 
 ### 2.1 Lock on transistors
 
@@ -159,18 +161,19 @@ supply step no longer reaches VREG through the Miller capacitors (`notes/ldo_bia
 | quiescent current | 2.94 mA | 2.77 mA | 3.20 mA | |
 
 Bench `drift` holds the band and word found at one temperature end, at the corner's process and supply,
-and finds the word needed at the other end, both ways. The table below is from the same CI run.
+and finds the word needed at the other end, both ways. The table below is from the CI run of commit
+a6ba115 on two cores (section 3), in which the bench runs at 36 steps a cycle.
 
 | corner | band, from cold / from hot | drift, warming / cooling | least margin inside 0 to 31 units | row and limit |
 |---|---|---|---|---|
-| tt | 25 / 26 | +0.9 / −9.2 MHz | 9.6 units | `drift_margin`, at least 2 |
-| slow | 6 / 6 | +1.6 / −1.6 MHz | 13.9 units | |
-| fast | 50 / 50 | +0.5 / −0.5 MHz | 13.8 units | |
+| tt | 25 / 26 | +0.9 / −9.3 MHz | 9.5 units | `drift_margin`, at least 2 |
+| slow | 6 / 6 | +1.5 / −1.6 MHz | 14.0 units | |
+| fast | 50 / 50 | +0.6 / −0.6 MHz | 13.8 units | |
 
-At tt the two directions disagree: band 25 moves by +0.9 MHz from −40 to 125 °C and band 26 by +9.2 MHz.
+At tt the two directions disagree: band 25 moves by +0.9 MHz from −40 to 125 °C and band 26 by +9.3 MHz.
 The bench fits each end's bands from code 0 and each coarse bit alone, and the gap between bands 25 and
 26 is not read directly, so the cooling figure may carry the fit's error at one bit; this was not traced, and
-the margin holds either way. The same runs at 36 steps a cycle gave +0.9 / −9.3 MHz, so the step does not set it.
+the margin holds either way. The CI run of 4e201ba, at 50 steps a cycle, gave +0.9 / −9.2 MHz, so the step does not set it.
 
 ### 2.5 Loop model
 
@@ -279,31 +282,38 @@ Three make targets run longer forms outside CI: `make lock-corners` (the whole t
 and fast, about 50 CPU-minutes a corner), `make dj` (bench `dj` at slow through `benches/dj.toml`, about
 113 CPU-minutes) and `make crossings` (each block's shortest bench at the four range crossings).
 
-The CI run of commit 4e201ba on 2026-12-23 (a clean clone with an empty HOME, on this machine's 8 cores,
-with one run of `make dj` beside it on one core) ended SIGNOFF OPEN, with every failure on
-`signoff/pending`, and 430 tests passed. It took 3707 s of wall time (62 minutes, over the 30-minute
-aim) and 236.8 CPU-minutes (user and system time of `.ci/run` and its children), over the 180
-CPU-minutes that a 2-core machine can give within CI's 120-minute stop. Both are listed in
-`signoff/pending`. The table below gives each bench's CPU time in that run, summed over its corners and
+Two CI runs stand behind this commit's figures, each a clean clone with an empty HOME. Both ended
+SIGNOFF OPEN, with every failure on `signoff/pending`, all three faults caught and 430 tests passed.
+
+- Commit 4e201ba on this machine's 8 cores (with one run of `make dj` beside it on one core) took 3707 s
+  of wall time (62 minutes, over the 30-minute aim) and 236.8 CPU-minutes.
+- Commit a6ba115, which differs from it only in the drift bench's step (36 steps a cycle in place of 50,
+  `notes/measure-drift-step.md`) and in files CI does not run, was pinned to two cores with `taskset -c
+  0,1`, so that `nproc` and signoff both saw two, as on a 2-core machine. It took 6836 s of wall time
+  (114 minutes, 6 minutes inside CI's 120-minute stop) and 222.0 CPU-minutes.
+
+CPU time is the user and system time of `.ci/run` and its children. Both runs are over the 180
+CPU-minutes that a 2-core machine can give within CI's 120-minute stop, and both figures are listed in
+`signoff/pending`. The table below gives each bench's CPU time in both runs, summed over its corners and
 runs, from the `cpu_s` that each bench prints.
 
-| bench | runs | CPU-minutes |
-|---|---|---|
-| loop | whole loop at tt (41.7), two runs at slow and fast (18.5 and 19.5) | 79.7 |
-| osc | tt, slow, fast, two sessions each | 44.9 |
-| noise | tt, slow, fast | 38.1 |
-| drift | tt, slow, fast | 21.4 |
-| startup | tt, slow, fast | 13.1 |
-| model | three corners at three reference frequencies, on the shared fit | 5.3 |
-| logic, reg | one and three runs | 0.7 |
-| bbpd, div, faults, build and tests | 20 mismatch samples at tt, three runs, three faults (415 s of wall time) | about 33.6 (CI's total less the benches above; bbpd and div print no cpu_s) |
+| bench | runs | 4e201ba, 8 cores | a6ba115, 2 cores |
+|---|---|---|---|
+| loop | whole loop at tt, two runs at slow and fast | 79.7 (41.7, 18.5, 19.5) | 84.0 (44.8, 19.8, 19.4) |
+| osc | tt, slow, fast, two sessions each | 44.9 | 41.2 |
+| noise | tt, slow, fast | 38.1 | 35.6 |
+| drift | tt, slow, fast | 21.4 (50 steps a cycle) | 15.3 (36 steps a cycle) |
+| startup | tt, slow, fast | 13.1 | 10.2 |
+| model | three corners at three reference frequencies, on the shared fit | 5.3 | 3.6 |
+| logic, reg | one and three runs | 0.7 | 0.6 |
+| bbpd, div, faults, build and tests | 20 mismatch samples at tt, three runs, three faults | about 33.6 (faults 415 s of wall time) | about 31.6 (faults 623 s) |
 
-Each bench took 25 to 35 % more CPU time in CI than the same bench run alone with fewer runs beside
-it: the osc bench at tt took 894 CPU-seconds in CI and 692 in `signoff sim` beside about four other
-runs, and at slow 872 against 650. The whole transistor loop at tt is the largest share. It simulates
-about 0.21 ns a CPU-second, and its 388 ns run with its presets takes about 42 CPU-minutes. The shared
-oscillator fit now serves the model bench's nine runs, which took 27 CPU-minutes in the CI run of
-849d296.
+The last row is CI's total less the benches above, because bbpd and div print no cpu_s. The same bench
+took up to 35 % more CPU time in one run than in another, with the load beside it: the osc bench at tt
+took 894 CPU-seconds in the 8-core CI run, 854 on two cores and 692 in `signoff sim` beside about four
+other runs. The whole transistor loop at tt is the largest share. It simulates about 0.21 ns a
+CPU-second, and its 388 ns run with its presets takes 42 to 45 CPU-minutes. The shared oscillator fit
+now serves the model bench's nine runs, which took 27 CPU-minutes in the CI run of 849d296.
 
 ## 4 Blocks
 
