@@ -475,7 +475,7 @@ def dj_figures(run, presets, data, values):
     low_word = float(np.trapezoid(data["units"][kept], time[kept]) / (end - begin))
 
     # the unit at the released word, from the last two readings
-    unit = values.get(f"{NAMES[READINGS - 1]}slope", values["slope"])
+    unit = values[f"{NAMES[READINGS - 1]}slope"]
     fraction = values["word"] / (1 << loop.FRAC_BITS) - math.floor(values["word"] / (1 << loop.FRAC_BITS))
     start_offset = (values["held"] - 32 * run["fref"]) / unit + fraction
     figures = {
@@ -501,7 +501,7 @@ def dj_figures(run, presets, data, values):
         "released_word_units": values["word"] / (1 << loop.FRAC_BITS),
         "first_offset_units": (values["first"] - 32 * run["fref"]) / unit,
         **{f"{name}_offset_units": (values[name] - 32 * run["fref"]) / unit
-           for name in NAMES[2:READINGS] if name in values},
+           for name in NAMES[2:READINGS]},
         "moved_units": values["moved"],
         "fine_unit_mhz": unit / 1e6,
         "fit_unit_mhz": presets["fit_unit_hz"] / 1e6,

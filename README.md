@@ -95,7 +95,8 @@ CPU-minutes (`notes/measure-loop-corners-long.md`). It was not run again on this
 
 The table below is from bench `osc`, the self-biased and the fixed-bias oscillators in two concurrent
 ngspice sessions, fed by the transistor regulator and bias and loaded by the divider and buffer, at 36
-steps a cycle with each frequency corrected for trap's bias, in the CI run of commit 4e201ba.
+steps a cycle with each frequency corrected for trap's bias, in the CI run of commit 4e201ba, on the
+schematic.
 
 | figure | unit | tt | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -124,7 +125,7 @@ against 18 to 20 ns before, and the bank step's settling at tt fell from 40.8 to
 
 ### 2.3 Divider and start-up
 
-The table below is from benches `div` and `startup` in the CI run of commit 4e201ba. The div bench drives
+The table below is from benches `div` and `startup` in the CI run of commit 4e201ba, on the schematic. The div bench drives
 the chain alone at 8.2 GHz with 1.0 Vpp differential, and holds both inputs at 0.95 V for 100 ns to
 look for a free-running divider. The startup bench ramps the supply in 100 ns with no kick and no
 initial condition, and takes the first div64 edge after the tank swing has held 0.6 Vpp that starts
@@ -144,7 +145,7 @@ at slow (`notes/dividers-cml2-swing-floor.md`).
 
 ### 2.4 Bias, regulator and temperature drift
 
-The table below is from bench `reg` in the CI run of commit 4e201ba. Temperature is swept from −40 to
+The table below is from bench `reg` in the CI run of commit 4e201ba, on the schematic. Temperature is swept from −40 to
 125 °C inside the bench, and dropout uses the bench's own 1.14 V supply at 6 mA. The regulator's
 amplifier is a low-noise five-transistor stage behind a 7 kHz reference filter, and it drives the PMOS
 pass device through an NMOS pair and a diode mirror, so the pass gate is a diode node on VDD and a
@@ -162,7 +163,7 @@ supply step no longer reaches VREG through the Miller capacitors (`notes/ldo_bia
 
 Bench `drift` holds the band and word found at one temperature end, at the corner's process and supply,
 and finds the word needed at the other end, both ways. The table below is from the CI run of commit
-a6ba115 on two cores (section 3), in which the bench runs at 36 steps a cycle.
+a6ba115 on two cores (section 3), on the schematic, in which the bench runs at 36 steps a cycle.
 
 | corner | band, from cold / from hot | drift, warming / cooling | least margin inside 0 to 31 units | row and limit |
 |---|---|---|---|---|
@@ -182,7 +183,8 @@ internal node, with 1/f² linear in code 0, each coarse bit, the fine unit and t
 fitted per corner from one transistor run of bias, regulator, oscillator and loads at the loop run's
 2.5 ps step. XSPICE gives the dividers and a detector that takes the sign of the div32-minus-REF lag at
 each REF edge, and `pistil_logic` runs through d_cosim (`model/pistil_model.sv`). Bench `model` is
-`benches/loop.py --model`. The table below is from bench `model` in the CI run of commit 4e201ba. The
+`benches/loop.py --model`. The table below is from bench `model` in the CI run of commit 4e201ba, on
+the loop model fitted to the schematic. The
 slow corner's own reference is 255 MHz and the fast corner's 245 MHz. The cold start and the transfer
 runs take a 200 ps largest step and the settling run 50 ps. Against 50 ps the bandwidths and relock
 moved by under 3 % and the cold lock not at all (`notes/model-run-step.md`).
@@ -195,7 +197,9 @@ moved by under 3 % and the cold lock not at all (`notes/model-run-step.md`).
 | jitter-transfer bandwidth, low gear (2 ps peak) | 3.8 / 3.6 / 3.5 MHz | 3.2 / 3.3 MHz | 3.0 / 3.2 MHz | `bw_low_gear`, at most 20 MHz |
 | loss-of-lock events over 10 µs of low gear | 0 / 0 / 0 | 0 / 0 | 0 / 0 | `steady_low_gear`, 0 |
 
-Relock cannot reach the 1 µs stretch while the 2.05 µs count window must finish. The cold start at fast
+Relock cannot reach the 1 µs stretch while the 2.05 µs count window must finish. In every cold-start
+record of that run the coarse code walks the band search from code 32 by halving steps (at tt and
+250 MHz 32, 16, 24, 28, 26, 27 and back to 26) and holds its band to the record's end at 48 µs. The cold start at fast
 and 255 MHz, 28.0 µs, is the closest to its limit (24.6 µs in the CI run of 849d296); its cause was not
 traced.
 
@@ -230,10 +234,10 @@ last digit.
 
 The detector's balance (div32 after the buffered REF edge) is 145.4 ps mean with a sigma of 2.86 ps
 over the 20 fixed-seed mismatch samples of bench `bbpd` at tt, a 3-sigma figure of 154.0 ps, in the CI
-run of commit 4e201ba. The loop bench's own sweep, on the loop's deck with its wiring and step, puts the
+run of commit 4e201ba, on the schematic. The loop bench's own sweep, on the loop's deck with its wiring and step, puts the
 balance at 121.7 ps at tt, 172.6 ps at slow and 88.6 ps at fast. The logic bench (Verilator, closing the
 loops around an oscillator table fitted at tt) prints no failure over its 14 cases, and the Icarus
-reset test finds no unknown output after reset.
+reset test finds no unknown output after reset, both in the same CI run.
 
 ### 2.8 Range crossings, low-gear jitter and open items
 

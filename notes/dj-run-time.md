@@ -20,3 +20,11 @@ run's step.
 Parallel segments started from different near-lock states would shorten the wall time but not the
 CPU time, because each segment pays for its own readings and phase pause, about half of one run.
 The run is not split, and no long run was made to compare against.
+
+## The 90-minute stop
+
+The first run of the high-gear release (notes/dj-word-trim.md, attempt 2) ran beside a CI run on eight
+cores, simulated 0.055 ns a CPU-second and was stopped by the bench's 90 minutes at 267 of its 355 ns,
+so it gave no figure. Its record is 355 ns against the 254 ns of the earlier runs. benches/dj.toml now
+gives it 150 minutes, and the next run, beside a CI run on two other cores, finished in 6442 s of its
+loop run (113 CPU-minutes for the bench).
