@@ -31,28 +31,48 @@ from budget import isf, jitter, sources, transfer   # noqa: E402
 
 F_DESIGN      = 8e9
 FAST_STEPS    = 50          # time steps a cycle in the kick run
-SLOW_STEPS    = 20          # in the slow run and its still twin, which cancels the trap error
+SLOW_STEPS    = 20          # in the settle run and the settled copies, whose trap error cancels
 MID_CODE      = 32
 FINE_ON       = 16          # fine units switched in, D0 to D15
 PROBE_UNIT    = 16          # the unit toggled for the fine step
 FINE_UNITS    = 31
-SETTLE        = 45e-9       # the trim loop and VREG settle before the first kick
-SPACING       = 2.6e-9      # kick to kick in the kick run
+
+# Settle run
+SETTLE_FIRST  = 110e-9      # first swing check
+SETTLE_EVERY  = 10e-9
+SETTLE_LAST   = 180e-9
+SETTLE_MOVE   = 1e-3        # swing change over SETTLE_EVERY that ends the settle run
+SETTLE_WINDOW = 2e-9        # the held nets are averaged over the settle run's last 2 ns
+
+# Restart from the held nets. The holds pin the slow nets while the tank builds up
+# again from its split, and fade out linearly over HOLD_RAMP.
+HOLD_END      = 6e-9
+HOLD_RAMP     = 2e-9
+HOLD_SIEMENS  = 0.1
+START         = 12e-9       # first kick after the restart
+SWING_LATER   = 40e-9
+SWING_SHARE   = 0.01        # swing allowed to move from the first kick to 40 ns later
+
+# Kick run
+SPACING       = 2.6e-9      # kick to kick
 LEAD          = 0.35e-9     # the run stops this long before a kick to place it
 KICK_SIGMA    = 2.5e-12     # Gaussian kick, no breakpoint
 EXCLUDE       = 2.0e-9      # phase still settling after a kick, left out of the fit
 GUARD         = 30e-12
 KNOT_SPACING  = 6e-9        # baseline spline under the kicks
-SLOW_SETTLE   = 60e-9
-SLOW_SPACING  = 45e-9       # a slow kick's settling
-SLOW_WINDOW   = 4e-9        # settled tail read at the end of a slow kick or step
-PHASES        = 32          # bias points through one cycle
+HOLD_UNIT     = 2.5e-9
+WINDOW        = 1.0e-9      # measured tail of each hold
+
+# Settled copies
+SLOW_SIGMA    = 0.5e-9      # four cycles wide, so a kick takes the cycle's mean sensitivity
+SLOW_SPACING  = 45e-9       # kick to reading
+SLOW_WINDOW   = 4e-9        # settled tail read at the end of the copies run
+FIT_FROM      = 5e-9        # trim time constant fitted from here after the TX kick
 PUSH_STEP     = 20e-3       # VREG step for the supply pushing
 STEP_EDGE     = 100e-12
 START_SPLIT   = 0.1         # tank split that starts the oscillator
-HOLD_PUSH     = 45e-9       # the trim loop takes the swing to its new level
-HOLD_UNIT     = 2.5e-9
-WINDOW        = 1.0e-9      # measured tail of each hold
+
+PHASES        = 32          # bias points through one cycle
 OFFSET        = 1e6         # phase noise offset of the row
 NOISE_POINTS  = 4           # .noise points a decade
 NOISE_START   = 1e3
@@ -69,32 +89,45 @@ PROGRESS      = 60          # seconds between progress lines
 
 # Kicks by node: count, charge, fold and Fourier terms. A fold of 2 marks a node that
 # repeats every half cycle (tail and the detector's hold node), whose phases are taken
-# modulo half a period. OUTN and GB are not kicked, because the core is symmetric and
-# their sensitivity is that of OUTP and GA half a cycle later. The segment sources S0
-# and S1 are taken as quiet, because the segment devices cascode their switches (kicks
-# at S1 gave a third of the tail's sensitivity).
+# modulo half a period. OUTN, GB and TSB are not kicked, because the core is symmetric
+# and their sensitivity is that of OUTP, GA and TSA half a cycle later.
 KICKS = {
     "outp": {"count": 12, "charge": 5e-15, "fold": 1, "harmonics": 3},
     "tail": {"count": 4,  "charge": 3e-15, "fold": 2, "harmonics": 1},
     "ga":   {"count": 4,  "charge": 3e-15, "fold": 1, "harmonics": 1},
     "vk":   {"count": 4,  "charge": 2e-15, "fold": 2, "harmonics": 1},
+    "tsa":  {"count": 4,  "charge": 2e-15, "fold": 1, "harmonics": 1},
 }
 
-# The trim amplifier's output TX moves far slower than a cycle, and a kick there takes
-# some 45 ns to settle its phase through the trim loop, so it is kicked once in a run
-# of its own and read against a still twin. MD follows TX through the mirror. The
-# amplifier's inputs VT and VTR are left quiet. By hand, the resistors and replica
-# devices there give some 10 nV/rtHz, under the input pair's own noise, which enters
-# at MD and TX.
-SLOW_KICKS = {
-    "tx": {"charge": 2e-15},
+# Copies of the oscillator kicked once each, read against a still copy in the same
+# deck once the trim loop has settled. Below the trim's bandwidth these replace the
+# fast sensitivities, because the trim returns the swing that a slow source moves.
+SETTLED = {"tx": 2e-15, "ga": 5e-15, "vk": 2e-15, "tsa": 2e-15, "vt": 3e-15, "vtr": 3e-15}
+COPIES = ["still", *SETTLED, "push"]
+
+# How every osc_core node gets its sensitivity
+#   fast       kicked in the kick run alone
+#   both       kicked in the kick run and in a settled copy
+#   settled    in a settled copy alone, as the node acts through the trim amplifier only
+#   mirror     the named node half a cycle later
+#   negated    the trim amplifier's mirror returns a current into MD as the same
+#              current drawn from TX
+#   mean       the current into IB divides between MD and TX
+#   quiet      supplies, and the segment sources S0 and S1, whose devices cascode their
+#              switches (kicks at S1 gave a third of the tail's sensitivity)
+NODES = {
+    "outp": ("fast",),    "tail": ("fast",),
+    "ga":   ("both",),    "vk":   ("both",),    "tsa":  ("both",),
+    "tx":   ("settled",), "vt":   ("settled",), "vtr":  ("settled",),
+    "outn": ("mirror", "outp"), "gb": ("mirror", "ga"), "tsb": ("mirror", "tsa"),
+    "md":   ("negated", "tx"),
+    "ib":   ("mean", "md", "tx"),
+    "s0":   ("quiet",),   "s1":   ("quiet",),   "vreg": ("quiet",),   "vss":  ("quiet",),
 }
 
-# Nodes that are the mirror of a kicked node half a cycle later. Every other core node
-# outside KICKS and SLOW_KICKS is taken as quiet.
-MIRROR = {"outn": "outp", "gb": "ga"}
-# The trim amplifier's mirror returns a current into MD as the same current drawn from TX
-NEGATED = {"md": "tx"}
+# Slow nets held at the restart, besides every inner net of the bias and regulator
+HELD_CORE = ["tx", "md", "vt", "vtr", "vk"]
+HELD_TOP  = ["vreg", "vref", "ib0", "ib1", "ib2", "ib3"]
 
 SERIALISER_TAIL = 1e-3
 WIRE_LOAD       = 40e-15
@@ -118,6 +151,7 @@ STAGES = {
               "wiring": {"ck": "ck4g", "q": "half", "qb": "halfb", "vdd": "vdd", "vss": "0"}},
 }
 NOISY_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil"}
+QUIET_MODELS = {"cap_cmim"}
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"unable to open|unknown subckt|could not find|no such command|"
@@ -259,10 +293,20 @@ def core_devices(library):
     local = {}
     for port, node in zip(core_ports, core_nodes):
         local[port.lower()] = outer.get(node, f"xosc.{node}")
+    for line in core_body:
+        words = line.split()
+        if words and words[0][0] not in "xXcC*":
+            raise BenchError(f"osc_core line {line.strip()!r} is neither a kit device nor a capacitor")
     devices = []
     for name, nodes, model, parameters in elements(core_body):
-        if model not in NOISY_MODELS:
+        if model in QUIET_MODELS:
             continue
+        if model not in NOISY_MODELS:
+            raise BenchError(f"osc_core device {name} is a {model}, whose noise the bench cannot place")
+        for node in noise_nodes(model, nodes):
+            if node not in NODES:
+                raise BenchError(f"osc_core device {name} puts its noise on {node}, "
+                                 f"whose sensitivity no rule gives")
         resolved = [local.get(node, f"xosc.{core_name}.{node}") for node in nodes]
         devices.append({"name": name, "model": model, "nodes": resolved, "parameters": parameters,
                         "local": nodes})
@@ -314,17 +358,9 @@ def kick_plan():
     return plan
 
 
-def schedule():
-    """Times of the slow run: the slow kicks, then the supply step."""
-    times = {"kicks": [SLOW_SETTLE + index * SLOW_SPACING for index in range(len(SLOW_KICKS))]}
-    times["push_on"] = SLOW_SETTLE + len(SLOW_KICKS) * SLOW_SPACING
-    times["end"] = times["push_on"] + HOLD_PUSH
-    return times
-
-
 def toggles(count):
     """Times of the proportional and unit toggles that follow the kick run's kicks."""
-    start = SETTLE + (count + 1) * SPACING
+    start = START + (count + 1) * SPACING
     times = {"prop_on": start, "prop_off": start + HOLD_UNIT}
     times["unit_on"] = times["prop_off"] + HOLD_UNIT
     times["unit_off"] = times["unit_on"] + HOLD_UNIT
@@ -340,14 +376,14 @@ def step_source(name, nodes, level, on, off=None):
     return f"{name} {nodes} pwl({points})"
 
 
-def gaussian(name, node, charge, when):
+def gaussian(name, node, charge, when, sigma=KICK_SIGMA):
     """Current kick of the given charge into node, centred at when (a node voltage or a time)."""
-    return (f"{name} 0 {node} I = {charge} * exp(-0.5 * ((time - {when}) / {KICK_SIGMA:g})^2)"
-            f" / {KICK_SIGMA * math.sqrt(2 * math.pi):.6e}")
+    return (f"{name} 0 {node} I = {charge} * exp(-0.5 * ((time - {when}) / {sigma:g})^2)"
+            f" / {sigma * math.sqrt(2 * math.pi):.6e}")
 
 
-def circuit(run, library, push=None, toggled=None):
-    """Bias, regulator and the oscillator at mid code with its loads.
+def circuit_body(run, library, push=None, toggled=None):
+    """Bias, regulator and the oscillator at mid code with its loads, elements only.
 
     push is the time of the supply step, and toggled holds the times of the
     proportional and unit toggles.
@@ -362,12 +398,6 @@ def circuit(run, library, push=None, toggled=None):
     else:
         unit, prop = f"VD{PROBE_UNIT} d{PROBE_UNIT} 0 0", "VP p 0 0"
     return [
-        f".include {run['header']}",
-        f".include {run['netlist']}",
-        *(f".include {ROOT / 'spice' / level}" for level in LEVELS),
-        "",
-        ".option klu",
-        "",
         "* supply, bias and regulator",
         f"VDD vdd 0 {vdd}",
         f"VEN en 0 {vdd}",
@@ -392,13 +422,91 @@ def circuit(run, library, push=None, toggled=None):
         f"CWIREP ckp 0 {WIRE_LOAD:g}",
         f"CWIREN ckn 0 {WIRE_LOAD:g}",
         "",
-        # A split of 0.4 V stopped the start at 25 and 40 steps a cycle (time step too small).
-        # The split sits on the operating point's VREG, because a common mode above it
-        # shuts the pass device and the tank dies before VREG recovers.
-        *([f".ic v(outp)={run['common'] + START_SPLIT / 2:.6f} v(outn)={run['common'] - START_SPLIT / 2:.6f}"]
-          if "common" in run else []),
-        "",
     ]
+
+
+def includes(run, klu=True):
+    return [f".include {run['header']}", f".include {run['netlist']}",
+            *(f".include {ROOT / 'spice' / level}" for level in LEVELS), "",
+            *([".option klu", ""] if klu else [])]
+
+
+def split(run, suffix=None):
+    """Initial split of the tank around the operating point's VREG."""
+    if "common" not in run:
+        return []
+    # A split of 0.4 V stopped the start at 25 and 40 steps a cycle (time step too small).
+    # The split sits on the operating point's VREG, because a common mode above it
+    # shuts the pass device and the tank dies before VREG recovers.
+    high, low = run["common"] + START_SPLIT / 2, run["common"] - START_SPLIT / 2
+    return [f".ic v({flat('outp', suffix)})={high:.6f} v({flat('outn', suffix)})={low:.6f}"]
+
+
+def circuit(run, library, push=None, toggled=None, holds=None):
+    return [*includes(run), *circuit_body(run, library, push, toggled),
+            *(hold_sources(holds) if holds else []), *split(run), ""]
+
+
+def flat(net, suffix=None):
+    """Flattened name of a top-level net or an inner net (xldo.vo) in a renamed copy."""
+    if not suffix:
+        return net
+    if "." in net:
+        head, rest = net.split(".", 1)
+        return f"{head}_{suffix}.{rest}"
+    return f"{net}_{suffix}"
+
+
+def renamed(lines, suffix):
+    """Element lines with every instance and net but ground given the copy's suffix."""
+    result = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            result.append(line)
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            plain = [index for index, word in enumerate(words) if "=" not in word]
+            count = len(plain) - 2
+        elif kind in "vicrl":
+            count = 2
+        else:
+            raise BenchError(f"cannot copy the line {line!r}")
+        nodes = [word if word == "0" else f"{word}_{suffix}" for word in words[1:1 + count]]
+        result.append(" ".join([f"{words[0]}_{suffix}", *nodes, *words[1 + count:]]))
+    return result
+
+
+def held_nets(library, core_nodes):
+    """Nets pinned at the restart: the core's slow nets, the bias and regulator with their outputs."""
+    nets = [core_node(node, core_nodes) for node in HELD_CORE] + list(HELD_TOP)
+    for name, subckt in (("xbias", "bias_beta"), ("xldo", "ldo")):
+        ports, body = library[subckt]
+        outer = {port.lower() for port in ports} | {"0"}
+        inner = set()
+        for line in body:
+            words = line.split()
+            if not words or words[0][0] not in "xXcC":
+                continue
+            if words[0][0] in "xX":
+                plain = [word for word in words[1:] if "=" not in word][:-1]
+            else:
+                plain = words[1:3]
+            inner |= {node.lower() for node in plain if node.lower() not in outer}
+        nets += [f"{name}.{node}" for node in sorted(inner)]
+    return nets
+
+
+def hold_sources(holds, suffix=None):
+    """Conductances that pin each held net to its settled value, faded out by HOLD_END."""
+    fade = f"max(0, min(1, ({HOLD_END:.6e} - time) / {HOLD_RAMP:.6e}))"
+    lines = ["* held slow nets, released by the restart's HOLD_END"]
+    for index, (net, value) in enumerate(holds.items()):
+        node = flat(net, suffix)
+        name = f"BH{index}" + (f"_{suffix}" if suffix else "")
+        lines.append(f"{name} {node} 0 I = {HOLD_SIEMENS:g} * {fade} * (v({node}) - {value:.6f})")
+    return lines + [""]
 
 
 OP_LINE = re.compile(r"^v\(vreg\)\s*=\s*(\S+)\s*$", re.M)
@@ -421,13 +529,98 @@ def operating_vreg(run, library, log):
     return value
 
 
-def kick_deck(run, library, saved):
+# ============================================================================
+# Settle run
+# ============================================================================
+
+SETTLE_LINE = re.compile(r"^settle\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def settle_deck(run, library, saved):
+    """The bench's own start, run until the swing stops moving, at most to SETTLE_LAST."""
+    step = 1 / (SLOW_STEPS * F_DESIGN)
+    lines = [
+        f"* noise bench settle run at {run['corner']}",
+        *circuit(run, library),
+        ".control",
+        "set wr_vecnames=0",
+        f"save {' '.join(saved)}",
+        f"stop when time > {SETTLE_FIRST:.6e}",
+        f"tran {step:.6e} {SETTLE_LAST:.6e} 0 {step:.6e}",
+        f"let reach = {SETTLE_FIRST:.6e}",
+        "let moved = 1",
+        f"while moved > {SETTLE_MOVE:g}",
+        "  let tank = v(outp) - v(outn)",
+        f"  let nowfrom = reach - {WINDOW:.6e}",
+        "  meas tran swingnow pp tank from=$&nowfrom to=$&reach",
+        f"  let beforeto = reach - {SETTLE_EVERY:.6e}",
+        f"  let beforefrom = beforeto - {WINDOW:.6e}",
+        "  meas tran swingbefore pp tank from=$&beforefrom to=$&beforeto",
+        "  let moved = abs(swingnow - swingbefore) / swingnow",
+        "  echo settle $&reach $&swingnow $&moved",
+        f"  if moved > {SETTLE_MOVE:g}",
+        f"    if reach > {SETTLE_LAST - SETTLE_EVERY / 2:.6e}",
+        "      break",
+        "    end",
+        f"    let reach = reach + {SETTLE_EVERY:.6e}",
+        "    delete all",
+        "    stop when time > $&reach",
+        "    resume",
+        "  end",
+        "end",
+        f"wrdata settle.txt {' '.join(saved)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_settle(text):
+    """(time reached, swing, share moved) of each check the settle run printed."""
+    checks = []
+    for match in SETTLE_LINE.finditer(text):
+        try:
+            checks.append(tuple(float(match.group(number)) for number in (1, 2, 3)))
+        except ValueError:
+            raise BenchError(f"garbled settle line: {match.group(0)!r}") from None
+    if not checks:
+        raise BenchError("the settle run printed no swing check")
+    reach, swing, moved = checks[-1]
+    if not (math.isfinite(moved) and swing > 0):
+        raise BenchError(f"the settle run's last check reads swing {swing} and move {moved}")
+    if moved > SETTLE_MOVE:
+        raise BenchError(f"the swing still moved by {100 * moved:.2f} % over the last "
+                         f"{SETTLE_EVERY * 1e9:.0f} ns at {reach * 1e9:.0f} ns")
+    return checks
+
+
+def settled_holds(data, nets, stop):
+    """Mean of every held net over the settle run's last window."""
+    t = data["time"]
+    inside = (t > stop - SETTLE_WINDOW) & (t <= stop)
+    if np.count_nonzero(inside) < 2 * SLOW_STEPS:
+        raise BenchError(f"the settle run holds too few points before {stop * 1e9:.1f} ns")
+    holds = {}
+    for net in nets:
+        value = float(np.mean(data[f"v({net})"][inside]))
+        if not math.isfinite(value):
+            raise BenchError(f"held net {net} reads {value}")
+        holds[net] = value
+    return holds
+
+
+# ============================================================================
+# Restarted runs
+# ============================================================================
+
+def kick_deck(run, library, saved, holds):
     plan = kick_plan()
     times = toggles(len(plan))
     end = times["end"]
     lines = [
         f"* noise bench kick run at {run['corner']}",
-        *circuit(run, library, toggled=times),
+        *circuit(run, library, toggled=times, holds=holds),
         "* charge kicks, placed by the control block",
         "VKT kt 0 -1",
         *(f"VKQ_{node} kq_{node} 0 0" for node in KICKS),
@@ -437,7 +630,7 @@ def kick_deck(run, library, saved):
         ".control",
         "set wr_vecnames=0",
         f"save {' '.join(saved)}",
-        f"stop when time > {SETTLE - LEAD:.6e}",
+        f"stop when time > {START - LEAD:.6e}",
         f"tran {1 / (FAST_STEPS * F_DESIGN):.6e} {end:.6e} 0 {1 / (FAST_STEPS * F_DESIGN):.6e}",
     ]
 
@@ -458,7 +651,7 @@ def kick_deck(run, library, saved):
             "delete all",
         ]
         if index + 1 < len(plan):
-            lines.append(f"stop when time > {SETTLE + (index + 1) * SPACING - LEAD:.6e}")
+            lines.append(f"stop when time > {START + (index + 1) * SPACING - LEAD:.6e}")
         lines.append("resume")
     lines += [
         f"wrdata kick.txt {' '.join(saved)}",
@@ -469,30 +662,37 @@ def kick_deck(run, library, saved):
     return "\n".join(lines) + "\n", plan, times
 
 
-def slow_deck(run, library, saved, name):
-    """The slow run (name "slow") or its still twin (any other name), identical but quiet."""
-    times = schedule()
-    active = name == "slow"
-    kicks = [gaussian(f"BK_{node}", core_node(node, run["core_ports"]),
-                      f"{setting['charge'] if active else 0:.6e}", f"{when:.6e}")
-             for (node, setting), when in zip(SLOW_KICKS.items(), times["kicks"])]
+def copies_times():
+    return {"kick": START, "read": START + SLOW_SPACING, "end": START + SLOW_SPACING + GUARD}
+
+
+def copies_deck(run, library, holds):
+    """Copies of the whole oscillator from the held nets: one still, one kicked at each
+    SETTLED node and one with the supply step, all in one transient."""
+    times = copies_times()
+    body = circuit_body(run, library)
+    pushed = circuit_body(run, library, push=times["kick"])
+    lines = [f"* noise bench settled copies at {run['corner']}", *includes(run)]
+    saved = []
+    for copy in COPIES:
+        lines += [f"* copy {copy}", *renamed(pushed if copy == "push" else body, copy),
+                  *hold_sources(holds, copy), *split(run, copy)]
+        if copy in SETTLED:
+            node = flat(core_node(copy, run["core_ports"]), copy)
+            lines += [gaussian(f"BK_{copy}", node, f"{SETTLED[copy]:.6e}", f"{times['kick']:.6e}", SLOW_SIGMA), ""]
+        saved += [f"v({flat('outp', copy)})", f"v({flat('outn', copy)})"]
     step = 1 / (SLOW_STEPS * F_DESIGN)
-    lines = [
-        f"* noise bench {name} run at {run['corner']}",
-        *circuit(run, library, push=times["push_on"] if active else None),
-        "* slow kicks at fixed times",
-        *kicks,
-        "",
+    lines += [
         ".control",
         "set wr_vecnames=0",
         f"save {' '.join(saved)}",
         f"tran {step:.6e} {times['end']:.6e} 0 {step:.6e}",
-        f"wrdata {name}.txt {' '.join(saved)}",
+        f"wrdata copies.txt {' '.join(saved)}",
         "quit",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", times
+    return "\n".join(lines) + "\n", saved, times
 
 
 def simulate(run, name, deck, outputs, log):
@@ -663,7 +863,7 @@ def sensitivity_fits(kicks, steps, rising):
 
 
 def twin_lag(active, still):
-    """Crossing times of the slow run less those of its twin, on the twin's times."""
+    """Crossing times of a copy less those of the still copy, on the still copy's times."""
     count = min(active.size, still.size)
     return still[:count], active[:count] - still[:count]
 
@@ -675,40 +875,81 @@ def tail_mean(at, lag, stop, width=SLOW_WINDOW):
     return float(np.mean(lag[inside]))
 
 
-def slow_sensitivities(active, still, times, period):
-    """Settled phase per charge (rad/C) of each slow kick, read against the still twin.
+def copy_sensitivities(rising, times, period):
+    """Settled phase per charge (rad/C) of each kicked copy, read against the still copy.
 
     Returns the sensitivities and, for each, how far the phase still moved over the
-    window before the last one, as a share of its step.
+    window before the reading, as a share of its step.
     """
-    at, lag = twin_lag(active, still)
-    ends = list(times["kicks"][1:]) + [times["push_on"]]
-    before = tail_mean(at, lag, times["kicks"][0], 2e-9)
-    if abs(before) > 2e-15:
-        raise ValueError(f"the slow run and its twin differ by {before * 1e15:.2f} fs before any kick")
     values, moving = {}, {}
-    for (node, setting), stop in zip(SLOW_KICKS.items(), ends):
-        settled = tail_mean(at, lag, stop)
-        earlier = tail_mean(at, lag, stop - SLOW_WINDOW)
-        values[node] = -2 * math.pi * (settled - before) / period / setting["charge"]
-        moving[node] = abs(settled - earlier) / max(abs(settled - before), 1e-18)
-        before = settled
+    for node, charge in SETTLED.items():
+        at, lag = twin_lag(rising[node], rising["still"])
+        before = tail_mean(at, lag, times["kick"] - 3 * SLOW_SIGMA, 2e-9)
+        if abs(before) > 2e-15:
+            raise ValueError(f"copy {node} and the still copy differ by {before * 1e15:.2f} fs before the kick")
+        settled = tail_mean(at, lag, times["read"]) - before
+        earlier = tail_mean(at, lag, times["read"] - SLOW_WINDOW) - before
+        values[node] = -2 * math.pi * settled / period / charge
+        moving[node] = abs(settled - earlier) / max(abs(settled), 1e-18)
     return values, moving
 
 
-def sensitivity(fits, node, phases):
-    """h(x) in rad/C for any core node on phases in rad, mirrors and quiet nodes included."""
+def trim_time_constant(at, lag, kick, stop, fit_from=FIT_FROM):
+    """Time constant (s) of a single pole fitted to the phase after a kick at TX.
+
+    The kick leaves TX off its level, which the trim returns with the loop's time
+    constant, so the phase approaches its settled value as a + b exp(-(t - kick) / tau).
+    """
+    inside = (at > kick + fit_from) & (at < stop)
+    if np.count_nonzero(inside) < 40:
+        raise ValueError("too few crossings to fit the trim's time constant")
+    t, y = at[inside] - kick, lag[inside]
+    candidates = np.geomspace(1e-9, 300e-9, 600)
+    errors = []
+    for tau in candidates:
+        matrix = np.stack([np.ones_like(t), np.exp(-t / tau)], axis=1)
+        solution = np.linalg.lstsq(matrix, y, rcond=None)[0]
+        errors.append(float(np.sum((matrix @ solution - y) ** 2)))
+    best = int(np.argmin(errors))
+    if best in (0, candidates.size - 1):
+        raise ValueError(f"the trim's time constant lies at the search's end ({candidates[best] * 1e9:.1f} ns)")
+    return float(candidates[best])
+
+
+def node_sensitivity(fits, settled, node, phases):
+    """Fast sensitivity h(x) (rad/C) on phases in rad, and the trim's correction of its
+    cycle mean below the trim's bandwidth (rad/C), for any osc_core node."""
     phases = np.asarray(phases, dtype=float)
-    if node in fits:
+    if node not in NODES:
+        raise BenchError(f"no rule gives the sensitivity at {node}")
+    rule = NODES[node]
+    kind = rule[0]
+    if kind in ("fast", "both"):
+        if node not in fits:
+            raise BenchError(f"{node} was not kicked")
         entry = fits[node]
-        if "value" in entry:
-            return np.full_like(phases, entry["value"])
-        return isf.evaluate(entry["fit"], entry["fold"] * phases)
-    if node in MIRROR:
-        return sensitivity(fits, MIRROR[node], phases + math.pi)
-    if node in NEGATED:
-        return -sensitivity(fits, NEGATED[node], phases)
-    return np.zeros_like(phases)
+        fast = isf.evaluate(entry["fit"], entry["fold"] * phases)
+        if kind == "fast":
+            return fast, 0.0
+        if node not in settled:
+            raise BenchError(f"{node} has no settled sensitivity")
+        return fast, settled[node] - float(entry["fit"][0])
+    if kind == "settled":
+        if node not in settled:
+            raise BenchError(f"{node} has no settled sensitivity")
+        return np.zeros_like(phases), settled[node]
+    if kind == "mirror":
+        return node_sensitivity(fits, settled, rule[1], phases + math.pi)
+    if kind == "negated":
+        fast, correction = node_sensitivity(fits, settled, rule[1], phases)
+        return -fast, -correction
+    if kind == "mean":
+        parts = [node_sensitivity(fits, settled, other, phases) for other in rule[1:]]
+        return (sum(part[0] for part in parts) / len(parts),
+                sum(part[1] for part in parts) / len(parts))
+    if kind == "quiet":
+        return np.zeros_like(phases), 0.0
+    raise BenchError(f"unknown rule {kind} at {node}")
 
 
 # ============================================================================
@@ -1004,44 +1245,55 @@ def device_group(device):
     return "bias"
 
 
-def noise_ends(device):
+def noise_nodes(model, nodes):
     """The two nodes a device's noise current flows between: drain and source, or both ends."""
-    if device["model"].startswith("sg13"):
-        return device["local"][0], device["local"][2]
-    return device["local"][0], device["local"][1]
+    if model.startswith("sg13"):
+        return nodes[0], nodes[2]
+    return nodes[0], nodes[1]
 
 
-def device_phase_noise(fits, device, spectra, frequencies, offsets):
+def noise_ends(device):
+    return noise_nodes(device["model"], device["local"])
+
+
+def device_sensitivity(fits, settled, device, phases):
+    """Fast sensitivity and trim correction across the two ends of a device's noise."""
+    first, second = noise_ends(device)
+    fast_first, correction_first = node_sensitivity(fits, settled, first, phases)
+    fast_second, correction_second = node_sensitivity(fits, settled, second, phases)
+    return fast_first - fast_second, correction_first - correction_second
+
+
+def device_phase_noise(fits, settled, tau, device, spectra, frequencies, offsets):
     """L(f) (linear) of one device from its densities at every bias point (phase, frequency)."""
     phases = 2 * math.pi * np.arange(PHASES) / PHASES
-    first, second = noise_ends(device)
-    h = sensitivity(fits, first, phases) - sensitivity(fits, second, phases)
+    fast, correction = device_sensitivity(fits, settled, device, phases)
     whites, flickers = [], []
     for density in spectra:
         white, flicker = split_density(frequencies, density)
         whites.append(white)
         flickers.append(flicker)
     whites, flickers = np.array(whites), np.array(flickers)
-    rate_white = isf.white_density(h, whites)
     result = []
     for offset in offsets:
         at = np.array([np.exp(np.interp(math.log(offset), np.log(frequencies), np.log(np.maximum(row, 1e-300))))
                        for row in flickers])
-        rate = rate_white + isf.flicker_density(h, at)
-        result.append(isf.phase_noise(rate, offset))
+        white, flicker = isf.trimmed_rates(fast, correction, whites, at, offset, tau)
+        result.append(isf.phase_noise(white + flicker, offset))
     return np.array(result)
 
 
-def oscillator_noise(fits, devices, device_spectra, tank_density, vreg_density, pushing, offsets):
+def oscillator_noise(fits, settled, tau, devices, device_spectra, tank_density, vreg_density, pushing, offsets):
     """L(f) (linear) of each group of sources, and of each core device alone."""
     frequencies = noise_frequencies()
     parts = {group: np.zeros(len(offsets)) for group in GROUPS}
     each = {}
     for index, device in enumerate(devices):
-        each[device["name"]] = device_phase_noise(fits, device, device_spectra[:, index, :], frequencies, offsets)
+        each[device["name"]] = device_phase_noise(fits, settled, tau, device, device_spectra[:, index, :],
+                                                  frequencies, offsets)
         parts[device_group(device)] += each[device["name"]]
     phases = 2 * math.pi * np.arange(isf.GRID) / isf.GRID
-    h_tank = sensitivity(fits, "outp", phases) - sensitivity(fits, "outn", phases)
+    h_tank = node_sensitivity(fits, settled, "outp", phases)[0] - node_sensitivity(fits, settled, "outn", phases)[0]
     rate = float(np.mean(h_tank ** 2)) * tank_density
     parts["tank"] = np.array([isf.phase_noise(rate, offset) for offset in offsets])
     supply = np.exp(np.interp(np.log(offsets), np.log(frequencies), np.log(vreg_density)))
@@ -1098,60 +1350,112 @@ def cpu_seconds():
     return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
+REACHED = re.compile(r"Reference value\s*:\s*(\S+)")
+
+
+def waited(job, run, name, log, note=None):
+    """Result of a running ngspice job, with the simulated time reached every PROGRESS seconds."""
+    report = time.monotonic() + PROGRESS
+    while not job.done():
+        time.sleep(1)
+        path = run["dir"] / f"{name}.log"
+        if time.monotonic() > report and path.is_file():
+            text = path.read_text(errors="replace")
+            found = REACHED.findall(text)
+            reached = f"{float(found[-1]) * 1e9:.1f} ns" if found else "the operating point"
+            log(f"{name}: reached {reached}" + (f", {note(text)}" if note else ""))
+            report += PROGRESS
+    return job.result()
+
+
+def swing_move(t, v, first, later, width):
+    """Swing in the window that ends at later, against the one that ends at first, as a share."""
+    before = measure.swing_pp(t, v, first - width, first - GUARD)
+    after = measure.swing_pp(t, v, later - width, later - GUARD)
+    return before, after / before - 1
+
+
+def kick_swing_move(t, tank, kicks):
+    """Swing move from the first kick to the first kick at least SWING_LATER after it."""
+    times = [kick["time"] for kick in kicks]
+    later = [when for when in times if when >= times[0] + SWING_LATER]
+    if not later:
+        raise BenchError(f"no kick lies {SWING_LATER * 1e9:.0f} ns after the first")
+    return swing_move(t, tank, times[0], later[0], SPACING - EXCLUDE)
+
+
 def measure_runs(run, library, devices, log):
-    """Kick run, slow run and still twin two at a time, then the noise decks."""
+    """Settle run, then the kick run and the settled copies two at a time, then the noise decks."""
     from concurrent.futures import ThreadPoolExecutor
 
     run["common"] = operating_vreg(run, library, log)
     log(f"VREG at the operating point {run['common']:.4f} V, the tank's start common mode")
+    nets = held_nets(library, run["core_ports"])
+    settle_saved = [f"v({net})" for net in nets] + ["v(outp)", "v(outn)"]
     edge_sets = edge_devices(library)
     saved_nodes = sorted({node for device in devices for node in device["nodes"] if node != "0"}
                          | {node for found in edge_sets.values() for device in found for node in device["nodes"]
                             if node != "0"}
                          | {"outp", "outn", "vreg", "vk"})
     saved = [f"v({node})" for node in saved_nodes] + ["i(vpush)"]
-    slow_saved = ["v(outp)", "v(outn)"]
-    deck, plan, toggled = kick_deck(run, library, saved)
-    end = toggled["end"]
-    slow, times = slow_deck(run, library, slow_saved, "slow")
-    still, _ = slow_deck(run, library, slow_saved, "still")
-    log(f"kick run: {len(plan)} kicks, {end * 1e9:.0f} ns at {FAST_STEPS} steps a cycle; "
-        f"slow run and twin: {times['end'] * 1e9:.0f} ns at {SLOW_STEPS} steps a cycle")
+    figures = {}
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(simulate, run, name, text, f"{name}.txt", log)
-                for name, text in (("kick", deck), ("slow", slow), ("still", still))}
-        report = time.monotonic() + PROGRESS
-        while not jobs["kick"].done():
-            time.sleep(1)
-            if time.monotonic() > report and (run["dir"] / "kick.log").is_file():
-                placed = len(KICK_LINE.findall((run["dir"] / "kick.log").read_text(errors="replace")))
-                log(f"kick run: {placed} of {len(plan)} kicks placed")
-                report += PROGRESS
-        text = jobs["kick"].result()
+        # settle run
+        job = pool.submit(simulate, run, "settle", settle_deck(run, library, settle_saved), "settle.txt", log)
+        text = waited(job, run, "settle", log)
+        checks = read_settle(text)
+        figures["settle"] = checks[-1][0]
+        settle = measure.read_wrdata(run["dir"] / "settle.txt", settle_saved)
+        if settle["time"][-1] < figures["settle"] * (1 - 1e-6):
+            raise BenchError(f"the settle run's record stops at {settle['time'][-1]:.4g} s")
+        holds = settled_holds(settle, nets, figures["settle"])
+        figures["settle_swing"] = checks[-1][1]
+        log(f"settle run: swing {checks[-1][1]:.4f} Vpp at {figures['settle'] * 1e9:.0f} ns, "
+            f"moved {100 * checks[-1][2]:.3f} % over {SETTLE_EVERY * 1e9:.0f} ns; {len(holds)} nets held, "
+            f"TX {holds[core_node('tx', run['core_ports'])]:.4f} V, VREG {holds['vreg']:.4f} V")
+
+        # kick run and settled copies from the held nets
+        deck, plan, toggled = kick_deck(run, library, saved, holds)
+        end = toggled["end"]
+        copies, copies_saved, times = copies_deck(run, library, holds)
+        log(f"kick run: {len(plan)} kicks, {end * 1e9:.0f} ns at {FAST_STEPS} steps a cycle; "
+            f"{len(COPIES)} copies: {times['end'] * 1e9:.0f} ns at {SLOW_STEPS} steps a cycle")
+        jobs = {"kick": pool.submit(simulate, run, "kick", deck, "kick.txt", log),
+                "copies": pool.submit(simulate, run, "copies", copies, "copies.txt", log)}
+        text = waited(jobs["kick"], run, "kick", log,
+                      lambda log_text: f"{len(KICK_LINE.findall(log_text))} of {len(plan)} kicks placed")
         kicks = read_kicks(text, plan)
         data = measure.read_wrdata(run["dir"] / "kick.txt", saved)
         t = data["time"]
         if t[-1] < end * (1 - 1e-6):
             raise BenchError(f"the kick run stops at {t[-1]:.4g} s, before {end:.4g} s")
-        edges, rising = crossing_times(t, data["v(outp)"] - data["v(outn)"])
+        tank = data["v(outp)"] - data["v(outn)"]
+        edges, rising = crossing_times(t, tank)
+        swing_first, move = kick_swing_move(t, tank, kicks)
+        figures["swing_move"] = move
+        log(f"kick run: swing {swing_first:.4f} Vpp at the first kick, {100 * move:+.3f} % "
+            f"{SWING_LATER * 1e9:.0f} ns later")
+        if abs(move) > SWING_SHARE:
+            raise BenchError(f"the swing moved by {100 * move:+.2f} % from the first kick to "
+                             f"{SWING_LATER * 1e9:.0f} ns later, over the {100 * SWING_SHARE:g} % allowed")
         steps, residual = kick_steps(edges, [kick["time"] for kick in kicks])
         fits, offset = sensitivity_fits(kicks, steps, rising)
         log(f"kick fit residual {residual * 1e15:.2f} fs rms, common offset {offset * 1e3:.3f} mrad")
 
         quiet_end = kicks[0]["time"] - GUARD
         window = (t >= quiet_end - WINDOW) & (t <= quiet_end)
-        figures = {
+        figures.update({
             "prop": toggle_gain(rising, toggled["prop_on"], toggled["prop_off"], toggled["unit_on"]),
             "unit": toggle_gain(rising, toggled["unit_on"], toggled["unit_off"], toggled["end"]),
             "f0": hold_frequency(rising, quiet_end),
-            "swing": measure.swing_pp(t, data["v(outp)"] - data["v(outn)"], quiet_end - WINDOW, quiet_end),
+            "swing": measure.swing_pp(t, tank, quiet_end - WINDOW, quiet_end),
             "vreg": float(np.mean(data["v(vreg)"][window])),
             # the regulator sources the core's current, which enters VPUSH at its minus node
             "current": abs(float(np.mean(data["i(vpush)"][window]))),
             "residual": residual,
             "offset": offset,
-        }
+        })
         points = bias_points(data, devices, bias_times(rising, quiet_end))
         stages = {}
         for name, stage in STAGES.items():
@@ -1170,22 +1474,32 @@ def measure_runs(run, library, devices, log):
                                   tank_deck(run, library, figures["vreg"], figures["current"], figures["f0"]),
                                   ["tank.txt", "vreg.txt"], log)]
 
-        slow_edges, still_edges = [], []
-        for name, target in (("slow", slow_edges), ("still", still_edges)):
-            jobs[name].result()
-            wave = measure.read_wrdata(run["dir"] / f"{name}.txt", slow_saved)
-            if wave["time"][-1] < times["end"] * (1 - 1e-6):
-                raise BenchError(f"the {name} run stops before {times['end']:.4g} s")
-            target += list(measure.crossings(wave["time"], wave["v(outp)"] - wave["v(outn)"], 0.0, "rise"))
-        active, quiet = np.array(slow_edges), np.array(still_edges)
-        period = 1 / hold_frequency(quiet, times["kicks"][0])
-        slow_values, moving = slow_sensitivities(active, quiet, times, period)
-        for node, value in slow_values.items():
-            fits[node] = {"value": value, "fold": 0, "phases": [], "values": [value]}
-        figures["slow_moving"] = max(moving.values())
-        figures["pushing"] = step_gain(active, quiet, times["push_on"], times["end"]) / PUSH_STEP
-        figures["push_moving"] = abs(step_gain(active, quiet, times["end"] - SLOW_WINDOW, times["end"])
-                                     / PUSH_STEP / figures["pushing"])
+        waited(jobs["copies"], run, "copies", log)
+        wave = measure.read_wrdata(run["dir"] / "copies.txt", copies_saved)
+        if wave["time"][-1] < times["end"] * (1 - 1e-6):
+            raise BenchError(f"the copies run stops before {times['end']:.4g} s")
+        rising_copies, tanks = {}, {}
+        for copy in COPIES:
+            tanks[copy] = wave[f"v({flat('outp', copy)})"] - wave[f"v({flat('outn', copy)})"]
+            rising_copies[copy] = measure.crossings(wave["time"], tanks[copy], 0.0, "rise")
+        swing_still, move = swing_move(wave["time"], tanks["still"], times["kick"], times["kick"] + SWING_LATER, WINDOW)
+        figures["still_swing_move"] = move
+        log(f"still copy: swing {swing_still:.4f} Vpp at the kick, {100 * move:+.3f} % {SWING_LATER * 1e9:.0f} ns later")
+        if abs(move) > SWING_SHARE:
+            raise BenchError(f"the still copy's swing moved by {100 * move:+.2f} % over {SWING_LATER * 1e9:.0f} ns")
+        still = rising_copies["still"]
+        period = 1 / hold_frequency(still, times["kick"])
+        settled, moving = copy_sensitivities(rising_copies, times, period)
+        at, lag = twin_lag(rising_copies["tx"], still)
+        figures["tau"] = trim_time_constant(at, lag, times["kick"], times["read"])
+        figures["settled"] = settled
+        figures["slow_moving"] = moving
+        figures["pushing"] = step_gain(rising_copies["push"], still, times["kick"], times["read"]) / PUSH_STEP
+        figures["push_moving"] = abs(step_gain(rising_copies["push"], still, times["read"] - SLOW_WINDOW,
+                                               times["read"]) / PUSH_STEP / figures["pushing"])
+        log("settled copies: " + ", ".join(f"{node} {value * 1e-12:+.3f} rad/pC ({100 * moving[node]:.1f} % moving)"
+                                           for node, value in settled.items())
+            + f"; trim time constant {figures['tau'] * 1e9:.1f} ns")
         figures["edges_log"] = noise_jobs[0].result()
         for job in noise_jobs[1:]:
             job.result()
@@ -1208,7 +1522,7 @@ def main(argv=None):
             raise BenchError(f"no subcircuit {needed} in {run['netlist']} or spice/")
     devices, core_ports = core_devices(library)
     run["core_ports"] = core_ports
-    for node in list(KICKS) + list(SLOW_KICKS):
+    for node in list(KICKS) + list(SETTLED) + HELD_CORE:
         core_node(node, core_ports)
     log(f"corner {run['corner']}: {len(devices)} noisy devices in osc_core")
 
@@ -1228,10 +1542,14 @@ def main(argv=None):
 
     offsets = frequencies[(frequencies >= jitter.LOWEST) & (frequencies <= 1e9)]
     offsets = np.unique(np.concatenate([offsets, [OFFSET]]))
-    parts, each = oscillator_noise(fits, devices, device_spectra, tank_density, vreg_density,
+    parts, each = oscillator_noise(fits, figures["settled"], figures["tau"], devices, device_spectra,
+                                   tank_density, vreg_density,
                                    figures["pushing"], offsets)
     at = int(np.nonzero(offsets == OFFSET)[0][0])
     total = sum(parts.values())
+    log("phase noise at 1 MHz by device: " + ", ".join(
+        f"{name[1:].upper()} {isf.dbc(value[at]):.1f}" for name, value in
+        sorted(each.items(), key=lambda item: -item[1][at]) if value[at] > 0))
 
     values = {"pn_1mhz_dbc": isf.dbc(total[at])}
     for group in GROUPS:
@@ -1282,11 +1600,18 @@ def main(argv=None):
         "prop_mhz": figures["prop"] / 1e6,
         "unit_mhz": figures["unit"] / 1e6,
         "kick_residual_fs": figures["residual"] * 1e15,
-        "isf_tank_rms_rad_per_pc": isf.rms(sensitivity(fits, "outp", grid)) * 1e-12,
-        "isf_tx_rad_per_pc": fits["tx"]["value"] * 1e-12,
-        "slow_unsettled_pct": 100 * figures["slow_moving"],
+        "isf_tank_rms_rad_per_pc": isf.rms(node_sensitivity(fits, figures["settled"], "outp", grid)[0]) * 1e-12,
+        "trim_tau_ns": figures["tau"] * 1e9,
+        "settle_ns": figures["settle"] * 1e9,
+        "swing_move_pct": 100 * figures["swing_move"],
+        "still_swing_move_pct": 100 * figures["still_swing_move"],
+        "slow_unsettled_pct": 100 * max(figures["slow_moving"].values()),
         "push_unsettled_pct": 100 * figures["push_moving"],
     })
+    for node, value in figures["settled"].items():
+        values[f"isf_{node}_settled_rad_per_pc"] = value * 1e-12
+    for node in ("ga", "vk", "tsa"):
+        values[f"isf_{node}_mean_rad_per_pc"] = float(fits[node]["fit"][0]) * 1e-12
     (run["dir"] / "noise.json").write_text(json.dumps({
         "offsets": offsets.tolist(),
         "parts": {group: parts[group].tolist() for group in GROUPS},

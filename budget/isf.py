@@ -113,6 +113,52 @@ def flicker_density(sensitivity, density):
     return float(np.mean(sensitivity * np.sqrt(density)) ** 2)
 
 
+# ============================================================================
+# Amplitude trim below its bandwidth
+# ============================================================================
+#
+# A source that moves the swing is answered by the trim loop, a single pole of time
+# constant tau. A charge q leaves the phase h_fast q at once, which then moves to
+# h_settled q as exp(-t / tau), so the cycle-mean sensitivity at an offset f is
+#
+#   h(f) = (h_settled + j x h_fast) / (1 + j x),   x = 2 pi f tau
+#
+# The trim acts on the cycle mean, so only the baseband term of a source's
+# conversion takes this weight. The terms at the harmonics keep their fast value.
+
+def baseband(fast, settled, offset, tau):
+    """|h(f)|^2 of a cycle-mean sensitivity that falls from fast to settled below the trim's pole."""
+    offset = _positive(offset, "offset")
+    tau = _positive(tau, "trim time constant")
+    for value, name in ((fast, "fast sensitivity"), (settled, "settled sensitivity")):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} {value!r} is not finite")
+    x = 2 * math.pi * offset * tau
+    return (settled ** 2 + x ** 2 * fast ** 2) / (1 + x ** 2)
+
+
+def trimmed_rates(fast, correction, white, flicker, offset, tau):
+    """White and flicker rates (as white_density and flicker_density give them) of a
+    cyclostationary source whose cycle mean the trim corrects by correction (rad/C)."""
+    fast = _array(fast, "sensitivity")
+    white = _array(white, "white density")
+    flicker = _array(flicker, "flicker density")
+    if not (fast.size == white.size == flicker.size):
+        raise ValueError("sensitivity and densities are sampled on different grids")
+    if np.any(white < 0) or np.any(flicker < 0):
+        raise ValueError("a noise density is negative")
+    if not math.isfinite(correction):
+        raise ValueError(f"trim correction {correction!r} is not finite")
+    rates = []
+    for density in (white, flicker):
+        level = np.sqrt(density)
+        mean = float(np.mean(fast * level))
+        settled = mean + correction * float(np.mean(level))
+        rates.append(baseband(mean, settled, offset, tau) - mean ** 2)
+    harmonics = float(np.mean(fast ** 2 * white))
+    return harmonics + rates[0], float(np.mean(fast * np.sqrt(flicker))) ** 2 + rates[1]
+
+
 def phase_noise(rate, offset):
     """Single-sideband phase noise (linear, per Hz) from h^2 S at an offset in Hz."""
     offset = _positive(offset, "offset")

@@ -66,6 +66,55 @@ def test_cyclostationary_source_uses_the_effective_sensitivity():
     assert isf.flicker_density(h, np.ones_like(x)) == pytest.approx(0.0, abs=1e-20)
 
 
+# ============================================================================
+# Amplitude trim
+# ============================================================================
+
+def test_trim_weight_between_fast_and_settled():
+    tau = 15e-9
+    corner = 1 / (2 * math.pi * tau)
+    # at the pole (0.5^2 + 2^2) / 2, far below it the settled value, far above the fast one
+    assert isf.baseband(2.0, 0.5, corner, tau) == pytest.approx(2.125, rel=1e-12)
+    assert isf.baseband(2.0, 0.5, corner / 1e4, tau) == pytest.approx(0.25, rel=1e-6)
+    assert isf.baseband(2.0, 0.5, corner * 1e4, tau) == pytest.approx(4.0, rel=1e-6)
+    # swapped, the settled value sets the low end
+    assert isf.baseband(0.5, 2.0, corner / 1e4, tau) == pytest.approx(4.0, rel=1e-6)
+    # twice the time constant puts the same weight at half the offset
+    assert isf.baseband(2.0, 0.5, corner / 2, 2 * tau) == pytest.approx(2.125, rel=1e-12)
+
+
+def test_trimmed_rates_weight_only_the_cycle_mean():
+    tau = 15e-9
+    corner = 1 / (2 * math.pi * tau)
+    x = isf.grid()
+    # fast h = 2 + 3 cos x, settled cycle mean 0.5, stationary white S and flicker F
+    fast = 2.0 + 3.0 * np.cos(x)
+    white, flicker = np.full(x.size, 4.0), np.full(x.size, 9.0)
+    rate_white, rate_flicker = isf.trimmed_rates(fast, 0.5 - 2.0, white, flicker, corner, tau)
+    assert rate_white == pytest.approx((3.0 ** 2 / 2 + 2.125) * 4.0, rel=1e-9)
+    assert rate_flicker == pytest.approx(2.125 * 9.0, rel=1e-9)
+    # without a correction both rates are the fast ones
+    rate_white, rate_flicker = isf.trimmed_rates(fast, 0.0, white, flicker, corner, tau)
+    assert rate_white == pytest.approx(isf.white_density(fast, white), rel=1e-9)
+    assert rate_flicker == pytest.approx(isf.flicker_density(fast, flicker), rel=1e-9)
+    # a node that acts through the trim alone falls as a single pole
+    rate_white, rate_flicker = isf.trimmed_rates(np.zeros_like(x), 2.0, white, flicker, corner, tau)
+    assert rate_flicker == pytest.approx(4.0 / 2 * 9.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (np.ones(8), 1.0, np.ones(8), np.ones(7), 1e6, 1e-8),
+    (np.ones(8), float("nan"), np.ones(8), np.ones(8), 1e6, 1e-8),
+    (np.ones(8), 1.0, -np.ones(8), np.ones(8), 1e6, 1e-8),
+    (np.ones(8), 1.0, np.ones(8), np.ones(8), 1e6, 0.0),
+    (np.ones(8), 1.0, np.ones(8), np.ones(8), -1e6, 1e-8),
+    (["a"] * 8, 1.0, np.ones(8), np.ones(8), 1e6, 1e-8),
+])
+def test_trimmed_rates_refuse_bad_input(arguments):
+    with pytest.raises(ValueError):
+        isf.trimmed_rates(*arguments)
+
+
 def test_supply_noise_through_pushing():
     offsets = np.array([1e5, 1e6])
     level = isf.supply_phase_noise(50e6, np.array([1e-16, 1e-16]), offsets)

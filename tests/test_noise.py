@@ -59,7 +59,7 @@ def synthetic_kicks(offset):
     """Kicks as the plan places them, with steps from known sensitivities (rad/C)."""
     rising = np.arange(2000) * PERIOD
     kicks, steps, truth = [], [], {}
-    amplitude = {"outp": 6e11, "tail": 1e11, "ga": -2e12, "vk": 3e11, "s1": 5e10}
+    amplitude = {"outp": 6e11, "tail": 1e11, "ga": -2e12, "vk": 3e11, "tsa": -7e11}
     for index, (node, charge, phase) in enumerate(noise.kick_plan()):
         setting = noise.KICKS[node]
         when = (100 + 24 * index + phase) * PERIOD
@@ -78,12 +78,14 @@ def test_sensitivity_fits_recover_each_node_and_the_offset(offset):
     fits, found = noise.sensitivity_fits(kicks, steps, rising)
     assert found == pytest.approx(offset, abs=1e-9)
     grid = 2 * math.pi * np.arange(64) / 64
-    outp = noise.sensitivity(fits, "outp", grid)
+    settled = {node: 0.0 for node in noise.SETTLED}
+    outp = noise.node_sensitivity(fits, settled, "outp", grid)[0]
     assert outp == pytest.approx(truth["outp"] * np.cos(grid), abs=1e-3 * truth["outp"])
-    assert noise.sensitivity(fits, "ga", grid) == pytest.approx(np.full(64, truth["ga"]), rel=1e-6)
+    assert noise.node_sensitivity(fits, settled, "ga", grid)[0] == pytest.approx(np.full(64, truth["ga"]), rel=1e-6)
+    assert noise.node_sensitivity(fits, settled, "tsa", grid)[0] == pytest.approx(np.full(64, truth["tsa"]), rel=1e-6)
     # mirrors half a cycle later, quiet nodes zero
-    assert noise.sensitivity(fits, "outn", grid) == pytest.approx(-outp, abs=1e-3 * truth["outp"])
-    assert noise.sensitivity(fits, "vss", grid) == pytest.approx(np.zeros(64))
+    assert noise.node_sensitivity(fits, settled, "outn", grid)[0] == pytest.approx(-outp, abs=1e-3 * truth["outp"])
+    assert noise.node_sensitivity(fits, settled, "vss", grid)[0] == pytest.approx(np.zeros(64))
 
 
 def test_sensitivity_fits_need_every_planned_kick():
@@ -93,43 +95,150 @@ def test_sensitivity_fits_need_every_planned_kick():
 
 
 def test_negated_node_follows_its_mirror():
-    fits = {"tx": {"value": 2e12, "fold": 0, "phases": [], "values": [2e12]}}
-    assert noise.sensitivity(fits, "md", [0.0, 1.0]) == pytest.approx([-2e12, -2e12])
+    settled = {"tx": 2e12}
+    fast, correction = noise.node_sensitivity({}, settled, "md", [0.0, 1.0])
+    assert fast == pytest.approx([0.0, 0.0])
+    assert correction == pytest.approx(-2e12)
+    # IB feeds MD and TX alike, so the mirror cancels it
+    assert noise.node_sensitivity({}, settled, "ib", [0.0])[1] == pytest.approx(0.0)
+
+
+def test_node_with_a_fast_and_a_settled_sensitivity():
+    fits = {"ga": {"fit": (3e11, np.array([2e12]), np.array([0.0])), "fold": 1}}
+    settled = {"ga": 5e10}
+    phases = np.array([0.0, math.pi])
+    fast, correction = noise.node_sensitivity(fits, settled, "ga", phases)
+    assert fast == pytest.approx([2.3e12, -1.7e12])
+    assert correction == pytest.approx(5e10 - 3e11)
+    # GB is GA half a cycle later, with the same correction
+    fast, correction = noise.node_sensitivity(fits, settled, "gb", phases)
+    assert fast == pytest.approx([-1.7e12, 2.3e12])
+    assert correction == pytest.approx(5e10 - 3e11)
+
+
+@pytest.mark.parametrize("node, fits, settled", [
+    ("s2", {}, {}),
+    ("ga", {}, {"ga": 1.0}),
+    ("ga", {"ga": {"fit": (0.0, np.array([1.0]), np.array([0.0])), "fold": 1}}, {}),
+    ("vt", {}, {}),
+])
+def test_node_sensitivity_refuses_a_node_it_cannot_place(node, fits, settled):
+    with pytest.raises(noise.BenchError):
+        noise.node_sensitivity(fits, settled, node, [0.0])
+
+
+def core_library(extra=""):
+    """osc and osc_core as the netlist gives them, with one extra line in the core."""
+    body = [
+        "XMC1 OUTP OUTN TAIL VSS sg13_lv_nmos w=40u l=0.13u ng=20",
+        "XRSA TSA VSS VSS rppd w=0.5e-6 l=10e-6 b=0",
+        "XCT1 OUTP OUTN cap_cmim w=11.5u l=11.5u",
+        "CW1 OUTP VSS 10f",
+    ] + ([extra] if extra else [])
+    return {
+        "osc": (["VREG", "OUTP", "OUTN", "VK", "IB", "VDD", "VSS"],
+                ["xcore VREG OUTP OUTN VK T1 T0 IB VSS osc_core"]),
+        "osc_core": (["VREG", "OUTP", "OUTN", "VK", "T1", "T0", "IB", "VSS"], body),
+    }
+
+
+def test_core_devices_place_every_noise_source():
+    devices, nodes = noise.core_devices(core_library())
+    assert [device["name"] for device in devices] == ["xmc1", "xrsa"]
+    assert [noise.noise_ends(device) for device in devices] == [("outp", "tail"), ("tsa", "vss")]
+    assert nodes["tsa"] == "xosc.xcore.tsa"
+
+
+@pytest.mark.parametrize("extra", [
+    "XRX TX S2 VSS rppd w=0.5e-6 l=10e-6 b=0",
+    "XMX S2 GA VSS VSS sg13_lv_nmos w=1u l=0.13u",
+    "XLX OUTP OUTN ind_new l=1n",
+    "R9 OUTP VSS 1k",
+])
+def test_core_devices_refuse_a_source_on_an_unknown_node(extra):
+    with pytest.raises(noise.BenchError):
+        noise.core_devices(core_library(extra))
 
 
 # ============================================================================
-# Slow kicks and steps
+# Settle run, restart and copies
 # ============================================================================
 
-def test_slow_sensitivities_against_the_twin():
-    times = noise.schedule()
-    still = np.arange(int(times["end"] / PERIOD)) * PERIOD
-    active = still.copy()
-    shifts = {"tx": -200e-15}
-    for (node, _), when in zip(noise.SLOW_KICKS.items(), times["kicks"]):
-        # each phase settles with a 5 ns time constant
-        active = active + shifts[node] * np.where(still > when, 1 - np.exp(-(still - when) / 5e-9), 0.0)
-    found, moving = noise.slow_sensitivities(active, still, times, PERIOD)
-    for node, setting in noise.SLOW_KICKS.items():
-        expected = -2 * math.pi * shifts[node] / PERIOD / setting["charge"]
-        assert found[node] == pytest.approx(expected, rel=1e-3)
-        assert moving[node] < 1e-3
+def test_read_settle_takes_the_last_check():
+    text = "settle 1.1e-07 1.79 0.004\nsettle 1.2e-07 1.781 0.0006\n"
+    checks = noise.read_settle(text)
+    assert checks[-1] == pytest.approx((1.2e-07, 1.781, 0.0006))
 
 
-def test_slow_sensitivities_report_a_phase_still_moving():
-    times = noise.schedule()
-    still = np.arange(int(times["end"] / PERIOD)) * PERIOD
-    when = times["kicks"][0]
-    active = still - 100e-15 * np.clip((still - when) / 100e-9, 0, None)
-    _, moving = noise.slow_sensitivities(active, still, times, PERIOD)
-    assert moving["tx"] == pytest.approx(noise.SLOW_WINDOW / (times["push_on"] - when), rel=0.1)
+@pytest.mark.parametrize("text", [
+    "",
+    "settle 1.1e-07 1.79 0.004\n",
+    "settle 1.1e-07 1.79 nan\n",
+    "settle 1.1e-07 -1.79 0.0001\n",
+    "settle 1.1e-07 1.79 x0.0001\n",
+])
+def test_read_settle_refuses_an_unsettled_or_garbled_run(text):
+    with pytest.raises(noise.BenchError):
+        noise.read_settle(text)
 
 
-def test_slow_sensitivities_refuse_twins_that_differ_at_the_start():
-    times = noise.schedule()
-    still = np.arange(int(times["end"] / PERIOD)) * PERIOD
+def test_renamed_copy_keeps_ground_and_parameters():
+    lines = ["VDD vdd 0 1.2", "XSERP vser ckp sertail 0 sg13_lv_nmos w=10u l=0.13u ng=4",
+             "VPUSH vreg vreg_ldo pwl(0 0 1e-9 0.02)", "* label"]
+    assert noise.renamed(lines, "ga") == [
+        "VDD_ga vdd_ga 0 1.2", "XSERP_ga vser_ga ckp_ga sertail_ga 0 sg13_lv_nmos w=10u l=0.13u ng=4",
+        "VPUSH_ga vreg_ga vreg_ldo_ga pwl(0 0 1e-9 0.02)", "* label"]
+    assert noise.flat("xldo.vo", "ga") == "xldo_ga.vo"
+    assert noise.flat("vreg", "ga") == "vreg_ga"
+    with pytest.raises(noise.BenchError):
+        noise.renamed(["BX a 0 I = 1"], "ga")
+
+
+def test_swing_move_reads_a_slow_decay():
+    t = np.arange(0, 60e-9, 1e-12)
+    amplitude = 0.9 * (1 + 0.02 * np.exp(-t / 20e-9))
+    v = amplitude * np.sin(2 * math.pi * 8e9 * t)
+    before, move = noise.swing_move(t, v, 10e-9, 50e-9, 1e-9)
+    expected = (1 + 0.02 * math.exp(-50 / 20)) / (1 + 0.02 * math.exp(-10 / 20)) - 1
+    assert before == pytest.approx(1.8 * (1 + 0.02 * math.exp(-10 / 20)), rel=2e-3)
+    assert move == pytest.approx(expected, abs=3e-4)
+    assert move < 0
+
+
+def copies_edges(shifts, tau=5e-9, end=80e-9):
+    times = {"kick": 12e-9, "read": 12e-9 + 45e-9, "end": end}
+    still = np.arange(int(end / PERIOD)) * PERIOD
+    rising = {"still": still}
+    for node in noise.SETTLED:
+        shift = shifts.get(node, 0.0)
+        rising[node] = still + shift * np.where(still > times["kick"],
+                                                1 - np.exp(-(still - times["kick"]) / tau), 0.0)
+    return rising, times
+
+
+def test_copy_sensitivities_against_the_still_copy():
+    shifts = {"tx": -200e-15, "ga": 30e-15, "vt": 80e-15}
+    rising, times = copies_edges(shifts)
+    found, moving = noise.copy_sensitivities(rising, times, PERIOD)
+    for node, charge in noise.SETTLED.items():
+        expected = -2 * math.pi * shifts.get(node, 0.0) / PERIOD / charge
+        assert found[node] == pytest.approx(expected, rel=1e-3, abs=1e3)
+    assert moving["tx"] < 1e-3
+
+
+def test_copy_sensitivities_refuse_copies_that_differ_before_the_kick():
+    rising, times = copies_edges({"tx": -200e-15})
+    rising["ga"] = rising["ga"] + 5e-15
     with pytest.raises(ValueError):
-        noise.slow_sensitivities(still + 5e-15, still, times, PERIOD)
+        noise.copy_sensitivities(rising, times, PERIOD)
+
+
+@pytest.mark.parametrize("tau", [8e-9, 30e-9])
+def test_trim_time_constant_of_a_single_pole(tau):
+    rising, times = copies_edges({"tx": -200e-15}, tau=tau, end=200e-9)
+    at, lag = noise.twin_lag(rising["tx"], rising["still"])
+    found = noise.trim_time_constant(at, lag, times["kick"], 200e-9)
+    assert found == pytest.approx(tau, rel=0.02)
 
 
 def test_step_gain_against_the_twin():
@@ -198,13 +307,37 @@ def test_white_device_across_the_tank():
     device = {"model": "sg13_lv_nmos", "local": ["outp", "g", "vss", "vss"]}
     frequencies = noise.noise_frequencies()
     spectra = np.full((noise.PHASES, frequencies.size), density)
-    level = noise.device_phase_noise(fits, device, spectra, frequencies, [1e6])[0]
+    level = noise.device_phase_noise(fits, {}, 15e-9, device, spectra, frequencies, [1e6])[0]
     expected = amplitude ** 2 / 2 * density / (2 * (2 * math.pi * 1e6) ** 2)
     assert level == pytest.approx(expected, rel=1e-6)
     # the same device between OUTP and OUTN sees h(x) - h(x + pi) = 2 A cos x, four times the noise
     device["local"] = ["outp", "g", "outn", "vss"]
-    level = noise.device_phase_noise(fits, device, spectra, frequencies, [1e6])[0]
+    level = noise.device_phase_noise(fits, {}, 15e-9, device, spectra, frequencies, [1e6])[0]
     assert level == pytest.approx(4 * expected, rel=1e-6)
+
+
+def test_flicker_device_at_the_tail_gate_takes_the_trim():
+    # a flicker source from GA to VSS: fast mean c0, settled s, weighted at the pole
+    c0, settled, tau = 3e11, 3e10, 15e-9
+    offset = 1 / (2 * math.pi * tau)
+    fits = {"ga": {"fit": (c0, np.array([0.0]), np.array([0.0])), "fold": 1}}
+    device = {"model": "sg13_lv_nmos", "local": ["ga", "tx", "tsa", "vss"]}
+    frequencies = noise.noise_frequencies()
+    spectra = np.tile(1e-24 + 1e-14 / frequencies, (noise.PHASES, 1))
+    at = np.argmin(abs(frequencies - offset))
+    flicker = 1e-14 / frequencies[at]
+    fits["tsa"] = {"fit": (0.0, np.array([0.0]), np.array([0.0])), "fold": 1}
+    level = noise.device_phase_noise(fits, {"ga": settled, "tsa": 0.0}, tau, device, spectra,
+                                     frequencies, [frequencies[at]])[0]
+    weight = (settled ** 2 + c0 ** 2) / 2
+    assert level == pytest.approx(weight * (1e-24 + flicker) / (2 * (2 * math.pi * frequencies[at]) ** 2),
+                                  rel=1e-3)
+    # far below the pole the settled value alone is left
+    low = np.argmin(abs(frequencies - offset / 1e3))
+    level = noise.device_phase_noise(fits, {"ga": settled, "tsa": 0.0}, tau, device, spectra,
+                                     frequencies, [frequencies[low]])[0]
+    expected = settled ** 2 * (1e-24 + 1e-14 / frequencies[low]) / (2 * (2 * math.pi * frequencies[low]) ** 2)
+    assert level == pytest.approx(expected, rel=1e-3)
 
 
 def test_toggle_gain_cancels_a_steady_drift():
