@@ -67,7 +67,7 @@ WINDOW        = 1.0e-9      # measured tail of each hold
 SLOW_SIGMA    = 0.5e-9      # four cycles wide, so a kick takes the cycle's mean sensitivity
 SLOW_SPACING  = 45e-9       # kick to reading
 SLOW_WINDOW   = 4e-9        # settled tail read at the end of the copies run
-FIT_FROM      = 5e-9        # trim time constant fitted from here after the TX kick
+FIT_FROM      = 15e-9       # the trim's pole is fitted from here after each kick
 PUSH_STEP     = 20e-3       # VREG step for the supply pushing
 STEP_EDGE     = 100e-12
 START_SPLIT   = 0.1         # tank split that starts the oscillator
@@ -104,6 +104,7 @@ KICKS = {
 # fast sensitivities, because the trim returns the swing that a slow source moves.
 SETTLED = {"tx": 2e-15, "ga": 5e-15, "vk": 2e-15, "tsa": 2e-15, "vt": 3e-15, "vtr": 3e-15}
 COPIES = ["still", *SETTLED, "push"]
+COPY_STAGES = ["xdiv"]
 
 # How every osc_core node gets its sensitivity
 #   fast       kicked in the kick run alone
@@ -382,12 +383,13 @@ def gaussian(name, node, charge, when, sigma=KICK_SIGMA):
             f" / {sigma * math.sqrt(2 * math.pi):.6e}")
 
 
-def circuit_body(run, library, push=None, toggled=None):
+def circuit_body(run, library, push=None, toggled=None, stages=None):
     """Bias, regulator and the oscillator at mid code with its loads, elements only.
 
-    push is the time of the supply step, and toggled holds the times of the
-    proportional and unit toggles.
+    push is the time of the supply step, toggled holds the times of the proportional
+    and unit toggles, and stages names the divider stages placed (all by default).
     """
+    stages = list(STAGES) if stages is None else stages
     vdd = run["vdd"]
     nodes = {"vdd": "vdd", "vss": "0", "en": "en", "vref": "vref", "vreg": "vreg_ldo",
              "ib0": "ib0", "ib1": "ib1", "ib2": "ib2", "ib3": "ib3", "ib": "ib2"}
@@ -412,7 +414,8 @@ def circuit_body(run, library, push=None, toggled=None):
           if unit != PROBE_UNIT),
         unit,
         prop,
-        *(instance(name.upper(), stage["cell"], library, stage["wiring"]) for name, stage in STAGES.items()),
+        *(instance(name.upper(), stage["cell"], library, stage["wiring"]) for name, stage in STAGES.items()
+          if name in stages),
         instance("XBUF", "buf_cml", library, {"inp": "outp", "inn": "outn", "outp": "ckp", "outn": "ckn",
                                               "ib": "ib1", "vdd": "vdd", "vss": "0"}),
         f"VSER vser 0 {vdd}",
@@ -670,8 +673,10 @@ def copies_deck(run, library, holds):
     """Copies of the whole oscillator from the held nets: one still, one kicked at each
     SETTLED node and one with the supply step, all in one transient."""
     times = copies_times()
-    body = circuit_body(run, library)
-    pushed = circuit_body(run, library, push=times["kick"])
+    # The converter and the TSPC stage load the divider's output only, not the tank,
+    # so the copies leave them out to save time.
+    body = circuit_body(run, library, stages=COPY_STAGES)
+    pushed = circuit_body(run, library, push=times["kick"], stages=COPY_STAGES)
     lines = [f"* noise bench settled copies at {run['corner']}", *includes(run)]
     saved = []
     for copy in COPIES:
@@ -878,38 +883,50 @@ def tail_mean(at, lag, stop, width=SLOW_WINDOW):
 def copy_sensitivities(rising, times, period):
     """Settled phase per charge (rad/C) of each kicked copy, read against the still copy.
 
-    Returns the sensitivities and, for each, how far the phase still moved over the
-    window before the reading, as a share of its step.
+    The trim's time constant is fitted to the TX copy, and every copy's phase is taken
+    to its settled value along that pole. Returns the sensitivities, the time constant
+    and, for each copy, the share of its step that the extrapolation added to the
+    reading at times["read"].
     """
-    values, moving = {}, {}
+    at, lag = twin_lag(rising["tx"], rising["still"])
+    tau = trim_time_constant(at, lag, times["kick"], times["read"])
+    values, added = {}, {}
     for node, charge in SETTLED.items():
         at, lag = twin_lag(rising[node], rising["still"])
         before = tail_mean(at, lag, times["kick"] - 3 * SLOW_SIGMA, 2e-9)
         if abs(before) > 2e-15:
             raise ValueError(f"copy {node} and the still copy differ by {before * 1e15:.2f} fs before the kick")
-        settled = tail_mean(at, lag, times["read"]) - before
-        earlier = tail_mean(at, lag, times["read"] - SLOW_WINDOW) - before
+        settled = pole_limit(at, lag, times["kick"], times["read"], tau) - before
+        reading = tail_mean(at, lag, times["read"]) - before
         values[node] = -2 * math.pi * settled / period / charge
-        moving[node] = abs(settled - earlier) / max(abs(settled), 1e-18)
-    return values, moving
+        added[node] = abs(settled - reading) / max(abs(settled), 1e-18)
+    return values, tau, added
+
+
+def pole_fit(at, lag, kick, stop, tau, fit_from):
+    inside = (at > kick + fit_from) & (at < stop)
+    if np.count_nonzero(inside) < 40:
+        raise ValueError("too few crossings to fit the trim's pole")
+    t, y = at[inside] - kick, lag[inside]
+    matrix = np.stack([np.ones_like(t), np.exp(-t / tau)], axis=1)
+    solution = np.linalg.lstsq(matrix, y, rcond=None)[0]
+    return solution, float(np.sum((matrix @ solution - y) ** 2))
+
+
+def pole_limit(at, lag, kick, stop, tau, fit_from=FIT_FROM):
+    """Value that the phase approaches along a pole of time constant tau."""
+    return float(pole_fit(at, lag, kick, stop, tau, fit_from)[0][0])
 
 
 def trim_time_constant(at, lag, kick, stop, fit_from=FIT_FROM):
     """Time constant (s) of a single pole fitted to the phase after a kick at TX.
 
-    The kick leaves TX off its level, which the trim returns with the loop's time
-    constant, so the phase approaches its settled value as a + b exp(-(t - kick) / tau).
+    The kick leaves TX off its level, which the trim returns, so the phase approaches
+    its settled value as a + b exp(-(t - kick) / tau). The first FIT_FROM after the
+    kick is left out, because the trim's second pole (VT) rings there.
     """
-    inside = (at > kick + fit_from) & (at < stop)
-    if np.count_nonzero(inside) < 40:
-        raise ValueError("too few crossings to fit the trim's time constant")
-    t, y = at[inside] - kick, lag[inside]
     candidates = np.geomspace(1e-9, 300e-9, 600)
-    errors = []
-    for tau in candidates:
-        matrix = np.stack([np.ones_like(t), np.exp(-t / tau)], axis=1)
-        solution = np.linalg.lstsq(matrix, y, rcond=None)[0]
-        errors.append(float(np.sum((matrix @ solution - y) ** 2)))
+    errors = [pole_fit(at, lag, kick, stop, tau, fit_from)[1] for tau in candidates]
     best = int(np.argmin(errors))
     if best in (0, candidates.size - 1):
         raise ValueError(f"the trim's time constant lies at the search's end ({candidates[best] * 1e9:.1f} ns)")
@@ -1489,15 +1506,13 @@ def measure_runs(run, library, devices, log):
             raise BenchError(f"the still copy's swing moved by {100 * move:+.2f} % over {SWING_LATER * 1e9:.0f} ns")
         still = rising_copies["still"]
         period = 1 / hold_frequency(still, times["kick"])
-        settled, moving = copy_sensitivities(rising_copies, times, period)
-        at, lag = twin_lag(rising_copies["tx"], still)
-        figures["tau"] = trim_time_constant(at, lag, times["kick"], times["read"])
+        settled, figures["tau"], moving = copy_sensitivities(rising_copies, times, period)
         figures["settled"] = settled
         figures["slow_moving"] = moving
         figures["pushing"] = step_gain(rising_copies["push"], still, times["kick"], times["read"]) / PUSH_STEP
         figures["push_moving"] = abs(step_gain(rising_copies["push"], still, times["read"] - SLOW_WINDOW,
                                                times["read"]) / PUSH_STEP / figures["pushing"])
-        log("settled copies: " + ", ".join(f"{node} {value * 1e-12:+.3f} rad/pC ({100 * moving[node]:.1f} % moving)"
+        log("settled copies: " + ", ".join(f"{node} {value * 1e-12:+.3f} rad/pC ({100 * moving[node]:.1f} % by extrapolation)"
                                            for node, value in settled.items())
             + f"; trim time constant {figures['tau'] * 1e9:.1f} ns")
         figures["edges_log"] = noise_jobs[0].result()
@@ -1605,7 +1620,7 @@ def main(argv=None):
         "settle_ns": figures["settle"] * 1e9,
         "swing_move_pct": 100 * figures["swing_move"],
         "still_swing_move_pct": 100 * figures["still_swing_move"],
-        "slow_unsettled_pct": 100 * max(figures["slow_moving"].values()),
+        "settled_extrapolated_pct": 100 * max(figures["slow_moving"].values()),
         "push_unsettled_pct": 100 * figures["push_moving"],
     })
     for node, value in figures["settled"].items():

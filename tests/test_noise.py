@@ -217,13 +217,15 @@ def copies_edges(shifts, tau=5e-9, end=80e-9):
 
 
 def test_copy_sensitivities_against_the_still_copy():
-    shifts = {"tx": -200e-15, "ga": 30e-15, "vt": 80e-15}
-    rising, times = copies_edges(shifts)
-    found, moving = noise.copy_sensitivities(rising, times, PERIOD)
+    shifts = {"tx": -200e-15, "ga": 30e-15, "vt": 80e-15, "vk": -5e-15, "tsa": 10e-15, "vtr": -60e-15}
+    rising, times = copies_edges(shifts, tau=14e-9)
+    found, tau, added = noise.copy_sensitivities(rising, times, PERIOD)
+    assert tau == pytest.approx(14e-9, rel=0.02)
     for node, charge in noise.SETTLED.items():
-        expected = -2 * math.pi * shifts.get(node, 0.0) / PERIOD / charge
-        assert found[node] == pytest.approx(expected, rel=1e-3, abs=1e3)
-    assert moving["tx"] < 1e-3
+        expected = -2 * math.pi * shifts[node] / PERIOD / charge
+        assert found[node] == pytest.approx(expected, rel=2e-3)
+        # the reading, centred 2 ns before 45 ns, lacks exp(-43 / 14) of the step
+        assert added[node] == pytest.approx(math.exp(-43 / 14), rel=0.05)
 
 
 def test_copy_sensitivities_refuse_copies_that_differ_before_the_kick():
