@@ -21,3 +21,7 @@ The restarted tank rebuilds its swing while the trim holds the level it had at 4
 lands on a different operating point, and the 21 % in the TX sensitivity moves the phase noise by
 1.2 dB across the specification's -104 dBc/Hz. Which start is the truer one was not settled, so the
 bench keeps its full 60 ns start and the saving is not taken.
+
+The restart from held nets was taken up again once the bench had a settle run of its own. The holds
+now pin the trim and regulator nets while the tank builds up and fade out over 2 ns, and both
+restarted runs must hold the swing within 1 % over 40 ns (notes/noise-settled-start.md).

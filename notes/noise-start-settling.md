@@ -8,3 +8,7 @@ With the low-noise regulator the tank's start at 0.75 of VDD shut the pass devic
 tank died before VREG came back (notes/ldo_bias-noise-start-fast.md). The bench now reads VREG from an
 operating point with the tank left free and starts the tank's split around that level (0.925 V at
 tt). At tt the twin check held, and the kick run's fit residual was 1.55 fs rms.
+
+The fixed starts of 45 and 60 ns were later found to read a swing still falling (1.92 Vpp against a
+settled 1.78 Vpp at tt). The bench now settles in a run of its own and restarts from its held slow
+nets (notes/noise-settled-start.md).

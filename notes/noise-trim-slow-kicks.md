@@ -7,3 +7,7 @@ The trim amplifier's output is now kicked once in a slow run of its own and read
 VT and VTR are not kicked. Their sources are two 20 um rppd resistors at VTR and a rhigh pull-up and two 2 um replica devices at VT, each some 10 nV/rtHz at the node against the input pair's own noise, which enters at MD and TX and is counted there.
 
 At slow the phase after the TX kick was still moving, by twice its step over the last 4 ns (slow_unsettled_pct 197), so the 0.9 rad/pC read there and the trim amplifier's share at slow (-119.8 dBc/Hz for its group) are not settled values. At tt and fast the phase moved by 3 % and 1 % over that window.
+
+The slow run and its twin have since given way to eight copies in one deck, with TX, GA, VK, TSA, VT
+and VTR each kicked in a copy of its own and every reading taken to its limit along the trim's pole
+(notes/noise-trim-weighting.md). VT and VTR are now kicked, so RTP, RR1 and RR2 enter the budget.
