@@ -49,6 +49,11 @@ def phase_noise(offsets, parts, labels, corner, path, run=None):
     figure.savefig(path)
     plt.close(figure)
 
+    # a 64-colour palette keeps the PNG small in the repository
+    from PIL import Image
+    with Image.open(path) as image:
+        image.convert("RGB").quantize(colors=64).save(path, optimize=True)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase noise by source from a noise bench's noise.json")

@@ -303,3 +303,16 @@ def test_oscillator_noise_must_cover_the_loop_band():
     offsets = np.geomspace(1e4, 1e7, 10)
     with pytest.raises(ValueError):
         jitter.locked_jitter(tones, response, F0, FREF, 1e6, {"core": (offsets, -100 * np.ones(10))}, {})
+
+
+# ============================================================================
+# Plot input
+# ============================================================================
+
+@pytest.mark.parametrize("record", ['{"offsets": [1e6]}', '{"parts": {}}', 'not json'])
+def test_plot_refuses_a_record_without_its_parts(tmp_path, record):
+    from budget import plot
+    path = tmp_path / "noise.json"
+    path.write_text(record)
+    with pytest.raises((SystemExit, ValueError)):
+        plot.main([str(path), str(tmp_path / "out.png"), "--corner", "tt", "--run", "test"])
