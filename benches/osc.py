@@ -28,7 +28,8 @@ ROOT = Path(__file__).resolve().parent.parent
 F_DESIGN      = 8e9
 STEPS         = 36         # trap reads 0.25 % low here, so every frequency is corrected
 TSTEP         = 1 / (STEPS * F_DESIGN)
-START         = 50e-9      # regulator and trim settling from the operating point, at MID_CODE
+START         = 170e-9     # TX slews from 0 V for up to 50 ns, then settles with up to 29 ns
+START_FIXED   = 80e-9      # the fixed-bias tail has no trim to settle
 MID_CODE      = 32         # first trial of the band search
 CODES         = 64
 FINE_UNITS    = 31
@@ -41,12 +42,23 @@ HOLD_CODE     = 6e-9
 HOLD_SEGMENT  = 9e-9
 HOLD_FINE     = 3.5e-9
 HOLD_PROP     = 1.5e-9
-HOLD_BANK     = 70e-9      # largest coarse step, two trim time constants at slow
+HOLD_BANK     = 150e-9     # largest coarse step, five trim time constants at slow
 HOLD_GAIN     = 70e-9      # reference step
 HOLD_SUPPLY   = 25e-9
 SETTLE_BAND   = 0.02       # swing settling band
 SETTLE_LIMIT  = 0.02       # swing drift allowed across one window
 START_SWING   = 0.6        # differential Vpp held from the start time on
+
+# Stillness ahead of the first reading, over the span before its window ends
+STILL_SPAN    = 20e-9
+STILL_TX      = 1e-3       # V
+STILL_VREG    = 1e-3       # V
+STILL_SWING   = 0.005      # share of the swing
+
+# Trim time constant fit
+FIT_DELAY     = 3e-9       # VTR's own RC after the test current steps
+FIT_RESIDUAL  = 0.05       # rms residual allowed, share of the fitted move
+CLEAR_TAUS    = 5          # bank step to reference step, in fitted time constants
 
 # Coarse codes read at both fine ends. The pairs straddle the carries of bits 2 to 5,
 # where a coarse step departs most from the code's mean, and the ends of the four
@@ -166,8 +178,8 @@ def hold(before, state):
 
 
 def state_ends(states):
-    """End of each state's window. The first state runs from t = 0 to START."""
-    ends = [START]
+    """End of each state's window. The first state runs from t = 0 to START or START_FIXED."""
+    ends = [START if states[0].fine == "mid" else START_FIXED]
     for before, state in zip(states, states[1:]):
         ends.append(ends[-1] + hold(before, state))
     return ends
@@ -250,7 +262,7 @@ def waves(trim):
     """wrdata expressions and the names read_wrdata gives them."""
     pairs = [("v(outp)", "outp"), ("v(outn)", "outn"), ("v(vreg)", "vreg")]
     if trim:
-        pairs += [("v(xosc.xcore.vt)", "vt"), ("v(xosc.xcore.vtr)", "vtr")]
+        pairs += [("v(xosc.xcore.vt)", "vt"), ("v(xosc.xcore.vtr)", "vtr"), ("v(xosc.xcore.tx)", "tx")]
         pairs += [(f"@n.xosc.xcore.{device}.nsg13_lv_nmos[ids]", f"ids_{device}") for device in TAIL_DEVICES]
         pairs += [(f"v({node})", node.split(".")[-1]) for node in plates()]
     return [expression for expression, _ in pairs], [name for _, name in pairs]
@@ -583,25 +595,105 @@ def returned_share(before, after):
     return float(returned / step)
 
 
-def trim_time_constant(t, vt, change, stop, window=WINDOW):
-    """Time for the replica trough VT to make 63 % of its move after the reference step."""
+def cycle_mean(t, v, change, stop):
+    """v averaged over one tank cycle, which removes the detector ripple."""
+    if change < t[0] or stop > t[-1] * (1 + 1e-9):
+        raise ValueError(f"[{change * 1e9:.2f}, {stop * 1e9:.2f}] ns lies outside the record")
     keep = (t >= change) & (t <= stop)
-    t, vt = t[keep], vt[keep]
+    t, v = t[keep], v[keep]
     if t.size < 10:
-        raise ValueError("too few points after the reference step")
-    cycle = 1 / F_DESIGN
-    # average over one tank cycle to remove the detector ripple
-    kernel = max(1, int(round(cycle / np.median(np.diff(t)))))
-    smooth = np.convolve(vt, np.ones(kernel) / kernel, mode="valid")
-    times = t[kernel - 1:]
-    first = float(np.mean(smooth[times <= change + 2 * cycle]))
-    final = float(np.mean(smooth[times >= stop - window]))
-    if abs(final - first) < 1e-4:
-        raise ValueError(f"VT moved {1e3 * (final - first):.3f} mV after the reference step")
-    crossed = np.nonzero((smooth - first) / (final - first) >= 1 - math.exp(-1))[0]
-    if crossed.size == 0:
-        raise ValueError("VT never made 63 % of its move")
-    return float(times[crossed[0]] - change)
+        raise ValueError(f"too few points in [{change * 1e9:.2f}, {stop * 1e9:.2f}] ns")
+    if not (np.all(np.isfinite(v)) and np.all(np.diff(t) > 0)):
+        raise ValueError("record is not finite or its time does not rise")
+    kernel = max(1, int(round(1 / F_DESIGN / np.median(np.diff(t)))))
+    if t.size < 10 * kernel:
+        raise ValueError(f"fewer than ten cycles in [{change * 1e9:.2f}, {stop * 1e9:.2f}] ns")
+    return t[kernel - 1:], np.convolve(v, np.ones(kernel) / kernel, mode="valid")
+
+
+def exponential_fit(t, v):
+    """Least-squares fit of v = final + amplitude exp(-(t - t[0]) / tau).
+
+    For each tau the fit is linear in final and amplitude, so tau is found by a
+    log-spaced scan and refined by golden section. Returns tau, final, amplitude
+    and the rms residual.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 10:
+        raise ValueError("an exponential fit needs at least ten matching points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.all(np.diff(t) > 0)):
+        raise ValueError("record is not finite or its time does not rise")
+    x = t - t[0]
+    span = x[-1]
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(x), np.exp(-x / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, v, rcond=None)
+        residual = v - basis @ coefficients
+        return float(np.sqrt(np.mean(residual ** 2))), coefficients
+
+    taus = span * np.logspace(-2, 1, 61)
+    errors = [solve(tau)[0] for tau in taus]
+    best = int(np.argmin(errors))
+    if best in (0, taus.size - 1):
+        raise ValueError(f"no exponential between {taus[0] * 1e9:.3g} and {taus[-1] * 1e9:.3g} ns fits")
+
+    low, high = math.log(taus[best - 1]), math.log(taus[best + 1])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        a, b = high - golden * (high - low), low + golden * (high - low)
+        if solve(math.exp(a))[0] < solve(math.exp(b))[0]:
+            high = b
+        else:
+            low = a
+    tau = math.exp(0.5 * (low + high))
+    rms, (final, amplitude) = solve(tau)
+    return tau, float(final), float(amplitude), rms
+
+
+def trim_time_constant(t, vt, change, stop):
+    """Time constant of the replica trough VT after the reference step, fitted as an exponential."""
+    times, smooth = cycle_mean(t, vt, change + FIT_DELAY, stop)
+    tau, final, amplitude, rms = exponential_fit(times, smooth)
+    if abs(amplitude) < 1e-4:
+        raise ValueError(f"VT moved {1e3 * amplitude:.3f} mV after the reference step")
+    if rms > FIT_RESIDUAL * abs(amplitude):
+        raise ValueError(f"VT is not an exponential after the reference step (rms {1e3 * rms:.3f} mV "
+                         f"against a move of {1e3 * amplitude:.3f} mV)")
+    if tau > stop - change - FIT_DELAY:
+        raise ValueError(f"the fitted time constant {tau * 1e9:.1f} ns is longer than the record")
+    return tau
+
+
+def check_clear(bank_change, reference_change, tau):
+    """Refuse a reference step that comes within CLEAR_TAUS time constants of the bank step."""
+    if not (math.isfinite(tau) and tau > 0):
+        raise ValueError(f"time constant {tau!r} is not positive")
+    clear = (reference_change - bank_change) / tau
+    if clear < CLEAR_TAUS:
+        raise ValueError(f"the reference step comes {clear:.2f} time constants after the bank step, "
+                         f"inside {CLEAR_TAUS}")
+    return clear
+
+
+def stillness(t, diff, tx, vreg, stop, span=STILL_SPAN):
+    """Moves of TX, VREG (cycle means) and the swing (a share) over span before stop."""
+    start = stop - span
+    moves = {}
+    for name, trace in (("tx", tx), ("vreg", vreg)):
+        _, smooth = cycle_mean(t, trace, start, stop)
+        moves[name] = float(np.ptp(smooth))
+    _, swings = cycle_swings(t, diff, start, stop)
+    moves["swing"] = float(np.ptp(swings) / np.mean(swings))
+    return moves
+
+
+def check_still(moves):
+    limits = {"tx": STILL_TX, "vreg": STILL_VREG, "swing": STILL_SWING}
+    moving = [f"{name} {moves[name]:.4g} against {limit:g}" for name, limit in limits.items()
+              if not moves[name] <= limit]
+    if moving:
+        raise ValueError("the oscillator still moves before its first reading: " + ", ".join(moving))
 
 
 def figures(self_biased, fixed, data, states):
@@ -637,6 +729,7 @@ def figures(self_biased, fixed, data, states):
     fixed_min, fixed_max = measure.worst(fixed_swings, "min"), measure.worst(fixed_swings, "max")
     fine_range = table[(MID_CODE, "high")] - table[(MID_CODE, "low")]
     checked = sweep_readings + mid + settle[:1]
+    tau = trim_time_constant(t, data["vt"], changes[1], ends[1])
     return {
         "f_low_ghz":           measure.worst(frequencies, "min") / 1e9,
         "f_high_ghz":          measure.worst(frequencies, "max") / 1e9,
@@ -651,7 +744,8 @@ def figures(self_biased, fixed, data, states):
         "fine_unit_mhz":       fine_range / FINE_UNITS / 1e6,
         "trap_bias_pct":       100 * max(r["bias"] for r in self_biased + fixed),
         "trim_return":         returned_share(settle[0], settle[1]),
-        "trim_tau_ns":         trim_time_constant(t, data["vt"], changes[1], ends[1]) * 1e9,
+        "trim_tau_ns":         tau * 1e9,
+        "trim_clear_taus":     check_clear(changes[0], changes[1], tau),
         "tail_zero_share":     measure.worst([r["share"] for r in checked], "max"),
         "settle_bank_ns":      settling_time(t, diff, changes[0], ends[0]) * 1e9,
         "settle_supply_ns":    settling_time(t, diff, changes[2], ends[2]) * 1e9,
@@ -725,8 +819,25 @@ def main(argv=None):
             raise ValueError(f"the self-biased oscillator did not start from rest: {error}") from None
         log.write(f"self-biased tank holds {START_SWING:g} Vpp from {start * 1e9:.3f} ns\n")
 
+        # stillness ahead of the first reading
+        for name in ("osc", "fixed"):
+            record = data[name]
+            first = state_ends(sweep(name == "osc"))[0]
+            diff = record["outp"] - record["outn"]
+            tx = record["tx"] if name == "osc" else np.zeros_like(diff)
+            moves = stillness(record["time"], diff, tx, record["vreg"], first)
+            log.write(f"{name}: over {STILL_SPAN * 1e9:.0f} ns before {first * 1e9:.0f} ns TX moves "
+                      f"{1e3 * moves['tx']:.3f} mV, VREG {1e3 * moves['vreg']:.3f} mV, "
+                      f"swing {100 * moves['swing']:.3f} %\n")
+            check_still(moves)
+            if name == "osc":
+                still = moves
+
         values = figures(readings["osc"], readings["fixed"], data["osc"], sweep(True))
         values["start_ns"] = start * 1e9
+        values["still_tx_mv"] = 1e3 * still["tx"]
+        values["still_vreg_mv"] = 1e3 * still["vreg"]
+        values["still_swing_pct"] = 100 * still["swing"]
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         values["cpu_s"] = usage.ru_utime + usage.ru_stime
         values["cpu_osc_s"] = cpu["osc"]

@@ -369,12 +369,99 @@ def test_returned_share_known_answer():
         osc.returned_share(before, dict(before))
 
 
-def test_trim_time_constant_of_an_exponential():
-    t = np.arange(0, 60e-9, 2.5e-12)
-    vt = 0.53 + 0.01 * (1 - np.exp(-np.clip(t - 5e-9, 0, None) / 12e-9)) * (t >= 5e-9)
-    assert osc.trim_time_constant(t, vt, 5e-9, 60e-9) == pytest.approx(12e-9, rel=0.1)
+def trim_record(tau, move, ripple=2e-3, stop=140e-9, change=5e-9):
+    """VT with the detector ripple at 8 GHz, stepping by move with tau from change."""
+    t = np.arange(0, stop, 1 / (36 * FREQUENCY))
+    settled = np.clip(t - change, 0, None)
+    vt = 0.53 + move * (1 - np.exp(-settled / tau)) + ripple * np.sin(2 * np.pi * FREQUENCY * t)
+    return t, vt
+
+
+@pytest.mark.parametrize("tau", [8e-9, 12e-9, 29e-9])
+@pytest.mark.parametrize("move", [0.01, -0.01])
+def test_trim_time_constant_fits_an_exponential(tau, move):
+    t, vt = trim_record(tau, move)
+    assert osc.trim_time_constant(t, vt, 5e-9, t[-1]) == pytest.approx(tau, rel=0.02)
+
+
+def test_trim_time_constant_of_a_short_record():
+    # 2.4 time constants of record, where a 63 % reading comes out long
+    t, vt = trim_record(29e-9, 0.01, stop=75e-9)
+    assert osc.trim_time_constant(t, vt, 5e-9, t[-1]) == pytest.approx(29e-9, rel=0.03)
+
+
+def test_trim_time_constant_rejects_garbled_records():
+    t, vt = trim_record(12e-9, 0.01)
     with pytest.raises(ValueError):
-        osc.trim_time_constant(t, np.full_like(t, 0.53), 5e-9, 60e-9)
+        osc.trim_time_constant(t, np.full_like(t, 0.53), 5e-9, t[-1])
+    ramp = 0.53 + 1e5 * np.clip(t - 5e-9, 0, None)
+    with pytest.raises(ValueError):
+        osc.trim_time_constant(t, ramp, 5e-9, t[-1])
+    ringing = vt + 0.004 * np.sin(2 * np.pi * t / 20e-9)
+    with pytest.raises(ValueError):
+        osc.trim_time_constant(t, ringing, 5e-9, t[-1])
+    broken = vt.copy()
+    broken[10000] = np.nan
+    with pytest.raises(ValueError):
+        osc.trim_time_constant(t, broken, 5e-9, t[-1])
+    with pytest.raises(ValueError):
+        osc.trim_time_constant(t, vt, 130e-9, t[-1])
+    with pytest.raises(ValueError):
+        osc.trim_time_constant(*trim_record(200e-9, 0.01), 5e-9, 140e-9)
+
+
+def test_exponential_fit_returns_the_final_level_and_move():
+    t = np.linspace(0, 100e-9, 400)
+    v = 0.6 - 0.02 * np.exp(-t / 15e-9)
+    tau, final, amplitude, rms = osc.exponential_fit(t, v)
+    assert (tau, final, amplitude) == pytest.approx((15e-9, 0.6, -0.02), rel=1e-3)
+    assert rms < 1e-6
+
+
+def test_check_clear_needs_five_time_constants():
+    assert osc.check_clear(10e-9, 160e-9, 28.8e-9) == pytest.approx(150 / 28.8)
+    with pytest.raises(ValueError):
+        osc.check_clear(10e-9, 80e-9, 28.8e-9)
+    with pytest.raises(ValueError):
+        osc.check_clear(10e-9, 160e-9, float("nan"))
+
+
+def still_record(tx_drift=0.0, vreg_drift=0.0, swing_drift=0.0, stop=60e-9):
+    t = np.arange(0, stop, 1 / (36 * FREQUENCY))
+    amplitude = 0.45 * (1 + swing_drift * t / stop)
+    diff = amplitude * np.sin(2 * np.pi * (FREQUENCY * t - OFFSET))
+    tx = 0.62 + tx_drift * t / stop + 0.002 * np.sin(2 * np.pi * 2 * FREQUENCY * t)
+    vreg = 0.95 + vreg_drift * t / stop
+    return t, diff, tx, vreg
+
+
+def test_stillness_passes_a_still_oscillator():
+    t, diff, tx, vreg = still_record()
+    moves = osc.stillness(t, diff, tx, vreg, 50e-9)
+    assert moves["tx"] < 1e-4 and moves["vreg"] < 1e-6 and moves["swing"] < 1e-3
+    osc.check_still(moves)
+
+
+@pytest.mark.parametrize("drift, name", [
+    ({"tx_drift": 0.006}, "tx"), ({"vreg_drift": 0.006}, "vreg"), ({"swing_drift": 0.03}, "swing")])
+def test_stillness_refuses_a_moving_net(drift, name):
+    # each drift moves its net about 2 mV or 1 % over the 20 ns span
+    t, diff, tx, vreg = still_record(**drift)
+    moves = osc.stillness(t, diff, tx, vreg, 50e-9)
+    with pytest.raises(ValueError, match=name):
+        osc.check_still(moves)
+
+
+def test_stillness_rejects_a_garbled_or_short_record():
+    t, diff, tx, vreg = still_record()
+    broken = tx.copy()
+    broken[11520] = np.nan
+    with pytest.raises(ValueError):
+        osc.stillness(t, diff, broken, vreg, 50e-9)
+    with pytest.raises(ValueError):
+        osc.stillness(t, diff, tx, vreg, 5e-9)
+    with pytest.raises(ValueError):
+        osc.check_still({"tx": float("nan"), "vreg": 0.0, "swing": 0.0})
 
 
 def stress_data(plate_level, plate_swing, swing=0.5):
