@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 F_DESIGN      = 8e9
 STEPS         = 36         # trap reads 0.25 % low here, so every frequency is corrected
 TSTEP         = 1 / (STEPS * F_DESIGN)
-START         = 170e-9     # TX slews from 0 V for up to 50 ns, then settles with up to 29 ns
+START         = 230e-9     # TX slews from 0 V for up to 120 ns, and VREG settles with about 40 ns
 START_FIXED   = 80e-9      # the fixed-bias tail has no trim to settle
 MID_CODE      = 32         # first trial of the band search
 CODES         = 64
@@ -42,7 +42,7 @@ HOLD_CODE     = 6e-9
 HOLD_SEGMENT  = 9e-9
 HOLD_FINE     = 3.5e-9
 HOLD_PROP     = 1.5e-9
-HOLD_BANK     = 150e-9     # largest coarse step, five trim time constants at slow
+HOLD_BANK     = 170e-9     # largest coarse step, five trim time constants at slow (32 ns)
 HOLD_GAIN     = 70e-9      # reference step
 HOLD_SUPPLY   = 25e-9
 SETTLE_BAND   = 0.02       # swing settling band
@@ -597,7 +597,7 @@ def returned_share(before, after):
 
 def cycle_mean(t, v, change, stop):
     """v averaged over one tank cycle, which removes the detector ripple."""
-    if change < t[0] or stop > t[-1] * (1 + 1e-9):
+    if change < t[0] or stop > t[-1] * (1 + 1e-6):
         raise ValueError(f"[{change * 1e9:.2f}, {stop * 1e9:.2f}] ns lies outside the record")
     keep = (t >= change) & (t <= stop)
     t, v = t[keep], v[keep]
