@@ -19,14 +19,14 @@ T {Junction areas are left to the kit pre_layout formula, and ng is set as drawn
 T {An off bit holds its plates at VDD/2 through a pair of equal rhigh, so the plate swing stays within the
 thin-oxide rating from gate to plate and the junctions stay reverse biased. Each pair halves to the same shunt as one resistor.} 0 -515 0 0 0.2 0.2 {}
 T {bit 0} 0 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -330 0 0 {name=C1 model=cap_cmim w=2.710e-6 l=2.710e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -330 0 0 {name=C1 model=cap_cmim w=2.977e-6 l=2.977e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -360 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} 0 -300 0 0 {name=l2 lab=PLATEP0}
-T {2.710 um square, trimmed to a binary step} 0 -285 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 330 0 0 {name=C2 model=cap_cmim w=2.710e-6 l=2.710e-6 m=1 spiceprefix=X}
+T {2.977 um square, trimmed to a binary step} 0 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 330 0 0 {name=C2 model=cap_cmim w=2.977e-6 l=2.977e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 300 0 0 {name=l3 lab=OUTN}
 C {lab_pin.sym} 0 360 0 0 {name=l4 lab=PLATEN0}
-T {2.710 um square, trimmed to a binary step} 0 260 0 0 0.2 0.2 {}
+T {2.977 um square, trimmed to a binary step} 0 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=PLATEP0}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=B0}
@@ -54,14 +54,14 @@ C {lab_pin.sym} 150 170 0 0 {name=l19 lab=PLATEN0}
 C {lab_pin.sym} 150 230 0 0 {name=l20 lab=OFF0}
 T {same as the OUTP plate} 165 190 0 0 0.2 0.2 {}
 T {bit 1} 500 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -330 0 0 {name=C3 model=cap_cmim w=3.695e-6 l=3.695e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -330 0 0 {name=C3 model=cap_cmim w=3.826e-6 l=3.826e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -360 0 0 {name=l21 lab=OUTP}
 C {lab_pin.sym} 500 -300 0 0 {name=l22 lab=PLATEP1}
-T {3.695 um square, trimmed to a binary step} 500 -285 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 330 0 0 {name=C4 model=cap_cmim w=3.695e-6 l=3.695e-6 m=1 spiceprefix=X}
+T {3.826 um square, trimmed to a binary step} 500 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 330 0 0 {name=C4 model=cap_cmim w=3.826e-6 l=3.826e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 300 0 0 {name=l23 lab=OUTN}
 C {lab_pin.sym} 500 360 0 0 {name=l24 lab=PLATEN1}
-T {3.695 um square, trimmed to a binary step} 500 260 0 0 0.2 0.2 {}
+T {3.826 um square, trimmed to a binary step} 500 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l25 lab=PLATEP1}
 C {lab_pin.sym} 480 0 0 0 {name=l26 lab=B1}
@@ -89,14 +89,14 @@ C {lab_pin.sym} 650 170 0 0 {name=l39 lab=PLATEN1}
 C {lab_pin.sym} 650 230 0 0 {name=l40 lab=OFF1}
 T {same as the OUTP plate} 665 190 0 0 0.2 0.2 {}
 T {bit 2} 1000 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -330 0 0 {name=C5 model=cap_cmim w=5.160e-6 l=5.160e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -330 0 0 {name=C5 model=cap_cmim w=5.243e-6 l=5.243e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -360 0 0 {name=l41 lab=OUTP}
 C {lab_pin.sym} 1000 -300 0 0 {name=l42 lab=PLATEP2}
-T {5.160 um square, trimmed to a binary step} 1000 -285 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 330 0 0 {name=C6 model=cap_cmim w=5.160e-6 l=5.160e-6 m=1 spiceprefix=X}
+T {5.243 um square, trimmed to a binary step} 1000 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 330 0 0 {name=C6 model=cap_cmim w=5.243e-6 l=5.243e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 300 0 0 {name=l43 lab=OUTN}
 C {lab_pin.sym} 1000 360 0 0 {name=l44 lab=PLATEN2}
-T {5.160 um square, trimmed to a binary step} 1000 260 0 0 0.2 0.2 {}
+T {5.243 um square, trimmed to a binary step} 1000 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M2 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l45 lab=PLATEP2}
 C {lab_pin.sym} 980 0 0 0 {name=l46 lab=B2}
@@ -124,14 +124,14 @@ C {lab_pin.sym} 1150 170 0 0 {name=l59 lab=PLATEN2}
 C {lab_pin.sym} 1150 230 0 0 {name=l60 lab=OFF2}
 T {same as the OUTP plate} 1165 190 0 0 0.2 0.2 {}
 T {bit 3} 1500 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=C7 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -330 0 0 {name=C7 model=cap_cmim w=7.293e-6 l=7.293e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -360 0 0 {name=l61 lab=OUTP}
 C {lab_pin.sym} 1500 -300 0 0 {name=l62 lab=PLATEP3}
-T {1 x 7.240 um unit, eight LSBs each} 1500 -285 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 330 0 0 {name=C8 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+T {7.293 um square, trimmed to a binary step} 1500 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 330 0 0 {name=C8 model=cap_cmim w=7.293e-6 l=7.293e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 300 0 0 {name=l63 lab=OUTN}
 C {lab_pin.sym} 1500 360 0 0 {name=l64 lab=PLATEN3}
-T {1 x 7.240 um unit, eight LSBs each} 1500 260 0 0 0.2 0.2 {}
+T {7.293 um square, trimmed to a binary step} 1500 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M3 l=0.13u w=48u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l65 lab=PLATEP3}
 C {lab_pin.sym} 1480 0 0 0 {name=l66 lab=B3}
@@ -159,20 +159,20 @@ C {lab_pin.sym} 1650 170 0 0 {name=l79 lab=PLATEN3}
 C {lab_pin.sym} 1650 230 0 0 {name=l80 lab=OFF3}
 T {same as the OUTP plate} 1665 190 0 0 0.2 0.2 {}
 T {bit 4} 2000 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 -330 0 0 {name=C9 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -330 0 0 {name=C9 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -360 0 0 {name=l81 lab=OUTP}
 C {lab_pin.sym} 2000 -300 0 0 {name=l82 lab=PLATEP4}
-C {sg13g2_pr/cap_cmim.sym} 2060 -330 0 0 {name=C10 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2060 -330 0 0 {name=C10 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -360 0 0 {name=l83 lab=OUTP}
 C {lab_pin.sym} 2060 -300 0 0 {name=l84 lab=PLATEP4}
-T {2 x 7.240 um unit, eight LSBs each} 2000 -285 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 330 0 0 {name=C11 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+T {2 x 7.200 um unit, smaller because B4 also switches a tail segment} 2000 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 330 0 0 {name=C11 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 300 0 0 {name=l85 lab=OUTN}
 C {lab_pin.sym} 2000 360 0 0 {name=l86 lab=PLATEN4}
-C {sg13g2_pr/cap_cmim.sym} 2060 330 0 0 {name=C12 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2060 330 0 0 {name=C12 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2060 300 0 0 {name=l87 lab=OUTN}
 C {lab_pin.sym} 2060 360 0 0 {name=l88 lab=PLATEN4}
-T {2 x 7.240 um unit, eight LSBs each} 2000 260 0 0 0.2 0.2 {}
+T {2 x 7.200 um unit, smaller because B4 also switches a tail segment} 2000 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M4 l=0.13u w=96u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l89 lab=PLATEP4}
 C {lab_pin.sym} 1980 0 0 0 {name=l90 lab=B4}
@@ -200,32 +200,32 @@ C {lab_pin.sym} 2150 170 0 0 {name=l103 lab=PLATEN4}
 C {lab_pin.sym} 2150 230 0 0 {name=l104 lab=OFF4}
 T {same as the OUTP plate} 2165 190 0 0 0.2 0.2 {}
 T {bit 5} 2500 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 -330 0 0 {name=C13 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 -330 0 0 {name=C13 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 -360 0 0 {name=l105 lab=OUTP}
 C {lab_pin.sym} 2500 -300 0 0 {name=l106 lab=PLATEP5}
-C {sg13g2_pr/cap_cmim.sym} 2560 -330 0 0 {name=C14 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2560 -330 0 0 {name=C14 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2560 -360 0 0 {name=l107 lab=OUTP}
 C {lab_pin.sym} 2560 -300 0 0 {name=l108 lab=PLATEP5}
-C {sg13g2_pr/cap_cmim.sym} 2620 -330 0 0 {name=C15 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2620 -330 0 0 {name=C15 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2620 -360 0 0 {name=l109 lab=OUTP}
 C {lab_pin.sym} 2620 -300 0 0 {name=l110 lab=PLATEP5}
-C {sg13g2_pr/cap_cmim.sym} 2680 -330 0 0 {name=C16 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2680 -330 0 0 {name=C16 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2680 -360 0 0 {name=l111 lab=OUTP}
 C {lab_pin.sym} 2680 -300 0 0 {name=l112 lab=PLATEP5}
-T {4 x 7.240 um unit, eight LSBs each} 2500 -285 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 330 0 0 {name=C17 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+T {4 x 7.200 um unit, smaller because B5 also switches a tail segment} 2500 -285 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 330 0 0 {name=C17 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 300 0 0 {name=l113 lab=OUTN}
 C {lab_pin.sym} 2500 360 0 0 {name=l114 lab=PLATEN5}
-C {sg13g2_pr/cap_cmim.sym} 2560 330 0 0 {name=C18 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2560 330 0 0 {name=C18 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2560 300 0 0 {name=l115 lab=OUTN}
 C {lab_pin.sym} 2560 360 0 0 {name=l116 lab=PLATEN5}
-C {sg13g2_pr/cap_cmim.sym} 2620 330 0 0 {name=C19 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2620 330 0 0 {name=C19 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2620 300 0 0 {name=l117 lab=OUTN}
 C {lab_pin.sym} 2620 360 0 0 {name=l118 lab=PLATEN5}
-C {sg13g2_pr/cap_cmim.sym} 2680 330 0 0 {name=C20 model=cap_cmim w=7.240e-6 l=7.240e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2680 330 0 0 {name=C20 model=cap_cmim w=7.200e-6 l=7.200e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2680 300 0 0 {name=l119 lab=OUTN}
 C {lab_pin.sym} 2680 360 0 0 {name=l120 lab=PLATEN5}
-T {4 x 7.240 um unit, eight LSBs each} 2500 260 0 0 0.2 0.2 {}
+T {4 x 7.200 um unit, smaller because B5 also switches a tail segment} 2500 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=M5 l=0.13u w=192u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 0 {name=l121 lab=PLATEP5}
 C {lab_pin.sym} 2480 0 0 0 {name=l122 lab=B5}
