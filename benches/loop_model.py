@@ -3,10 +3,8 @@
 # loop_model.py  oscillator fit and behavioural loop runs
 # ============================================================================
 
-import fcntl
-import hashlib
-import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -30,7 +28,8 @@ MODEL_LOGIC   = ROOT / "build" / "model" / "lib" / "pistil_model.so"
 LOOP_LOGIC    = ROOT / "build" / "cosim" / "pistil_cosim.so"
 
 
-# Oscillator fit: one transistor run of bias, regulator, oscillator and its loads
+# Oscillator fit: one continuous transistor run of bias, regulator, oscillator and its
+# loads, read at each bank state once the frequency and the amplitude trim have settled
 FIT_STEP      = 2.5e-12         # the transistor loop run's step, so agreement compares like with like
 
 # Solver options of every transistor deck that serves the loop run. At reltol 2e-3 the
@@ -38,17 +37,15 @@ FIT_STEP      = 2.5e-12         # the transistor loop run's step, so agreement c
 # rejected steps, and the fit's code-0 frequency moved by 20 kHz at tt.
 DECK_OPTIONS  = "klu reltol=2e-3"
 
-# The core's amplitude trim takes tens of nanoseconds to settle from the operating
-# point, and the frequency follows the amplitude, so the first state waits for it
-FIT_SETTLE    = 40e-9
-FIT_HOLD_FINE = 5e-9
-# The fine units start in depletion and drop out early in the settle. Held in
-# inversion from the operating point, long varactors stopped the first time step.
-FIT_RELEASE   = 10e-9
-FIT_HOLD_BIT  = 7e-9
-FIT_HOLD_PROP = 1.5e-9
-FIT_WINDOW    = 1.25e-9
+FIT_WINDOW    = 1.25e-9         # one reading, about 10 tank cycles
+FIT_SPAN      = 2               # windows between the two readings a slope is taken over
+FIT_FREQ_SLOPE = 20e3 / 1e-9    # Hz/s
+FIT_TRIM_SLOPE = 0.5e-3 / 1e-9  # V/s at TX
+FIT_START_CAP = 240             # windows from the operating point
+FIT_STATE_CAP = 40              # windows after each bank step
 FIT_EDGE      = 20e-12
+FIT_TRIM      = "xosc.xcore.tx"
+BINARY_TOLERANCE = 0.05
 FINE_UNITS    = 31
 COARSE_BITS   = 6
 
@@ -158,43 +155,31 @@ def instance(name, cell, nets, ports):
 # ============================================================================
 
 def fit_states():
-    """Bank states of the fit run: (name, code, fine units, P, hold).
+    """Bank states of the fit run in order: (name, code, fine units, P, cap in windows).
 
-    One more coarse bit is switched in at each state from code 0, because a bit
-    switched out recovers its plate bias over several nanoseconds. The proportional
-    unit toggles at code 31, near mid band, low-high-low-high-low, so a steady drift
-    cancels. The fine bank's full step comes last, since the amplitude trim takes
-    longest to settle after it.
+    The run starts with every fine unit on and reads the fine bank at code 0 first,
+    so the long settle from the operating point serves a reading. One more coarse
+    bit is switched in at each later state, because a bit switched out recovers its
+    plate bias over several nanoseconds. The proportional unit goes high then low
+    at code 31, near mid band, so a steady drift cancels.
     """
-    states = [("code0", 0, 0, 0, FIT_HOLD_FINE)]
-    for bit in range(COARSE_BITS):
+    states = [("fine0", 0, FINE_UNITS, 0, FIT_START_CAP), ("code0", 0, 0, 0, FIT_STATE_CAP)]
+    for bit in range(COARSE_BITS - 1):
         code = (2 << bit) - 1
-        states.append((f"code{code}", code, 0, 0, FIT_HOLD_BIT))
-        if code == 31:
-            for index, level in enumerate((1, 0, 1, 0)):
-                states.append((f"prop{index}", code, 0, level, FIT_HOLD_PROP))
-    states.append(("fine63", 63, FINE_UNITS, 0, FIT_HOLD_FINE))
+        states.append((f"code{code}", code, 0, 0, FIT_STATE_CAP))
+    states.append(("prop0", 31, 0, 1, FIT_STATE_CAP))
+    states.append(("prop1", 31, 0, 0, FIT_STATE_CAP))
+    states.append(("code63", 63, 0, 0, FIT_STATE_CAP))
     return states
 
 
-def fit_ends():
-    ends, now = [], FIT_SETTLE
-    for state in fit_states():
-        now += state[4]
-        ends.append(now)
-    return ends
-
-
-def stepped(name, node, levels, vdd, start=None):
-    """PWL source holding levels[i] through state i, and start before FIT_RELEASE."""
-    points = [(0.0, levels[0])]
-    if start is not None and start != levels[0]:
-        points = [(0.0, start), (FIT_RELEASE, start), (FIT_RELEASE + FIT_EDGE, levels[0])]
-    for index, end in enumerate(fit_ends()[:-1]):
-        if levels[index + 1] != levels[index]:
-            points += [(end, levels[index]), (end + FIT_EDGE, levels[index + 1])]
-    values = " ".join(f"{at:.6e} {level * vdd:.4g}" for at, level in points)
-    return f"{name} {node} 0 PWL({values})"
+def state_levels(state, vdd):
+    """Source levels (V) of one state, by source name."""
+    _, code, units, prop, _ = state
+    levels = {"vp": prop * vdd}
+    levels.update({f"vb{bit}": ((code >> bit) & 1) * vdd for bit in range(COARSE_BITS)})
+    levels.update({f"vd{unit}": int(unit < units) * vdd for unit in range(FINE_UNITS)})
+    return levels
 
 
 def oscillator_circuit(run):
@@ -236,20 +221,20 @@ def oscillator_circuit(run):
     return circuit
 
 
-def fit_deck(run, step=FIT_STEP, extra=(), saved=()):
-    """The oscillator circuit with its banks stepped through the fit states."""
-    vdd = run["vdd"]
-    states = fit_states()
-    circuit = oscillator_circuit(run)
-    circuit.append(stepped("VP", "p", [state[3] for state in states], vdd))
-    for bit in range(COARSE_BITS):
-        circuit.append(stepped(f"VB{bit}", f"b{bit}", [(state[1] >> bit) & 1 for state in states], vdd))
-    for unit in range(FINE_UNITS):
-        circuit.append(stepped(f"VD{unit}", f"d{unit}", [int(unit < state[2]) for state in states], vdd,
-                               start=1))
-    circuit += list(extra)
-    vectors = " ".join(["v(ckp)", "v(ckn)"] + [f"v({node})" for node in saved])
+def fit_deck(run, extra=()):
+    """The oscillator circuit with its bank sources at the first fit state.
 
+    The sources are PWL with four points, so that each later state can replace
+    them with one edge of FIT_EDGE.
+    """
+    vdd = run["vdd"]
+    circuit = oscillator_circuit(run)
+    for source, level in state_levels(fit_states()[0], vdd).items():
+        node = source[1:]
+        circuit.append(f"{source.upper()} {node} 0 PWL(0 {level:.4g} 1 {level:.4g} 2 {level:.4g} "
+                       f"3 {level:.4g})")
+    circuit.append("BFITDIFF fitdiff 0 V = V(ckp) - V(ckn)")
+    circuit += list(extra)
     return "\n".join([
         "* pistil oscillator fit for the loop model",
         f".include {run['header']}",
@@ -258,14 +243,6 @@ def fit_deck(run, step=FIT_STEP, extra=(), saved=()):
         "",
         f".option {DECK_OPTIONS}",
         *circuit,
-        "",
-        ".control",
-        "set wr_vecnames=0",
-        f"save {vectors}",
-        f"tran {step:g} {fit_ends()[-1]:.6e} 0 {step:g}",
-        f"wrdata fit_wave.txt {vectors}",
-        "quit",
-        ".endc",
         ".end",
         "",
     ])
@@ -285,17 +262,34 @@ def fit_from_frequencies(freq):
         return (freq[name] / 1e9) ** -2
 
     base = inverse("code0")
-    fine = (inverse("fine63") - inverse("code63")) / FINE_UNITS
+    fine = (inverse("fine0") - base) / FINE_UNITS
     levels = [base] + [inverse(f"code{(2 << bit) - 1}") for bit in range(COARSE_BITS)]
     coarse = list(np.diff(levels))
-    off = [inverse("code31"), inverse("prop1"), inverse("prop3")]
-    on = [inverse("prop0"), inverse("prop2")]
-    prop = float(np.mean(on) - np.mean(off))
+    prop = inverse("prop0") - 0.5 * (inverse("code31") + inverse("prop1"))
     if fine >= 0 or prop >= 0 or min(coarse) <= 0:
         raise ValueError("bank polarity is wrong: fine and proportional units must raise the "
                          "frequency and coarse bits lower it")
     return {"base": base, "coarse": [float(value) for value in coarse], "fine": float(fine),
-            "prop": prop}
+            "prop": float(prop)}
+
+
+def binary_shares(coarse):
+    """Each bit's step over 2^bit, as a share of the median of those."""
+    steps = np.array([value / (1 << bit) for bit, value in enumerate(coarse)], dtype=float)
+    if steps.size != COARSE_BITS or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise ValueError("binary check needs six positive coarse steps")
+    return [float(value) for value in steps / np.median(steps)]
+
+
+def check_binary(coarse, tolerance=BINARY_TOLERANCE):
+    shares = binary_shares(coarse)
+    off = [bit for bit, share in enumerate(shares) if abs(share - 1) > tolerance]
+    if off:
+        listed = ", ".join(f"bit{bit} {share:.3f}" for bit, share in enumerate(shares))
+        raise ValueError(f"coarse bank is not binary within {tolerance:.0%} "
+                         f"(step over 2^k against the median: {listed})")
+    return shares
+
 
 
 def fit_frequency(fit, code, units, prop=0):
@@ -323,113 +317,259 @@ def trap_corrected(fit, step):
     return corrected
 
 
-# Cells of the fit deck. Their netlists, the levels, the corner's header and the deck
-# itself make the key under which one fit serves every bench run of the same deck.
-FIT_CELLS = ("bias_beta", "ldo", "osc_core", "osc_cbank", "osc_fbank_unit", "osc_prop",
-             "div_cml2", "cml2cmos", "div_tspc2", "buf_cml")
-FIT_CACHE = ROOT / "build" / "fitcache"
+# ============================================================================
+# Fit readings
+# ============================================================================
 
+def window_slopes(windows):
+    """Frequency (Hz/s) and trim (V/s) slopes at the last window, over FIT_SPAN windows.
 
-def cell_blocks(text):
-    """Each .subckt block of a netlist's text, by the cell's name in lower case."""
-    blocks = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*", text):
-        blocks.setdefault(match.group(1).lower(), match.group(0))
-    return blocks
-
-
-def fit_key(run, deck, libraries=()):
-    """Digest of everything the fit deck reads, or None where a cell's netlist is not found.
-
-    The cells are taken from the netlist's own .subckt blocks and from the files
-    it includes, since signoff writes them inline and --corner as includes.
-    Include lines and the header's comments are left out, since each bench run
-    has its own copies of the same files, and so is the header's fref when
-    nothing the fit reads names it, so the model bench's three references share
-    one fit.
+    windows holds (start, frequency, trim) rows of one state in order. Returns None
+    while the state has too few windows or an unread one in the span.
     """
-    netlist = Path(run["netlist"])
-    texts = [netlist.read_text(errors="replace")]
-    for line in texts[0].splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include":
-            path = (netlist.parent / fields[1].strip("\"'")).resolve()
-            if path.is_file():
-                texts.append(path.read_text(errors="replace"))
-    found = {}
-    for text in texts:
-        for cell, block in cell_blocks(text).items():
-            found.setdefault(cell, block)
-    if any(cell not in found for cell in FIT_CELLS):
+    if len(windows) <= FIT_SPAN:
         return None
-
-    levels = [level.read_text() for level in sorted((ROOT / "spice").glob("*.spice"))]
-    body = [line for line in deck.splitlines() if not line.lower().startswith(".include")]
-    read = "\n".join(body + [found[cell] for cell in FIT_CELLS] + levels)
-    header = [line for line in Path(run["header"]).read_text().splitlines()
-              if line.strip() and not line.startswith("*")]
-    if "fref" not in read.lower():
-        header = [line for line in header if not re.match(r"(?i)\.param\s+fref\s*=", line)]
-
-    digest = hashlib.sha256()
-    digest.update("\n".join(body).encode())
-    digest.update("\n".join(header).encode())
-    for cell in FIT_CELLS:
-        digest.update(found[cell].encode())
-    for level in levels:
-        digest.update(level.encode())
-    for library in libraries:
-        digest.update(Path(library).read_bytes())
-    return digest.hexdigest()[:24]
+    first, last = windows[-1 - FIT_SPAN], windows[-1]
+    values = np.array([first, last], dtype=float)
+    if not np.all(np.isfinite(values)):
+        return None
+    span = last[0] - first[0]
+    if span <= 0:
+        raise ValueError("fit windows are not in time order")
+    return (last[1] - first[1]) / span, (last[2] - first[2]) / span
 
 
-def fit_oscillator(run, step=FIT_STEP, extra=(), saved=()):
-    """Run the fit deck at step and return the model's parameters at this corner.
+def settled(windows):
+    slopes = window_slopes(windows)
+    return slopes is not None and abs(slopes[0]) <= FIT_FREQ_SLOPE and abs(slopes[1]) <= FIT_TRIM_SLOPE
 
-    extra holds more deck lines, and saved names nets whose mean over each
-    state's window comes back under fit["nodes"][state]. The loop and model
-    benches fit the same deck at each corner, and the model bench runs at three
-    reference frequencies, so the first run of a deck is kept in build/fitcache
-    and the others read it. The run folder names the entry it read.
-    """
-    deck = fit_deck(run, step, extra, saved)
-    key = fit_key(run, deck, [LOOP_LOGIC] if any("d_cosim" in line for line in extra) else [])
-    if key is None:
-        return fit_run(run, deck, step, saved)
-    FIT_CACHE.mkdir(parents=True, exist_ok=True)
-    entry = FIT_CACHE / f"{key}.json"
-    with open(FIT_CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if entry.is_file():
-            (run["dir"] / "model_fit.spice").write_text(deck)
-            (run["dir"] / "model_fit.cached").write_text(f"fit read from {entry}\n")
-            print(f"oscillator fit: read from {entry.name}", file=sys.stderr, flush=True)
-            return json.loads(entry.read_text())
-        fit = fit_run(run, deck, step, saved)
-        partial = entry.with_suffix(".partial")
-        partial.write_text(json.dumps(fit))
-        partial.replace(entry)
-        return fit
+
+def write_record(path, record):
+    lines = ["# state window start_s frequency_hz trim_v"]
+    for name, windows in record.items():
+        for index, (start, frequency, trim) in enumerate(windows):
+            lines.append(f"{name} {index} {start:.9e} {frequency:.9e} {trim:.6e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_record(path):
+    """Windows of every fit state from a fit record, in state order."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no fit record {path}")
+    names = [state[0] for state in fit_states()]
+    record = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 5 or fields[0] not in names:
+                raise ValueError
+            index = int(fields[1])
+            row = tuple(float(field) for field in fields[2:])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable fit record line: {line.strip()}") from None
+        windows = record.setdefault(fields[0], [])
+        if index != len(windows):
+            raise ValueError(f"{path}:{number}: window {index} of {fields[0]} out of order")
+        windows.append(row)
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise ValueError(f"{path}: fit states missing: {', '.join(missing)}")
+    return {name: record[name] for name in names}
+
+
+def settled_readings(record):
+    """Each state's last window, refused unless frequency and trim had stopped moving."""
+    readings = {}
+    for name, windows in record.items():
+        slopes = window_slopes(windows)
+        if not settled(windows):
+            shown = "unread" if slopes is None else \
+                f"{slopes[0] * 1e-12:.1f} kHz/ns and {slopes[1] * 1e-6:.2f} mV/ns"
+            raise ValueError(f"fit state {name} had not settled at its last window ({shown})")
+        start, frequency, trim = windows[-1]
+        readings[name] = {"frequency": frequency, "trim": trim, "end": start + FIT_WINDOW,
+                          "freq_slope": slopes[0], "trim_slope": slopes[1], "windows": len(windows)}
+    return readings
+
+
+# ============================================================================
+# Fit run
+# ============================================================================
+
+class Session:
+    """ngspice in pipe mode, answering one block of commands at a time."""
+
+    MARK = "@@fit-block-done"
+    ERRORS = re.compile(r"(?i)\berror\b|simulation\(s\) aborted|timestep too small|transient op started")
+
+    def __init__(self, folder, log):
+        self.log = open(log, "w")
+        # stdbuf keeps ngspice's output line by line, or the answer to a block
+        # would wait in its buffer
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p"], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def send(self, lines):
+        for line in lines:
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.write(f"echo {self.MARK}\n")
+        self.process.stdin.flush()
+        answer = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.close()
+                raise BenchError(f"ngspice stopped during the oscillator fit (see {self.log.name})")
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                return answer
+            answer.append(line)
+
+    def checked(self, lines):
+        answer = self.send(lines)
+        errors = [line.strip() for line in answer if self.ERRORS.search(line)]
+        if errors:
+            raise BenchError(f"ngspice failed in the oscillator fit: {errors[0]} (see {self.log.name})")
+        return answer
+
+    def cpu_seconds(self):
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+
+def printed(answer, name):
+    for line in answer:
+        match = re.match(rf"\s*{name}\s*=\s*(\S+)", line)
+        if match:
+            return float(match.group(1))
+    raise BenchError(f"ngspice printed no {name} in the oscillator fit")
+
+
+def read_window(session, start, end, estimate):
+    """Frequency and TX mean over one window, or nan where the tank gave no edges."""
+    rises = max(3, int(0.85 * estimate * FIT_WINDOW))
+    # meas keeps seven digits, so the span is measured rather than two edge times,
+    # which would leave the frequency in steps of about 90 kHz at 60 ns
+    answer = session.send([
+        f"meas tran fitspan trig v(fitdiff) val=0 rise=1 td={start:.9e} "
+        f"targ v(fitdiff) val=0 rise={rises} td={start:.9e}",
+        f"meas tran fittrim avg v({FIT_TRIM}) from={start:.9e} to={end:.9e}",
+    ])
+    # A failed meas keeps the value of the last window, so its line is the test
+    if any("failed" in line for line in answer):
+        return math.nan, math.nan
+    for line in answer:
+        if Session.ERRORS.search(line):
+            raise BenchError(f"ngspice failed in the oscillator fit: {line.strip()}")
+    return (rises - 1) / printed(answer, "fitspan"), printed(answer, "fittrim")
 
 
 def fit_run(run, deck, step, saved):
-    simulate(run, "model_fit", deck, ["fit_wave.txt"])
-    data = measure.read_wrdata(run["dir"] / "fit_wave.txt", ["ckp", "ckn", *saved])
-    differential = data["ckp"] - data["ckn"]
-    freq, drift, nodes = {}, 0.0, {}
-    for state, end in zip(fit_states(), fit_ends()):
-        middle = end - FIT_WINDOW / 2
-        freq[state[0]] = measure.frequency(data["time"], differential, 0.0, end - FIT_WINDOW, end)
-        halves = [measure.frequency(data["time"], differential, 0.0, start, stop)
-                  for start, stop in ((end - FIT_WINDOW, middle), (middle, end))]
-        drift = max(drift, abs(halves[1] - halves[0]))
-        window = (data["time"] > end - FIT_WINDOW) & (data["time"] <= end)
-        nodes[state[0]] = {node: float(np.mean(data[node][window])) for node in saved}
-    fit = fit_from_frequencies(freq)
-    fit["freq"] = freq
-    fit["drift"] = drift
-    fit["step"] = step
-    fit["nodes"] = nodes
+    """Step the banks through the fit states, reading each once it has settled."""
+    folder = run["dir"]
+    (folder / "model_fit.spice").write_text(deck)
+    states = fit_states()
+    length = sum(state[4] for state in states) * FIT_WINDOW + 10e-9
+    vectors = " ".join(f"v({node})" for node in dict.fromkeys(["fitdiff", FIT_TRIM, *saved]))
+    session = Session(folder, folder / "model_fit.log")
+    record, nodes = {}, {}
+    try:
+        session.checked(["source model_fit.spice", "set numdgt=12", f"save {vectors}"])
+        levels = state_levels(states[0], run["vdd"])
+        start, estimate, first = 0.0, 8e9, True
+        for index, state in enumerate(states):
+            name, cap = state[0], state[4]
+            if index:
+                start += 2 * step
+                moved = state_levels(state, run["vdd"])
+                session.checked([
+                    f"alter @{source}[pwl] = [ 0 {levels[source]:.4g} {start:.9e} {levels[source]:.4g} "
+                    f"{start + FIT_EDGE:.9e} {level:.4g} {start + 1:.9e} {level:.4g} ]"
+                    for source, level in moved.items() if level != levels[source]])
+                levels = moved
+            windows = record.setdefault(name, [])
+            for count in range(cap):
+                begin, end = start + count * FIT_WINDOW, start + (count + 1) * FIT_WINDOW
+                run_to = [f"stop when time > {end:.9e}"]
+                run_to += [f"tran {step:g} {length:.6e} 0 {step:g}"] if first else ["resume"]
+                session.checked(["delete all", *run_to] if not first else run_to)
+                first = False
+                frequency, trim = read_window(session, begin, end, estimate)
+                windows.append((begin, frequency, trim))
+                if math.isfinite(frequency):
+                    estimate = frequency
+                if settled(windows):
+                    break
+            else:
+                write_record(folder / "fit_record.txt", record)
+                slopes = window_slopes(windows)
+                shown = "no reading" if slopes is None else \
+                    f"{slopes[0] * 1e-12:.1f} kHz/ns, TX {slopes[1] * 1e-6:.2f} mV/ns"
+                raise BenchError(f"oscillator fit: {name} did not settle within {cap} windows "
+                                 f"of {FIT_WINDOW * 1e9:g} ns ({shown}, see fit_record.txt)")
+            start = end
+            print(f"oscillator fit: {name} read at {end * 1e9:.1f} ns after {len(windows)} windows, "
+                  f"{frequency / 1e9:.6f} GHz", file=sys.stderr, flush=True)
+            if saved:
+                answer = session.checked([f"meas tran fitnode{number} avg v({node}) from={begin:.9e} "
+                                          f"to={end:.9e}" for number, node in enumerate(saved)])
+                nodes[name] = {node: printed(answer, f"fitnode{number}") for number, node in enumerate(saved)}
+        cpu = session.cpu_seconds()
+    finally:
+        session.close()
+    write_record(folder / "fit_record.txt", record)
+    return {"cpu": cpu, "simulated": start, "nodes": nodes}
+
+
+def fit_oscillator(run, step=FIT_STEP, extra=(), saved=()):
+    """Fit the model's oscillator at this corner from its own settled transistor run.
+
+    extra holds more deck lines, and saved names nets whose mean over each state's
+    reading comes back under fit["nodes"][state]. Fails where a state does not
+    settle within its cap or the coarse bank is not binary.
+    """
+    deck = fit_deck(run, extra)
+    result = fit_run(run, deck, step, saved)
+    try:
+        readings = settled_readings(read_record(run["dir"] / "fit_record.txt"))
+        freq = {name: reading["frequency"] for name, reading in readings.items()}
+        fit = fit_from_frequencies(freq)
+        shares = binary_shares(fit["coarse"])
+    except ValueError as error:
+        raise BenchError(f"oscillator fit: {error}") from None
+
+    fit.update({
+        "freq": freq,
+        "drift": max(abs(reading["freq_slope"]) for reading in readings.values()),
+        "trim_drift": max(abs(reading["trim_slope"]) for reading in readings.values()),
+        "step": step,
+        "nodes": result["nodes"],
+        "shares": shares,
+    })
+    figures = {f"fit_bit{bit}_binary": share for bit, share in enumerate(shares)}
+    figures.update({
+        "fit_drift_khz_per_ns": fit["drift"] * 1e-12,
+        "fit_trim_drift_mv_per_ns": fit["trim_drift"] * 1e-6,
+        "fit_sim_ns": result["simulated"] * 1e9,
+        "fit_cpu_s": result["cpu"],
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    try:
+        check_binary(fit["coarse"])
+    except ValueError as error:
+        raise BenchError(f"oscillator fit: {error}") from None
     return fit
 
 
@@ -901,7 +1041,6 @@ def model_figures(run, fit):
         "fit_f_code63_ghz": fit_frequency(fit, 63, 0) / 1e9,
         "fit_fine_mhz": fine / 1e6,
         "fit_prop_mhz": prop / 1e6,
-        "fit_drift_mhz": fit["drift"] / 1e6,
         "preset_coarse": presets["coarse"],
         "bw_high_mhz": results["high"]["bandwidth"] / 1e6,
         "bw_low_mhz": results["low"]["bandwidth"] / 1e6,

@@ -58,14 +58,14 @@ def test_fit_bits_in_order():
 
 def test_fit_rejects_reversed_fine_bank():
     states = tank_states()
-    states["fine63"] = tank(63, -31)
+    states["fine0"] = tank(0, -31)
     with pytest.raises(ValueError, match="polarity"):
         loop_model.fit_from_frequencies(states)
 
 
 def test_fit_rejects_reversed_prop():
     states = tank_states()
-    for name in ("prop0", "prop2"):
+    for name in ("prop0",):
         states[name] = tank(31, 0, -1)
     with pytest.raises(ValueError, match="polarity"):
         loop_model.fit_from_frequencies(states)
