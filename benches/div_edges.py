@@ -143,10 +143,19 @@ def dead_figures(data, vdd):
     return counts
 
 
-def count_figures(data, vdd):
+def drive_vpp(data):
+    """Differential peak-to-peak drive at the divider pins once the chain has settled."""
+    t, tank = data["time"], data["tank"]
+    kept = tank[t >= SETTLE]
+    if kept.size < 2:
+        raise ValueError("no drive record after the settling time")
+    return float(kept.max() - kept.min())
+
+
+def count_figures(data, vdd, record="count"):
     t = data["time"]
     if t[-1] < RECORD * (1 - 1e-6):
-        raise ValueError(f"the count record stops at {t[-1] * 1e9:.2f} ns")
+        raise ValueError(f"the {record} record stops at {t[-1] * 1e9:.2f} ns")
     tank = rising_edges(t, data["tank"], 0.0)
     if tank.size < 10:
         raise ValueError(f"{tank.size} tank edges in the record")
@@ -167,21 +176,27 @@ def main():
 
     dead = measure.read_wrdata(work / "div_dead.txt", DEAD_NODES)
     count = measure.read_wrdata(work / "div_count.txt", COUNT_NODES)
+    floor = measure.read_wrdata(work / "div_floor.txt", COUNT_NODES)
 
     edges = dead_figures(dead, vdd)
     for node, number in edges.items():
         print(f"dead-tank edges at {node}: {number}", file=sys.stderr)
-    results = count_figures(count, vdd)
-    for node, (errors, found) in results.items():
-        periods = np.diff(found) * F_IN
-        shown = f"{periods.min():.3f} to {periods.max():.3f}" if periods.size else "none"
-        print(f"{node}: {found.size} rising edges, periods {shown} input periods, {errors} wrong",
-              file=sys.stderr)
+    results = {}
+    for record, data in (("count", count), ("floor", floor)):
+        results[record] = count_figures(data, vdd, record)
+        print(f"{record}: drive {drive_vpp(data):.3f} Vpp at the divider pins", file=sys.stderr)
+        for node, (errors, found) in results[record].items():
+            periods = np.diff(found) * F_IN
+            shown = f"{periods.min():.3f} to {periods.max():.3f}" if periods.size else "none"
+            print(f"{record} {node}: {found.size} rising edges, periods {shown} input periods, "
+                  f"{errors} wrong", file=sys.stderr)
 
     print(f"free_edges = {sum(edges.values())}")
-    print(f"count_errors = {sum(errors for errors, _ in results.values())}")
-    print(f"div32_edges = {results['div32'][1].size}")
-    print(f"div64_edges = {results['div64'][1].size}")
+    print(f"count_errors = {sum(errors for errors, _ in results['count'].values())}")
+    print(f"div32_edges = {results['count']['div32'][1].size}")
+    print(f"div64_edges = {results['count']['div64'][1].size}")
+    print(f"floor_errors = {sum(errors for errors, _ in results['floor'].values())}")
+    print(f"floor_drive_vpp = {drive_vpp(floor):.3f}")
 
 
 if __name__ == "__main__":

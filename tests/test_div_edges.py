@@ -172,3 +172,62 @@ def test_count_figures_reject_a_wrong_drive():
     data = {"time": t, "tank": tank, "ck4g": tank, "div32": tank, "div64": tank}
     with pytest.raises(ValueError):
         div_edges.count_figures(data, 1.2)
+
+
+# ---- Floor record ----------------------------------------------------------------
+
+def test_drive_is_read_peak_to_peak():
+    t = np.arange(0, 20e-9, 2e-12)
+    tank = 0.3 * np.sin(2 * np.pi * t / PERIOD)
+    assert div_edges.drive_vpp({"time": t, "tank": tank}) == pytest.approx(0.6, rel=1e-3)
+    start = np.where(t < div_edges.SETTLE, 2.0, tank)
+    assert div_edges.drive_vpp({"time": t, "tank": start}) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_drive_without_a_settled_record_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        div_edges.drive_vpp({"time": t, "tank": np.zeros_like(t)})
+
+
+def write_record(path, t, columns):
+    rows = [" ".join(f"{t[index]:.6e} {column[index]:.6e}" for column in columns)
+            for index in range(t.size)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def run_records(tmp_path, monkeypatch, count_good, floor_good):
+    t = np.arange(0, 110e-9 + 1e-12, 4e-12)
+    zero = np.zeros_like(t)
+    write_record(tmp_path / "div_dead.txt", t, [zero] * len(div_edges.DEAD_NODES))
+    _, div32 = square(32, 110e-9, step=4e-12)
+    _, div64 = square(64, 110e-9, step=4e-12)
+    for name, good, amplitude in (("div_count.txt", count_good, 0.5), ("div_floor.txt", floor_good, 0.3)):
+        tank = amplitude * np.sin(2 * np.pi * t / PERIOD)
+        stalled = np.where(t < 60e-9, div32, div32[np.searchsorted(t, 60e-9)])
+        write_record(tmp_path / name, t, [tank, div32, div32 if good else stalled, div64])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+def figures(capsys):
+    lines = capsys.readouterr().out.splitlines()
+    return dict(line.split(" = ") for line in lines)
+
+
+@pytest.mark.parametrize("count_good, floor_good", [(True, False), (False, True)])
+def test_floor_and_count_records_are_kept_apart(tmp_path, monkeypatch, capsys, count_good, floor_good):
+    run_records(tmp_path, monkeypatch, count_good, floor_good)
+    div_edges.main()
+    found = figures(capsys)
+    assert (int(found["count_errors"]) == 0) == count_good
+    assert (int(found["floor_errors"]) == 0) == floor_good
+    assert float(found["floor_drive_vpp"]) == pytest.approx(0.6, rel=1e-2)
+    assert found["free_edges"] == "0"
+
+
+def test_missing_floor_record_fails(tmp_path, monkeypatch):
+    run_records(tmp_path, monkeypatch, True, True)
+    (tmp_path / "div_floor.txt").unlink()
+    with pytest.raises(ValueError):
+        div_edges.main()
