@@ -9,7 +9,6 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,15 +30,22 @@ FINE_UNITS    = loop.FINE_UNITS      # the word spans 0 to 31 units
 F_DESIGN      = 8e9
 STEPS         = 36                   # trap's bias is divided out of every state (notes/measure-drift-step.md)
 STEP          = 1 / (STEPS * F_DESIGN)
-EDGE          = 20e-12      # bank input edges
-SETTLE        = 30e-9                # start and regulator settling before the first state
-FINE_HOLD     = 4e-9
-COARSE_HOLD   = 10e-9
-WINDOW        = 3e-9                 # about one period of the amplitude loop's ringing
+EDGE_TAU      = 25e-12               # bank input RC, about 55 ps from 10 to 90 %
 KICK          = "PULSE(0 2m 0 10p 10p 60p 1)"
 VK_START      = 0.5
-PROGRESS_STEP = 10e-9
 OSC_LEVEL     = ROOT / "spice" / "osc.spice"
+
+# Settling of each state
+CYCLES        = 36                   # tank cycles a reading window
+CHECK         = 1e-9                 # simulated time between checks
+PASSES        = 2                    # checks in a row that a state must pass
+EDGE_SKIP     = 1e-9                 # windows start this long after a bank edge
+SLOPE_LIMIT   = 20e3 / 1e-9          # Hz/s
+TRIM_LIMIT    = 0.1e-3 / 1e-9        # V/s on VT - VTR
+SCRIPT_SHARE  = 0.9                  # the deck's own check runs this far inside both limits
+TAU_BOUND     = 30e-9                # slowest trim time constant at any corner
+HOLDS         = {"start": (30e-9, 250e-9), "fine": (11e-9, 80e-9), "coarse": (11e-9, 100e-9)}
+PROGRESS_TICKS = 10                  # checks between progress lines
 
 
 # ============================================================================
@@ -177,35 +183,125 @@ def end_header(header, temp):
     return "\n".join(lines + [f".temp {temp:g}", ""])
 
 
-def state_ends():
-    ends, now = [], SETTLE
-    for _, code, _ in oscillator_states():
-        now += COARSE_HOLD if code else FINE_HOLD
-        ends.append(now)
-    return ends
+def state_hold(index, code):
+    """Least hold and cap of a state, in simulated time."""
+    if index == 0:
+        return HOLDS["start"]
+    return HOLDS["coarse"] if code else HOLDS["fine"]
 
 
-def stepped_source(name, node, levels, vdd):
-    """PWL source holding levels[i] (0 or 1) through state i."""
-    points = [(0.0, levels[0])]
-    for index, end in enumerate(state_ends()[:-1]):
-        if levels[index + 1] != levels[index]:
-            points += [(end, levels[index]), (end + EDGE, levels[index + 1])]
-    values = " ".join(f"{time:.6e} {level * vdd:.4g}" for time, level in points)
-    return f"{name} {node} 0 PWL({values})"
+def run_length():
+    return sum(state_hold(index, code)[1] for index, (_, code, _) in enumerate(oscillator_states()))
 
 
-def progress(stop, step=STEP):
-    """The one tran split into stretches that echo the simulated time."""
-    run = f"tran {step:g} {stop:g} 0 {step:g}"
-    marks = np.arange(PROGRESS_STEP, stop, PROGRESS_STEP)
-    if not marks.size:
-        return [run]
-    steps = []
-    for index, mark in enumerate(marks):
-        steps += [f"stop when time > {mark:.6e}", run if index == 0 else "resume",
-                  f"echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns", "delete all"]
-    return steps + ["resume"]
+def bank_levels(code, units):
+    levels = {f"vb{bit}": (code >> bit) & 1 for bit in range(loop.COARSE_BITS)}
+    levels.update({f"vd{unit}": int(unit < units) for unit in range(FINE_UNITS)})
+    return levels
+
+
+def bank_sources(vdd):
+    """Bank inputs stepped by alter, each through an RC edge and a buffer."""
+    _, code, units = oscillator_states()[0]
+    lines = []
+    for source, level in bank_levels(code, units).items():
+        node = source[1:]
+        lines += [f"{source} {node}_set 0 {level * vdd:g}",
+                  f"R{source} {node}_set {node}_rc 1k",
+                  f"C{source} {node}_rc 0 {EDGE_TAU / 1e3:g}",
+                  f"E{source} {node} 0 {node}_rc 0 1"]
+    return lines
+
+
+def check_lines():
+    """One settling check at the present stop, which updates passes.
+
+    The windows end at the last rising crossing and are counted back by the
+    period just read, because a measure that finds no crossing would stop the run.
+    """
+    frequency = SCRIPT_SHARE * SLOPE_LIMIT
+    trim = SCRIPT_SHARE * TRIM_LIMIT
+    crossing = "when v(ckp)=v(ckn)"
+    windows = []
+    for index, back in enumerate((2 * CYCLES, CYCLES)):
+        windows += [
+            f"let mark = cross2 - {back} * period - period / 2",
+            f"meas tran cross{index} {crossing} rise=1 td=$&mark",
+            f"meas tran width{index} trig v(tank) val=0 rise=1 td=$&mark "
+            f"targ v(tank) val=0 rise={CYCLES + 1} td=$&mark",
+        ]
+    return [
+        "let now = time[length(time) - 1]",
+        f"meas tran cross2 {crossing} rise=LAST",
+        "let mark = cross2 - 1.5e-9",
+        f"meas tran probe0 {crossing} rise=1 td=$&mark",
+        f"meas tran probe1 {crossing} rise=2 td=$&mark",
+        "let period = probe1 - probe0",
+        *windows,
+        "let span = (cross2 - cross0) / 2",
+        f"let slope = ({CYCLES} / width1 - {CYCLES} / width0) / span",
+        "meas tran vt0 avg v(xosc.xcore.vt) from=$&cross0 to=$&cross1",
+        "meas tran vt1 avg v(xosc.xcore.vt) from=$&cross1 to=$&cross2",
+        "meas tran vtr0 avg v(xosc.xcore.vtr) from=$&cross0 to=$&cross1",
+        "meas tran vtr1 avg v(xosc.xcore.vtr) from=$&cross1 to=$&cross2",
+        "let trim = ((vt1 - vtr1) - (vt0 - vtr0)) / span",
+        f"if abs(slope) < {frequency:.6e} & abs(trim) < {trim:.6e} & cross0 > since",
+        "let passes = passes + 1",
+        "else",
+        "let passes = 0",
+        "end",
+        "echo check $&now $&slope $&trim $&passes",
+        "let tick = tick + 1",
+        f"if tick ge {PROGRESS_TICKS}",
+        "let tick = 0",
+        "let reached = floor(now * 1e9)",
+        "echo progress $&reached ns",
+        "end",
+    ]
+
+
+def state_script(index, vdd, step):
+    """Control lines that hold one state until it has settled or reached its cap."""
+    states = oscillator_states()
+    name, code, units = states[index]
+    least, cap = state_hold(index, code)
+    lines = [f"* state {name}"]
+    if index == 0:
+        lines += ["let now = 0", f"let since = {EDGE_SKIP:.6e}", f"let cap = {cap:.6e}",
+                  f"stop when time > {least:.6e}",
+                  f"tran {step:g} {run_length():.6e} 0 {step:g}"]
+    else:
+        before = bank_levels(*states[index - 1][1:])
+        for source, level in bank_levels(code, units).items():
+            if level != before[source]:
+                lines.append(f"alter {source} dc = {level * vdd:g}")
+        lines += [f"let since = now + {EDGE_SKIP:.6e}", f"let cap = now + {cap:.6e}",
+                  f"let wake = now + {least:.6e}", "delete all", "stop when time > $&wake",
+                  "resume"]
+    lines += [
+        "let passes = 0",
+        "let done = 0",
+        "while done = 0",
+        *check_lines(),
+        f"if passes ge {PASSES}",
+        "let done = 1",
+        "end",
+        "if now ge cap",
+        "let done = 1",
+        "end",
+        "if done = 0",
+        f"let wake = now + {CHECK:.6e}",
+        "delete all",
+        "stop when time > $&wake",
+        "resume",
+        "end",
+        "end",
+        f"let end{index} = now",
+        f"let passes{index} = passes",
+        f"print end{index} passes{index}",
+        f"echo state {name} done",
+    ]
+    return lines
 
 
 def subcircuit_ports(path, name):
@@ -238,7 +334,6 @@ def oscillator_deck(run):
     then takes over 40 ns to recover.
     """
     vdd = run["vdd"]
-    states = oscillator_states()
     circuit = [
         f"VDD vdd 0 {vdd}",
         f"VEN en 0 {vdd}",
@@ -250,29 +345,30 @@ def oscillator_deck(run):
         "XTSPC ck4g half halfb vdd 0 div_tspc2",
         "XBUF outp outn ckp ckn ib1 vdd 0 buf_cml",
         *loop.serialiser_load(vdd),
+        "ETANK tank 0 ckp ckn 1",
         "VP p 0 0",
         f"IKICK outp outn {KICK}",
         f".ic v(vk)={VK_START:g}",
     ]
-    for bit in range(loop.COARSE_BITS):
-        levels = [(code >> bit) & 1 for _, code, _ in states]
-        circuit.append(stepped_source(f"VB{bit}", f"b{bit}", levels, vdd))
-    for unit in range(FINE_UNITS):
-        levels = [int(unit < units) for _, _, units in states]
-        circuit.append(stepped_source(f"VD{unit}", f"d{unit}", levels, vdd))
+    circuit += bank_sources(vdd)
 
-    saved = ["v(ckp)", "v(ckn)", "v(vreg)", "v(vk)"]
+    saved = ["v(ckp)", "v(ckn)", "v(vreg)", "v(vk)", "v(xosc.xcore.vt)", "v(xosc.xcore.vtr)",
+             "v(xosc.xcore.tx)"]
+    script = []
+    for index in range(len(oscillator_states())):
+        script += state_script(index, vdd, run["step"])
     return "\n".join([
         "* pistil oscillator drift",
         loop.includes(run, top=False),
         "",
         ".option klu",
         *circuit,
-        ".save " + " ".join(saved),
+        ".save " + " ".join(saved + ["v(tank)"]),
         "",
         ".control",
         "set wr_vecnames=0",
-        *progress(state_ends()[-1], run["step"]),
+        "let tick = 0",
+        *script,
         "wrdata osc_states.txt " + " ".join(saved),
         "quit",
         ".endc",
@@ -290,23 +386,86 @@ def end_run(run, name, temp):
     return dict(run, dir=folder, header=header)
 
 
-def simulate_end(run):
+def simulate_end(run, name):
     loop.simulate(run, "osc", oscillator_deck(run), ["osc_states.txt"],
-                  progress=r"progress \d+ ns of \d+ ns")
+                  progress=r"progress \d+ ns|state \S+ done")
     log = (run["dir"] / "osc.log").read_text(errors="replace")
     temps = {float(value) for value in re.findall(r"TEMP\s*=\s*(-?[\d.]+)", log)}
-    return temps
+    if temps != {float(ENDS[name])}:
+        raise loop.BenchError(f"the {name} run reports temperatures {sorted(temps)}, "
+                              f"not {ENDS[name]} C")
+    return log
 
 
-def end_figures(run):
-    data = measure.read_wrdata(run["dir"] / "osc_states.txt", ["ckp", "ckn", "vreg", "vk"])
+def state_ends(log):
+    """Simulated time at which each state was read, and whether it had settled by then."""
+    ends = []
+    for index, (name, code, _) in enumerate(oscillator_states()):
+        end = loop.printed(log, f"end{index}")
+        passes = loop.printed(log, f"passes{index}")
+        if passes < PASSES:
+            raise loop.BenchError(f"state {name} had not settled by its cap of "
+                                  f"{state_hold(index, code)[1] * 1e9:.0f} ns")
+        ends.append(end)
+    if np.any(np.diff(ends) <= 0):
+        raise loop.BenchError(f"the state ends are not in order: {ends}")
+    return ends
+
+
+def window_mean(time, values, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"fewer than 2 points in [{start:g}, {stop:g}]")
+    return float(np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def state_reading(data, start, end):
+    """Frequency over the last window of a state, with its drift and the trim's.
+
+    The last two windows of CYCLES tank cycles each, ending at the last rising
+    crossing before end, give the frequency's slope and that of VT - VTR.
+    """
     differential = data["ckp"] - data["ckn"]
-    freq, vreg = {}, {}
-    for (name, _, _), end in zip(oscillator_states(), state_ends()):
-        freq[name] = measure.frequency(data["time"], differential, 0.0, end - WINDOW, end)
-        tail = (data["time"] > end - WINDOW) & (data["time"] <= end)
-        vreg[name] = float(np.mean(data["vreg"][tail]))
-    return freq, vreg
+    edges = measure.crossings(data["time"], differential, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= end)]
+    if edges.size < 2 * CYCLES + 1:
+        raise ValueError(f"{edges.size} tank cycles between {start * 1e9:.2f} and "
+                         f"{end * 1e9:.2f} ns, {2 * CYCLES + 1} needed")
+    first, middle, last = edges[-1 - 2 * CYCLES], edges[-1 - CYCLES], edges[-1]
+    if first < start + EDGE_SKIP:
+        raise ValueError(f"the state from {start * 1e9:.2f} ns ended before two windows had passed")
+    span = (last - first) / 2
+    early, late = CYCLES / (middle - first), CYCLES / (last - middle)
+    error = data["vt"] - data["vtr"]
+    trim = (window_mean(data["time"], error, middle, last)
+            - window_mean(data["time"], error, first, middle)) / span
+    return {
+        "frequency": late,
+        "slope": (late - early) / span,
+        "trim_slope": trim,
+        "vreg": window_mean(data["time"], data["vreg"], middle, last),
+        "tx": window_mean(data["time"], data["tx"], middle, last),
+    }
+
+
+def check_settled(name, reading):
+    """Refuse a reading whose frequency or trim error still moves."""
+    if abs(reading["slope"]) > SLOPE_LIMIT:
+        raise ValueError(f"state {name} still moves by {reading['slope'] * 1e-12:.1f} kHz/ns")
+    if abs(reading["trim_slope"]) > TRIM_LIMIT:
+        raise ValueError(f"the trim error in state {name} still moves by "
+                         f"{reading['trim_slope'] * 1e-6:.3f} mV/ns")
+
+
+def end_figures(folder, log):
+    data = measure.read_wrdata(Path(folder) / "osc_states.txt",
+                               ["ckp", "ckn", "vreg", "vk", "vt", "vtr", "tx"])
+    readings, start = {}, 0.0
+    for (name, _, _), end in zip(oscillator_states(), state_ends(log)):
+        readings[name] = state_reading(data, start, end)
+        check_settled(name, readings[name])
+        start = end
+    return readings
 
 
 def largest_step_units(freq, target):
@@ -364,22 +523,20 @@ def main(argv=None):
     run = settings(argv)
     ends = {name: end_run(run, name, temp) for name, temp in ENDS.items()}
 
-    with ThreadPoolExecutor(max_workers=len(ends)) as pool:
-        jobs = {name: pool.submit(simulate_end, end) for name, end in ends.items()}
-        for name, job in jobs.items():
-            temps = job.result()
-            print(f"drift: {name} run done", file=sys.stderr, flush=True)
-            if temps != {float(ENDS[name])}:
-                raise loop.BenchError(f"the {name} run reports temperatures {sorted(temps)}, "
-                                      f"not {ENDS[name]} C")
+    # The ends run one after the other to keep the bench to one ngspice process
+    logs = {name: simulate_end(end, name) for name, end in ends.items()}
 
     # Trap reads the tank low by 0.13 % at 50 steps a cycle, which would place the
     # word about 3 units off the silicon's, so each state is corrected before the fit.
     # The drift itself carries only the difference between the ends.
-    freq, vreg, read = {}, {}, {}
+    readings, freq, read = {}, {}, {}
     for name, end in ends.items():
-        read[name], vreg[name] = end_figures(end)
+        readings[name] = end_figures(end["dir"], logs[name])
+        read[name] = {state: value["frequency"] for state, value in readings[name].items()}
         freq[name] = trap_corrected(read[name], run["step"])
+        print(f"drift: {name} states read at " + ", ".join(
+            f"{state} {value['frequency'] / 1e9:.6f} GHz ({value['slope'] * 1e-12:+.1f} kHz/ns)"
+            for state, value in readings[name].items()), file=sys.stderr, flush=True)
 
     warming = hold(freq["cold"], freq["hot"], run["fref"])
     cooling = hold(freq["hot"], freq["cold"], run["fref"])
@@ -391,6 +548,14 @@ def main(argv=None):
     # whatever the reference, so this margin holds for any placement
     step = max(largest_step_units(freq[name], target) for name in ENDS)
     drift_units = max(abs(warming["drift_units"]), abs(cooling["drift_units"]))
+
+    # A trim settling with at most TAU_BOUND moves a reading no more than its
+    # slope times TAU_BOUND after the reading
+    values = [value for end in readings.values() for value in end.values()]
+    worst_slope = max(abs(value["slope"]) for value in values)
+    worst_trim = max(abs(value["trim_slope"]) for value in values)
+    unit = min(fine_unit_hz(freq[name], target) for name in ENDS)
+    drift_bound = worst_slope * TAU_BOUND / unit
 
     figures = {
         "margin_units":         min(warming["margin"], cooling["margin"]),
@@ -412,8 +577,13 @@ def main(argv=None):
         "fine_unit_hot_mhz":    fine_unit_hz(freq["hot"], target) / 1e6,
         "f_code0_cold_ghz":     freq["cold"]["fine_low"] / 1e9,
         "f_code0_hot_ghz":      freq["hot"]["fine_low"] / 1e9,
-        "vreg_cold_v":          vreg["cold"]["code63"],
-        "vreg_hot_v":           vreg["hot"]["code63"],
+        "vreg_cold_v":          readings["cold"]["code63"]["vreg"],
+        "vreg_hot_v":           readings["hot"]["code63"]["vreg"],
+        "worst_slope_khz_ns":   worst_slope * 1e-12,
+        "worst_trim_slope_mv_ns": worst_trim * 1e-6,
+        "reading_drift_bound_units": drift_bound,
+        "cold_run_ns":          float(max(state_ends(logs["cold"]))) * 1e9,
+        "hot_run_ns":           float(max(state_ends(logs["hot"]))) * 1e9,
         "steps_per_cycle":      1 / (F_DESIGN * run["step"]),
         # Trap reads both ends low by nearly the same share, so the drift keeps it
         # only as the difference, given here in fine units.

@@ -2,16 +2,21 @@
 # test_drift.py  known-answer tests of the drift bench
 # ============================================================================
 
+import math
+
 import numpy as np
 import pytest
 
 import drift
 import loop
 
-FREF = 250e6
+FREF   = 250e6
 TARGET = 32 * FREF
-UNIT = 2.4e6              # fine unit near the target
-LSB = 20e6                # coarse step near the target
+UNIT   = 2.4e6            # fine unit near the target
+LSB    = 20e6             # coarse step near the target
+F0     = 8.123e9
+STEP   = 1 / (36 * 8e9)   # the bench's own time step
+LENGTH = 40e-9
 
 
 def states(scale=1.0, top=8.4e9):
@@ -109,23 +114,19 @@ def test_end_header_replaces_temperature():
     assert ".param vdd=1.14" in text
 
 
-def test_progress_splits_the_run():
-    steps = drift.progress(25e-9)
-    assert steps[1] == f"tran {drift.STEP:g} 2.5e-08 0 {drift.STEP:g}"
-    assert steps.count("resume") == 2
-    assert "echo progress 20 ns of 25 ns" in steps
-    assert steps[-1] == "resume"
+def test_bank_steps_alter_only_changed_inputs():
+    lines = drift.state_script(2, 1.2, drift.STEP)
+    assert [line for line in lines if line.startswith("alter")] == ["alter vb0 dc = 1.2"]
+    lines = drift.state_script(1, 1.2, drift.STEP)
+    assert len([line for line in lines if line.startswith("alter")]) == loop.FINE_UNITS
 
 
-def test_progress_short_run_is_one_tran():
-    assert drift.progress(5e-9) == [f"tran {drift.STEP:g} 5e-09 0 {drift.STEP:g}"]
-
-
-def test_states_end_in_order():
-    ends = drift.state_ends()
-    assert len(ends) == len(drift.oscillator_states())
-    assert ends[0] == pytest.approx(drift.SETTLE + drift.FINE_HOLD)
-    assert np.all(np.diff(ends) >= drift.FINE_HOLD - 1e-15)
+def test_run_covers_every_cap():
+    caps = [drift.state_hold(index, code)[1] for index, (_, code, _) in enumerate(drift.oscillator_states())]
+    assert drift.run_length() == pytest.approx(sum(caps))
+    assert drift.state_hold(0, 0) == drift.HOLDS["start"]
+    assert drift.state_hold(1, 0) == drift.HOLDS["fine"]
+    assert drift.state_hold(2, 1) == drift.HOLDS["coarse"]
 
 
 def test_oscillator_instance_follows_ports():
@@ -166,3 +167,165 @@ def test_trap_correction_known_answer():
     corrected = drift.trap_corrected({"fine_low": 8e9}, 2.5e-12)["fine_low"]
     assert corrected == pytest.approx(8e9 / (1 - 0.0013159), rel=1e-6)
     assert drift.trap_corrected({"fine_low": 8e9}, 1.25e-12)["fine_low"] < corrected
+
+
+# ============================================================================
+# Settling records
+# ============================================================================
+
+def record(frequency, error=lambda t: 0.0 * t, length=LENGTH):
+    """Tank and trim record whose phase follows the integral of frequency(t)."""
+    time = np.arange(0.0, length, STEP)
+    rate = frequency(time)
+    phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * STEP)))
+    swing = 0.3 * np.sin(phase)
+    return {
+        "time": time,
+        "ckp": 0.6 + swing,
+        "ckn": 0.6 - swing,
+        "vreg": np.full(time.size, 0.93),
+        "vk": np.full(time.size, 0.52),
+        "vt": 0.55 + error(time),
+        "vtr": np.full(time.size, 0.56),
+        "tx": np.full(time.size, 0.63),
+    }
+
+
+def write_record(folder, data):
+    names = ["ckp", "ckn", "vreg", "vk", "vt", "vtr", "tx"]
+    rows = [" ".join(f"{data['time'][index]:.12e} {data[name][index]:.12e}" for name in names)
+            for index in range(data["time"].size)]
+    (folder / "osc_states.txt").write_text("\n".join(rows) + "\n")
+
+
+def printed_log(ends, passes=2):
+    lines = []
+    for index, end in enumerate(ends):
+        lines += [f"end{index} = {end:.6e}", f"passes{index} = {passes:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+# ============================================================================
+# Settled readings
+# ============================================================================
+
+def test_settled_state_reads_its_frequency():
+    reading = drift.state_reading(record(lambda t: F0 + 0 * t), 0.0, LENGTH)
+    assert reading["frequency"] == pytest.approx(F0, rel=1e-6)
+    assert abs(reading["slope"]) < 4e3 / 1e-9
+    assert reading["vreg"] == pytest.approx(0.93)
+    drift.check_settled("fine_low", reading)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_decaying_drift_is_refused(sign):
+    # 2 MHz decaying with 15 ns still moves by about 35 kHz/ns at 25 ns
+    tau, start = 15e-9, 2e6
+    reading = drift.state_reading(record(lambda t: F0 + sign * start * np.exp(-t / tau)), 0.0, 25e-9)
+    expected = -sign * start / tau * math.exp(-(25e-9 - drift.CYCLES / F0) / tau)
+    assert reading["slope"] == pytest.approx(expected, rel=0.1)
+    with pytest.raises(ValueError, match="still moves"):
+        drift.check_settled("code7", reading)
+
+
+@pytest.mark.parametrize("rate, settled", [(10e3 / 1e-9, True), (-10e3 / 1e-9, True),
+                                           (30e3 / 1e-9, False), (-30e3 / 1e-9, False)])
+def test_slope_limit_both_signs(rate, settled):
+    reading = drift.state_reading(record(lambda t: F0 + rate * t), 0.0, LENGTH)
+    # Linear interpolation of a sampled sine leaves about 3 kHz/ns of noise
+    assert reading["slope"] == pytest.approx(rate, abs=4e3 / 1e-9)
+    middle = LENGTH - drift.CYCLES / F0 / 2
+    assert reading["frequency"] == pytest.approx(F0 + rate * middle, rel=1e-6)
+    if settled:
+        drift.check_settled("code1", reading)
+    else:
+        with pytest.raises(ValueError, match="still moves"):
+            drift.check_settled("code1", reading)
+
+
+@pytest.mark.parametrize("rate, settled", [(0.03e-3 / 1e-9, True), (0.3e-3 / 1e-9, False),
+                                           (-0.3e-3 / 1e-9, False)])
+def test_moving_trim_error_is_refused(rate, settled):
+    reading = drift.state_reading(record(lambda t: F0 + 0 * t, lambda t: rate * t), 0.0, LENGTH)
+    assert reading["trim_slope"] == pytest.approx(rate, rel=0.02)
+    if settled:
+        drift.check_settled("code3", reading)
+    else:
+        with pytest.raises(ValueError, match="trim error"):
+            drift.check_settled("code3", reading)
+
+
+def test_short_state_is_refused():
+    with pytest.raises(ValueError, match="cycles"):
+        drift.state_reading(record(lambda t: F0 + 0 * t), 30e-9, 35e-9)
+
+
+def test_dead_tank_is_refused():
+    data = record(lambda t: F0 + 0 * t)
+    data["ckp"] = data["ckn"].copy()
+    with pytest.raises(ValueError):
+        drift.state_reading(data, 0.0, LENGTH)
+
+
+# ============================================================================
+# Records and logs
+# ============================================================================
+
+def state_count():
+    return len(drift.oscillator_states())
+
+
+def test_state_ends_read_from_log():
+    ends = [40e-9 + 15e-9 * index for index in range(state_count())]
+    assert drift.state_ends(printed_log(ends)) == pytest.approx(ends)
+
+
+def test_state_at_its_cap_fails():
+    ends = [40e-9 + 15e-9 * index for index in range(state_count())]
+    with pytest.raises(loop.BenchError, match="not settled by its cap"):
+        drift.state_ends(printed_log(ends, passes=1))
+
+
+def test_missing_state_end_fails():
+    ends = [40e-9 + 15e-9 * index for index in range(state_count())]
+    log = printed_log(ends).replace("end3 =", "end3 :")
+    with pytest.raises(loop.BenchError):
+        drift.state_ends(log)
+
+
+def test_failed_measure_in_log_fails():
+    ends = [40e-9 + 15e-9 * index for index in range(state_count())]
+    log = printed_log(ends) + "Error: measure  cross0  when(WHEN) : out of interval\n"
+    with pytest.raises(loop.BenchError):
+        drift.state_ends(log)
+
+
+def test_missing_record_fails(tmp_path):
+    ends = [40e-9 + 15e-9 * index for index in range(state_count())]
+    with pytest.raises(ValueError, match="cannot read"):
+        drift.end_figures(tmp_path, printed_log(ends))
+
+
+def test_garbled_record_fails(tmp_path):
+    data = record(lambda t: F0 + 0 * t)
+    write_record(tmp_path, data)
+    path = tmp_path / "osc_states.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    ends = [4e-9 * (index + 3) for index in range(state_count())]
+    with pytest.raises(ValueError, match="text in a number column"):
+        drift.end_figures(tmp_path, printed_log(ends))
+
+
+def test_settled_record_reads_every_state(tmp_path):
+    # One record, the frequency stepping down 20 MHz at each state end
+    ends = [12e-9 * (index + 1) for index in range(state_count())]
+
+    def frequency(t):
+        return F0 - 20e6 * np.searchsorted(ends, t, side="right")
+
+    write_record(tmp_path, record(frequency, length=ends[-1] + 0.1e-9))
+    readings = drift.end_figures(tmp_path, printed_log(ends))
+    for index, (name, _, _) in enumerate(drift.oscillator_states()):
+        assert readings[name]["frequency"] == pytest.approx(F0 - 20e6 * index, rel=1e-6)
