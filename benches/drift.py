@@ -25,32 +25,29 @@ import measure  # noqa: E402
 # Settings
 # ============================================================================
 
-ENDS          = {"cold": -40, "hot": 125}
-FINE_UNITS    = loop.FINE_UNITS      # the word spans 0 to 31 units
-F_DESIGN      = 8e9
-STEPS         = 36                   # trap's bias is divided out of every state (notes/measure-drift-step.md)
-STEP          = 1 / (STEPS * F_DESIGN)
-EDGE_TAU      = 25e-12               # bank input RC, about 55 ps from 10 to 90 %
-KICK          = "PULSE(0 2m 0 10p 10p 60p 1)"
-VK_START      = 0.5
-OSC_LEVEL     = ROOT / "spice" / "osc.spice"
+ENDS           = {"cold": -40, "hot": 125}
+FINE_UNITS     = loop.FINE_UNITS      # the word spans 0 to 31 units
+F_DESIGN       = 8e9
+STEPS          = 36                   # trap's bias is divided out of every state (notes/measure-drift-step.md)
+STEP           = 1 / (STEPS * F_DESIGN)
+EDGE_TAU       = 25e-12               # bank input RC, about 55 ps from 10 to 90 %
+KICK           = "PULSE(0 2m 0 10p 10p 60p 1)"
+VK_START       = 0.5
+OSC_LEVEL      = ROOT / "spice" / "osc.spice"
 
-# Settling of each state
-CYCLES        = 36                   # tank cycles a reading window
-CHECK         = 1e-9                 # simulated time between checks
-PASSES        = 2                    # checks in a row that a state must pass
-EDGE_SKIP     = 1e-9                 # windows start this long after a bank edge
-SLOPE_LIMIT   = 20e3 / 1e-9          # Hz/s
-TRIM_LIMIT    = 0.1e-3 / 1e-9        # V/s on VT - VTR
-SCRIPT_SHARE  = 0.9                  # the deck's own check runs this far inside both limits
-TAU_BOUND     = 30e-9                # slowest trim time constant at any corner
-HOLDS         = {"start": (30e-9, 250e-9), "fine": (11e-9, 80e-9), "coarse": (11e-9, 100e-9)}
-PROGRESS_TICKS = 10                  # checks between progress lines
-
-
-# ============================================================================
-# Bank model
-# ============================================================================
+# State settling
+CYCLES         = 36                   # tank cycles a reading window
+CHECK          = 1e-9                 # simulated time between checks
+PASSES         = 2                    # checks in a row that a state must pass
+EDGE_SKIP      = 1e-9                 # windows start this long after a bank edge
+SLOPE_LIMIT    = 20e3 / 1e-9          # Hz/s
+TRIM_LIMIT     = 0.1e-3 / 1e-9        # V/s on VT - VTR
+SCRIPT_SHARE   = 0.9                  # the deck's own check runs this far inside both limits
+TAU_BOUND      = 30e-9                # slowest trim time constant at any corner
+HOLDS          = {"start":  (30e-9, 250e-9),    # least hold and cap
+                  "fine":   (11e-9, 80e-9),
+                  "coarse": (11e-9, 100e-9)}
+PROGRESS_TICKS = 10                   # checks between progress lines
 
 
 # ============================================================================
@@ -325,10 +322,10 @@ def oscillator_instance(ports):
 
 
 def oscillator_deck(run):
-    """The oscillator with its bias, regulator and loads, bank states stepped in one run.
+    """The oscillator with its bias, regulator and loads, every bank state in one run.
 
     The divider chain stops after its first TSPC stage, and the bank inputs are
-    driven directly, which halves the deck's time. The tank is started by a short
+    driven from ideal sources, which halves the deck's time. The tank is started by a short
     current pulse across it. An initial condition across the tank would drive the
     coil's DC path with tens of milliamps at the operating point, and the regulator
     then takes over 40 ns to recover.
