@@ -665,14 +665,17 @@ def kick_deck(run, library, saved, holds):
     return "\n".join(lines) + "\n", plan, times
 
 
-def copies_times():
-    return {"kick": START, "read": START + SLOW_SPACING, "end": START + SLOW_SPACING + GUARD}
+def copies_times(settle_end=SETTLE_FIRST):
+    """Kick and reading of the copies. A trim that needed a longer settle run is slower,
+    so the reading waits as long again past SLOW_SPACING."""
+    read = START + SLOW_SPACING + max(0.0, settle_end - SETTLE_FIRST)
+    return {"kick": START, "read": read, "end": read + GUARD}
 
 
-def copies_deck(run, library, holds):
+def copies_deck(run, library, holds, settle_end=SETTLE_FIRST):
     """Copies of the whole oscillator from the held nets: one still, one kicked at each
     SETTLED node and one with the supply step, all in one transient."""
-    times = copies_times()
+    times = copies_times(settle_end)
     # The converter and the TSPC stage load the divider's output only, not the tank,
     # so the copies leave them out to save time.
     body = circuit_body(run, library, stages=COPY_STAGES)
@@ -1435,7 +1438,7 @@ def measure_runs(run, library, devices, log):
         # kick run and settled copies from the held nets
         deck, plan, toggled = kick_deck(run, library, saved, holds)
         end = toggled["end"]
-        copies, copies_saved, times = copies_deck(run, library, holds)
+        copies, copies_saved, times = copies_deck(run, library, holds, figures["settle"])
         log(f"kick run: {len(plan)} kicks, {end * 1e9:.0f} ns at {FAST_STEPS} steps a cycle; "
             f"{len(COPIES)} copies: {times['end'] * 1e9:.0f} ns at {SLOW_STEPS} steps a cycle")
         jobs = {"kick": pool.submit(simulate, run, "kick", deck, "kick.txt", log),
@@ -1504,6 +1507,7 @@ def measure_runs(run, library, devices, log):
         log(f"still copy: swing {swing_still:.4f} Vpp at the kick, {100 * move:+.3f} % {SWING_LATER * 1e9:.0f} ns later")
         if abs(move) > SWING_SHARE:
             raise BenchError(f"the still copy's swing moved by {100 * move:+.2f} % over {SWING_LATER * 1e9:.0f} ns")
+        figures["copies"] = times
         still = rising_copies["still"]
         period = 1 / hold_frequency(still, times["kick"])
         settled, figures["tau"], moving = copy_sensitivities(rising_copies, times, period)
@@ -1618,6 +1622,7 @@ def main(argv=None):
         "isf_tank_rms_rad_per_pc": isf.rms(node_sensitivity(fits, figures["settled"], "outp", grid)[0]) * 1e-12,
         "trim_tau_ns": figures["tau"] * 1e9,
         "settle_ns": figures["settle"] * 1e9,
+        "settled_read_ns": (figures["copies"]["read"] - figures["copies"]["kick"]) * 1e9,
         "swing_move_pct": 100 * figures["swing_move"],
         "still_swing_move_pct": 100 * figures["still_swing_move"],
         "settled_extrapolated_pct": 100 * max(figures["slow_moving"].values()),

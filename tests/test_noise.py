@@ -414,3 +414,9 @@ def test_operating_vreg_read_from_the_log(monkeypatch):
 def test_operating_vreg_refuses_a_bad_reading(monkeypatch, text):
     with pytest.raises(noise.BenchError):
         operating_point(monkeypatch, text)
+
+
+def test_copies_read_later_after_a_longer_settle_run():
+    assert noise.copies_times(110e-9)["read"] - noise.START == pytest.approx(noise.SLOW_SPACING)
+    assert noise.copies_times(150e-9)["read"] - noise.START == pytest.approx(noise.SLOW_SPACING + 40e-9)
+    assert noise.copies_times(150e-9)["end"] > noise.copies_times(150e-9)["read"]
