@@ -24,3 +24,7 @@ Scratch runs at code 32 with the core's bias, regulator and loads read the ampli
 | the same with CX 14 µm and the reference at 0.61 of VREG | | | | the dip after the step from 32 to 31 took 12 ns to recover at tt against 7 ns for the drawn sizes |
 
 Every version that slowed the fast corner also slowed the trim's slew (IB over the capacitance at TX), and the slew sets how fast the tank recovers from the dip at the T1 segment's switch-off. A trim that meets 10 ns at fast needs a slew boost, or an amplifier whose current tracks the tail rather than the beta multiplier (IB3 belongs to bias_beta). CX stays at 17 µm and the row stays open at fast.
+
+## Fitted as an exponential
+
+The osc bench now fits the time constant as one exponential, with the reference step at least five time constants after the bank step (notes/measure-osc-settled-start.md). With CX at 17 µm the fit reads 8.94 ns at tt, 31.7 ns at slow and 4.47 ns at fast (schematic, `signoff sim signoff/pistil.toml osc --corner C`, commits c99454d at tt and 9a07ea3 at slow and fast). At tt and fast VT overshoots its final move by about 2 mV (9 %) and sinks back, so the loop is not first order there, and the 63 % reading had stretched the rise by the overshoot's slow return. The row now misses at tt as well as at fast, with a spread of 7.1 from fast to slow.
