@@ -60,6 +60,7 @@ a77755d) and after (commit ac4e45f).
 | ac4e45f | tt | 1.000 | 1.000 | 1.000 | 1.000 | 0.999 | 1.007 | 0.7 |
 | ac4e45f | slow | 1.013 | 1.005 | 1.001 | 0.999 | 0.994 | 0.998 | 1.3 |
 | ac4e45f | fast | 0.985 | 0.996 | 1.000 | 1.000 | 1.001 | 1.010 | 1.5 |
+| ac4e45f, long holds | tt | 1.000 | 1.000 | 1.000 | 0.999 | 0.997 | 1.006 | 0.6 |
 | ac4e45f, long holds | slow | 1.010 | 1.003 | 1.000 | 1.000 | 0.992 | 0.996 | 1.0 |
 | ac4e45f, long holds | fast | 0.985 | 0.996 | 1.000 | 1.000 | 1.002 | 1.011 | 1.5 |
 
@@ -77,8 +78,8 @@ corner while the junction and resistor capacitances do not.
 ## 5 Oscillator bench
 
 Bench osc was run with `signoff sim signoff/pistil.toml osc --corner tt`, slow and fast on the
-schematic of ac4e45f. The table below compares it with the CI run of 4e201ba, which is the schematic
-before the retrim.
+schematic of ac4e45f. The table below compares it with the README's figures from the CI run of 4e201ba.
+No schematic changed between 4e201ba and a77755d.
 
 | Figure | tt before | tt after | slow before | slow after | fast before | fast after | Limit |
 |---|---|---|---|---|---|---|---|
