@@ -1,19 +1,56 @@
 # Oscillator fit read before the amplitude trim settled
 
-The model fit first used the loop bench's schedule, 6 ns from the operating point, both fine ends
-at code 0 and then 7 ns for each coarse state. With the amplitude trim in osc_core the tank
-frequency was still rising by about 3 MHz/ns through the first states at tt, so bit 0 read far too
-small and the fitted bits stood at 1, 6.4, 20, 47, 100 and 203 times bit 0. The model's band between
-codes 27 and 28 was then 40 MHz wide, and a hold of 12 ns per state made bit 0 negative, which the
-fit rejects.
+## 1 Cause
 
-Most of that drift was the trim settling from the operating point, and the rest followed the full
-fine step, after which the frequency moved by 2.3 MHz within one window. The fit now waits 40 ns at
-code 0 before its first state and takes the fine bank's full step last, at code 63. The bits then
-read 1, 2.46, 5.08, 10.3, 21.3 and 42.8 times bit 0 at tt, and the largest change between the two
-halves of a window was 0.32 MHz. The bench prints that change as fit_drift_mhz, so a slower core
-shows in its log. The wait costs about 40 of the fit's 150 CPU-seconds.
+The model fit once ran a fixed schedule from the operating point: 40 ns at code 0, then 7 ns for
+each coarse state. TX starts near 0 V and the trim slews it at about 19 mV/ns for 40 to 50 ns, so
+code 0 was read at 45 ns and code 1 at 52 ns while TX still moved. Bit 0 read 45 % (tt), 60 % (slow)
+and 69 % (fast) short of a 32nd of bit 5, and the model's band table was not the circuit's.
 
-The fine units are held on for the first 10 ns and then dropped. With the fine unit's varactors
-drawn four times longer (the circuit fault of this bench), a start with every unit in inversion
-stopped the first time step at 25 fs, so the bench crashed instead of reporting the fault.
+## 2 Fix
+
+The fit is now one continuous run in ngspice's pipe mode. The bench stops the run after every
+window of 1.25 ns, measures the tank frequency over it and the mean of TX, and moves to the next bank
+state only when both have stopped moving. A state is read at its last window, and the slopes are
+taken between that window and the one two windows earlier. A state that has not settled by its cap
+fails the fit, and so does a coarse bank whose bits are not binary.
+
+The settling rules are given in the table below.
+
+| Rule | Value |
+|---|---|
+| Frequency slope at a reading | at most 20 kHz/ns |
+| TX slope at a reading | at most 0.5 mV/ns |
+| Cap of the first state, from the operating point | 240 windows |
+| Cap of every later state | 80 windows |
+| Binary check, step of bit k over 2^k against the median | within 5 % of 1 |
+
+The run starts with all 31 fine units on and reads the fine bank at code 0 first, so the long
+settle from the operating point serves a reading. One more coarse bit is then switched in at each
+state (codes 0, 1, 3, 7, 15, 31 and 63), and the proportional unit goes high and low at code 31
+before code 63. Each window's reading is written to `fit_record.txt` in the run folder, and the fit
+is taken from that record only after every state's last window has passed the rules again.
+
+Note that TX still creeps after the larger bits. At tt it rose by 21 mV over the 36 ns after bit 4,
+with the frequency moving by 30 kHz/ns at 50 ns, so the later states were given 80 windows.
+
+## 3 Results
+
+The figures below come from `python3 benches/loop.py --model --corner tt` on the schematic at commit
+cdee63c, which holds the retrimmed osc_cbank.
+
+| Figure | tt |
+|---|---|
+| Shares of bits 0 to 5 | 1.003, 0.986, 1.004, 0.996, 0.997, 1.003 |
+| Largest frequency slope at a reading | 19.3 kHz/ns |
+| Largest TX slope at a reading | 0.45 mV/ns |
+| Simulated time of the fit | 316 ns |
+| CPU time of the fit | 513 s |
+
+Before the retrim, the same run at commit 16308e3 stopped at code 31 on its earlier cap of 40
+windows. Its settled readings up to code 15 gave bit 0 at 0.78 and bit 1 at 0.92 of bit 3, so the
+binary check would have failed the old bank.
+
+The fit takes 513 CPU-seconds at tt against 154 for the old unsettled fit, and the aim of 300 is not
+met. About 90 ns go to the first settle from the operating point and most of the rest to the TX
+creep after bits 2 to 5.
