@@ -368,10 +368,9 @@ def find_presets(run, fit):
 def preset_word(presets, first, second, moved, target):
     """Word and fine unit from the preset run's two readings, by a secant.
 
-    The fit's unit is read 5 ns after its fine step, before the amplitude trim
-    has followed, and at fast it is about half the settled unit. The two readings
-    are each settled, so where the word moved at least UNIT_SPAN units between
-    them their slope is the unit.
+    The fit's unit is the mean over all 31 units at code 0, away from the band.
+    The two readings here are each settled at the band, so where the word moved
+    at least UNIT_SPAN units between them their slope is the unit.
     """
     start = int(round(presets["fit_units"]))
     unit = presets["fit_unit_mhz"] * 1e6
