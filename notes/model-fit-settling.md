@@ -36,21 +36,37 @@ with the frequency moving by 30 kHz/ns at 50 ns, so the later states were given 
 
 ## 3 Results
 
-The figures below come from `python3 benches/loop.py --model --corner tt` on the schematic at commit
-cdee63c, which holds the retrimmed osc_cbank.
+The figures below come from `python3 benches/loop.py --model --corner tt|slow|fast` on the
+schematic at commit cdee63c, which holds the retrimmed osc_cbank, each at its corner's own reference
+(250, 255 and 245 MHz).
 
-| Figure | tt |
-|---|---|
-| Shares of bits 0 to 5 | 1.003, 0.986, 1.004, 0.996, 0.997, 1.003 |
-| Largest frequency slope at a reading | 19.3 kHz/ns |
-| Largest TX slope at a reading | 0.45 mV/ns |
-| Simulated time of the fit | 316 ns |
-| CPU time of the fit | 513 s |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Share of bit 0 | 1.003 | 1.011 | 0.974 |
+| Share of bit 1 | 0.986 | 1.004 | 0.998 |
+| Share of bit 2 | 1.004 | 1.005 | 0.993 |
+| Share of bit 3 | 0.996 | 0.996 | 1.008 |
+| Share of bit 4 | 0.997 | 0.993 | 1.002 |
+| Share of bit 5 | 1.003 | 0.995 | 1.012 |
+| Largest frequency slope at a reading (kHz/ns) | 19.3 | 19.8 | 18.5 |
+| Largest TX slope at a reading (mV/ns) | 0.45 | 0.48 | 0.26 |
+| Simulated time of the fit (ns) | 316 | 390 | 240 |
+| CPU time of the fit (s) | 513 | 603 | 466 |
+
+The model rows of the same runs are given in the next table.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| cold_lock_us | 18.29 | 21.00 | 19.00 |
+| lock_losses | 0 | 0 | 0 |
+| relock_us | 2.264 | 2.295 | 2.323 |
+| bw_high_mhz | 10.02 | 9.58 | 10.49 |
+| bw_low_mhz | 2.57 | 2.96 | 3.67 |
 
 Before the retrim, the same run at commit 16308e3 stopped at code 31 on its earlier cap of 40
 windows. Its settled readings up to code 15 gave bit 0 at 0.78 and bit 1 at 0.92 of bit 3, so the
 binary check would have failed the old bank.
 
-The fit takes 513 CPU-seconds at tt against 154 for the old unsettled fit, and the aim of 300 is not
-met. About 90 ns go to the first settle from the operating point and most of the rest to the TX
-creep after bits 2 to 5.
+The fit takes 466 to 603 CPU-seconds against 154 for the old unsettled fit, and the aim of 300 at tt
+is not met. The first settle from the operating point takes 71 to 125 ns, and most of the rest goes
+to the TX creep after bits 2 to 5. The CPU figures were taken on a shared machine under load.
