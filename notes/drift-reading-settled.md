@@ -62,7 +62,7 @@ Every reading passed both limits in Python at every corner, and the records were
 and at every state end of slow and fast. At each temperature end the tank started within 2 to 6 ns of
 the kick, TX rose from about 0 V, and VREG settled at its running value (0.93 V at tt, 0.96 V at slow,
 0.88 to 0.89 V at fast) before the first reading. With settled readings the two directions agree at
-every corner within 0.8 MHz, and each corner finds the same band from both ends.
+every corner within 0.9 MHz in size, and each corner finds the same band from both ends.
 
 ## 3. CPU time
 
