@@ -33,18 +33,18 @@ At slow TX reached 558 mV at 120 ns and was still falling by 1.3 mV every 10 ns 
 
 At tt the reference step's response is not a clean exponential. VT overshoots its final move by about 2 mV at 36 ns and sinks back over the next 35 ns, so the 63 % reading (12.9 ns) comes out longer than the fitted time constant (8.9 ns). The fit passes the 5 % residual rule with 3.7 %.
 
-The bench with both holds lengthened (commit 9a07ea3, circuit of a77755d) gave the figures below at fast and slow. The stillness figures are those of the self-biased session.
+The bench with both holds lengthened (commit 9a07ea3, circuit of a77755d) gave the figures below. The stillness figures are those of the self-biased session.
 
-| figure | slow | fast |
-|---|---|---|
-| TX move over 20 ns before the first reading | 0.53 mV | 0.13 mV |
-| VREG move over the same span | 0.19 mV | 0.08 mV |
-| swing move over the same span | 0.33 % | 0.18 % |
-| fitted time constant (osc_trim_tau) | 31.7 ns | 4.47 ns |
-| fit rms residual over fitted move | 0.8 % | 4.2 % |
-| bank step to reference step | 5.36 time constants | 38.1 time constants |
-| returned share (osc_trim_gain) | 0.872 | 0.954 |
-| osc_stress | 1.481 V | 1.356 V |
-| CPU seconds, self-biased and fixed sessions | 743 and 167 | 771 and 192 |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| TX move over 20 ns before the first reading | 0.09 mV | 0.53 mV | 0.13 mV |
+| VREG move over the same span | 0.08 mV | 0.19 mV | 0.08 mV |
+| swing move over the same span | 0.16 % | 0.33 % | 0.18 % |
+| fitted time constant (osc_trim_tau) | 8.94 ns | 31.7 ns | 4.47 ns |
+| fit rms residual over fitted move | 3.7 % | 0.8 % | 4.2 % |
+| bank step to reference step | 19.0 time constants | 5.36 time constants | 38.1 time constants |
+| returned share (osc_trim_gain) | 0.951 | 0.872 | 0.954 |
+| osc_stress | 1.409 V | 1.481 V | 1.356 V |
+| CPU seconds, self-biased and fixed sessions | 767 and 185 | 743 and 167 | 771 and 192 |
 
 At slow the returned share fell from 0.994 in the CI run of 4e201ba to 0.872, because the baseline no longer drifts during the reference step's hold. The stress row now reads 1.481 V at slow against 1.506 V, because the first reading no longer falls inside the start-up overshoot. At fast the fitted time constant is 4.47 ns against the 8.3 ns of the 63 % reading in that CI run. VT overshoots its final move by about 2 mV (9 %) at 24 ns there, as at tt.
