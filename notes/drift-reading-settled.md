@@ -42,7 +42,8 @@ of scatter in the Python reading of a settled state at tt, and 36 cycles about Â
 ## 2. Results
 
 The table below is from `signoff sim signoff/pistil.toml drift --corner C` on the schematic, tt at commit
-14c3999 and slow and fast at commit f32051f (the same bench with a docstring and columns changed).
+14c3999 and slow and fast at commit f32051f (the same bench with a docstring and columns changed). A
+second tt run at commit 5522b0c printed the same figures to the last digit, with 967 CPU-seconds.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -59,7 +60,7 @@ codes 31 and 63, which also switch the tail segments, took 51 to 60 ns each. The
 98 ns a temperature end and about 334 CPU-seconds a corner.
 
 Every reading passed both limits in Python at every corner, and the records were read at both ends
-and at every state end of slow and fast. At each temperature end the tank started within 2 to 6 ns of
+and at every state end of every corner (tt from the second run). At each temperature end the tank started within 2 to 6 ns of
 the kick, TX rose from about 0 V, and VREG settled at its running value (0.93 V at tt, 0.96 V at slow,
 0.88 to 0.89 V at fast) before the first reading. With settled readings the two directions agree at
 every corner within 0.9 MHz in size, and each corner finds the same band from both ends.
