@@ -1,12 +1,14 @@
 # drift: states read while the trim still slewed
 
 The drift bench held its start for 30 ns, each fine state for 4 ns and each coarse state for 10 ns, and
-read the last 3 ns of each. In a tt run at −40 °C from the same start, TX had reached 0.51 V at 34 ns
+read the last 3 ns of each. In a `benches/drift.py --corner tt` run at −40 °C from the same start
+(the working copy just before commit 14c3999, schematic), TX had reached 0.51 V at 34 ns
 against its settled 0.63 V, the trim error (VT − VTR) was −86 mV against −9.2 mV, and the tank ran at
 8.548 GHz against the 8.580 GHz that it held from 70 ns on. The fine_high state was therefore read
 32 MHz (about 11 fine units) low, and the fine unit and the bands were fitted from states that each read
-a different point of the trim's slew. This is also why the two directions disagreed at tt (bands 25 and 26,
-+0.9 and −9.3 MHz) in the CI run of a6ba115.
+a different point of the trim's slew. The CI run of a6ba115 found bands 25 and 26 at tt with drifts of
++0.9 and −9.3 MHz, and with settled readings both ends find band 26 (section 2). The cause of the old
+asymmetry was not traced beyond this.
 
 ## 1. Fix
 
