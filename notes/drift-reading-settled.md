@@ -1,12 +1,14 @@
 # drift: states read while the trim still slewed
 
 The drift bench held its start for 30 ns, each fine state for 4 ns and each coarse state for 10 ns, and
-read the last 3 ns of each. In a tt run at −40 °C from the same start, TX had reached 0.51 V at 34 ns
+read the last 3 ns of each. In a `benches/drift.py --corner tt` run at −40 °C from the same start
+(the working copy just before commit 14c3999, schematic), TX had reached 0.51 V at 34 ns
 against its settled 0.63 V, the trim error (VT − VTR) was −86 mV against −9.2 mV, and the tank ran at
 8.548 GHz against the 8.580 GHz that it held from 70 ns on. The fine_high state was therefore read
 32 MHz (about 11 fine units) low, and the fine unit and the bands were fitted from states that each read
-a different point of the trim's slew. This is also why the two directions disagreed at tt (bands 25 and 26,
-+0.9 and −9.3 MHz) in the CI run of a6ba115.
+a different point of the trim's slew. The CI run of a6ba115 found bands 25 and 26 at tt with drifts of
++0.9 and −9.3 MHz, and with settled readings both ends find band 26 (section 2). The cause of the old
+asymmetry was not traced beyond this.
 
 ## 1. Fix
 
@@ -42,7 +44,8 @@ of scatter in the Python reading of a settled state at tt, and 36 cycles about �
 ## 2. Results
 
 The table below is from `signoff sim signoff/pistil.toml drift --corner C` on the schematic, tt at commit
-14c3999 and slow and fast at commit f32051f (the same bench with a docstring and columns changed).
+14c3999 and slow and fast at commit f32051f (the same bench with a docstring and columns changed). A
+second tt run at commit 5522b0c printed the same figures to the last digit, with 967 CPU-seconds.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -59,7 +62,7 @@ codes 31 and 63, which also switch the tail segments, took 51 to 60 ns each. The
 98 ns a temperature end and about 334 CPU-seconds a corner.
 
 Every reading passed both limits in Python at every corner, and the records were read at both ends
-and at every state end of slow and fast. At each temperature end the tank started within 2 to 6 ns of
+and at every state end of every corner (tt from the second run). At each temperature end the tank started within 2 to 6 ns of
 the kick, TX rose from about 0 V, and VREG settled at its running value (0.93 V at tt, 0.96 V at slow,
 0.88 to 0.89 V at fast) before the first reading. With settled readings the two directions agree at
 every corner within 0.9 MHz in size, and each corner finds the same band from both ends.
