@@ -57,8 +57,8 @@ dj: build/.deps all
 
 # ---- Range crossings, outside CI ----------------------------------------------
 
-# Each block's shortest bench, about 70 CPU-minutes at the four crossings, of
-# which osc takes about 50. The logic has no analog corner, so no crossing.
+# Each block's shortest bench, about 90 CPU-minutes at the four crossings, of
+# which osc takes about 65, as many at once as the machine has cores. The logic has no analog corner, so no crossing.
 # CROSSING_FLAGS=--keep reads crossings that an interrupted run already finished.
 CROSSING_BENCHES ?= reg div bbpd startup osc
 CROSSING_REPORT  ?= doc/crossings.md
@@ -145,7 +145,7 @@ OSC_TABLE_SOURCE ?= build/netlist of commit $(shell git rev-parse --short HEAD 2
 
 .PHONY: phase-noise
 
-# Noise bench at tt outside signoff, with its phase noise by source drawn (about 7 CPU-minutes)
+# Noise bench at tt outside signoff, with its phase noise by source drawn (about 15 CPU-minutes)
 phase-noise: build/.deps netlists
 	python3 benches/noise.py --corner tt --dir build/noise/tt --plot doc/phase_noise.png
 

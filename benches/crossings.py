@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 CONFIG   = "benches/crossings.toml"
-CORES    = 2
+CORES    = len(os.sched_getaffinity(0))
 OUT      = ROOT / "build" / "crossings"
 POLL_S   = 5
 REPORT_S = 60
