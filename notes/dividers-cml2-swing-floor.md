@@ -18,3 +18,7 @@ the hold side for the same reason. The div bench therefore drives 1.0 Vpp at eve
 chain counts with 0.42 V of margin under the smallest swing that the osc bench printed at slow
 (1.42 Vpp). Reaching 0.6 Vpp needs more sensitivity without more latch gain, for example an input
 stage ahead of the clock pair.
+
+The input stage and the replica bias that this note asked for are now in div_cml2, and the div
+bench drives a chain at 0.6 Vpp beside the 1.0 Vpp one. The design, its attempts and its figures are
+in notes/dividers-cml2-replica-tail.md.
