@@ -52,7 +52,27 @@ current is 1.5 times the reference of a constant-gm cell whose resistor is an rp
 latch loads, so gm times the load holds over the passive corners. With a live tank the coupled
 gates swing around the bias level, and the latches get their current on the conducting side.
 
-## 5 Loading and supply
+## 5 Results
+
+The div bench was run with `signoff sim signoff/pistil.toml div --corner X` on the schematic, at
+commit 95db968 for tt and 7054cdb for the others, and the crossings with `signoff sim
+benches/crossings.toml div --corner X --samples 0 -j 1` at commit 7054cdb. The figures are given
+below. The drive read at the divider pins is the 0.6 Vpp source after its 125 Ω per side, which the
+larger input capacitance pulls down to 0.55 to 0.57 Vpp.
+
+| Corner | free_edges | count_errors (1.0 Vpp) | floor_errors (0.6 Vpp) | floor_drive_vpp | CPU s |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 0.558 | 152 |
+| slow | 1 | 0 | 0 | 0.561 | 162 |
+| fast | 0 | 0 | 0 | 0.556 | 219 |
+| ff_wcs | 0 | 0 | 0 | 0.549 | 164 |
+| ss_bcs | 0 | 40 | 40 | 0.566 | 166 |
+
+The edge at slow is a leak in a TSPC stage after the ramp (notes/dividers-cml2-slow-dead-edge.md).
+ss_bcs is open (notes/crossings-div-ss_bcs.md). The bench now runs three chains, so it costs about
+50 CPU seconds more a corner than with two.
+
+## 6 Loading and supply
 
 The input capacitance of one divider input at 8.2 GHz, with differential drive around 0.95 V, and
 the cell current with both inputs at 0.95 V (the 50 µA bias input included) came from ngspice `ac`
