@@ -68,6 +68,10 @@ larger input capacitance pulls down to 0.55 to 0.57 Vpp.
 | ff_wcs | 0 | 0 | 0 | 0.549 | 164 |
 | ss_bcs | 0 | 40 | 40 | 0.566 | 166 |
 
+The fault div_cml2_equal_clock_pairs, applied to a scratch worktree of commit 7054cdb, gave
+`free_edges = 2655` at tt, with 897 edges at the div_cml2 output (about 4.5 GHz) and 28 at div64,
+so `divider_free_running` still catches it.
+
 The edge at slow is a leak in a TSPC stage after the ramp (notes/dividers-cml2-slow-dead-edge.md).
 ss_bcs is open (notes/crossings-div-ss_bcs.md). The bench now runs three chains, so it costs about
 50 CPU seconds more a corner than with two.
