@@ -73,7 +73,8 @@ The fault div_cml2_equal_clock_pairs, applied to a scratch worktree of commit 70
 so `divider_free_running` still catches it.
 
 The edge at slow is a leak in a TSPC stage after the ramp (notes/dividers-cml2-slow-dead-edge.md).
-ss_bcs is open (notes/crossings-div-ss_bcs.md). The bench now runs three chains, so it costs about
+ss_bcs is open (notes/crossings-div-ss_bcs.md). The startup bench at tt met `startup_tr` (337.1 ns) and missed
+`startup_dead_edges` by one edge just after the ramp (notes/dividers-cml2-startup-edge.md). The bench now runs three chains, so it costs about
 50 CPU seconds more a corner than with two.
 
 ## 6 Loading and supply
