@@ -12,6 +12,7 @@ C {iopin.sym} -300 -210 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=VSS}
 T {Junction areas come from w and ng in the kit model, so ng is set as drawn} 0 -360 0 0 0.25 0.25 {}
 T {QB is held by a weak keeper from Q while CK is low. Floating, it leaked to mid-rail at ss, 125 C with a stopped clock, and the next stage then ran as a ring} 0 -335 0 0 0.25 0.25 {}
+T {SECOND is held by P7 while CK is high. A power-up left it part charged with CK high, and at ss, 125 C it leaked low enough to flip QB} 0 -310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=P1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {two PMOS in series, 1.5 um each} 160 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=VDD}
@@ -108,3 +109,9 @@ C {lab_pin.sym} 520 970 0 0 {name=lN7d lab=QB}
 C {lab_pin.sym} 480 1000 0 0 {name=lN7g lab=Q}
 C {lab_pin.sym} 520 1030 0 0 {name=lN7s lab=VSS}
 C {lab_pin.sym} 520 1000 0 0 {name=lN7b lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=P7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds SECOND high while CK is high, about 1/50 of N2 and N3} 960 980 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 970 0 0 {name=lP7s lab=VDD}
+C {lab_pin.sym} 880 1000 0 0 {name=lP7g lab=QB}
+C {lab_pin.sym} 920 1030 0 0 {name=lP7d lab=SECOND}
+C {lab_pin.sym} 920 1000 0 0 {name=lP7b lab=VDD}
