@@ -19,11 +19,11 @@ C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C2 model=cap_cmim w=6u l=6u m=1 spice
 T {as C1} 560 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 0 {name=l3 lab=GATEN}
 C {lab_pin.sym} 500 30 0 0 {name=l4 lab=GAINN}
-C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=R1 w=0.5u l=10u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {30 kohm self-bias, corner well below 4 GHz} 960 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 0 0 0 {name=R1 w=0.5u l=5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {15 kohm self-bias, corner well below 4 GHz. At 30 kohm the drift of GAINP after the supply ramp moved FIRSTP 8 mV, enough to pulse OUT and clock the chain with a dead tank} 960 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -30 0 0 {name=l5 lab=GATEP}
 C {lab_pin.sym} 900 30 0 0 {name=l6 lab=FIRSTP}
-C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=R2 w=0.5u l=10u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1300 0 0 0 {name=R2 w=0.5u l=5u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {as R1} 1360 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 -30 0 0 {name=l7 lab=GATEN}
 C {lab_pin.sym} 1300 30 0 0 {name=l8 lab=FIRSTN}

@@ -109,8 +109,8 @@ C {lab_pin.sym} 520 970 0 0 {name=lN7d lab=QB}
 C {lab_pin.sym} 480 1000 0 0 {name=lN7g lab=Q}
 C {lab_pin.sym} 520 1030 0 0 {name=lN7s lab=VSS}
 C {lab_pin.sym} 520 1000 0 0 {name=lN7b lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=P7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {holds SECOND high while CK is high, about 1/50 of N2 and N3} 960 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=P7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds SECOND high while CK is high. Minimum size, because a 0.5 um or 1 um gate on QB made the chain miscount at slow with the 0.6 Vpp drive} 960 980 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 970 0 0 {name=lP7s lab=VDD}
 C {lab_pin.sym} 880 1000 0 0 {name=lP7g lab=QB}
 C {lab_pin.sym} 920 1030 0 0 {name=lP7d lab=SECOND}
