@@ -34,3 +34,6 @@ it before the keeper (scratch run of the same deck) and after it (`signoff sim`)
 
 The div bench still counts the chain exactly at 8.2 GHz with 1.0 Vpp at slow after the change, so
 the keeper costs no speed that the bench can see.
+
+A second keeper (P7) for SECOND in the clock-high phase was added later, for the leak described in
+notes/dividers-cml2-slow-dead-edge.md.
