@@ -25,11 +25,12 @@ sooner, but HALF3 still fell, so the edge does not come from the bias settling.
 
 A weak PMOS keeper (P7) from VDD to SECOND, gated by QB, now holds SECOND high while CK is high and
 QB is low. It is of minimum size (0.15 µm / 0.13 µm), far weaker than N2 and N3 in series, so the
-evaluation edge barely moves. The first version, 0.15 µm / 0.5 µm, held the dead chain but its gate
-load on QB made the 0.6 Vpp chain miscount at slow once CK4G of that chain fell from 1.08 V to
-1.03 V peak (notes/dividers-cml2-startup-edge.md), and 1 µm was worse. In the scratch run above,
-extended to 110 ns with the minimum-size keeper, SECOND of the third stage rose to 1.14 V by 6 ns,
-FIRST settled at 0.25 V, and HALF3 stayed at 1.14 V to the end.
+evaluation edge barely moves. The first version, 0.15 µm / 0.5 µm, held the dead chain, but the
+0.6 Vpp chain miscounted at slow in the three runs of notes/dividers-cml2-startup-edge.md, where
+the CK4G peak of that chain was 1.03 V to 1.07 V instead of 1.08 V. A 1 µm keeper also miscounted,
+while the minimum-size one counted with a 1.07 V peak, so the gate load on QB is the most likely
+reason. In the scratch run above, extended to 110 ns with the minimum-size keeper, SECOND of the
+third stage rose to 1.14 V by 6 ns, FIRST settled at 0.25 V, and HALF3 stayed at 1.14 V to the end.
 
 ## 4 Results
 

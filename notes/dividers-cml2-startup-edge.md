@@ -21,15 +21,15 @@ through the 95 fF couplers into the 30 kΩ bias resistors, so the clock gates sa
 at 100 ns. They then settled back with a time constant of about 4 ns, the clock pair current fell,
 and the output common mode of div_cml2 rose by 30 mV over the next 12 ns. The gain stage of
 cml2cmos turned that into a 27 mV fall of GAINP, which its coupling capacitor carried to GATEP. The
-self-bias resistor held GATEP, so FIRSTP rose by 8 mV above its rest. MIDDLE rests only about 10 mV
-of FIRSTP above its trip point, so it fell from 0.70 V to 0.60 V and OUT pulsed. The former
+self-bias resistor held GATEP, so FIRSTP rose by 8 mV above its rest. MIDDLE sits near its trip
+point at rest, so that step moved it from 0.70 V to 0.60 V and OUT pulsed. The former
 div_cml2 had a fixed tail, and its output common mode fell after the ramp, which moves FIRSTP the
 other way.
 
 ## 3 Attempts
 
 Every attempt was run on the schematic with `signoff sim signoff/pistil.toml startup --corner tt`
-and `signoff sim signoff/pistil.toml div --corner slow`, with the div_tspc2 keeper of
+and `signoff sim signoff/pistil.toml div --corner slow`, with the first div_tspc2 keeper (0.15 µm / 0.5 µm) of
 notes/dividers-cml2-slow-dead-edge.md in place. The figures are given below.
 
 | Attempt | Change | CK4G peak after the ramp (scratch, tt) | dead_edges (tt) | floor_errors (slow) |
@@ -39,16 +39,17 @@ notes/dividers-cml2-slow-dead-edge.md in place. The figures are given below.
 | 3 | cml2cmos R1 and R2 30 kΩ to 15 kΩ | not run | 0 | 33 |
 
 Each attempt removed the dead edge, and each made the 0.6 Vpp chain miscount at slow. In the failing
-runs CK4G of that chain kept its 243 ps period but peaked at 1.03 V instead of 1.08 V, and div32
-came every 20 CK4G periods instead of 16, so the TSPC stages lost the count and not div_cml2. A
+runs CK4G of that chain kept its 243 ps period but peaked at 1.03 V to 1.07 V instead of 1.08 V.
+div32 came every 20 CK4G periods (4.88 ns) instead of 16 in attempts 2 and 3, and at irregular
+periods from 3.5 to 5.8 ns in attempt 1, so the TSPC stages lost the count and not div_cml2. A
 scratch run of the 0.6 Vpp chain alone at slow counted without the new div_tspc2 keeper and
-miscounted in the second stage with the keeper lengthened to 1 µm, so the gate load of the keeper on
-QB had left the stages short of margin. The keeper is now of minimum size.
+miscounted in the second stage with the keeper lengthened to 1 µm. The gate load of the keeper on
+QB most likely left the stages short of margin, so the keeper is now of minimum size.
 
 ## 4 Fix
 
-cml2cmos keeps the attempt 3 resistors (R1 and R2, 15 kΩ), which halve the FIRSTP step for the same
-GAINP drift, and div_cml2 is unchanged. The corner of the self-bias stays far below 4 GHz. The
+cml2cmos keeps the attempt 3 resistors (R1 and R2, 15 kΩ), which halve the FIRSTP offset that a given
+GAINP slope produces, and div_cml2 is unchanged. The corner of the self-bias stays far below 4 GHz. The
 div_tspc2 keeper is 0.15 µm / 0.13 µm.
 
 ## 5 Results
