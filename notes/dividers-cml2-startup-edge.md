@@ -61,3 +61,9 @@ below. The div bench figures are in notes/dividers-cml2-slow-dead-edge.md.
 | Corner | dead_edges | first div64 edge (ns) | CPU s |
 |--------|------------|-----------------------|-------|
 | tt     | 0          | 337.0                 | 203   |
+| slow   | 0          | 409.6                 | 268   |
+| fast   | 0          | 267.9                 | 222   |
+
+In each record div64 stayed at the rail from the end of the ramp until the tank started, and from
+the first edge to the end it toggled every 4.0 to 4.2 ns with the tank at 1.49 to 1.53 Vpp. The
+ss_bcs and ff_wcs crossings were not rerun with this change.
