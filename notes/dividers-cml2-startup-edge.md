@@ -65,5 +65,5 @@ below. The div bench figures are in notes/dividers-cml2-slow-dead-edge.md.
 | fast   | 0          | 267.9                 | 222   |
 
 In each record div64 stayed at the rail from the end of the ramp until the tank started, and from
-the first edge to the end it toggled every 4.0 to 4.2 ns with the tank at 1.49 to 1.53 Vpp. The
+the first edge to the end it toggled every 3.9 to 4.3 ns with the tank at 1.49 to 1.53 Vpp. The
 ss_bcs and ff_wcs crossings were not rerun with this change.
