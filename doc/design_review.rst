@@ -10,10 +10,11 @@ Pistil design review
 ==========
 
 The plan was reviewed before any block was designed, again when a second reading of it raised four
-more cases (C1 to C4), and a third time after the first loop had landed (R10 to R30). D1 was found by a
-bench while the divider was being redesigned, and D2 to D5 by the loop and dj benches at slow and fast. Each finding is kept below with the case that fails, its severity, the fix taken and the run
-or test that covers it. A finding whose cover is a part not built yet stands in ``signoff/pending`` until
-that part lands.
+more cases (C1 to C4), a third time after the first loop had landed (R10 to R30), and a fourth time
+after the logic, the model and the corners had landed (R31 to R39). D1 was found by a bench while the
+divider was being redesigned, and D2 to D5 by the loop and dj benches at slow and fast. Each finding is
+kept below with the case that fails, its severity, the fix taken and the run or test that covers it. A
+finding whose cover is a part not built yet stands in ``signoff/pending`` until that part lands.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +275,84 @@ that part lands.
      - CI's CPU time, per bench, in the README. The CI run of commit 4e201ba still used 236.8
        CPU-minutes on 8 cores, and that of a6ba115 pinned to 2 cores 222.0 in 114 minutes of wall time
        (listed as ``ci_cpu_time``).
+   * - R31
+     - Every bench that started from the operating point read the oscillator while its amplitude trim
+       still slewed TX up from near 0 V. The model fit read code 0 at 45 ns and code 1 at 52 ns, so bit 0
+       came out 45 % (tt) to 69 % (fast) short of a 32nd of bit 5, and the noise bench's kicks and
+       ``.noise`` points were taken at 1.92 Vpp against a settled 1.78 Vpp.
+     - serious
+     - Each bench settles its own oscillator before it reads. The fit runs as one ngspice session and
+       reads a state only once its frequency moves less than 20 kHz a ns and TX less than 0.5 mV a ns,
+       with a cap per state, and its coarse bits must be within 5 % of binary. The coarse bank's plates
+       were retrimmed for that, since bit 0's bias resistors add about 6.6 fF to an 11.5 fF plate. The
+       noise bench restarts from its settle run's held slow nets, the drift bench holds every state until
+       it is still, and the osc bench checks TX, VREG and the swing for stillness before its first reading.
+     - pytest ``test_fit_readings`` (a decaying drift refused, bits 10 % off binary fail the fit) and
+       ``test_drift``; bench ``model`` at every corner, whose fit prints its binary shares; bench
+       ``noise``, which fails if the swing at its first kick differs by over 1 % from 40 ns later;
+       ``notes/model-fit-settling.md``, ``notes/osc_cbank-binary-steps.md``.
+   * - R32
+     - The lock evidence does not force the integral path, and lock_tt has no margin on the release
+       offset, since Kp_hi and osc_prop alone hold 0.53 units.
+     - serious
+     - Not taken here. It belongs to the lock-evidence repair that follows, with a second fault entry
+       carrying the dead-integral patch on a short row of the model's settling run.
+     - Pending part ``lock_evidence_integral`` in ``signoff/pending``.
+   * - R33
+     - The noise budget weighted the devices at GA, GB and VK with their fast kick sensitivities, though
+       below its bandwidth the trim returns the tail gates' level, and it dropped TSA, TSB, VT and VTR.
+     - serious
+     - Devices at GA, GB and VK take settled sensitivities against a still copy, as TX does, and each
+       source is weighted between its fast and settled sensitivity through the trim's pole. TSA, VT and
+       VTR are kicked, so RSA, RSB, RTP, RR1 and RR2 enter the budget, and every source is placed on its
+       node by a rule read from the netlist. Three trim-amplifier sizings were then tried for pn_1mhz and
+       none was kept.
+     - pytest ``test_noise`` and ``test_budget``; bench ``noise`` at every corner; row ``pn_1mhz``,
+       pending with its figures (``notes/noise-trim-weighting.md``, ``notes/osc_core-own-noise.md``).
+   * - R34
+     - At slow the trim's reference step started 70 ns after the 31 to 32 bank step, inside its
+       settling, and the time constant was a first-order reading.
+     - moderate
+     - The osc bench holds its start 230 ns and steps the reference 170 ns after the bank step, fails if
+       that is under five time constants, and fits the time constant as one exponential.
+     - Bench ``osc`` at every corner; pytest ``test_osc_figures``; row ``osc_trim_tau``, pending
+       (``notes/measure-osc-settled-start.md``).
+   * - R35
+     - A fit cache in ``build/fitcache`` let the loop, model and noise benches read one oscillator fit a
+       deck.
+     - serious
+     - The cache is removed. Each bench run fits its own oscillator from its own settled start.
+     - No file under ``build/`` is read by another bench; each run folder holds its own
+       ``fit_record.txt`` (``notes/model-fit-cache-inline.md``).
+   * - R36
+     - The agreement row was taken from the whole loop's release, where Ki's frequency acquisition sets
+       the time, and printed nan at slow and fast.
+     - serious
+     - Not taken here. Transistors started in lock in high gear take a 20 ps REF step at every corner,
+       and the model takes the same step from the same state.
+     - Row ``model_agreement``, pending with its figure.
+   * - R37
+     - The divider stopped dividing 8.2 GHz below 0.8 Vpp at slow and needed 1.4 to 1.8 Vpp at ss with
+       bcs passives, and at ff with wcs passives the dead chain ran free at 6.24 GHz.
+     - serious
+     - ``div_cml2`` takes an input stage ahead of a self-biased clock pair, with the bias set against a
+       replica of the rppd latch load, so the chain counts 8.2 GHz from 0.6 Vpp. The div bench drives a
+       third chain at 0.6 Vpp. A minimum-size keeper on SECOND in ``div_tspc2`` holds a dead stage with its
+       clock high at slow, and ``cml2cmos`` takes 15 kΩ bias resistors so that the end of the supply ramp
+       no longer pulses CK4G (``notes/dividers-cml2-slow-dead-edge.md``,
+       ``notes/dividers-cml2-startup-edge.md``).
+     - Row ``divider_count_floor`` at every corner beside ``divider_count`` and
+       ``divider_free_running``; ``make crossings`` (``doc/crossings.md``).
+   * - R38
+     - The jitter row is not in CI, because bench dj takes 113 CPU-minutes at slow.
+     - serious
+     - Not taken here. Bench dj is to start near lock in low gear at its own step.
+     - Row ``dj_low_gear`` and part ``bench_dj``, pending.
+   * - R39
+     - CI's two-core margin was six minutes before the drawn oscillator and the flow.
+     - serious
+     - Not taken here. Each bench is to be held to a CPU share printed beside its figures.
+     - Rows ``ci_cpu_time`` and ``ci_run_time``, pending, with CI's CPU-minutes per bench in the README.
    * - D1
      - With a dead tank at slow, a TSPC stage's floating QB leaked to mid-rail and the next stage ran as
        a ring, giving div64 edges.
