@@ -445,14 +445,18 @@ def test_main_all_corners_ran(monkeypatch, tmp_path):
     assert "| offset_ps | 184.86 | 97.5 | 184.3 | 99.12 |" in (tmp_path / "crossings.md").read_text()
 
 
-def test_main_osc_runs_one_crossing_at_a_time(monkeypatch, tmp_path):
+def test_main_osc_takes_two_cores_a_crossing(monkeypatch, tmp_path):
     slots = {}
     def run(bench, names, out, count, keep):
         slots[bench] = count
         raise RuntimeError("stopped")
     monkeypatch.setattr(crossings, "run_bench", run)
+    monkeypatch.setattr(crossings, "CORES", 2)
     assert crossings.main(["--out", str(tmp_path), "osc", "div"]) == 1
     assert slots == {"osc": 1, "div": 2}
+    monkeypatch.setattr(crossings, "CORES", 8)
+    assert crossings.main(["--out", str(tmp_path), "osc", "div"]) == 1
+    assert slots == {"osc": 4, "div": 8}
     assert "gave no result: stopped" in (tmp_path / "crossings.md").read_text()
 
 
