@@ -51,7 +51,9 @@ RELEASE_LEAD    = 0.2e-9      # least time from the phase pause to the release
 # more than Kp_hi and osc_prop hold between them inside the decision share below.
 # The first REF edge lands PHASE_STEP from the detector's balance. Signs alternate
 # between corners as (phase, frequency).
-RELEASE_UNITS   = 0.8
+# The trim's own error (0.30 to 0.32 units at tt) comes off the aim, so 0.8 left
+# -0.48 units against the 0.5 floor once the fit read settled states.
+RELEASE_UNITS   = 1.0
 LEAST_OFFSET    = 0.5
 PHASE_STEP      = 20e-12
 PHASE_ACCURACY  = 2e-12
