@@ -342,7 +342,9 @@ finding whose cover is a part not built yet stands in ``signoff/pending`` until 
        no longer pulses CK4G (``notes/dividers-cml2-slow-dead-edge.md``,
        ``notes/dividers-cml2-startup-edge.md``).
      - Row ``divider_count_floor`` at every corner beside ``divider_count`` and
-       ``divider_free_running``; ``make crossings`` (``doc/crossings.md``).
+       ``divider_free_running``; ``make crossings`` (``doc/crossings.md``, commit b95df12), where the chain
+       no longer runs free at ff_wcs but still misses the 0.6 Vpp count at ss_bcs and ff_hot_low (listed
+       under ``crossings`` in ``signoff/pending``).
    * - R38
      - The jitter row is not in CI, because bench dj takes 113 CPU-minutes at slow.
      - serious

@@ -36,9 +36,7 @@ REF ─► refbuf ─► StrongARM ─► SR latch (UP) ────────
 Every figure below comes from the schematic (xschem leaf cells and the hand-written levels in `spice/`,
 with estimated wire loads) or from the loop model, as its table says. No block is drawn yet, so no
 figure is extracted. Each table names the run that made it. Unless a table says otherwise, it is from
-the CI run of commit 4e201ba (section 3), `signoff run signoff/pistil.toml` on a clean clone. The CI run
-of commit a6ba115 on two cores printed the same figures to the last digit for every bench but `drift`,
-whose step it changes.
+the CI run of commit fedfdec (section 3), `signoff run signoff/pistil.toml` on a clean clone.
 
 ### 2.1 Lock on transistors
 
@@ -51,39 +49,41 @@ with the logic held and places its first REF edge 20 ps from the detector's meas
 at tt and fast, before it at slow).
 
 At tt the whole `pistil_analog` transistor top runs with the loop filter and modulator in d_cosim,
-released 0.8 fine units below the trimmed word. From 0.5 to 1.5 units off the whole loop settles in 70
+released 1.0 fine unit below the trimmed word. From 0.5 to 1.5 units off the whole loop settles in 70
 to 190 ns, so its record of twice that plus the hold would take over 30 CPU-minutes a corner, and at
 slow and fast CI runs the specification's two runs in its place. These are the model's settling run,
-fitted at the corner and released 0.8 units above the word, and ten REF cycles on transistors started
+fitted at the corner and released 1.0 unit above the word, and ten REF cycles on transistors started
 at the trimmed word, which must show exactly 32 tank periods in every div32 period, first decisions
 against the phase step, a bank move against it and a phase error moving toward the balance. `make
 lock-corners` runs the whole loop at slow and fast with a 480 ns record.
 
-The table below is from bench `loop` in the CI run of commit 4e201ba, on the schematic.
+The table below is from bench `loop` in the CI run of commit fedfdec, on the schematic.
 
 | figure | tt (whole loop) | slow (two runs) | fast (two runs) | row and limit |
 |---|---|---|---|---|
 | locked | 1 | 1 | 1 | `lock_tt` and `lock_corners`, 1 |
-| settling time from release, transistors | 65 ns | | | |
-| release offset | −0.50 fine units | 0.08 | 0.13 | at least 0.5 for the whole loop |
-| integral word's move, share of the release offset | 0.74 | | | at least 0.15 |
-| trimmed word's aim against the frequency reached | 0.30 units | 0.08 units | 0.13 units | `loop_preset`, at most 0.5 |
-| first edge after release, div32 minus REF | 141.7 ps | 152.5 ps | 108.3 ps | balance ± 20 ± 2 ps |
-| detector balance (div32 after buffered REF) | 121.7 ps | 172.6 ps | 88.6 ps | |
+| settling time from release, transistors | 81 ns | | | |
+| release offset | −0.69 fine units | 0.10 | 0.06 | at least 0.5 for the whole loop |
+| integral word's move, share of the release offset | 0.87 | | | at least 0.15 |
+| trimmed word's aim against the frequency reached | 0.31 units | 0.10 units | 0.06 units | `loop_preset`, at most 0.5 |
+| first edge after release, div32 minus REF | 143.0 ps | 154.3 ps | 109.2 ps | balance ± 20 ± 2 ps |
+| detector balance (div32 after buffered REF) | 122.9 ps | 174.3 ps | 89.5 ps | |
 | div32 periods without exactly 32 tank periods | | 0 | 0 | 0 |
-| phase moved toward the balance in ten cycles | | 8.4 ps | 12.9 ps | more than 0 |
-| hold mean from the balance | 6.8 ps | | | within 10 ps |
-| supply power, locked | 20.2 mW | | | `power`, at most 36 mW |
-| model settling, same start | 89.6 ns (37.9 % off) | 138.8 ns | 160.8 ns | `model_agreement`, within 20 % |
-| fine unit, preset run (fit) | 2.74 (2.74, move under 2 units) MHz | 2.36 (2.69) MHz | 3.07 (2.79) MHz | |
+| phase moved toward the balance in ten cycles | | 8.4 ps | 11.8 ps | more than 0 |
+| hold mean from the balance | 6.1 ps | | | within 10 ps |
+| supply power, locked | 22.8 mW | | | `power`, at most 36 mW |
+| model settling, same start | 101.6 ns (25.4 % off) | 146.7 ns | 173.1 ns | `model_agreement`, within 20 % |
+| fine unit, preset run (fit) | 2.84 (2.84, move under 2 units) MHz | 2.75 (2.75) MHz | 2.88 (2.88) MHz | |
 
-The lock transient is `doc/lock_tt.png`, drawn by `benches/plot_lock.py` from that run's folder. The
-phase error falls from 142 ps at release to its hold level, 128.5 ps (6.8 ps from the balance), in
-about 65 ns, and holds there to the last edge at 326 ns. The model settled in 89.6 ns, 37.9 % later than the transistors from
-the same start, and at slow and fast there is no transistor settling to compare, so `model_agreement`
-stays open (`notes/model-agreement-settled-start.md`). The supply power rose from 17.4 mW in the CI run
-of 849d296 to 20.2 mW with the mirror-driven regulator; the regulator and bias alone draw 2.94 mA at tt
-(bench `reg`).
+The lock transient `doc/lock_tt.png` was drawn by `benches/plot_lock.py` from the CI run of commit
+4e201ba and was not drawn again from this run. In this run the phase error falls from 143 ps at release
+to its hold level, 128.9 ps (6.1 ps from the balance), in about 81 ns, with a limit cycle of 6.2 ps peak
+to peak. The model settled in 101.6 ns from the same start, 25.4 % later than the transistors, and at
+slow and fast there is no transistor settling to compare, so `model_agreement` stays open
+(`notes/model-agreement-settled-start.md`). The release is 1.0 unit from the trimmed word, because with
+the settled fit a release of 0.8 units, less the trim's own error of about 0.31 units, left 0.48 units
+against the 0.5-unit floor (`notes/measure-loop-release-margin.md`). The supply power rose from 20.2 mW in the CI run of 4e201ba
+to 22.8 mW, mostly from the divider's input stage.
 
 `make lock-corners` ran the whole transistor loop at slow and fast on commit c550c46 (schematic, with
 the regulator that stood before the mirror-driven one), with a 480 ns record. Both locked with every
@@ -93,59 +93,70 @@ CPU-minutes (`notes/measure-loop-corners-long.md`). It was not run again on this
 
 ### 2.2 Oscillator
 
-The table below is from bench `osc`, the self-biased and the fixed-bias oscillators in two concurrent
-ngspice sessions, fed by the transistor regulator and bias and loaded by the divider and buffer, at 36
-steps a cycle with each frequency corrected for trap's bias, in the CI run of commit 4e201ba, on the
-schematic.
+Bench `osc` runs the self-biased and the fixed-bias oscillators in two concurrent ngspice sessions, fed
+by the transistor regulator and bias and loaded by the divider and buffer, at 36 steps a cycle with each
+frequency corrected for trap's bias. Each session holds its start 230 ns and reads nothing until TX and
+VREG have moved less than 1 mV and the swing less than 0.5 % over 20 ns. The trim's reference step
+comes 170 ns after the bank step, at least five time constants, and its time constant is fitted as one
+exponential. The table below is from bench `osc` in the CI run of commit fedfdec, on the schematic.
 
 | figure | unit | tt | slow | fast | limit |
 |---|---|---|---|---|---|
-| lowest frequency | GHz | 7.343 | 7.091 | 7.624 | at most 7.80 |
-| highest frequency | GHz | 8.594 | 8.341 | 8.863 | at least 8.20 |
-| least band overlap | % | 47.0 | 41.7 | 55.9 | at least 10 |
-| smallest swing | Vpp | 1.679 | 1.745 | 1.661 | at least 0.6 |
-| largest swing | Vpp | 1.892 | 1.996 | 1.838 | at most 2.4 |
-| swing ratio, self-biased tail | | 1.127 | 1.144 | 1.107 | at most 1.35 |
-| fixed-bias tail, smallest to largest swing | Vpp | 1.973 to 2.309 | 1.688 to 2.260 | 2.170 to 2.378 | printed beside it |
-| proportional step | MHz | 0.369 | 0.284 | 0.419 | 0.2 to 0.5 |
-| fine unit | MHz | 2.52 | 2.16 | 3.01 | at most 3.5 |
-| trim: share of a reference step returned | | 0.919 | 0.994 | 0.960 | at least 0.75 (DC gain 3) |
-| trim time constant | ns | 12.8 | 28.8 | 8.3 | at least 10 |
-| tail current at the zero crossings, share of peak | | 0.210 | 0.414 | 0.184 | at most 0.08 |
-| swing settling after the bank step 31 to 32 | ns | 39.6 | 13.0 | 23.9 | at most 40 |
-| swing settling after a 1 ns, 5 % supply step | ns | 5.7 | 13.5 | 2.9 | at most 22 |
-| largest voltage across a bank or varactor device | V | 1.414 | 1.506 | 1.355 | at most 1.5 |
+| lowest frequency | GHz | 7.329 | 7.080 | 7.608 | at most 7.80 |
+| highest frequency | GHz | 8.577 | 8.327 | 8.842 | at least 8.20 |
+| least band overlap | % | 69.1 | 67.8 | 75.3 | at least 10 |
+| smallest swing | Vpp | 1.691 | 1.684 | 1.659 | at least 0.6 |
+| largest swing | Vpp | 1.892 | 1.993 | 1.840 | at most 2.4 |
+| swing ratio, self-biased tail | | 1.119 | 1.184 | 1.109 | at most 1.35 |
+| fixed-bias tail, smallest to largest swing | Vpp | 1.932 to 2.259 | 1.638 to 2.221 | 2.129 to 2.318 | printed beside it |
+| proportional step | MHz | 0.339 | 0.289 | 0.415 | 0.2 to 0.5 |
+| fine unit | MHz | 2.54 | 2.17 | 3.04 | at most 3.5 |
+| trim: share of a reference step returned | | 0.948 | 0.867 | 0.957 | at least 0.75 (DC gain 3) |
+| trim time constant, one exponential | ns | 8.92 | 32.1 | 4.44 | at least 10 |
+| tail current at the zero crossings, share of peak | | 0.219 | 0.445 | 0.193 | at most 0.08 |
+| swing settling after the bank step 31 to 32 | ns | 37.4 | 3.8 | 22.6 | at most 40 |
+| swing settling after a 1 ns, 5 % supply step | ns | 5.1 | 13.4 | 2.9 | at most 22 |
+| largest voltage across a bank or varactor device | V | 1.409 | 1.476 | 1.355 | at most 1.5 |
 
-The swing across all three corners is 1.996 / 1.661 = 1.20 (goal `swing_ratio_all`, at most 1.35), and
-the fixed-bias tail's is 2.378 / 1.688 = 1.41. The stress row's 1.5 V is the kit's rating for
+The swing across all three corners is 1.993 / 1.659 = 1.20 (goal `swing_ratio_all`, at most 1.35), and
+the fixed-bias tail's is 2.318 / 1.638 = 1.42. The stress row's 1.5 V is the kit's rating for
 low-voltage MOS devices (SG13G2 SPICE model library documentation, MOS corners, Low Voltage (lv) MOS
-Transistors). With the mirror-driven regulator the swing settles from the supply step in 3 to 14 ns,
-against 18 to 20 ns before, and the bank step's settling at tt fell from 40.8 to 39.6 ns
-(`notes/ldo_bias-mirror-driven-pass.md`).
+Transistors). The coarse bank's plates were retrimmed to binary steps, because bit 0's bias resistors
+put about 6.6 fF of parasitic on its 11.5 fF plate (`notes/osc_cbank-binary-steps.md`), which raised the
+overlap from 42 to 56 % to 68 to 75 %. Read from a settled start, the stress at slow is 1.476 V, where
+the earlier first reading at 50 ns (1.506 V) was taken while the trim still pulled the swing down. The
+fitted time constant is shorter than the earlier 63 % reading (12.8 ns at tt), because VT overshoots its
+final move by about 9 % at tt and fast (`notes/measure-osc-settled-start.md`).
 
 ### 2.3 Divider and start-up
 
-The table below is from benches `div` and `startup` in the CI run of commit 4e201ba, on the schematic. The div bench drives
-the chain alone at 8.2 GHz with 1.0 Vpp differential, and holds both inputs at 0.95 V for 100 ns to
-look for a free-running divider. The startup bench ramps the supply in 100 ns with no kick and no
+The table below is from benches `div` and `startup` in the CI run of commit fedfdec, on the schematic.
+The div bench drives one chain at 8.2 GHz with 1.0 Vpp differential and one with 0.6 Vpp, the swing
+row's floor, and holds a third chain's inputs at 0.95 V for 100 ns to look for a free-running divider.
+The divider's own input capacitance takes the drive at its pins to 0.94 and 0.56 Vpp. The startup bench ramps the supply in 100 ns with no kick and no
 initial condition, and takes the first div64 edge after the tank swing has held 0.6 Vpp that starts
 two div64 periods of exactly 64 tank cycles.
 
 | figure | tt | slow | fast | row and limit |
 |---|---|---|---|---|
 | edges with both inputs at the common mode | 0 | 0 | 0 | `divider_free_running`, 0 |
-| miscounted div32 and div64 periods at 8.2 GHz | 0 | 0 | 0 | `divider_count`, 0 |
-| first div64 edge after the supply ramp | 338.9 ns | 431.6 ns | 266.7 ns | `startup_tr`, at most 2000 ns |
+| miscounted div32 and div64 periods at 8.2 GHz, 1.0 Vpp | 0 | 0 | 0 | `divider_count`, 0 |
+| miscounted div32 and div64 periods at 8.2 GHz, 0.6 Vpp | 0 | 0 | 0 | `divider_count_floor`, 0 |
+| first div64 edge after the supply ramp | 337.6 ns | 410.0 ns | 267.9 ns | `startup_tr`, at most 2000 ns |
 | div64 edges with the tank dead | 0 | 0 | 0 | `startup_dead_edges`, 0 |
 
-The first edge comes 80 to 160 ns later than with the regulator that stood before (CI run of
-849d296); the cause was not traced. The chain stops dividing
-below 0.8 Vpp at slow and 0.6 Vpp at tt and fast, so the 0.6 Vpp floor of the swing row is not reached
-at slow (`notes/dividers-cml2-swing-floor.md`).
+`div_cml2` drives its clock pair from an input stage through coupling capacitors, with the clock
+gates biased from a constant-gm cell whose resistor replicates the rppd latch loads, so the chain
+counts from the swing row's floor at every corner. Its input capacitance rose from about 23.6 to
+34.2 fF a side at tt and its current with a dead tank from 2.24 to 3.95 mA (ngspice `ac` and `op` on
+the netlists of commit 95db968), which lowers the band ends and adds about 2 mW
+(`notes/dividers-cml2-replica-tail.md`). A minimum-size keeper in `div_tspc2` holds a dead stage with
+its clock high (`notes/dividers-cml2-slow-dead-edge.md`), and the converter's 15 kΩ bias resistors keep
+the end of the supply ramp from pulsing CK4G (`notes/dividers-cml2-startup-edge.md`).
 
 ### 2.4 Bias, regulator and temperature drift
 
-The table below is from bench `reg` in the CI run of commit 4e201ba, on the schematic. Temperature is swept from −40 to
+The table below is from bench `reg` in the CI run of commit fedfdec, on the schematic. Temperature is swept from −40 to
 125 °C inside the bench, and dropout uses the bench's own 1.14 V supply at 6 mA. The regulator's
 amplifier is a low-noise five-transistor stage behind a 7 kHz reference filter, and it drives the PMOS
 pass device through an NMOS pair and a diode mirror, so the pass gate is a diode node on VDD and a
@@ -162,28 +173,32 @@ supply step no longer reaches VREG through the Miller capacitors (`notes/ldo_bia
 | quiescent current | 2.94 mA | 2.77 mA | 3.20 mA | |
 
 Bench `drift` holds the band and word found at one temperature end, at the corner's process and supply,
-and finds the word needed at the other end, both ways. The table below is from the CI run of commit
-a6ba115 on two cores (section 3), on the schematic, in which the bench runs at 36 steps a cycle.
+and finds the word needed at the other end, both ways. It runs at 36 steps a cycle, starts from the
+operating point with the tank kicked, and holds every state until its frequency moves less than 20 kHz
+a ns and its trim error less than 0.1 mV a ns, with a cap per state at which the bench fails. The table
+below is from the CI run of commit fedfdec, on the schematic.
 
 | corner | band, from cold / from hot | drift, warming / cooling | least margin inside 0 to 31 units | row and limit |
 |---|---|---|---|---|
-| tt | 25 / 26 | +0.9 / −9.3 MHz | 9.5 units | `drift_margin`, at least 2 |
-| slow | 6 / 6 | +1.5 / −1.6 MHz | 14.0 units | |
-| fast | 50 / 50 | +0.6 / −0.6 MHz | 13.8 units | |
+| tt | 25 / 25 | −3.7 / +4.0 MHz | 13.5 units | `drift_margin`, at least 2 |
+| slow | 6 / 6 | −1.9 / +2.0 MHz | 12.0 units | |
+| fast | 50 / 50 | −6.5 / +7.0 MHz | 13.0 units | |
 
-At tt the two directions disagree: band 25 moves by +0.9 MHz from −40 to 125 °C and band 26 by +9.3 MHz.
-The bench fits each end's bands from code 0 and each coarse bit alone, and the gap between bands 25 and
-26 is not read directly, so the cooling figure may carry the fit's error at one bit; this was not traced, and
-the margin holds either way. The CI run of 4e201ba, at 50 steps a cycle, gave +0.9 / −9.2 MHz, so the step does not set it.
+With the old fixed holds the first state at tt and −40 °C was read 32 MHz low while TX still slewed,
+which is where the two directions disagreed before (`notes/drift-reading-settled.md`).
 
 ### 2.5 Loop model
 
 The loop model (`model/pistil_osc.va`, built with OpenVAF) integrates the oscillator's phase on an
 internal node, with 1/f² linear in code 0, each coarse bit, the fine unit and the proportional unit,
 fitted per corner from one transistor run of bias, regulator, oscillator and loads at the loop run's
-2.5 ps step. XSPICE gives the dividers and a detector that takes the sign of the div32-minus-REF lag at
+2.5 ps step. That run settles from its operating point and reads each bank state only once its
+frequency moves less than 20 kHz a ns and TX less than 0.5 mV a ns, and the fit fails unless every
+coarse bit is within 5 % of binary. Each bench run fits its own oscillator. XSPICE gives the dividers and a detector that takes the sign of the div32-minus-REF lag at
 each REF edge, and `pistil_logic` runs through d_cosim (`model/pistil_model.sv`). Bench `model` is
-`benches/loop.py --model`. The table below is from bench `model` in the CI run of commit 4e201ba, on
+`benches/loop.py --model`. The table below is from bench `model` in the CI run of commit fedfdec at tt
+and fast, and from `signoff sim signoff/pistil.toml model --corner slow` at commit a2ae997 at slow,
+whose runs in that CI run stopped at their 10-minute time-out (`notes/measure-bench-time-outs.md`), on
 the loop model fitted to the schematic. The
 slow corner's own reference is 255 MHz and the fast corner's 245 MHz. The cold start and the transfer
 runs take a 200 ps largest step and the settling run 50 ps. Against 50 ps the bandwidths and relock
@@ -191,63 +206,70 @@ moved by under 3 % and the cold lock not at all (`notes/model-run-step.md`).
 
 | figure | tt 250 / 245 / 255 MHz | slow 245 / 255 MHz | fast 245 / 255 MHz | row and limit |
 |---|---|---|---|---|
-| cold start to lock, band search included | 21.3 / 20.3 / 20.1 µs | 18.1 / 17.0 µs | 17.6 / 28.0 µs | `cold_start`, at most 30 µs |
-| relock after a 500 ps step | 2.28 / 2.33 / 2.24 µs | 2.43 / 2.26 µs | 2.33 / 2.23 µs | `relock`, at most 3 µs |
-| jitter-transfer bandwidth, high gear (10 ps peak) | 9.9 / 9.7 / 10.3 MHz | 8.9 / 9.6 MHz | 10.2 / 10.9 MHz | `bw_high_gear`, at most 20 MHz |
-| jitter-transfer bandwidth, low gear (2 ps peak) | 3.8 / 3.6 / 3.5 MHz | 3.2 / 3.3 MHz | 3.0 / 3.2 MHz | `bw_low_gear`, at most 20 MHz |
+| cold start to lock, band search included | 21.5 / 21.5 / 17.0 µs | 17.6 / 19.2 µs | 18.6 / 20.6 µs | `cold_start`, at most 30 µs |
+| relock after a 500 ps step | 2.29 / 2.32 / 2.24 µs | 2.42 / 2.25 µs | 2.33 / 2.22 µs | `relock`, at most 3 µs |
+| jitter-transfer bandwidth, high gear (10 ps peak) | 10.5 / 10.0 / 10.8 MHz | 9.0 / 9.7 MHz | 10.5 / 11.4 MHz | `bw_high_gear`, at most 20 MHz |
+| jitter-transfer bandwidth, low gear (2 ps peak) | 4.3 / 4.0 / 4.4 MHz | 2.9 / 3.2 MHz | 3.3 / 3.5 MHz | `bw_low_gear`, at most 20 MHz |
 | loss-of-lock events over 10 µs of low gear | 0 / 0 / 0 | 0 / 0 | 0 / 0 | `steady_low_gear`, 0 |
+| coarse bits against binary, bit 0 and bit 5 | 0.997, 1.003 | 1.016, 0.995 | 0.980, 1.009 | within 5 % (the fit's own check) |
 
-Relock cannot reach the 1 µs stretch while the 2.05 µs count window must finish. In every cold-start
-record of that run the coarse code walks the band search from code 32 by halving steps (at tt and
-250 MHz 32, 16, 24, 28, 26, 27 and back to 26) and holds its band to the record's end at 48 µs. The cold start at fast
-and 255 MHz, 28.0 µs, is the closest to its limit (24.6 µs in the CI run of 849d296); its cause was not
-traced.
+Relock cannot reach the 1 µs stretch while the 2.05 µs count window must finish. Each model run fits
+its own oscillator from a settled start, which takes 460 to 600 CPU-seconds a run
+(`notes/model-fit-settling.md`).
 
 ### 2.6 Phase noise and random jitter (estimates)
 
-Bench `noise` finds the oscillator's impulse sensitivity from charge kicks in one transient at code 32,
-reads the trim amplifier's output and the supply pushing in a slow run against a still twin, and takes
-device noise from `.noise` at 32 bias points of the cycle. The budget in `budget/` combines them by
-Hajimiri and Lee's method with the compact models' flicker as it is. Random jitter from 10 kHz to
-100 MHz uses the loop model's jitter transfer in each gear, measured by the model bench's tone runs with
-the noise run's own fine unit and proportional step. It adds the reference, the modulator, the dividers,
-the regulator, and the reference buffer and StrongARM as a stated 0.3 ps rms per decision. The table
-below is from the CI run of commit 4e201ba, on the schematic. Every figure is an estimate.
+Bench `noise` first settles its own oscillator in a run at 20 steps a cycle, which stops once the
+swing moves by less than 0.1 % in 10 ns, between 110 and 180 ns. The kick run and eight copies of the
+oscillator then restart from its held slow nets, and each must hold the swing within 1 % over 40 ns.
+The kicks give the impulse sensitivity at code 32, and the copies give settled sensitivities at TX, GA,
+VK, TSA, VT and VTR and the supply pushing against a still copy. Each device's noise from `.noise` at
+32 bias points of the cycle is weighted between its fast and its settled sensitivity through the trim's
+pole, fitted on the TX copy, and every source is placed on its node by a rule read from the netlist.
+The budget in `budget/` combines them by Hajimiri and Lee's method with the compact models' flicker as
+it is. Random jitter from 10 kHz to 100 MHz uses the loop model's jitter transfer in each gear, measured
+by the model bench's tone runs with the noise run's own fine unit and proportional step. It adds the
+reference, the modulator, the dividers, the regulator, and the reference buffer and StrongARM as a
+stated 0.3 ps rms per decision. The table below is from the CI run of commit fedfdec, on the schematic.
+Every figure is an estimate.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| phase noise at 1 MHz | −105.8 dBc/Hz | −110.5 dBc/Hz | −101.6 dBc/Hz | at most −104 dBc/Hz |
-| of which detector, trim amplifier and bias | −106.8 dBc/Hz | −112.5 dBc/Hz | −102.4 dBc/Hz | |
-| of which the regulator through supply pushing | −117.5 dBc/Hz | −121.4 dBc/Hz | −118.5 dBc/Hz | |
-| of which the cross-coupled pair, tail, and coil with banks | −119.3, −117.6, −120.0 dBc/Hz | −119.4, −123.2, −120.0 dBc/Hz | −114.6, −112.6, −120.3 dBc/Hz | |
-| supply pushing | −342 MHz/V | −168 MHz/V | −380 MHz/V | |
-| random jitter, low gear | 0.36 ps | 0.31 ps | 0.43 ps | at most 1.5 ps (1.2 stretch) |
+| phase noise at 1 MHz | −103.0 dBc/Hz | −105.7 dBc/Hz | −102.9 dBc/Hz | at most −104 dBc/Hz |
+| of which detector, trim amplifier and bias | −103.4 dBc/Hz | −106.3 dBc/Hz | −103.7 dBc/Hz | |
+| of which the regulator through supply pushing | −118.8 dBc/Hz | −120.9 dBc/Hz | −119.9 dBc/Hz | |
+| of which the cross-coupled pair, tail, and coil with banks | −120.2, −119.8, −120.0 dBc/Hz | −119.3, −125.1, −119.4 dBc/Hz | −115.6, −114.6, −119.8 dBc/Hz | |
+| supply pushing | −297 MHz/V | −178 MHz/V | −325 MHz/V | |
+| random jitter, low gear | 0.37 ps | 0.31 ps | 0.42 ps | at most 1.5 ps (1.2 stretch) |
 
-With the mirror-driven regulator the regulator's share fell by about 25 dB, and the phase noise meets
-its limit at tt and slow. At fast it misses by 2.4 dB: the trim amplifier's input pair and mirror load
-and the trim sinks set it by their flicker, through the trim loop's sensitivity at TX, which is highest
-at fast (`notes/osc_core-own-noise.md`). `doc/phase_noise.png` shows the phase noise by source at tt,
-drawn by `make phase-noise` on the netlists of commit 4e201ba, which gave the CI run's figures to the
-last digit.
+On the settled oscillator, with each source weighted through the trim's pole, the phase noise meets
+its limit at slow and misses it by 1.0 dB at tt and 1.1 dB at fast. The trim amplifier's input pair and
+mirror load (MP1, MP2, MN3, MN4) set it by their flicker through TX, while the trim sinks, now weighted
+by the trim's suppression below its bandwidth, fell to about −135 dBc/Hz. Three larger or reshaped trim
+amplifiers were tried and each made the trim loop ring (`notes/osc_core-own-noise.md`), so the row stays
+listed. `doc/phase_noise.png` shows the phase noise by source at tt, drawn by `python3 -m budget.plot`
+from the record of `signoff sim signoff/pistil.toml noise --corner tt` at commit e2c402a, before the
+bank retrim and the divider's input stage (−102.25 dBc/Hz there).
 
 ### 2.7 Detector offset and logic
 
 The detector's balance (div32 after the buffered REF edge) is 145.4 ps mean with a sigma of 2.86 ps
 over the 20 fixed-seed mismatch samples of bench `bbpd` at tt, a 3-sigma figure of 154.0 ps, in the CI
-run of commit 4e201ba, on the schematic. The loop bench's own sweep, on the loop's deck with its wiring and step, puts the
-balance at 121.7 ps at tt, 172.6 ps at slow and 88.6 ps at fast. The logic bench (Verilator, closing the
-loops around an oscillator table fitted at tt) prints no failure over its 14 cases, and the Icarus
-reset test finds no unknown output after reset, both in the same CI run.
+run of commit 4e201ba, on the schematic. The loop bench's own sweep, on the loop's deck with its wiring
+and step, puts the balance at 122.9 ps at tt, 174.3 ps at slow and 89.5 ps at fast in the CI run of
+commit fedfdec. The logic bench (Verilator, closing the loops around an oscillator table fitted at tt)
+prints no failure over its 14 cases, and the Icarus reset test finds no unknown output after reset, in
+the same run.
 
 ### 2.8 Range crossings, low-gear jitter and open items
 
 Each block's shortest bench ran once at the four range crossings (`make crossings`, `doc/crossings.md`,
-schematic of commit 16de0e6, with the regulator that stood before the mirror-driven one). The regulator,
-detector and start-up held at all four. The divider stops dividing 1.0 Vpp at ss with bcs passives and
-runs free with a dead tank at ff with wcs passives, and the osc bench stops on a still-moving swing
-after its first coarse step at ss cold and ff with wcs passives, and misses the trim gain at ff hot and
-low supply and the stress limit at ss with bcs passives. The crossings were not run again on this
-commit.
+schematic of commit b95df12), beside a CI run. The regulator held at all four and the detector ran. The
+divider no longer runs free at ff with wcs passives, and counts both drives there and at ss cold, but
+at ss with bcs passives it counts neither 1.0 nor 0.6 Vpp, and at ff hot and low supply it misses the
+0.6 Vpp count. Start-up gives 4 div64 edges with the tank dead at ff with wcs passives. The osc bench
+was stopped at its 25-minute time-out at all four with the CI run beside it, so no oscillator row has a
+figure at the crossings (`notes/measure-bench-time-outs.md`).
 
 Bench `dj` (`benches/dj.py`) runs the whole transistor loop at slow in low gear at 200 steps a cycle. It
 costs about 113 CPU-minutes, more than half of CI's budget, so it runs as `make dj` outside CI.
@@ -260,7 +282,7 @@ and stays listed, with no figure in CI (`notes/dj-word-trim.md`).
 
 Every row, cell and fault not met or not built yet is listed with its reason in `signoff/pending`, which
 CI prints. The largest are the CI's CPU time, the model's agreement with the transistors, the phase
-noise at fast, the tail's zero-crossing share, the drawn oscillator, the flow and the bring-up. The
+noise at tt and fast, the tail's zero-crossing share, the drawn oscillator, the flow and the bring-up. The
 low-gear jitter is met only outside CI.
 
 ## 3 Tools and set-up
@@ -284,40 +306,43 @@ and the model from source, runs `signoff run signoff/pistil.toml` whole and then
 
 Three make targets run longer forms outside CI: `make lock-corners` (the whole transistor loop at slow
 and fast, about 50 CPU-minutes a corner), `make dj` (bench `dj` at slow through `benches/dj.toml`, about
-113 CPU-minutes) and `make crossings` (each block's shortest bench at the four range crossings).
+113 CPU-minutes) and `make crossings` (each block's shortest bench at the four range crossings, about
+90 CPU-minutes).
 
-Two CI runs stand behind this commit's figures, each a clean clone with an empty HOME. Both ended
-SIGNOFF OPEN, with every failure on `signoff/pending`, all three faults caught and 430 tests passed.
+The CI run behind this commit's figures is a clean clone of commit fedfdec with an empty HOME on this
+machine's 8 cores, with `make crossings` beside it for its first 20 minutes. It took 4314 s of wall time
+(72 minutes) to its verdict. It ended SIGNOFF FAIL for one cause only. The model bench's three runs at
+slow were stopped at their 10-minute time-out while their oscillator fits, now settled, were still
+running, and every other row was met or listed in `signoff/pending`. For the same reason the fault
+`model_fine_unit_long` read "fails without the fault too", though with the fault the high-gear
+bandwidth read 30.3 MHz at tt and 28.5 MHz at fast against 20. The two other faults were caught. The
+run stopped at signoff, so `make test` and the CPU-time line did not run there (the tests pass in 14 s
+on their own, 509 of them). The time-outs were raised in commit
+2c866e7 (model 25, osc 40 and noise 45 minutes, `notes/measure-bench-time-outs.md`), and `signoff sim
+signoff/pistil.toml model --corner slow` on commit a2ae997 met every model row at slow in 13 minutes of
+wall time. CI was not run again on this commit.
 
-- Commit 4e201ba on this machine's 8 cores (with one run of `make dj` beside it on one core) took 3707 s
-  of wall time (62 minutes, over the 30-minute aim) and 236.8 CPU-minutes.
-- Commit a6ba115, which differs from it only in the drift bench's step (36 steps a cycle in place of 50,
-  `notes/measure-drift-step.md`) and in files CI does not run, was pinned to two cores with `taskset -c
-  0,1`, so that `nproc` and signoff both saw two, as on a 2-core machine. It took 6836 s of wall time
-  (114 minutes, 6 minutes inside CI's 120-minute stop) and 222.0 CPU-minutes.
+The table below gives each bench's CPU time in that run, summed over its corners and runs, from the
+`cpu_s` that each bench prints. They add up to 314.5 CPU-minutes without the three model runs at slow,
+the faults, bbpd and div. The settled starts and fits raised CI's CPU time well over the 180 CPU-minutes
+that a 2-core machine can give within CI's 120-minute stop, and the figure is listed in
+`signoff/pending` as `ci_cpu_time`.
 
-CPU time is the user and system time of `.ci/run` and its children. Both runs are over the 180
-CPU-minutes that a 2-core machine can give within CI's 120-minute stop, and both figures are listed in
-`signoff/pending`. The table below gives each bench's CPU time in both runs, summed over its corners and
-runs, from the `cpu_s` that each bench prints.
+| bench | runs | CPU-minutes, fedfdec, 8 cores |
+|---|---|---|
+| loop | whole loop at tt, two runs at slow and fast | 83.5 (40.0, 23.1, 20.4) |
+| model | three corners at three reference frequencies, each fitting its own oscillator | 53.1 for the six runs at tt and fast; about 35 more for the three at slow (34.5 in the `signoff sim` run) |
+| noise | tt, slow, fast | 64.8 |
+| osc | tt, slow, fast, two sessions each | 56.1 |
+| drift | tt, slow, fast | 45.3 |
+| startup | tt, slow, fast | 11.0 |
+| logic, reg | one and three runs | 0.7 |
 
-| bench | runs | 4e201ba, 8 cores | a6ba115, 2 cores |
-|---|---|---|---|
-| loop | whole loop at tt, two runs at slow and fast | 79.7 (41.7, 18.5, 19.5) | 84.0 (44.8, 19.8, 19.4) |
-| osc | tt, slow, fast, two sessions each | 44.9 | 41.2 |
-| noise | tt, slow, fast | 38.1 | 35.6 |
-| drift | tt, slow, fast | 21.4 (50 steps a cycle) | 15.3 (36 steps a cycle) |
-| startup | tt, slow, fast | 13.1 | 10.2 |
-| model | three corners at three reference frequencies, on the shared fit | 5.3 | 3.6 |
-| logic, reg | one and three runs | 0.7 | 0.6 |
-| bbpd, div, faults, build and tests | 20 mismatch samples at tt, three runs, three faults | about 33.6 (faults 415 s of wall time) | about 31.6 (faults 623 s) |
-
-The last row is CI's total less the benches above, because bbpd and div print no cpu_s. The same bench
-took up to 35 % more CPU time in one run than in another, with the load beside it: the osc bench at tt
-took 894 CPU-seconds in the 8-core CI run, 854 on two cores and 692 in `signoff sim` beside about four
-other runs. The whole transistor loop at tt is the largest share. It simulates about 0.21 ns a
-CPU-second, and its 388 ns run with its presets takes 42 to 45 CPU-minutes. The shared oscillator fit
-now serves the model bench's nine runs, which took 27 CPU-minutes in the CI run of 849d296.
+bbpd and div print no cpu_s, and the faults, the build and the tests are the rest of the total. The
+whole transistor loop at tt simulated 0.25 ns a CPU-second, and its 388 ns run with its fit and
+presets took 40 CPU-minutes. Each oscillator fit takes 460 to 700 CPU-seconds, and CI runs twelve of
+them (the loop and model benches at every corner), beside the noise and drift benches' own settled
+starts.
 
 ## 4 Blocks
 
