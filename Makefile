@@ -22,7 +22,7 @@ build/.deps:
 	python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 	touch $@
 
-test: build/.deps
+test: build/.deps all
 	python3 -m pytest -q tests
 
 # Whole transistor loop at tt, then its lock-transient plot
