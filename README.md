@@ -268,8 +268,10 @@ schematic of commit b95df12), beside a CI run. The regulator held at all four an
 divider no longer runs free at ff with wcs passives, and counts both drives there and at ss cold, but
 at ss with bcs passives it counts neither 1.0 nor 0.6 Vpp, and at ff hot and low supply it misses the
 0.6 Vpp count. Start-up gives 4 div64 edges with the tank dead at ff with wcs passives. The osc bench
-was stopped at its 25-minute time-out at all four with the CI run beside it, so no oscillator row has a
-figure at the crossings (`notes/measure-bench-time-outs.md`).
+was stopped at its 25-minute time-out at all four with the CI run beside it, and ran again alone on
+commit f402039 (`doc/crossings_osc.md`). There it misses the trim's time constant at ss cold (8.25 ns)
+and the tail's zero-crossing share at three crossings, and at ff with wcs passives it stops at code 31
+with the swing still moving, so no oscillator row has a figure there (`notes/crossings-osc-settled.md`).
 
 Bench `dj` (`benches/dj.py`) runs the whole transistor loop at slow in low gear at 200 steps a cycle. It
 costs about 113 CPU-minutes, more than half of CI's budget, so it runs as `make dj` outside CI.
