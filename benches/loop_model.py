@@ -456,9 +456,34 @@ def printed(answer, name):
     raise BenchError(f"ngspice printed no {name} in the oscillator fit")
 
 
+def window_rises(frequency):
+    """Rising crossings a window is read over at this frequency: about 85 % of its cycles."""
+    return max(3, int(0.85 * frequency * FIT_WINDOW))
+
+
 def read_window(session, start, end, estimate):
-    """Frequency and TX mean over one window, or nan where the tank gave no edges."""
-    rises = max(3, int(0.85 * estimate * FIT_WINDOW))
+    """Frequency and TX mean over one window, or nan where the tank gave no edges.
+
+    The count of rises comes from the last reading. Where the window holds fewer
+    (the estimate came from the start-up's ringing, or a bank step moved the tank
+    down), the window is read again over three rises and then over the count that
+    reading gives, so that one high estimate can't leave every later window unread.
+    """
+    rises = window_rises(estimate)
+    answer = span_answer(session, start, end, rises)
+    if answer is None and rises > 3:
+        rough = span_answer(session, start, end, 3)
+        if rough is not None:
+            rises = window_rises(2 / printed(rough, "fitspan"))
+            answer = rough if rises == 3 else span_answer(session, start, end, rises)
+    if answer is None:
+        return math.nan, math.nan
+    return (rises - 1) / printed(answer, "fitspan"), printed(answer, "fittrim")
+
+
+def span_answer(session, start, end, rises):
+    """ngspice's answer to the span of `rises` rising crossings and the TX mean, or None
+    where the window holds fewer crossings."""
     # meas keeps seven digits, so the span is measured rather than two edge times,
     # which would leave the frequency in steps of about 90 kHz at 60 ns
     answer = session.send([
@@ -468,11 +493,11 @@ def read_window(session, start, end, estimate):
     ])
     # A failed meas keeps the value of the last window, so its line is the test
     if any("failed" in line for line in answer):
-        return math.nan, math.nan
+        return None
     for line in answer:
         if Session.ERRORS.search(line):
             raise BenchError(f"ngspice failed in the oscillator fit: {line.strip()}")
-    return (rises - 1) / printed(answer, "fitspan"), printed(answer, "fittrim")
+    return answer
 
 
 def fit_run(run, deck, step, saved):

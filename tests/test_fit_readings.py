@@ -182,3 +182,64 @@ def test_fit_raises_on_a_bank_off_binary(monkeypatch, tmp_path):
     monkeypatch.setattr(loop_model, "fit_deck", lambda run, extra: "")
     with pytest.raises(loop_model.BenchError, match="not binary"):
         loop_model.fit_oscillator({"vdd": 1.2, "dir": tmp_path})
+
+
+# ---- Reading one window ----------------------------------------------------
+
+class ToneSession:
+    """Answers the fit's meas lines as ngspice would for a tank at `frequency` whose
+    record ends at the window's end: a span of N rises exists only where the window
+    holds N rising crossings, or the meas prints failed."""
+
+    def __init__(self, frequency, trim=0.61):
+        self.frequency, self.trim, self.asked = frequency, trim, []
+
+    def send(self, lines):
+        answer = []
+        for line in lines:
+            if line.startswith("meas tran fitspan"):
+                rises = int(line.split("rise=")[2].split()[0])
+                self.asked.append(rises)
+                held = int(self.frequency * loop_model.FIT_WINDOW)
+                if rises > held:
+                    answer.append(f" {line} failed!\n")
+                else:
+                    answer.append(f"fitspan = {(rises - 1) / self.frequency:.9e}\n")
+            elif line.startswith("meas tran fittrim"):
+                answer.append(f"fittrim = {self.trim:.6e}\n")
+        return answer
+
+
+@pytest.mark.parametrize("estimate", [6.5e9, 8.0e9, 13.0e9])
+def test_window_reads_the_tank_whatever_the_estimate(estimate):
+    # 13 GHz is what the start-up's ringing gave at slow; the tank runs at 6.5 GHz
+    session = ToneSession(6.5e9)
+    frequency, trim = loop_model.read_window(session, 0.0, loop_model.FIT_WINDOW, estimate)
+    assert frequency == pytest.approx(6.5e9, rel=1e-6)
+    assert trim == pytest.approx(0.61)
+
+
+def test_window_above_the_estimate_reads_the_tank():
+    # an estimate half the tank's frequency still reads the tank, not the estimate
+    session = ToneSession(8.2e9)
+    frequency, _ = loop_model.read_window(session, 0.0, loop_model.FIT_WINDOW, 4.1e9)
+    assert frequency == pytest.approx(8.2e9, rel=1e-6)
+
+
+def test_high_estimate_reads_over_the_most_rises_the_window_holds():
+    session = ToneSession(6.5e9)
+    loop_model.read_window(session, 0.0, loop_model.FIT_WINDOW, 13e9)
+    assert session.asked == [13, 3, 6]
+
+
+def test_dead_tank_reads_nan():
+    frequency, trim = loop_model.read_window(ToneSession(1e9), 0.0, loop_model.FIT_WINDOW, 8e9)
+    assert math.isnan(frequency) and math.isnan(trim)
+
+
+def test_error_in_a_window_fails():
+    class Broken(ToneSession):
+        def send(self, lines):
+            return ["Error: no such vector fitdiff\n"]
+    with pytest.raises(loop_model.BenchError):
+        loop_model.read_window(Broken(8e9), 0.0, loop_model.FIT_WINDOW, 8e9)
