@@ -75,8 +75,12 @@ The table below is from bench `loop` in the CI run of commit fedfdec, on the sch
 | model settling, same start | 101.6 ns (25.4 % off) | 146.7 ns | 173.1 ns | `model_agreement`, within 20 % |
 | fine unit, preset run (fit) | 2.84 (2.84, move under 2 units) MHz | 2.75 (2.75) MHz | 2.88 (2.88) MHz | |
 
-The lock transient `doc/lock_tt.png` was drawn by `benches/plot_lock.py` from the CI run of commit
-4e201ba and was not drawn again from this run. In this run the phase error falls from 143 ps at release
+The lock transient `doc/lock_tt.png` was drawn by `benches/plot_lock.py` from the loop run of the CI
+run of commit 28c7be2, whose figures equal the table's. The slow and fast records of that run were
+read too: the ten transistor cycles move the phase from 154.3 to 163.9 ps at slow and from 109.2 to
+92.4 ps at fast, steadily and with no slip at either end, and the model's settling runs there start
+20 ps off, settle in about 150 to 200 ns and keep a limit cycle of about ±3 ps to the record's end at
+656 ns. In the run of fedfdec the phase error falls from 143 ps at release
 to its hold level, 128.9 ps (6.1 ps from the balance), in about 81 ns, with a limit cycle of 6.2 ps peak
 to peak. The model settled in 101.6 ns from the same start, 25.4 % later than the transistors, and at
 slow and fast there is no transistor settling to compare, so `model_agreement` stays open
@@ -196,9 +200,8 @@ fitted per corner from one transistor run of bias, regulator, oscillator and loa
 frequency moves less than 20 kHz a ns and TX less than 0.5 mV a ns, and the fit fails unless every
 coarse bit is within 5 % of binary. Each bench run fits its own oscillator. XSPICE gives the dividers and a detector that takes the sign of the div32-minus-REF lag at
 each REF edge, and `pistil_logic` runs through d_cosim (`model/pistil_model.sv`). Bench `model` is
-`benches/loop.py --model`. The table below is from bench `model` in the CI run of commit fedfdec at tt
-and fast, and from `signoff sim signoff/pistil.toml model --corner slow` at commit a2ae997 at slow,
-whose runs in that CI run stopped at their 10-minute time-out (`notes/measure-bench-time-outs.md`), on
+`benches/loop.py --model`. The table below is from bench `model` in the CI run of commit 28c7be2 at every corner (tt and fast
+read the same in the CI run of fedfdec, and slow the same in `signoff sim` at commit a2ae997), on
 the loop model fitted to the schematic. The
 slow corner's own reference is 255 MHz and the fast corner's 245 MHz. The cold start and the transfer
 runs take a 200 ps largest step and the settling run 50 ps. Against 50 ps the bandwidths and relock
@@ -311,40 +314,34 @@ and fast, about 50 CPU-minutes a corner), `make dj` (bench `dj` at slow through 
 113 CPU-minutes) and `make crossings` (each block's shortest bench at the four range crossings, about
 90 CPU-minutes).
 
-The CI run behind this commit's figures is a clean clone of commit fedfdec with an empty HOME on this
-machine's 8 cores, with `make crossings` beside it for its first 20 minutes. It took 4314 s of wall time
-(72 minutes) to its verdict. It ended SIGNOFF FAIL for one cause only. The model bench's three runs at
-slow were stopped at their 10-minute time-out while their oscillator fits, now settled, were still
-running, and every other row was met or listed in `signoff/pending`. For the same reason the fault
-`model_fine_unit_long` read "fails without the fault too", though with the fault the high-gear
-bandwidth read 30.3 MHz at tt and 28.5 MHz at fast against 20. The two other faults were caught. The
-run stopped at signoff, so `make test` and the CPU-time line did not run there (the tests pass in 14 s
-on their own, 509 of them). The time-outs were raised in commit
-2c866e7 (model 25, osc 40 and noise 45 minutes, `notes/measure-bench-time-outs.md`), and `signoff sim
-signoff/pistil.toml model --corner slow` on commit a2ae997 met every model row at slow in 13 minutes of
-wall time. CI was not run again on this commit.
+The last CI run is a clean clone of commit 28c7be2 with an empty HOME on this machine's 8 cores, with
+nothing else running. It ended SIGNOFF OPEN: every failure is on `signoff/pending`, the three faults
+were caught (815 s), and `make test` passed 516 tests in 13 s. It took 3744 s of wall time (62
+minutes; signoff's spec group 2895 s), and `times` printed 347.1 CPU-minutes of user time and 2.0 of
+system time for CI's children, 349.1 CPU-minutes in all. It was not run pinned to 2 cores. Every
+figure of section 2 that names the CI run of fedfdec read the same in this run, except where a table
+says otherwise.
 
 The table below gives each bench's CPU time in that run, summed over its corners and runs, from the
-`cpu_s` that each bench prints. They add up to 314.5 CPU-minutes without the three model runs at slow,
-the faults, bbpd and div. The settled starts and fits raised CI's CPU time well over the 180 CPU-minutes
-that a 2-core machine can give within CI's 120-minute stop, and the figure is listed in
-`signoff/pending` as `ci_cpu_time`.
+`cpu_s` that each bench prints. They add up to 303.9 CPU-minutes. The faults (three reruns of the
+rows they aim at), bbpd, div, the build and the tests make up the rest of the 349.1. That is well over
+the 180 CPU-minutes that a 2-core machine can give within CI's 120-minute stop, and the figure is
+listed in `signoff/pending` as `ci_cpu_time`.
 
-| bench | runs | CPU-minutes, fedfdec, 8 cores |
+| bench | runs | CPU-minutes, 28c7be2, 8 cores |
 |---|---|---|
-| loop | whole loop at tt, two runs at slow and fast | 83.5 (40.0, 23.1, 20.4) |
-| model | three corners at three reference frequencies, each fitting its own oscillator | 53.1 for the six runs at tt and fast; about 35 more for the three at slow (34.5 in the `signoff sim` run) |
-| noise | tt, slow, fast | 64.8 |
-| osc | tt, slow, fast, two sessions each | 56.1 |
-| drift | tt, slow, fast | 45.3 |
-| startup | tt, slow, fast | 11.0 |
-| logic, reg | one and three runs | 0.7 |
+| model | three corners at three reference frequencies, each fitting its own oscillator | 78.9 (tt 25.1, slow 32.2, fast 21.6) |
+| loop | whole loop at tt, two runs at slow and fast | 73.4 (35.2, 20.2, 18.0) |
+| noise | tt, slow, fast | 54.6 |
+| osc | tt, slow, fast, two sessions each | 46.0 |
+| drift | tt, slow, fast | 42.0 |
+| startup | tt, slow, fast | 8.4 |
+| logic, reg | one and three runs | 0.5 |
 
-bbpd and div print no cpu_s, and the faults, the build and the tests are the rest of the total. The
-whole transistor loop at tt simulated 0.25 ns a CPU-second, and its 388 ns run with its fit and
-presets took 40 CPU-minutes. Each oscillator fit takes 460 to 700 CPU-seconds, and CI runs twelve of
-them (the loop and model benches at every corner), beside the noise and drift benches' own settled
-starts.
+bbpd and div print no cpu_s. The whole transistor loop at tt simulated 0.28 ns a CPU-second, and its
+run took 23.0 CPU-minutes of the bench's 35.2, its oscillator fit 7.9 and its presets the rest. Each
+oscillator fit took 406 to 624 CPU-seconds, and CI runs twelve of them (the loop and model benches at
+every corner), beside the noise and drift benches' own settled starts.
 
 ## 4 Blocks
 
