@@ -43,8 +43,9 @@ HOLD_SEGMENT  = 9e-9
 HOLD_FINE     = 3.5e-9
 HOLD_PROP     = 1.5e-9
 HOLD_BANK     = 170e-9     # largest coarse step, five trim time constants at slow (32 ns)
-HOLD_GAIN     = 70e-9      # reference step
-HOLD_SUPPLY   = 25e-9
+HOLD_GAIN     = 70e-9      # reference step, read for osc_trim_gain and osc_trim_tau
+HOLD_REST     = 100e-9     # unread rest after it: the supply step follows it by 170 ns
+HOLD_SUPPLY   = 170e-9     # supply step; both are five trim time constants at slow (32 ns)
 SETTLE_BAND   = 0.02       # swing settling band
 SETTLE_LIMIT  = 0.02       # swing drift allowed across one window
 START_SWING   = 0.6        # differential Vpp held from the start time on
@@ -122,7 +123,7 @@ def sweep(trim=True):
     The proportional toggles come first at MID_CODE. Each pair is then read at both
     fine ends with one coarse step inside it. The self-biased session ends with the
     largest coarse step (31 to 32, every bit and both segments), a step of the trim
-    reference and a supply step, each held long enough to settle. The codes of WALKS
+    reference, an unread rest and a supply step, each step held long enough to settle. The codes of WALKS
     are passed through unread on the way between pairs. The fixed-bias session
     reads the codes of FIXED_CODES alone.
     """
@@ -142,6 +143,7 @@ def sweep(trim=True):
     states.append(State(MID_CODE - 1, states[-1].fine, walk=True))
     states.append(State(MID_CODE, states[-1].fine, settle=True))
     states.append(State(MID_CODE, states[-1].fine, inject=1, settle=True))
+    states.append(State(MID_CODE, states[-1].fine, inject=1, walk=True))
     states.append(State(MID_CODE, states[-1].fine, supply=1, inject=1, settle=True))
     return states
 
@@ -159,7 +161,8 @@ def fixed_sweep():
 def hold(before, state):
     """Time from the change into state to the end of its window."""
     if state.walk:
-        return HOLD_WALK
+        # the one walk that keeps its code is the rest after the reference step
+        return HOLD_REST if state.code == before.code else HOLD_WALK
     if state.settle:
         if state.inject != before.inject:
             return HOLD_GAIN
@@ -665,13 +668,13 @@ def trim_time_constant(t, vt, change, stop):
     return tau
 
 
-def check_clear(bank_change, reference_change, tau):
-    """Refuse a reference step that comes within CLEAR_TAUS time constants of the bank step."""
+def check_clear(bank_change, reference_change, tau, steps=("reference step", "bank step")):
+    """Refuse a step that comes within CLEAR_TAUS time constants of the step before it."""
     if not (math.isfinite(tau) and tau > 0):
         raise ValueError(f"time constant {tau!r} is not positive")
     clear = (reference_change - bank_change) / tau
     if clear < CLEAR_TAUS:
-        raise ValueError(f"the reference step comes {clear:.2f} time constants after the bank step, "
+        raise ValueError(f"the {steps[0]} comes {clear:.2f} time constants after the {steps[1]}, "
                          f"inside {CLEAR_TAUS}")
     return clear
 
@@ -688,12 +691,12 @@ def stillness(t, diff, tx, vreg, stop, span=STILL_SPAN):
     return moves
 
 
-def check_still(moves):
+def check_still(moves, where="before its first reading"):
     limits = {"tx": STILL_TX, "vreg": STILL_VREG, "swing": STILL_SWING}
     moving = [f"{name} {moves[name]:.4g} against {limit:g}" for name, limit in limits.items()
               if not moves[name] <= limit]
     if moving:
-        raise ValueError("the oscillator still moves before its first reading: " + ", ".join(moving))
+        raise ValueError(f"the oscillator still moves {where}: " + ", ".join(moving))
 
 
 def figures(self_biased, fixed, data, states):
@@ -730,6 +733,9 @@ def figures(self_biased, fixed, data, states):
     fine_range = table[(MID_CODE, "high")] - table[(MID_CODE, "low")]
     checked = sweep_readings + mid + settle[:1]
     tau = trim_time_constant(t, data["vt"], changes[1], ends[1])
+    # the supply step starts from a settled trim, and its held swing is still
+    supply_clear = check_clear(changes[1], changes[2], tau, ("supply step", "reference step"))
+    check_still(stillness(t, diff, data["tx"], data["vreg"], ends[2]), "at the end of the supply step's hold")
     return {
         "f_low_ghz":           measure.worst(frequencies, "min") / 1e9,
         "f_high_ghz":          measure.worst(frequencies, "max") / 1e9,
@@ -746,6 +752,7 @@ def figures(self_biased, fixed, data, states):
         "trim_return":         returned_share(settle[0], settle[1]),
         "trim_tau_ns":         tau * 1e9,
         "trim_clear_taus":     check_clear(changes[0], changes[1], tau),
+        "supply_clear_taus":   supply_clear,
         "tail_zero_share":     measure.worst([r["share"] for r in checked], "max"),
         "settle_bank_ns":      settling_time(t, diff, changes[0], ends[0]) * 1e9,
         "settle_supply_ns":    settling_time(t, diff, changes[2], ends[2]) * 1e9,

@@ -186,8 +186,11 @@ def test_sweep_changes_one_kind_of_input_a_state():
     for before, after in zip(states, states[1:]):
         kinds = [before.code != after.code, before.fine != after.fine, before.prop != after.prop,
                  before.supply != after.supply, before.inject != after.inject]
-        # only the step out of the proportional toggles moves code and fine bank at once
-        assert sum(kinds) == (2 if before.fine == "mid" and after.fine != "mid" else 1)
+        # only the step out of the proportional toggles moves code and fine bank at once,
+        # and only the unread rest after the reference step moves nothing
+        rest = after.walk and after.inject and not after.supply
+        assert sum(kinds) == (2 if before.fine == "mid" and after.fine != "mid" else 0 if rest else 1)
+    assert sum(1 for state in states if state.walk and state.inject) == 1
 
 
 def test_sweep_starts_with_the_proportional_toggles_at_mid_code():
@@ -201,13 +204,16 @@ def test_sweep_steps_no_more_than_the_band_search():
     assert max(abs(before.code - after.code) for before, after in zip(states, states[1:])) <= 16
 
 
-def test_sweep_ends_with_the_largest_step_then_reference_then_supply():
-    tail = osc.sweep()[-4:]
+def test_sweep_ends_with_the_largest_step_then_reference_rest_and_supply():
+    tail = osc.sweep()[-5:]
     assert (tail[0].code, tail[1].code) == (31, 32)
-    assert [(state.supply, state.inject, state.settle) for state in tail[1:]] == [
-        (0, 0, True), (0, 1, True), (1, 1, True)]
+    assert [(state.supply, state.inject, state.settle, state.walk) for state in tail[1:]] == [
+        (0, 0, True, False), (0, 1, True, False), (0, 1, False, True), (1, 1, True, False)]
     holds = [osc.hold(before, after) for before, after in zip(tail, tail[1:])]
-    assert holds == [osc.HOLD_BANK, osc.HOLD_GAIN, osc.HOLD_SUPPLY]
+    assert holds == [osc.HOLD_BANK, osc.HOLD_GAIN, osc.HOLD_REST, osc.HOLD_SUPPLY]
+    # the supply step follows the reference step by five time constants at slow (32 ns)
+    assert osc.HOLD_GAIN + osc.HOLD_REST >= osc.CLEAR_TAUS * 32e-9
+    assert osc.HOLD_SUPPLY >= osc.CLEAR_TAUS * 32e-9
     assert not any(state.settle or state.supply or state.inject for state in osc.sweep(trim=False))
 
 
@@ -426,6 +432,13 @@ def test_check_clear_needs_five_time_constants():
         osc.check_clear(10e-9, 160e-9, float("nan"))
 
 
+def test_check_clear_names_the_supply_step():
+    # 170 ns after the reference step clears 32 ns five times; 70 ns does not
+    assert osc.check_clear(0.0, 170e-9, 32e-9, ("supply step", "reference step")) == pytest.approx(170 / 32)
+    with pytest.raises(ValueError, match="supply step comes 2.19 time constants after the reference step"):
+        osc.check_clear(0.0, 70e-9, 32e-9, ("supply step", "reference step"))
+
+
 def still_record(tx_drift=0.0, vreg_drift=0.0, swing_drift=0.0, stop=60e-9):
     t = np.arange(0, stop, 1 / (36 * FREQUENCY))
     amplitude = 0.45 * (1 + swing_drift * t / stop)
@@ -450,6 +463,14 @@ def test_stillness_refuses_a_moving_net(drift, name):
     moves = osc.stillness(t, diff, tx, vreg, 50e-9)
     with pytest.raises(ValueError, match=name):
         osc.check_still(moves)
+
+
+def test_swing_moving_at_the_end_of_the_supply_hold_fails():
+    # about 0.7 % in 5 ns; the slow corner moved 0.8 % in 5 ns 25 ns after its supply step
+    t, diff, tx, vreg = still_record(swing_drift=0.08)
+    moves = osc.stillness(t, diff, tx, vreg, 50e-9)
+    with pytest.raises(ValueError, match="at the end of the supply step's hold: swing"):
+        osc.check_still(moves, "at the end of the supply step's hold")
 
 
 def test_stillness_rejects_a_garbled_or_short_record():

@@ -102,7 +102,12 @@ by the transistor regulator and bias and loaded by the divider and buffer, at 36
 frequency corrected for trap's bias. Each session holds its start 230 ns and reads nothing until TX and
 VREG have moved less than 1 mV and the swing less than 0.5 % over 20 ns. The trim's reference step
 comes 170 ns after the bank step, at least five time constants, and its time constant is fitted as one
-exponential. The table below is from bench `osc` in the CI run of commit fedfdec, on the schematic.
+exponential. The supply step comes 170 ns after the reference step, again at least five time constants,
+and is held 170 ns, with the bench failing unless the swing, TX and VREG are still over the hold's last
+20 ns. The table below is from bench `osc` in the CI run of commit fedfdec, on the schematic, except the
+supply step's row, which is from `signoff sim signoff/pistil.toml osc` at each corner with the bench of
+this commit on the circuits of 28c7be2 (the 25 ns hold before it read 13.4 ns at slow while the swing
+was still rising, `notes/measure-osc-supply-hold.md`).
 
 | figure | unit | tt | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -119,7 +124,7 @@ exponential. The table below is from bench `osc` in the CI run of commit fedfdec
 | trim time constant, one exponential | ns | 8.92 | 32.1 | 4.44 | at least 10 |
 | tail current at the zero crossings, share of peak | | 0.219 | 0.445 | 0.193 | at most 0.08 |
 | swing settling after the bank step 31 to 32 | ns | 37.4 | 3.8 | 22.6 | at most 40 |
-| swing settling after a 1 ns, 5 % supply step | ns | 5.1 | 13.4 | 2.9 | at most 22 |
+| swing settling after a 1 ns, 5 % supply step, held until still | ns | 3.25 | 24.27 | 2.78 | at most 22 |
 | largest voltage across a bank or varactor device | V | 1.409 | 1.476 | 1.355 | at most 1.5 |
 
 The swing across all three corners is 1.993 / 1.659 = 1.20 (goal `swing_ratio_all`, at most 1.35), and
