@@ -105,8 +105,8 @@ comes 170 ns after the bank step, at least five time constants, and its time con
 exponential. The supply step comes 170 ns after the reference step, again at least five time constants,
 and is held 170 ns, with the bench failing unless the swing, TX and VREG are still over the hold's last
 20 ns. The table below is from bench `osc` in the CI run of commit fedfdec, on the schematic, except the
-supply step's row, which is from `signoff sim signoff/pistil.toml osc` at each corner with the bench of
-this commit on the circuits of 28c7be2 (the 25 ns hold before it read 13.4 ns at slow while the swing
+supply step's row, which is from the CI run of dbfbbb0 (and read the same in `signoff sim` at each corner
+before it; the 25 ns hold before it read 13.4 ns at slow while the swing
 was still rising, `notes/measure-osc-supply-hold.md`).
 
 | figure | unit | tt | slow | fast | limit |
@@ -210,7 +210,11 @@ read the same in the CI run of fedfdec, and slow the same in `signoff sim` at co
 the loop model fitted to the schematic. The
 slow corner's own reference is 255 MHz and the fast corner's 245 MHz. The cold start and the transfer
 runs take a 200 ps largest step and the settling run 50 ps. Against 50 ps the bandwidths and relock
-moved by under 3 % and the cold lock not at all (`notes/model-run-step.md`).
+moved by under 3 % and the cold lock not at all (`notes/model-run-step.md`). The cold-start waveforms of the CI
+run of dbfbbb0 were read at tt, slow and fast (the runs at the corner's own reference): the band search
+steps from code 32 by halves to codes 26, 5 and 50, the fine word then leaves its mid value and
+settles, lock asserts at 21.5, 19.3 and 18.6 µs, drops at the 500 ps step and asserts again, and each
+record ends locked.
 
 | figure | tt 250 / 245 / 255 MHz | slow 245 / 255 MHz | fast 245 / 255 MHz | row and limit |
 |---|---|---|---|---|
@@ -319,34 +323,39 @@ and fast, about 50 CPU-minutes a corner), `make dj` (bench `dj` at slow through 
 113 CPU-minutes) and `make crossings` (each block's shortest bench at the four range crossings, about
 90 CPU-minutes).
 
-The last CI run is a clean clone of commit 28c7be2 with an empty HOME on this machine's 8 cores, with
+The last CI run is a clean clone of commit dbfbbb0 with an empty HOME on this machine's 8 cores, with
 nothing else running. It ended SIGNOFF OPEN: every failure is on `signoff/pending`, the three faults
-were caught (815 s), and `make test` passed 516 tests in 13 s. It took 3744 s of wall time (62
-minutes; signoff's spec group 2895 s), and `times` printed 347.1 CPU-minutes of user time and 2.0 of
-system time for CI's children, 349.1 CPU-minutes in all. It was not run pinned to 2 cores. Every
-figure of section 2 that names the CI run of fedfdec read the same in this run, except where a table
-says otherwise.
+were caught (922 s), and `make test` passed 518 tests in 13 s. It took 4397 s of wall time (73
+minutes; signoff's spec group 3438 s), and `times` printed 409.7 CPU-minutes of user time and 2.4 of
+system time for CI's children, 412.1 CPU-minutes in all. It was not run pinned to 2 cores. Every
+figure of section 2 that names the CI runs of fedfdec or 28c7be2 read the same in this run, and the
+supply step's row reads as in section 2.2. The run before it, on commit 28c7be2 with the osc bench's
+25 ns supply hold, took 3744 s and 349.1 CPU-minutes.
 
-The table below gives each bench's CPU time in that run, summed over its corners and runs, from the
-`cpu_s` that each bench prints. They add up to 303.9 CPU-minutes. The faults (three reruns of the
-rows they aim at), bbpd, div, the build and the tests make up the rest of the 349.1. That is well over
-the 180 CPU-minutes that a 2-core machine can give within CI's 120-minute stop, and the figure is
-listed in `signoff/pending` as `ci_cpu_time`.
+The table below gives each bench's CPU time in the run of dbfbbb0, summed over its corners and runs,
+from the `cpu_s` that each bench prints. They add up to 360.7 CPU-minutes. The faults (three reruns
+of the rows they aim at), bbpd, div, the build and the tests make up the rest of the 412.1. The same
+benches took 303.9 CPU-minutes in the run of 28c7be2: the osc bench's longer record added 21.6, and
+the others grew by 11 to 24 % each with the same decks and the same figures, taken to be contention
+from more benches running at once (not measured). That
+is well over the 180 CPU-minutes that a 2-core machine can give within CI's 120-minute stop, and the
+figure is listed in `signoff/pending` as `ci_cpu_time`.
 
-| bench | runs | CPU-minutes, 28c7be2, 8 cores |
-|---|---|---|
-| model | three corners at three reference frequencies, each fitting its own oscillator | 78.9 (tt 25.1, slow 32.2, fast 21.6) |
-| loop | whole loop at tt, two runs at slow and fast | 73.4 (35.2, 20.2, 18.0) |
-| noise | tt, slow, fast | 54.6 |
-| osc | tt, slow, fast, two sessions each | 46.0 |
-| drift | tt, slow, fast | 42.0 |
-| startup | tt, slow, fast | 8.4 |
-| logic, reg | one and three runs | 0.5 |
+| bench | runs | CPU-minutes, dbfbbb0, 8 cores | 28c7be2 |
+|---|---|---|---|
+| model | three corners at three reference frequencies, each fitting its own oscillator | 88.0 (tt 27.9, slow 35.6, fast 24.5) | 78.9 |
+| loop | whole loop at tt, two runs at slow and fast | 83.6 (40.1, 22.9, 20.6) | 73.4 |
+| osc | tt, slow, fast, two sessions each, the trimmed one 940 ns | 67.6 | 46.0 (695 ns) |
+| noise | tt, slow, fast | 61.6 | 54.6 |
+| drift | tt, slow, fast | 49.0 | 42.0 |
+| startup | tt, slow, fast | 10.4 | 8.4 |
+| logic, reg | one and three runs | 0.6 | 0.5 |
 
-bbpd and div print no cpu_s. The whole transistor loop at tt simulated 0.28 ns a CPU-second, and its
-run took 23.0 CPU-minutes of the bench's 35.2, its oscillator fit 7.9 and its presets the rest. Each
-oscillator fit took 406 to 624 CPU-seconds, and CI runs twelve of them (the loop and model benches at
-every corner), beside the noise and drift benches' own settled starts.
+bbpd and div print no cpu_s. The whole transistor loop at tt simulated 0.25 ns a CPU-second in the run
+of dbfbbb0 (0.28 in that of 28c7be2), and its run took 26.1 CPU-minutes of the bench's 40.1, its
+oscillator fit 8.9 and its presets the rest. Each oscillator fit took 454 to 692 CPU-seconds, and CI
+runs twelve of them (the loop and model benches at every corner), beside the noise and drift benches'
+own settled starts.
 
 ## 4 Blocks
 
