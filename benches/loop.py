@@ -33,9 +33,12 @@ REF_START       = 1e-9        # REF runs from here while the logic is held in re
 SETTLE          = 32e-9       # presets settle before the one word trim
 TRIM_CYCLES     = 5           # REF cycles from the trim pause to the phase pause
 FREQ_CYCLES     = 40          # tank cycles a held frequency is read over
-LOOP_LENGTH     = 320e-9      # whole loop run after release
+LOOP_LENGTH     = 360e-9      # whole loop run after release, before the agreement step
 LONG_LENGTH     = 480e-9      # the same with --whole at the corners that run two runs in CI
-CHECK_CYCLES    = 10          # REF cycles after release in the run started in lock
+CHECK_CYCLES    = 10          # REF cycles after release that the run started in lock checks
+# The model settles from a 20 ps step in 64 to 72 ns at the three corners, so the
+# step's record holds twice that and the hold
+STEP_LENGTH     = 250e-9
 PROGRESS_STEP   = 20e-9       # simulated time between progress lines
 
 # Preset run: the oscillator circuit at the fit's band and word, read at PRESET_FIRST,
@@ -47,14 +50,13 @@ PRESET_LENGTH   = 100e-9
 UNIT_SPAN       = 2           # least word move, in units, that the unit is measured over
 RELEASE_LEAD    = 0.2e-9      # least time from the phase pause to the release
 
-# Start off the answer. The word is released RELEASE_UNITS from the trimmed word,
-# more than Kp_hi and osc_prop hold between them inside the decision share below.
-# The first REF edge lands PHASE_STEP from the detector's balance. Signs alternate
-# between corners as (phase, frequency).
-# The trim's own error (0.30 to 0.32 units at tt) comes off the aim, so 0.8 left
-# -0.48 units against the 0.5 floor once the fit read settled states.
-RELEASE_UNITS   = 1.0
-LEAST_OFFSET    = 0.5
+# Start off the answer. Kp_hi and osc_prop hold about 0.53 units with the UP share
+# inside UP_SHARE, so the floor lies above that, and the aim lies the loop_preset
+# allowance (0.5 units of trim error) above the floor. Only the integral path can
+# bring such a release in. The first REF edge lands PHASE_STEP from the detector's
+# balance. Signs alternate between corners as (phase, frequency).
+RELEASE_UNITS   = 1.1
+LEAST_OFFSET    = 0.6
 PHASE_STEP      = 20e-12
 PHASE_ACCURACY  = 2e-12
 START_SIGNS     = {"tt": (1, -1), "slow": (-1, 1), "fast": (1, 1)}
@@ -553,11 +555,13 @@ def held_frequency(name, pause, target):
     ]
 
 
-def loop_deck(run, presets, length=LOOP_LENGTH, release_units=RELEASE_UNITS, tank=False):
+def loop_deck(run, presets, length=LOOP_LENGTH, release_units=RELEASE_UNITS, tank=False, step_length=0.0):
+    """The transistor loop from presets, released off, with a REF step after length when step_length."""
     vdd = run["vdd"]
     period = 1.0 / run["fref"]
     high = period / 2 - 50e-12
-    trim, phase, stop = schedule(run, length)
+    trim, phase, step_mark = schedule(run, length)
+    stop = schedule(run, length + step_length)[2]
     coarse, word = presets["coarse"], presets["word"]
     lead = presets["balance"] + run["phase_sign"] * PHASE_STEP
     word_bits = FRAC_BITS + 5
@@ -605,12 +609,29 @@ def loop_deck(run, presets, length=LOOP_LENGTH, release_units=RELEASE_UNITS, tan
         "resume",
     ]
 
+    # The agreement step moves REF by the phase step in a low half of REF, so the
+    # error steps by it at the next edge
+    step = [
+        f"let tstep = delay + (ceil(({step_mark:.6e} - delay) / {period:.9e}) + 0.75) * {period:.9e}",
+        "delete all",
+        "stop when time > $&tstep",
+        "resume",
+        f"let delay = delay - {run['phase_sign'] * PHASE_STEP:.6e}",
+        f"alter @vrefs[pulse] = [ 0 {vdd} $&delay 50p 50p {high:g} {period:.9e} ]",
+        "print tstep",
+    ]
+
     # Progress stops after release, PROGRESS_STEP apart
     progress = []
-    marks = np.arange(phase + PROGRESS_STEP, stop, PROGRESS_STEP)
+    marks = list(np.arange(phase + PROGRESS_STEP, stop, PROGRESS_STEP))
+    if step_length:
+        marks = sorted(marks + [step_mark])
     for mark in marks:
-        progress += ["delete all", f"stop when time > {mark:.6e}", "resume",
-                     f"echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns"]
+        progress += ["delete all", f"stop when time > {mark:.6e}", "resume"]
+        if step_length and mark == step_mark:
+            progress += step
+        else:
+            progress += [f"echo progress {mark * 1e9:.0f} ns of {stop * 1e9:.0f} ns"]
     progress += ["delete all", "resume"]
 
     # Thermometer units on, from the active-low drives, plus the dither unit
@@ -765,14 +786,14 @@ def read_release(path):
     return printed(Path(path).read_text(errors="replace"), "release")
 
 
-def run_loop(run, presets, length=LOOP_LENGTH, release_units=RELEASE_UNITS, tank=False):
+def run_loop(run, presets, length=LOOP_LENGTH, release_units=RELEASE_UNITS, tank=False, step_length=0.0):
     before = cpu_seconds()
-    deck = loop_deck(run, presets, length, release_units, tank)
+    deck = loop_deck(run, presets, length, release_units, tank, step_length)
     simulate(run, "loop", deck, ["loop_wave.txt"], progress=r"progress \d+ ns of \d+ ns")
     cpu = cpu_seconds() - before
     log = (run["dir"] / "loop.log").read_text(errors="replace")
     release = printed(log, "release")
-    _, phase, stop = schedule(run, length)
+    _, phase, stop = schedule(run, length + step_length)
     if not RELEASE_LEAD * 0.99 < release - phase < RELEASE_LEAD + 3 / run["fref"]:
         raise BenchError(f"release at {release:g} s does not follow the pause at {phase:g} s")
     data = read_waves(run["dir"], TANK_WAVES if tank else WAVES)
@@ -878,10 +899,12 @@ def integral_levels(data, vdd, period, release):
     return clock, count - proportional
 
 
-def lock_figures(run, presets, data, release):
-    vdd = run["vdd"]
-    period = 1.0 / run["fref"]
-    track = phase_track(vdd, period, data, release)
+def lock_checks(vdd, period, track, data, release, balance, start_units, release_offset_units):
+    """The bench's lock definition on one record, transistor or model.
+
+    data holds time, dec1, dec0, clk_log and units on one time axis. Returns the
+    checks by name, the figures and the settling instant (s).
+    """
     locked, settle, residual = measure.lock_state(track["times"], track["averaged"] - track["offset"],
                                                   TOLERANCE, HOLD)
     end = data["time"][-1]
@@ -892,22 +915,14 @@ def lock_figures(run, presets, data, release):
     instants = ref[(ref > ref[-1] - HOLD) & (ref + 0.75 * period < end)] + 0.75 * period
     up_share = measure.share_high(data["time"], data["dec1"], vdd / 2, instants)
     drift = measure.drift_slope(track["times"][hold], track["averaged"][hold]) * HOLD
-    balance_offset = track["offset"] - presets["balance"]
+    balance_offset = track["offset"] - balance
     record = end - release
 
-    # Integral path: the word must take back the release offset that the phase
-    # pause measured
+    # Integral path: the word must take back the release offset
     clock, level = integral_levels(data, vdd, period, release)
     late = clock > end - HOLD
     held = float(np.mean(level[late])) if np.any(late) else float("nan")
-    wanted = -presets["release_offset_units"]
-    integral_move = (held - presets["start_units"]) / wanted
-
-    first_error = float(track["error"][0])
-    expected = presets["balance"] + run["phase_sign"] * PHASE_STEP
-    if track["ref"][0] > release + period or abs(first_error - expected) > PHASE_ACCURACY:
-        raise BenchError(f"the first REF edge after release landed {first_error * 1e12:.1f} ps, "
-                         f"not {expected * 1e12:.1f} +- {PHASE_ACCURACY * 1e12:.0f} ps")
+    integral_move = (held - start_units) / -release_offset_units
 
     checks = {
         "settled and held":       locked,
@@ -918,9 +933,6 @@ def lock_figures(run, presets, data, release):
         "record long enough":     locked and record >= 2 * (settle - release) + HOLD,
         "integral path acted":    np.isfinite(integral_move) and integral_move >= INTEGRAL_SHARE,
     }
-    for name, passed in checks.items():
-        print(f"lock check {name}: {'met' if passed else 'missed'}", file=sys.stderr)
-
     figures = {
         "locked": int(all(checks.values())),
         "up_share": up_share,
@@ -932,14 +944,55 @@ def lock_figures(run, presets, data, release):
         "integral_move": integral_move,
         "record_ns": record * 1e9,
         "offset_ps": track["offset"] * 1e12,
-        "start_error_ps": first_error * 1e12,
         "limit_cycle_pp_ps": float(np.ptp(track["tail"])) * 1e12,
         "limit_cycle_refs": track["period"],
     }
+    return checks, figures, settle
+
+
+def print_checks(title, checks):
+    for name, passed in checks.items():
+        print(f"{title} {name}: {'met' if passed else 'missed'}", file=sys.stderr)
+
+
+def lock_figures(run, presets, data, release):
+    vdd = run["vdd"]
+    period = 1.0 / run["fref"]
+    track = phase_track(vdd, period, data, release)
+
+    first_error = float(track["error"][0])
+    expected = presets["balance"] + run["phase_sign"] * PHASE_STEP
+    if track["ref"][0] > release + period or abs(first_error - expected) > PHASE_ACCURACY:
+        raise BenchError(f"the first REF edge after release landed {first_error * 1e12:.1f} ps, "
+                         f"not {expected * 1e12:.1f} +- {PHASE_ACCURACY * 1e12:.0f} ps")
+
+    checks, figures, settle = lock_checks(vdd, period, track, data, release, presets["balance"],
+                                          presets["start_units"], presets["release_offset_units"])
+    print_checks("lock check", checks)
+    figures["start_error_ps"] = first_error * 1e12
+
     # Power over the locked stretch, or over the last hold window when unlocked
-    begin = settle if locked else end - HOLD
+    end = data["time"][-1]
+    begin = settle if figures["locked"] else end - HOLD
     figures["power_mw"] = 1e3 * measure.supply_power(data["time"], -data["supply"], vdd, begin, end)
     return figures
+
+
+def model_track(period, record):
+    """Limit-cycle track of a model record, its lag wrapped as the detector sees it."""
+    error = record["error"]
+    wrapped = np.mod(error + period / 2, period) - period / 2
+    return score_track(record["ref"], wrapped, measure.slips(wrapped, period))
+
+
+def model_lock_figures(run, record, balance, start_units, release_offset_units):
+    """The bench's lock definition on a model settling record."""
+    period = 1.0 / run["fref"]
+    track = model_track(period, record)
+    data = {"time": record["time"], "dec1": record["dec1"], "dec0": record["dec0"],
+            "clk_log": record["clk_log"], "units": record["units"]}
+    return lock_checks(run["vdd"], period, track, data, record["release"], balance,
+                       start_units, release_offset_units)
 
 
 def check_figures(run, presets, data, release):
@@ -978,7 +1031,7 @@ def check_figures(run, presets, data, release):
     early = ref[:4] + 0.75 * period
     agree = float(np.mean((np.interp(early, data["time"], data["dec1"]) > vdd / 2) == wanted))
     # the bank's mean over the second half against the released word, fraction included
-    late = data["units"][data["time"] > ref[CHECK_CYCLES // 2]]
+    late = data["units"][(data["time"] > ref[CHECK_CYCLES // 2]) & (data["time"] <= ref[-1])]
     bank_move = (float(np.mean(late)) - presets["start_units"]) * (1 if wanted else -1)
     correction = -np.sign(lag) * (error[-1] - error[0])
 
@@ -1005,10 +1058,31 @@ def check_figures(run, presets, data, release):
 # ============================================================================
 
 def model_bench(run):
-    """Bench model: the oscillator fit, then the model's cold start, relock and transfers."""
+    """Bench model: the oscillator fit, then the cold start, relock, transfers and acquisition."""
     fit = oscillator_fit(run)
     print("model bench: oscillator fit done", file=sys.stderr)
-    return loop_model.model_figures(run, fit)
+    figures = loop_model.model_figures(run, fit)
+    figures.update(model_acquisition(run, loop_model.trap_corrected(fit, fit["step"])))
+    return figures
+
+
+def model_acquisition(run, fit):
+    """The full logic's own acquisition after band search, judged by the bench's lock definition.
+
+    The tank is moved so that the preset word lands RELEASE_UNITS off, beyond what
+    Kp_hi and osc_prop hold, so only the integral path brings the loop in.
+    """
+    record = loop_model.acquire_run(run, fit, run["frequency_sign"], RELEASE_UNITS)
+    check_release_offset(record["release_offset_units"], run["frequency_sign"])
+    checks, figures, _ = model_lock_figures(run, record, 0.0, record["start_units"],
+                                            record["release_offset_units"])
+    print_checks("acquisition lock check", checks)
+    return {"acquire_locked": figures["locked"],
+            "acquire_settle_ns": figures["settle_ns"],
+            "acquire_offset_units": record["release_offset_units"],
+            "acquire_integral_move": figures["integral_move"],
+            "acquire_up_share": figures["up_share"],
+            "acquire_slips": figures["slips"]}
 
 
 def loop_bench(run):
@@ -1045,61 +1119,100 @@ def loop_bench(run):
     return figures
 
 
-def whole_loop(run, fit, presets):
-    """The whole transistor loop released off, then the model from the same start."""
-    length = LOOP_LENGTH if run["corner"] in WHOLE_CORNERS else LONG_LENGTH
-    data, release = run_loop(run, presets, length=length)
-    check_release_offset(presets["release_offset_units"], run["frequency_sign"])
-    figures = lock_figures(run, presets, data, release)
+def step_settling(track):
+    """Settling after the step at the track's first REF edge (s), nan unless it held.
 
-    # Model from the same start: coarse code, released word, release offset and step.
-    # The offset goes over in hertz, because the model's unit is the fit's.
+    The step's record must hold twice its settling plus the hold, as a release's must.
+    """
+    locked, settle, _ = measure.lock_state(track["times"], track["averaged"] - track["offset"],
+                                           TOLERANCE, HOLD)
+    first = track["ref"][0]
+    if not locked or track["ref"][-1] - first < 2 * (settle - first) + HOLD:
+        return float("nan")
+    return settle - first
+
+
+def agreement_fit(fit, presets):
+    """The fit with its fine and proportional units scaled to the unit read at the band."""
+    ratio = presets["fine_unit_mhz"] / presets["fit_unit_mhz"]
+    return dict(fit, fine=fit["fine"] * ratio, prop=fit["prop"] * ratio)
+
+
+def agreement(run, fit, presets, track, word_units, offset_units, figures, name="model_step"):
+    """The model from the transistors' state at the step, and both settling times.
+
+    word_units and offset_units give the model's word and its frequency there, in
+    the unit read at the band, and the step is the transistors' first error after it.
+    """
     before = cpu_seconds()
-    start = {"coarse": presets["coarse"], "word": int(round(presets["start_units"] * (1 << FRAC_BITS))),
+    start = {"coarse": presets["coarse"], "word": int(round(word_units * (1 << FRAC_BITS))),
              "balance": presets["balance"]}
-    offset = presets["release_offset_units"] * presets["fine_unit_mhz"] / presets["fit_unit_mhz"]
-    record = loop_model.settling_run(run, fit, start, phase_step=run["phase_sign"] * PHASE_STEP,
-                                     start_offset_units=offset, length=length)
+    first_error = float(track["error"][0]) - presets["balance"]
+    record = loop_model.settling_run(run, agreement_fit(fit, presets), start, phase_step=first_error,
+                                     start_offset_units=offset_units, length=STEP_LENGTH, name=name)
     model_cpu = cpu_seconds() - before
-    model_settle = settling(score_track(record["ref"], record["error"]), record["release"])
-    transistor_settle = figures["settle_ns"] * 1e-9 if figures["locked"] else float("nan")
-    figures["model_settle_ns"] = model_settle * 1e9
-    figures["settle_err_pct"] = 100 * abs(model_settle - transistor_settle) / transistor_settle
-    model_span = record["ref"][-1] - record["release"]
-    figures["model_speed_ratio"] = ((model_span * 1e9 / model_cpu)
-                                    / presets["deck_speed_ns_per_cpu_s"])
+    model_settle = step_settling(score_track(record["ref"], record["error"]))
+    transistor_settle = step_settling(track)
+    figures.update({
+        "step_error_ps": first_error * 1e12,
+        "step_settle_ns": transistor_settle * 1e9,
+        "model_settle_ns": model_settle * 1e9,
+        "settle_err_pct": 100 * abs(model_settle - transistor_settle) / transistor_settle,
+        "model_speed_ratio": ((record["ref"][-1] - record["release"]) * 1e9 / model_cpu)
+                             / presets["deck_speed_ns_per_cpu_s"],
+    })
+    print(f"agreement: transistors settled from the step in {transistor_settle * 1e9:.1f} ns, "
+          f"the model in {model_settle * 1e9:.1f} ns", file=sys.stderr)
+
+
+def whole_loop(run, fit, presets):
+    """The whole transistor loop released off, then a REF step once it holds, and the model's."""
+    length = LOOP_LENGTH if run["corner"] in WHOLE_CORNERS else LONG_LENGTH
+    data, release = run_loop(run, presets, length=length, step_length=STEP_LENGTH)
+    check_release_offset(presets["release_offset_units"], run["frequency_sign"])
+    log = (run["dir"] / "loop.log").read_text(errors="replace")
+    step = printed(log, "tstep")
+    before = {key: value[data["time"] <= step] for key, value in data.items()}
+    figures = lock_figures(run, presets, before, release)
+
+    # The model's word is the integral word held over the hold before the step, where
+    # the transistors' mean frequency is on target
+    vdd, period = run["vdd"], 1.0 / run["fref"]
+    clock, level = integral_levels(before, vdd, period, release)
+    word_units = float(np.mean(level[clock > step - HOLD]))
+    track = phase_track(vdd, period, data, step)
+    agreement(run, fit, presets, track, word_units, 0.0, figures)
     return figures
 
 
 def two_runs(run, fit, presets):
-    """The model's settling run fitted at this corner, and the transistors started in lock.
+    """The transistors started in lock and stepped, and the model released off at this corner.
 
-    locked needs both: the model settled and held within a record of at least
-    twice its settling plus the hold, and the transistor run shows the count
-    and a correction of the right sign. settle_err_pct has no transistor
-    settling here and prints nan.
+    locked needs both: the model's settling run passes every lock check, and the
+    transistor run shows the count and a correction of the right sign over its
+    first CHECK_CYCLES. The transistor run's step gives the agreement figure.
     """
-    data, release = run_loop(run, presets, length=CHECK_CYCLES / run["fref"], release_units=0.0, tank=True)
+    data, release = run_loop(run, presets, length=STEP_LENGTH, release_units=0.0, tank=True)
     figures = check_figures(run, presets, data, release)
+    vdd, period = run["vdd"], 1.0 / run["fref"]
+    track = phase_track(vdd, period, data, release)
+    agreement(run, fit, presets, track, presets["start_units"], presets["release_offset_units"], figures)
 
-    length = 2 * LOOP_LENGTH
+    # The model released beyond what Kp_hi and osc_prop hold, in the unit read at the band
     offset = run["frequency_sign"] * RELEASE_UNITS
     word = int(round((presets["trimmed_units"] + offset) * (1 << FRAC_BITS)))
     start = {"coarse": presets["coarse"], "word": word, "balance": presets["balance"]}
-    record = loop_model.settling_run(run, fit, start, phase_step=run["phase_sign"] * PHASE_STEP,
-                                     start_offset_units=offset * presets["fine_unit_mhz"]
-                                     / presets["fit_unit_mhz"], length=length)
-    track = score_track(record["ref"], record["error"])
-    locked, settle, _ = measure.lock_state(track["times"], track["averaged"] - track["offset"],
-                                           TOLERANCE, HOLD)
-    model_record = record["ref"][-1] - record["release"]
-    model_locked = locked and model_record >= 2 * (settle - record["release"]) + HOLD
-    print(f"model settling run: {'locked' if model_locked else 'not locked'}", file=sys.stderr)
+    record = loop_model.settling_run(run, agreement_fit(fit, presets), start,
+                                     phase_step=run["phase_sign"] * PHASE_STEP,
+                                     start_offset_units=offset, length=2 * LOOP_LENGTH)
+    checks, model, _ = model_lock_figures(run, record, presets["balance"], word / (1 << FRAC_BITS), offset)
+    print_checks("model lock check", checks)
     figures.update({
-        "locked": int(model_locked and figures["check_passed"] == 1),
-        "model_locked": int(model_locked),
-        "model_settle_ns": (settle - record["release"]) * 1e9 if locked else float("nan"),
-        "settle_err_pct": float("nan"),
+        "locked": int(model["locked"] == 1 and figures["check_passed"] == 1),
+        "model_locked": model["locked"],
+        "model_release_settle_ns": model["settle_ns"],
+        "model_integral_move": model["integral_move"],
+        "model_up_share": model["up_share"],
     })
     return figures
 

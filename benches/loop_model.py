@@ -73,6 +73,7 @@ SETTLE_LEAD   = 3               # REF cycles in reset before the pause
 SETTLE_LENGTH = 200e-9
 PHASE_STEP    = 20e-12
 STEP_ACCURACY = 2e-12
+SETTLE_WAVES  = ["lag", "delay", "dec1", "dec0", "clk", "count"]
 
 # Jitter transfer: tones in MHz, each with its settling and measured spans
 TONES_MHZ     = (1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0)
@@ -93,6 +94,17 @@ RELOCK_SPAN   = 5e-6
 RESET_TIME    = 20e-9
 SAMPLE_GRID   = 1e-9            # long runs are written on this grid
 COLD_WAVES    = ["locked", "fail", "en", "lag", "delay", "count", "code", "gate"]
+
+# Acquisition: the full logic in high gear without centring, written on the bus
+# after reset, released off by the tank's own offset after band search
+CONTROL_ADDRESS   = 0x0
+CONTROL_HIGH_ONLY = 0x0007      # RUN, HIGH_ONLY, NO_CENTRE
+WRITE_START       = 100e-9
+WRITE_END         = 200e-9
+PRESET_MID        = 15.5        # the sequencer's preset word after a search
+ACQUIRE_GRID      = 0.25e-9
+ACQUIRE_HELD      = 32          # samples, two REF cycles, after the last band change
+ACQUIRE_WAVES     = ["lag", "delay", "dec1", "dec0", "clk", "count", "code"]
 
 
 # Clock pair of the serialiser's input latch and its wire, on a supply of its own
@@ -611,7 +623,7 @@ def osc_model_line(fit, centre, offset=0.0):
 
 def model_deck(run, fit, *, logic, stop, delay, reset, phase, gear=None, presets=None,
                offset=0.0, before=(), after=(), waves=(), grid=None, output="model_wave.txt",
-               step=MAX_STEP):
+               step=MAX_STEP, write=None):
     """Behavioural loop around the fitted oscillator.
 
     logic is "loop" (the transistor loop's cosim top, with presets and a gear input)
@@ -619,7 +631,8 @@ def model_deck(run, fit, *, logic, stop, delay, reset, phase, gear=None, presets
     reset the RST_B PWL points, and phase the oscillator's starting phase in cycles.
     before and after are control lines around the tran command, and grid, when
     given, is the spacing on which the waves are written to output. step is the
-    largest time step.
+    largest time step. write, for the full logic, is (address, data, start, end):
+    one register write held on the bus from start to end.
     """
     vdd, fref = run["vdd"], run["fref"]
     centre = 32 * fref
@@ -677,12 +690,21 @@ def model_deck(run, fit, *, logic, stop, delay, reset, phase, gear=None, presets
             f"ALOGIC [clk_d rst_n_d dec1_d dec0_d gear_d {' '.join(spare + constants)}]",
             f"+ [{' '.join(bank)}] loop_logic",
             f".model loop_logic d_cosim simulation=\"{LOOP_LOGIC}\" delay={LOGIC_DELAY:g}",
-            "AOUT [" + " ".join(f"t{unit}_d" for unit in range(30)) + " dth0_d dth1_d up_d clk_d]",
-            "+ [" + " ".join(f"t{unit}" for unit in range(30)) + " dth0 dth1 p clk] logic_dac",
+            "AOUT [" + " ".join(f"t{unit}_d" for unit in range(30)) + " dth0_d dth1_d up_d clk_d dec1_d dec0_d]",
+            "+ [" + " ".join(f"t{unit}" for unit in range(30)) + " dth0 dth1 p clk dec1 dec0] logic_dac",
             f"BCOUNT count 0 V = ({units} + V(d30)) / V(hi)",
         ]
     elif logic == "full":
+        # reg_addr[3:0], reg_wdata[15:0], reg_write, reg_read, top bit first
         bus = ["zero_d"] * 22
+        if write:
+            address, value, begin, end = write
+            fields = [(address >> bit) & 1 for bit in reversed(range(4))]
+            fields += [(value >> bit) & 1 for bit in reversed(range(16))]
+            bus = ["one_d" if field else "zero_d" for field in fields] + ["write_d", "zero_d"]
+            lines += [f"VWRITE write 0 PWL(0 0 {begin:.6e} 0 {begin + 20e-12:.6e} {vdd} "
+                      f"{end:.6e} {vdd} {end + 20e-12:.6e} 0)",
+                      "AWRITE [write] [write_d] logic_adc"]
         outputs = ["en_d", "gate_d"] + [f"b{bit}_d" for bit in reversed(range(COARSE_BITS))]
         outputs += [f"n{bit}_d" for bit in reversed(range(5))] + ["dth1_d", "dth0_d", "locked_d", "fail_d"]
         lines += [
@@ -695,9 +717,10 @@ def model_deck(run, fit, *, logic, stop, delay, reset, phase, gear=None, presets
             f".model full_logic d_cosim simulation=\"{MODEL_LOGIC}\" delay={LOGIC_DELAY:g}",
             "AOUT [" + " ".join(f"b{bit}_d" for bit in range(COARSE_BITS))
             + " " + " ".join(f"n{bit}_d" for bit in range(5))
-            + " dth0_d dth1_d up_d clk_d locked_d fail_d en_d]",
+            + " dth0_d dth1_d up_d clk_d locked_d fail_d en_d dec1_d dec0_d]",
             "+ [" + " ".join(f"b{bit}" for bit in range(COARSE_BITS))
-            + " " + " ".join(f"n{bit}" for bit in range(5)) + " dth0 dth1 p clk locked fail en] logic_dac",
+            + " " + " ".join(f"n{bit}" for bit in range(5))
+            + " dth0 dth1 p clk locked fail en dec1 dec0] logic_dac",
             "BCOUNT count 0 V = (V(n0) + 2 * V(n1) + 4 * V(n2) + 8 * V(n3) + 16 * V(n4) + V(d30)) / V(hi)",
             "BCODE code 0 V = (V(b0) + 2 * V(b1) + 4 * V(b2) + 8 * V(b3) + 16 * V(b4) + 32 * V(b5)) / V(hi)",
             "AGATEOUT [gate_d] [gate] logic_dac",
@@ -820,15 +843,18 @@ def settling_run(run, fit, presets, phase_step=PHASE_STEP, start_offset_units=No
     deck = model_deck(run, fit, logic="loop", stop=stop, delay="0",
                       reset=f"0 {vdd} 10p {vdd} 20p 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd} 1 {vdd}",
                       phase=start_phase, gear=f"0 {vdd} 1 {vdd}", presets=presets, offset=offset,
-                      before=before, after=after, waves=["v(lag)", "v(delay)"], output=f"{name}_wave.txt")
+                      before=before, after=after, waves=[f"v({wave})" for wave in SETTLE_WAVES],
+                      output=f"{name}_wave.txt")
     simulate(run, name, deck, [f"{name}_wave.txt"])
-    data = measure.read_wrdata(run["dir"] / f"{name}_wave.txt", ["lag", "delay"])
+    data = measure.read_wrdata(run["dir"] / f"{name}_wave.txt", SETTLE_WAVES)
     edges = ref_edges(fref, data["time"], data["delay"], first - period / 2, stop)
     error = np.interp(edges, data["time"], data["lag"]) * 1e-12
     if edges.size < 8 or abs(error[0] - phase_step) > STEP_ACCURACY:
         raise BenchError(f"the model's first REF edge after release is not {phase_step * 1e12:g} ps "
                          f"from balance (see {name}.log)")
-    return {"ref": edges, "error": error + presets.get("balance", 0.0), "release": release}
+    return {"ref": edges, "error": error + presets.get("balance", 0.0), "release": release,
+            "time": data["time"], "dec1": data["dec1"], "dec0": data["dec0"], "clk_log": data["clk"],
+            "units": data["count"]}
 
 
 def ref_edges(fref, times, delay_ps, start, stop):
@@ -1037,6 +1063,60 @@ def cold_run(run, fit, name="model_cold"):
     kept = data["time"] <= (float(end.group(1)) if end else COLD_LIMIT + 0.5e-6)
     data = {key: value[kept] for key, value in data.items()}
     return cold_figures(data["time"], data["locked"], data["fail"], data["delay"], run["vdd"])
+
+
+# ============================================================================
+# Acquisition after band search
+# ============================================================================
+
+def acquire_deck(run, fit, offset, output):
+    """The full logic from cold in high gear with no centring, the tank moved by offset (Hz)."""
+    vdd = run["vdd"]
+    reset = f"0 0 {RESET_TIME:.6e} 0 {RESET_TIME + 20e-12:.6e} {vdd} 1 {vdd}"
+    write = (CONTROL_ADDRESS, CONTROL_HIGH_ONLY, RESET_TIME + WRITE_START, RESET_TIME + WRITE_END)
+    return model_deck(run, fit, logic="full", stop=COLD_LIMIT, delay="0", reset=reset, phase=0.0,
+                      offset=offset, waves=[f"v({wave})" for wave in ACQUIRE_WAVES], grid=ACQUIRE_GRID,
+                      output=output, write=write)
+
+
+def acquire_release(times, code, units):
+    """The filter's release after the last band change: the bank's first move off its preset.
+
+    The sequencer holds the filter at its preset word through the search, so the
+    bank shows that word alone until the first decision pair moves it.
+    """
+    moves = np.nonzero(np.abs(np.diff(code)) > 0.5)[0]
+    after = times > (times[moves[-1] + 1] if moves.size else times[0])
+    held = float(np.mean(units[after][:ACQUIRE_HELD]))
+    moved = np.nonzero(after & (np.abs(units - held) > 0.75))[0]
+    if np.count_nonzero(after) < ACQUIRE_HELD or moved.size == 0:
+        raise BenchError("the filter never left its preset word after the band search")
+    return float(times[moved[0]]), float(held), int(round(float(np.median(code[after]))))
+
+
+def acquire_run(run, fit, sign, units, name="model_acquire"):
+    """Band search, then high-gear acquisition from the preset word units off the target.
+
+    The tank is moved so that the preset word of the band nearest mid range lies
+    units fine units off 32 x f_ref with the sign given. Returns the record in the
+    form of a settling run's, with the release offset that the chosen band gives.
+    """
+    fref = run["fref"]
+    centre = 32 * fref
+    presets = presets_for(fit, fref)
+    unit = unit_hz(fit, centre)[0]
+    offset = centre + sign * units * unit - fit_frequency(fit, presets["coarse"], PRESET_MID)
+    simulate(run, name, acquire_deck(run, fit, offset, f"{name}_wave.txt"), [f"{name}_wave.txt"])
+    data = measure.read_wrdata(run["dir"] / f"{name}_wave.txt", ACQUIRE_WAVES)
+    release, held, chosen = acquire_release(data["time"], np.round(data["code"]), data["count"])
+    release_offset = (fit_frequency(fit, chosen, held) + offset - centre) / unit
+    edges = ref_edges(fref, data["time"], data["delay"], release, data["time"][-1] - 1 / fref)
+    error = np.interp(edges, data["time"], data["lag"]) * 1e-12
+    print(f"model acquisition: band {chosen}, released {release * 1e6:.3f} us at {release_offset:+.2f} "
+          f"units", file=sys.stderr)
+    return {"ref": edges, "error": error, "release": release, "time": data["time"],
+            "dec1": data["dec1"], "dec0": data["dec0"], "clk_log": data["clk"], "units": data["count"],
+            "start_units": held, "release_offset_units": release_offset, "coarse": chosen}
 
 
 # ============================================================================

@@ -339,3 +339,93 @@ def test_integral_levels_take_off_kp():
     assert np.allclose(level, 15.25)
     # read without taking Kp_hi off, the same bank would swing by a whole unit
     assert np.ptp(units[time > clock[1]]) == pytest.approx(2.0)
+
+
+# ============================================================================
+# Model records
+# ============================================================================
+
+def model_record(decisions, integral, cycles=150, step=20e-12, balance=0.0):
+    """A model settling record: REF edges, errors, decision levels and the bank.
+
+    decisions(k) is REF cycle k's decision (True for UP), integral(k) the integral
+    word in units over the clk_log cycle that starts at REF edge k.
+    """
+    period = PERIOD
+    ref = period * (1 + np.arange(cycles))
+    k = np.arange(cycles)
+    error = balance + step * np.exp(-k / 6) + 3e-12 * np.sin(2 * np.pi * k / 8)
+    time = np.arange(0.0, ref[-1] + period, 50e-12)
+    up = np.array([decisions(index) for index in range(cycles)])
+    # DEC1 holds REF cycle k's decision from the falling edge after it, DEC0 the one before
+    slot = np.clip(np.floor((time - period / 2) / period).astype(int) - 1, 0, cycles - 1)
+    later = time >= ref[0] + period / 2
+    dec1 = np.where(later, np.where(up[slot], 1.2, 0.0), 0.0)
+    dec0 = np.where(later & (slot >= 1), np.where(up[np.maximum(slot - 1, 0)], 1.2, 0.0), 0.0)
+    # clk_log rises at even REF edges; the bank shows the integral word plus Kp_hi's unit
+    # from the pair read just before the edge
+    cycle = np.floor(time / (2 * period)).astype(int)
+    clk = np.where(time - cycle * 2 * period < period, 1.2, 0.0)
+    units = np.zeros(time.size)
+    for start in range(0, cycles, 2):
+        edge = start * period
+        newer = up[start - 2] if start >= 2 else False
+        older = up[start - 3] if start >= 3 else True
+        proportional = 1.0 if newer and older else -1.0 if not newer and not older else 0.0
+        inside = (time >= edge) & (time < edge + 2 * period)
+        units[inside] = integral(start) + proportional
+    return {"ref": ref, "error": error, "release": 0.5 * period, "time": time, "dec1": dec1,
+            "dec0": dec0, "clk_log": clk, "units": units}
+
+
+def model_judged(record, offset=0.7, start=16.0):
+    checks, figures, _ = loop.model_lock_figures(run_settings(), record, 0.0, start, offset)
+    return checks, figures
+
+
+def test_model_record_taken_back_by_the_integral_path_is_locked():
+    record = model_record(lambda k: k % 2 == 0, lambda k: 16.0 - 0.7 * (1 - np.exp(-k / 30)))
+    checks, figures = model_judged(record)
+    assert all(checks.values()), checks
+    assert figures["locked"] == 1
+    assert figures["integral_move"] == pytest.approx(1.0, abs=0.05)
+    assert figures["up_share"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_model_record_held_by_kp_alone_is_not_locked():
+    # 0.7 units off, held by Kp_hi with five UP decisions in six and the word unmoved
+    record = model_record(lambda k: k % 6 != 0, lambda k: 16.0)
+    checks, figures = model_judged(record)
+    assert figures["locked"] == 0
+    assert not checks["decisions mixed"]
+    assert not checks["integral path acted"]
+    assert figures["integral_move"] == pytest.approx(0.0, abs=0.05)
+    assert figures["up_share"] == pytest.approx(5 / 6, abs=0.06)
+
+
+def test_model_record_wrapped_lag_counts_a_slip():
+    record = model_record(lambda k: k % 2 == 0, lambda k: 15.3)
+    # the lag walks through half a REF period, which the detector sees as a slip
+    record["error"] = record["error"] + np.linspace(0, 0.6 * PERIOD, record["ref"].size)
+    checks, figures = model_judged(record)
+    assert figures["slips"] >= 1
+    assert figures["locked"] == 0
+
+
+def test_step_settling_known_answer():
+    ref = PERIOD * np.arange(1, 121)
+    error = 20e-12 * np.exp(-np.arange(120) / 5) + 2e-12 * np.sin(2 * np.pi * np.arange(120) / 8)
+    settle = loop.step_settling(loop.score_track(ref, error))
+    # 20 ps decays inside 4 ps of the mean after ln(5) x 5 cycles, plus the average's spread
+    assert 8 * PERIOD < settle < 22 * PERIOD
+    # a record shorter than twice the settling plus the hold reads nan
+    assert np.isnan(loop.step_settling(loop.score_track(ref[:30], error[:30])))
+
+
+def test_agreement_fit_scales_units_both_ways():
+    fit = {"fine": -2.0e-4, "prop": -4.0e-5, "base": 0.015}
+    wider = loop.agreement_fit(fit, {"fine_unit_mhz": 3.0, "fit_unit_mhz": 2.0})
+    narrower = loop.agreement_fit(fit, {"fine_unit_mhz": 2.0, "fit_unit_mhz": 3.0})
+    assert wider["fine"] == pytest.approx(-3.0e-4) and wider["prop"] == pytest.approx(-6.0e-5)
+    assert narrower["fine"] == pytest.approx(-4.0e-4 / 3)
+    assert wider["base"] == fit["base"]

@@ -244,3 +244,39 @@ def test_model_recovers_a_2ps_modulation(tmp_path):
     presets = loop_model.presets_for(fit, run["fref"])
     result = loop_model.transfer_run(run, fit, presets, "low", 2e-12, tones_mhz=(0.5, 1.0))
     assert abs(20 * math.log10(result["gains"][0])) < 1.0
+
+
+# ---- Acquisition release ------------------------------------------------------------
+
+def acquire_waves(release=12e-6, code_moves=(2e-6, 6e-6), held=15.5):
+    time = np.arange(0.0, 20e-6, 0.25e-9)
+    code = np.full(time.size, 40.0)
+    for number, moved in enumerate(code_moves):
+        code[time >= moved] = 41.0 + number
+    # the dither unit toggles each REF cycle around the preset, Kp_hi's unit after release
+    dither = np.where(np.floor(time / 4e-9) % 2 == 0, -0.5, 0.5)
+    units = np.where(time < release, held + dither, held - 1.5 + dither)
+    return time, code, units
+
+
+def test_acquire_release_known_answer():
+    time, code, units = acquire_waves()
+    release, held, chosen = loop_model.acquire_release(time, code, units)
+    assert release == pytest.approx(12e-6, abs=1e-9)
+    assert held == pytest.approx(15.5, abs=0.05)
+    assert chosen == 42
+
+
+def test_acquire_release_follows_the_last_band_change():
+    # the bank moved during the search, before the band's last change
+    time, code, units = acquire_waves(code_moves=(2e-6, 13e-6), release=14e-6)
+    units[(time > 5e-6) & (time < 6e-6)] += 3
+    release, _, chosen = loop_model.acquire_release(time, code, units)
+    assert release == pytest.approx(14e-6, abs=1e-9)
+    assert chosen == 42
+
+
+def test_acquire_release_without_a_move_fails():
+    time, code, units = acquire_waves(release=30e-6)
+    with pytest.raises(loop_model.BenchError, match="never left its preset"):
+        loop_model.acquire_release(time, code, units)
