@@ -102,6 +102,8 @@ CONTROL_HIGH_ONLY = 0x0007      # RUN, HIGH_ONLY, NO_CENTRE
 WRITE_START       = 100e-9
 WRITE_END         = 200e-9
 PRESET_MID        = 15.5        # the sequencer's preset word after a search
+# At the cold start's step the tt settling moved by 2 % against 50 ps, for half the CPU
+ACQUIRE_STEP      = 200e-12
 ACQUIRE_GRID      = 0.25e-9
 ACQUIRE_HELD      = 32          # samples, two REF cycles, after the last band change
 ACQUIRE_WAVES     = ["lag", "delay", "dec1", "dec0", "clk", "count", "code"]
@@ -1076,7 +1078,7 @@ def acquire_deck(run, fit, offset, output):
     write = (CONTROL_ADDRESS, CONTROL_HIGH_ONLY, RESET_TIME + WRITE_START, RESET_TIME + WRITE_END)
     return model_deck(run, fit, logic="full", stop=COLD_LIMIT, delay="0", reset=reset, phase=0.0,
                       offset=offset, waves=[f"v({wave})" for wave in ACQUIRE_WAVES], grid=ACQUIRE_GRID,
-                      output=output, write=write)
+                      output=output, write=write, step=ACQUIRE_STEP)
 
 
 def acquire_release(times, code, units):
