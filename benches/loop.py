@@ -36,9 +36,10 @@ FREQ_CYCLES     = 40          # tank cycles a held frequency is read over
 LOOP_LENGTH     = 360e-9      # whole loop run after release, before the agreement step
 LONG_LENGTH     = 480e-9      # the same with --whole at the corners that run two runs in CI
 CHECK_CYCLES    = 10          # REF cycles after release that the run started in lock checks
-# The model settles from a 20 ps step in 64 to 72 ns at the three corners, so the
-# step's record holds twice that and the hold
-STEP_LENGTH     = 250e-9
+# The model settles from a 20 ps step in 64 to 72 ns at the three corners, and the
+# transistors at slow took 90 ns from 27 ps off their settled mean, so the step's
+# record holds twice that and the hold
+STEP_LENGTH     = 300e-9
 PROGRESS_STEP   = 20e-9       # simulated time between progress lines
 
 # Preset run: the oscillator circuit at the fit's band and word, read at PRESET_FIRST,
@@ -48,6 +49,9 @@ PROGRESS_STEP   = 20e-9       # simulated time between progress lines
 PRESET_FIRST    = 50e-9
 PRESET_LENGTH   = 100e-9
 UNIT_SPAN       = 2           # least word move, in units, that the unit is measured over
+# The preset run starts this far from the fit's word, toward mid range, so that its
+# move to the target spans enough units to read the unit at the band
+PRESET_SPAN     = 3
 RELEASE_LEAD    = 0.2e-9      # least time from the phase pause to the release
 
 # Start off the answer. Kp_hi and osc_prop hold about 0.53 units with the UP share
@@ -352,6 +356,7 @@ def find_presets(run, fit):
     target = 32 * run["fref"]
     presets = loop_model.presets_for(fit, run["fref"])
     presets["fit_units"] = presets["units"]
+    presets["preset_start"] = preset_start_word(presets["units"])
     presets["fit_unit_mhz"] = loop_model.unit_hz(fit, target)[0] / 1e6
     presets["f_code0_ghz"] = loop_model.fit_frequency(fit, 0, 0) / 1e9
     codes = {state[0]: state[1] for state in loop_model.fit_states()}
@@ -369,6 +374,12 @@ def find_presets(run, fit):
     return presets
 
 
+def preset_start_word(units):
+    """The preset run's first word, PRESET_SPAN units from the fit's toward mid range."""
+    word = int(round(units))
+    return word + PRESET_SPAN if word <= INT_MAX // 2 else word - PRESET_SPAN
+
+
 def preset_word(presets, first, second, moved, target):
     """Word and fine unit from the preset run's two readings, by a secant.
 
@@ -376,7 +387,7 @@ def preset_word(presets, first, second, moved, target):
     The two readings here are each settled at the band, so where the word moved
     at least UNIT_SPAN units between them their slope is the unit.
     """
-    start = int(round(presets["fit_units"]))
+    start = presets["preset_start"]
     unit = presets["fit_unit_mhz"] * 1e6
     if abs(moved - start) >= UNIT_SPAN:
         unit = (second - first) / (moved - start)
@@ -398,7 +409,7 @@ def preset_deck(run, presets, start_nodes):
     """
     vdd = run["vdd"]
     target = 32 * run["fref"]
-    start = int(round(presets["fit_units"]))
+    start = presets["preset_start"]
     unit = presets["fit_unit_mhz"] * 1e6
     sources = [f"VB{bit} b{bit} 0 {vdd * ((presets['coarse'] >> bit) & 1):g}" for bit in range(COARSE_BITS)]
     sources += [f"VD{unit_index} d{unit_index} 0 {vdd * int(unit_index < start):g}"
@@ -1142,12 +1153,14 @@ def agreement(run, fit, presets, track, word_units, offset_units, figures, name=
     """The model from the transistors' state at the step, and both settling times.
 
     word_units and offset_units give the model's word and its frequency there, in
-    the unit read at the band, and the step is the transistors' first error after it.
+    the unit read at the band. The model's step is the transistors' first error
+    after the step against the mean that they settle to, because the loop holds
+    its own balance some ps off the detector sweep's.
     """
     before = cpu_seconds()
     start = {"coarse": presets["coarse"], "word": int(round(word_units * (1 << FRAC_BITS))),
-             "balance": presets["balance"]}
-    first_error = float(track["error"][0]) - presets["balance"]
+             "balance": track["offset"]}
+    first_error = float(track["error"][0]) - track["offset"]
     record = loop_model.settling_run(run, agreement_fit(fit, presets), start, phase_step=first_error,
                                      start_offset_units=offset_units, length=STEP_LENGTH, name=name)
     model_cpu = cpu_seconds() - before
@@ -1155,6 +1168,7 @@ def agreement(run, fit, presets, track, word_units, offset_units, figures, name=
     transistor_settle = step_settling(track)
     figures.update({
         "step_error_ps": first_error * 1e12,
+        "step_settled_mean_ps": track["offset"] * 1e12,
         "step_settle_ns": transistor_settle * 1e9,
         "model_settle_ns": model_settle * 1e9,
         "settle_err_pct": 100 * abs(model_settle - transistor_settle) / transistor_settle,

@@ -195,7 +195,15 @@ TARGET = 8e9
 
 
 def preset_start(units=16.4, unit_mhz=2.0):
-    return {"fit_units": units, "fit_unit_mhz": unit_mhz}
+    return {"fit_units": units, "fit_unit_mhz": unit_mhz, "preset_start": int(round(units))}
+
+
+def test_preset_start_word_lies_toward_mid_range():
+    assert loop.preset_start_word(14.6) == 18
+    assert loop.preset_start_word(15.4) == 18
+    assert loop.preset_start_word(16.6) == 14
+    assert loop.preset_start_word(29.2) == 26
+    assert loop.preset_start_word(0.2) == 3
 
 
 def test_preset_word_secant():
