@@ -864,14 +864,17 @@ def phase_track(vdd, period, data, release):
     return score_track(ref, error, unpaired + measure.slips(error, period))
 
 
-def score_track(ref, error, slips=0):
-    """Limit-cycle average of a phase-error record, for the transistor and model runs alike."""
+def score_track(ref, error, slips=0, cycle=None):
+    """Limit-cycle average of a phase-error record, for the transistor and model runs alike.
+
+    cycle, when given, is the averaging span in REF cycles in place of the record's own.
+    """
     if ref.size < 8:
         raise BenchError(f"only {ref.size} REF edges after release have a div32 edge beside them")
 
     # Average over one limit cycle, measured on the second half of the run
     tail = error[ref > 0.5 * (ref[0] + ref[-1])]
-    cycle = limit_cycle_period(tail)
+    cycle = cycle or limit_cycle_period(tail)
     averaged = measure.cycle_average(error, cycle)
     times = ref[cycle - 1:]
 
@@ -1164,11 +1167,16 @@ def agreement(run, fit, presets, track, word_units, offset_units, figures, name=
     record = loop_model.settling_run(run, agreement_fit(fit, presets), start, phase_step=first_error,
                                      start_offset_units=offset_units, length=STEP_LENGTH, name=name)
     model_cpu = cpu_seconds() - before
-    model_settle = step_settling(score_track(record["ref"], record["error"]))
+    # The model's limit cycle can beat over twice the transistors', and a longer mean
+    # settles later, so both records are averaged over the transistors' cycle
+    model_track = score_track(record["ref"], record["error"], cycle=track["period"])
+    model_settle = step_settling(model_track)
     transistor_settle = step_settling(track)
     figures.update({
         "step_error_ps": first_error * 1e12,
         "step_settled_mean_ps": track["offset"] * 1e12,
+        "step_cycle_refs": track["period"],
+        "model_own_cycle_refs": limit_cycle_period(model_track["tail"]),
         "step_settle_ns": transistor_settle * 1e9,
         "model_settle_ns": model_settle * 1e9,
         "settle_err_pct": 100 * abs(model_settle - transistor_settle) / transistor_settle,

@@ -437,3 +437,14 @@ def test_agreement_fit_scales_units_both_ways():
     assert wider["fine"] == pytest.approx(-3.0e-4) and wider["prop"] == pytest.approx(-6.0e-5)
     assert narrower["fine"] == pytest.approx(-4.0e-4 / 3)
     assert wider["base"] == fit["base"]
+
+
+def test_score_track_takes_a_given_cycle():
+    ref = PERIOD * np.arange(1, 121)
+    error = 20e-12 * np.exp(-np.arange(120) / 5) + 2e-12 * np.sin(2 * np.pi * np.arange(120) / 8)
+    own = loop.score_track(ref, error)
+    assert own["period"] == 8
+    longer = loop.score_track(ref, error, cycle=16)
+    assert longer["period"] == 16
+    # a mean over twice the span settles later
+    assert loop.step_settling(longer) > loop.step_settling(own)
