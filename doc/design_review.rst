@@ -295,9 +295,15 @@ finding whose cover is a part not built yet stands in ``signoff/pending`` until 
      - The lock evidence does not force the integral path, and lock_tt has no margin on the release
        offset, since Kp_hi and osc_prop alone hold 0.53 units.
      - serious
-     - Not taken here. It belongs to the lock-evidence repair that follows, with a second fault entry
-       carrying the dead-integral patch on a short row of the model's settling run.
-     - Pending part ``lock_evidence_integral`` in ``signoff/pending``.
+     - The loop is released 1.1 units from the trimmed word against a floor of 0.6 units, so a trim
+       error of the loop_preset allowance still leaves it beyond Kp's reach, and the tt record before
+       the agreement step is 360 ns. At slow and fast the model's settling run, released the same
+       1.1 units, passes every lock check of the whole loop. The planted fault acts in
+       ``pistil_logic.sv``, which the loop's cosim top does not hold, so the model bench also runs the
+       logic's own acquisition after band search 1.1 units off, judged by the same checks
+       (``notes/model-acquire-full-logic.md``).
+     - Rows ``lock_tt``, ``lock_corners`` and ``model_acquire_lock``; fault entry
+       ``logic_dead_integral_acquire``; pytest ``test_model_record_held_by_kp_alone_is_not_locked``.
    * - R33
      - The noise budget weighted the devices at GA, GB and VK with their fast kick sensitivities, though
        below its bandwidth the trim returns the tail gates' level, and it dropped TSA, TSB, VT and VTR.
@@ -328,9 +334,13 @@ finding whose cover is a part not built yet stands in ``signoff/pending`` until 
      - The agreement row was taken from the whole loop's release, where Ki's frequency acquisition sets
        the time, and printed nan at slow and fast.
      - serious
-     - Not taken here. Transistors started in lock in high gear take a 20 ps REF step at every corner,
-       and the model takes the same step from the same state.
-     - Row ``model_agreement``, pending with its figure.
+     - Transistors in lock in high gear take a 20 ps REF step at every corner: at tt after the whole
+       loop's hold, at slow and fast as the run started in lock, now 300 ns long. The model starts from
+       the same band, word and frequency with the fine and proportional units scaled to the unit that
+       the preset run reads at the band, takes the step that the transistors showed against their own
+       settled mean, and both records are averaged over the transistors' limit cycle.
+     - Row ``model_agreement`` at every corner; pytest ``test_step_settling_known_answer`` and
+       ``test_agreement_fit_scales_units_both_ways``; ``notes/model-agreement-settled-start.md``.
    * - R37
      - The divider stopped dividing 8.2 GHz below 0.8 Vpp at slow and needed 1.4 to 1.8 Vpp at ss with
        bcs passives, and at ff with wcs passives the dead chain ran free at 6.24 GHz.
