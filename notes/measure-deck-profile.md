@@ -13,9 +13,10 @@ moved a figure beyond its tolerance. No change was kept, and the benches are as 
 All runs were made on commit ad5a0b6 from the schematic netlists, at tt and for the fit and the
 noise bench also at slow, with `taskset -c 2-7` beside about six other ngspice runs. The decks were
 written by the benches' own functions into a scratch folder, and each profile run replaced only the
-control block with one `tran` to the stated time and `rusage all`. CPU seconds moved by up to 25 % between runs of the same deck with the load
-beside them (the fit deck's load time read 41.6 s and 53.9 s for the same iteration count), so
-iterations and time points are compared and CPU seconds are given only as read.
+control block with one `tran` to the stated time and `rusage all`. CPU seconds moved by up to 25 %
+between runs of the same deck with the load beside them (the fit deck's load time read 41.6 s and
+53.9 s for the same iteration count), so iterations and time points are compared and CPU seconds are
+given only as read.
 
 ## 2 Devices
 
@@ -50,6 +51,7 @@ also holds the loop's XSPICE parts (an adc_bridge, the d_cosim logic and a 32-bi
 | drift, each end | 187 (64) | 71 | 3738 | bank inputs through RC and E sources |
 | noise settle and kick runs | 187 (64) | 71 | 3627, 3639 | held-net B sources, kicks as B sources |
 | noise copies | 1304 (512) | 528 | 28089 | eight copies without cml2cmos and div_tspc2 |
+| startup | 243 (64) | 71 | 3741 | five div_tspc2 stages to div64, supply ramped from 0 V |
 
 ## 3 Profile
 
@@ -69,8 +71,9 @@ starts after 0 ns, it is the difference between two runs.
 | noise settle | 0 to 30 ns | 6.25 ps | 37 nets | 198 / 55 | 3.72 | 0.84 |
 | noise kick | 0 to 20 ns | 2.5 ps | 28 nets and i(vpush) | 401 / 0 | 3.09 | 0.63 |
 | noise copies | 0 to 10 ns | 6.25 ps | 16 nets | 181 / 36 | 3.70 | 0.11 |
+| startup | 0 to 400 ns | 10.4 ps | 4 nets, wrdata at the end | 106 / 12 | 2.58 | 2.3 |
 
-The whole runs took the CPU seconds below. The osc and drift benches were run with `signoff sim`,
+The whole runs took the CPU seconds below. The osc, drift and startup benches were run with `signoff sim`,
 the fits from a scratch script that calls `loop.oscillator_fit`, and the noise bench with
 `benches/noise.py --corner`. In the noise bench at tt the copies, kick and settle runs took 872, 156
 and 190 seconds of wall time.
@@ -84,6 +87,7 @@ and 190 seconds of wall time.
 | drift bench, tt, both ends | 283 ns and 451 ns | 882 | 0.83 |
 | noise bench, tt | settle 130 ns, kick 97 ns, copies 77 ns | 1246 | |
 | noise bench, slow | settle 150 ns, kick 97 ns, copies 97 ns | 1251 | |
+| startup bench, tt | 400 ns | 167 | 2.4 |
 
 The osc self-biased session and the drift ends run at their step limit, so their cost is the
 record length over TMAX, times about 3.2 iterations, times the load of one oscillator. The fit
