@@ -48,12 +48,12 @@ lock-corners: build/.deps all
 	grep -q "^locked = 1" build/lock-corners/slow.log
 	grep -q "^locked = 1" build/lock-corners/fast.log
 
-# ---- Low-gear deterministic jitter, outside CI -----------------------------------
+# ---- Low-gear deterministic jitter, long form outside CI --------------------------
 
-# About 60 CPU-minutes at slow. signoff sim exits non-zero while the row is open.
+# About 113 CPU-minutes at slow. CI runs the short form as bench dj.
 .PHONY: dj
 dj: build/.deps all
-	signoff sim benches/dj.toml dj --corner slow | tee build/dj.log
+	signoff sim benches/dj.toml dj_long --corner slow | tee build/dj.log
 
 # ---- Range crossings, outside CI ----------------------------------------------
 

@@ -3,6 +3,7 @@
 # dj.py  low-gear deterministic jitter on the transistor loop
 # ============================================================================
 
+import argparse
 import math
 import os
 import sys
@@ -50,6 +51,36 @@ START_BOUND     = 0.5         # fine units between the released word and 32 x f_
 UP_SHARE        = (0.1, 0.9)  # outside this the decisions run one way and lock is lost
 
 WAVES = ["tankp", "tankn", "ckp", "ckn", "div32", "refb", "dec1", "dec0", "clk_log", "units"]
+
+# CI form. The slow nets settle in a run of the loop deck at the fit's step with the
+# logic held, because the fit's own deck lacks the divider chain and the detector and
+# its TX ends about 30 mV from the loop deck's (0.55 against 0.58 V at slow), which
+# drifts the tank by about 10 kHz/ns, several times what Ki_lo follows in low gear.
+# The settle run stops by count once TX moves less than SETTLE_SLOPE.
+SETTLE_STEP     = 2.5e-12
+SETTLE_FIRST    = 40e-9       # first TX window ends here
+SETTLE_WINDOWS  = 16          # most windows of WINDOW_CYCLES REF cycles
+WINDOW_CYCLES   = 4
+SETTLE_SLOPE    = 0.05e-3 / 1e-9  # V/s at TX, about 2 kHz/ns of tank drift at slow
+
+# The jitter run holds the settled word, trims it once and releases the logic in
+# its last low-gear stage at the detector's balance. It ends KEPT_CYCLES REF cycles
+# after the kept stretch starts, and at the latest LOW_CYCLES after release.
+TRIM_START      = 8e-9        # the tank's start-up transient is over by here
+LOW_CYCLES      = 60
+KEPT_CYCLES     = 22
+LEAST_KEPT      = 21          # REF edges, so at least 20 REF cycles
+END_CYCLES      = 8           # the last decisions must hold both UP and DN
+CI_START_BOUND  = 0.3         # fine units between the released word and 32 x f_ref
+PHASE_BOUND     = 3e-12       # first REF edge from the balance
+
+# The balance is found by a sweep at the fit's step in 6 ps bins, then by one at
+# this bench's step in FINE_PITCH bins across FINE_SPAN either side of it
+FINE_PITCH      = 1e-12
+FINE_SPAN       = 6e-12
+
+CI_WAVES = WAVES + ["tx", "vk", "vreg"]
+SETTLE_WAVES = ["ckp", "ckn", "tx", "vk", "vreg"]
 
 
 class BenchError(Exception):
@@ -520,6 +551,421 @@ def dj_figures(run, presets, data, values):
 
 
 # ============================================================================
+# CI form: balance and settled start
+# ============================================================================
+
+def detector_sweep(run, name, offsets, step):
+    """The loop bench's detector sweep over offsets (s) at step, and its balance."""
+    # detector_deck and detector_balance read the loop module's step and offsets
+    held = loop.STEP, loop.SWEEP_OFFSETS
+    loop.STEP, loop.SWEEP_OFFSETS = step, np.asarray(offsets, dtype=float)
+    wave = run["dir"] / "detector_wave.txt"
+    try:
+        # both sweeps write this file, and simulate only checks that it exists
+        wave.unlink(missing_ok=True)
+        loop.simulate(run, name, loop.detector_deck(run), ["detector_wave.txt"])
+        data = measure.read_wrdata(wave, ["refb", "div", "up"])
+        return data, loop.detector_balance(run, data)
+    finally:
+        loop.STEP, loop.SWEEP_OFFSETS = held
+
+
+def sweep_delay(run, data, offsets):
+    """Median measured divider-minus-REF offset less the programmed one."""
+    vdd = run["vdd"]
+    period = 1.0 / run["fref"]
+    offsets = np.asarray(offsets, dtype=float)
+    ref = loop.edges(data, "refb", vdd)
+    ref = ref[ref > loop.REF_START + (loop.SWEEP_LEAD - 0.5) * period][:offsets.size]
+    kept, measured, unpaired = measure.pair_edges(ref, loop.edges(data, "div", vdd), period,
+                                                  data["time"][0], data["time"][-1])
+    if unpaired or kept.size != offsets.size:
+        raise BenchError(f"the detector sweep paired {kept.size} of {offsets.size} divider edges")
+    return float(np.median(measured - offsets))
+
+
+def fine_offsets(coarse_balance, delay):
+    """Programmed offsets of the fine sweep, centred on the coarse balance."""
+    centre = coarse_balance - delay
+    count = int(round(FINE_SPAN / FINE_PITCH))
+    return centre + FINE_PITCH * np.arange(-count, count + 1)
+
+
+def balance_sweeps(run):
+    """Balance from a coarse sweep at the fit's step and a fine one at this bench's."""
+    coarse_offsets = loop.SWEEP_OFFSETS
+    data, coarse = detector_sweep(run, "detector", coarse_offsets, SETTLE_STEP)
+    offsets = fine_offsets(coarse, sweep_delay(run, data, coarse_offsets))
+    _, fine = detector_sweep(run, "detector_fine", offsets, STEP)
+    return coarse, fine
+
+
+def ci_schedule(run):
+    """Trim pause and phase pause, each in a low half of REF, and the latest end."""
+    period = 1.0 / run["fref"]
+    cycles = int(np.ceil((TRIM_START - loop.REF_START) / period))
+    trim = loop.REF_START + (cycles + 0.75) * period
+    phase = trim + PHASE_CYCLES * period
+    return trim, phase, phase + loop.RELEASE_LEAD + (LOW_CYCLES + 4) * period
+
+
+def ci_netlist(run, presets, word, reset):
+    """The loop deck with the logic's word, held in reset by the PWL points reset.
+
+    gear is low and skip_stages high throughout, so the filter leaves every reset
+    in its last low-gear stage.
+    """
+    vdd = run["vdd"]
+    period = 1.0 / run["fref"]
+    high = period / 2 - 50e-12
+    coarse = presets["coarse"]
+    word_bits = loop.FRAC_BITS + 5
+    control = (["clk_d", "rst_n_d", "dec1_d", "dec0_d", "gear_d", "skip_d"] + ["zero_d"] * 5
+               + [f"word{bit}_d" for bit in reversed(range(word_bits))])
+    return [
+        loop.includes(run),
+        loop.top_copy("pistil_loop"),
+        "",
+        ".option klu",
+        f"VDD vdd 0 {vdd}",
+        f"VEN en 0 {vdd}",
+        f"VHI hi 0 {vdd}",
+        f"VREFS ref_source 0 PULSE(0 {vdd} {loop.REF_START:g} 50p 50p {high:g} {period:g})",
+        "RREF ref_source ref 50",
+        f"VRST rst_b 0 PWL({reset} 1 0)",
+        f"VGATE gate 0 {vdd}",
+        "VGEAR gear 0 0",
+        f"VSKIP skip 0 {vdd}",
+        *[f"VWORD{bit} word{bit} 0 {vdd * ((word >> bit) & 1):g}" for bit in range(word_bits)],
+        *[f"VBN{bit} bn{bit} 0 {0 if (coarse >> bit) & 1 else vdd:g}" for bit in range(loop.COARSE_BITS)],
+        loop.top_instance("pistil_loop"),
+        loop.tank_kick(),
+        *loop.serialiser_load(vdd),
+        loop.initial_conditions(run),
+        "",
+        *loop.logic_block(vdd, control, word_bits),
+        "AGEAR [gear skip] [gear_d skip_d] logic_adc",
+    ]
+
+
+def settle_windows(run):
+    """End times of the settle run's TX windows, whole REF cycles apart."""
+    period = 1.0 / run["fref"]
+    first = loop.REF_START + np.ceil((SETTLE_FIRST - loop.REF_START) / period) * period
+    return first + WINDOW_CYCLES * period * np.arange(SETTLE_WINDOWS)
+
+
+def settle_deck(run, presets):
+    """The loop deck at the fit's step, held at the start word until TX stops moving."""
+    vdd = run["vdd"]
+    target = 32 * run["fref"]
+    period = 1.0 / run["fref"]
+    window = WINDOW_CYCLES * period
+    ends = settle_windows(run)
+    word = presets["settle_units"] << loop.FRAC_BITS
+    tx = "v(xtop.xosc.xcore.tx)"
+    nodes = run["slow_nodes"]
+
+    control = [f"meas tran tx0 avg {tx} from={ends[0] - window:.6e} to={ends[0]:.6e}",
+               "let running = 1", f"let settletime = {ends[-1]:.6e}", "let previous = tx0",
+               "let slope = 1"]
+    for index, end in enumerate(ends[1:], start=1):
+        control += [
+            "if running > 0.5",
+            "delete all", f"stop when time > {end:.6e}", "resume",
+            f"echo progress {end * 1e9:.0f} ns of {ends[-1] * 1e9:.0f} ns",
+            f"meas tran tx{index} avg {tx} from={end - window:.6e} to={end:.6e}",
+            f"let slope = abs(tx{index} - previous) / {window:.6e}",
+            f"let previous = tx{index}",
+            f"if slope < {SETTLE_SLOPE:.6e}",
+            "let running = 0",
+            f"let settletime = {end:.6e}",
+            "end",
+            "end",
+        ]
+    # Slow nets over the last window, and the tank at the end
+    frequency_window = loop.FREQ_CYCLES / target + 0.5e-9
+    control += [
+        "print running",
+        "print settletime",
+        "print slope",
+        f"let from = settletime - {window:.6e}",
+        f"let td = settletime - {frequency_window:.6e}",
+        "meas tran settledfirst when v(ckp)=v(ckn) rise=1 td=$&td",
+        f"meas tran settledlast when v(ckp)=v(ckn) rise={loop.FREQ_CYCLES + 1} td=$&td",
+        f"let settled = {loop.FREQ_CYCLES} / (settledlast - settledfirst)",
+        "print settled",
+        *[f"meas tran node{index} avg v(xtop.{node}) from=$&from to=$&settletime"
+          for index, node in enumerate(nodes)],
+    ]
+    saved = ["v(ckp)", "v(ckn)", tx, "v(xtop.vk)", "v(xtop.vreg)"]
+    return "\n".join([
+        "* pistil low-gear jitter, settle run with the logic held",
+        *ci_netlist(run, presets, word, f"0 {vdd} 10p {vdd} 20p 0"),
+        ".save " + " ".join(saved + [f"v(xtop.{node})" for node in nodes]),
+        "",
+        ".control",
+        "set wr_vecnames=0",
+        f"stop when time > {ends[0]:.6e}",
+        f"tran {SETTLE_STEP:g} {ends[-1]:.6e} 0 {SETTLE_STEP:g}",
+        *control,
+        "wrdata settle_wave.txt " + " ".join(saved),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_settle(run, presets):
+    """Settle the slow nets of the loop deck, and take them as the jitter run's start."""
+    before = loop.cpu_seconds()
+    loop.simulate(run, "settle", settle_deck(run, presets), ["settle_wave.txt"],
+                  progress=r"progress \d+ ns of \d+ ns")
+    cpu = loop.cpu_seconds() - before
+    log = (run["dir"] / "settle.log").read_text(errors="replace")
+    settle_time = loop.printed(log, "settletime")
+    slope = loop.printed(log, "slope")
+    if loop.printed(log, "running") > 0.5:
+        raise BenchError(f"TX still moved {slope * 1e-6:.3f} mV/ns at the settle run's last window")
+    run["bias"] = {node: loop.printed(log, f"node{index}") for index, node in enumerate(run["slow_nodes"])}
+    data = measure.read_wrdata(run["dir"] / "settle_wave.txt", SETTLE_WAVES)
+    return data, {"settle_ns": settle_time * 1e9, "settle_tx_mv_per_ns": slope * 1e-6,
+                  "settled_ghz": loop.printed(log, "settled") / 1e9, "settle_cpu_s": cpu}
+
+
+# ============================================================================
+# CI form: jitter run
+# ============================================================================
+
+def low_gear_control(vdd, period):
+    """Control lines that follow DEC1 after release and end the run once enough is kept.
+
+    The decision of the k-th REF edge after release is read a cycle after the
+    release time plus k periods. The run ends KEPT_CYCLES REF edges after the
+    kept stretch starts, at the second reversal and at least LEAST_SKIP edges in.
+    """
+    lines = ["let reversals = 0", "let running = 1", f"let endcycle = {LOW_CYCLES}"]
+    for cycle in range(LOW_CYCLES):
+        lines += [
+            "if running > 0.5",
+            f"let at = release + {(cycle + 1) * period - 20e-12:.6e}",
+            "delete all", "stop when time > $&at", "resume",
+            f"meas tran decision{cycle} find v(dec1) at=$&at",
+        ]
+        if cycle % 5 == 4:
+            lines.append(f"echo progress {cycle + 1} REF cycles of low gear, at most {LOW_CYCLES}")
+        if cycle > 0:
+            lines += [
+                f"if abs(decision{cycle} - decision{cycle - 1}) > {vdd / 2:g}",
+                "let reversals = reversals + 1",
+                "if reversals > 1.5",
+                "if endcycle > " + f"{LOW_CYCLES - 0.5}",
+                f"let endcycle = {max(cycle, LEAST_SKIP) + KEPT_CYCLES}",
+                "end",
+                "end",
+                "end",
+            ]
+        lines += [f"if endcycle < {cycle + 0.5}", "let running = 0", "end", "end"]
+    return lines + ["print reversals", "print endcycle"]
+
+
+def ci_deck(run, presets):
+    vdd = run["vdd"]
+    period = 1.0 / run["fref"]
+    trim, phase, stop = ci_schedule(run)
+    target = 32 * run["fref"]
+    settle = presets["settle_units"]
+    unit, prop_hz = presets["fit_unit_hz"], presets["prop_hz"]
+    scale = 1 << loop.FRAC_BITS
+    word_bits = loop.FRAC_BITS + 5
+    top = (loop.INT_MAX + 1) * scale - 1
+    reset = f"0 {vdd} 10p {vdd} 20p 0" + reset_pulse(trim).format(vdd=vdd)
+
+    # One trim at this step, from the settled whole word to the word with its fraction
+    trims = [
+        *read_tank("trim", trim, target, vdd, prop_hz),
+        f"let trimmed = {settle} + ({target:.9e} - trim) / {unit:.6e}",
+        "print trimmed",
+        *clipped_word("trimmed", scale, top),
+        "print word",
+        *load_word(vdd, word_bits),
+        f"alter @vrst[pwl] = [ {reset} 1 0 ]",
+        "delete all",
+        f"stop when time > {phase:.6e}",
+        "resume",
+        "echo progress trimmed",
+        *read_tank("held", phase, target, vdd, prop_hz),
+        *loop.ref_placement(vdd, period, phase, presets["balance"], "heldraw", reset),
+        "echo progress released",
+    ]
+
+    units = " + ".join([f"(v(tn{index}) lt {vdd / 2:g})" for index in range(loop.THERM_UNITS)]
+                       + [f"(v(xtop.d30) gt {vdd / 2:g})"])
+    saved = ["v(tankp)", "v(tankn)", "v(ckp)", "v(ckn)", "v(div32)", "v(refb)", "v(dec1)",
+             "v(dec0)", "v(clk_log)", "v(ref_source)", "v(xtop.up)", "v(xtop.d30)",
+             "v(xtop.xosc.xcore.tx)", "v(xtop.vk)", "v(xtop.vreg)"]
+    saved += [f"v(tn{index})" for index in range(loop.THERM_UNITS)]
+    written = saved[:9] + ["units"] + saved[12:15]
+    return "\n".join([
+        "* pistil low-gear jitter from a settled start at 200 steps a cycle",
+        *ci_netlist(run, presets, settle * scale, f"0 {vdd} 10p {vdd} 20p 0"),
+        ".save " + " ".join(saved),
+        "",
+        ".control",
+        "set wr_vecnames=0",
+        f"stop when time > {trim:.6e}",
+        f"tran {STEP:g} {stop:.6e} 0 {STEP:g}",
+        *trims,
+        *low_gear_control(vdd, period),
+        f"let units = {units}",
+        "wrdata dj_wave.txt " + " ".join(written),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_ci(run, presets):
+    before = loop.cpu_seconds()
+    loop.simulate(run, "dj", ci_deck(run, presets), ["dj_wave.txt"],
+                  progress=r"progress [^\n]+")
+    cpu = loop.cpu_seconds() - before
+    log = (run["dir"] / "dj.log").read_text(errors="replace")
+    values = {name: loop.printed(log, name)
+              for name in ["trim", "trimmed", "word", "held", "heldup", "release", "reversals", "endcycle"]}
+    _, phase, _ = ci_schedule(run)
+    if not loop.RELEASE_LEAD * 0.99 < values["release"] - phase < loop.RELEASE_LEAD + 3 / run["fref"]:
+        raise BenchError(f"release at {values['release']:g} s does not follow the pause at {phase:g} s")
+    data = measure.read_wrdata(run["dir"] / "dj_wave.txt", CI_WAVES)
+    values["cpu_s"] = cpu
+    values["speed"] = data["time"][-1] * 1e9 / cpu if cpu > 0 else float("nan")
+    return data, values
+
+
+# ============================================================================
+# CI form: measurement
+# ============================================================================
+
+def swing(t, plus, minus, start, stop):
+    """Peak-to-peak differential swing between start and stop."""
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 4:
+        raise ValueError("the swing window holds fewer than 4 samples")
+    return float(np.ptp(np.asarray(plus)[window] - np.asarray(minus)[window]))
+
+
+def ci_figures(run, presets, data, values):
+    vdd = run["vdd"]
+    period = 1.0 / run["fref"]
+    clock = period / 32
+    target = 32 * run["fref"]
+    release = values["release"]
+    time = data["time"]
+    end = time[-1]
+
+    # Phase error and decision at each buffered REF edge after release
+    ref = loop.edges(data, "refb", vdd)
+    ref = ref[(ref > release) & (ref + 0.75 * period < end)]
+    if ref.size < LEAST_SKIP + 2:
+        raise ValueError(f"only {ref.size} REF edges after release")
+    ref, error, unpaired = measure.pair_edges(ref, loop.edges(data, "div32", vdd), period, release, end)
+    slips = unpaired + measure.slips(error, period)
+    up = np.interp(ref + 0.75 * period, time, data["dec1"]) > vdd / 2
+
+    try:
+        first = kept_start(ref, up)
+    except ValueError as failure:
+        raise ValueError(f"{failure} (phase error {error[0] * 1e12:.1f} to {error[-1] * 1e12:.1f} ps "
+                         f"over {ref.size} REF cycles of low gear, UP share {np.mean(up):.2f})") from None
+    kept_error, kept_up = error[first:], up[first:]
+    if kept_error.size < LEAST_KEPT:
+        raise ValueError(f"{kept_error.size} REF edges kept, {LEAST_KEPT} needed")
+    begin = ref[first]
+    half = kept_up.size // 2
+    cycle = loop.limit_cycle_period(kept_error, longest=kept_error.size // 2)
+
+    crossing, tank = clock_tie(time, data["tankp"], data["tankn"], clock, begin, end)
+    _, buffered = clock_tie(time, data["ckp"], data["ckn"], clock, begin, end)
+    divided = loop.edges(data, "div32", vdd)
+    divided = edge_tie(divided[(divided >= begin) & (divided <= end)], period)
+
+    kept = time >= begin
+    unit = presets["fit_unit_hz"]
+    fraction = values["word"] / (1 << loop.FRAC_BITS) - math.floor(values["word"] / (1 << loop.FRAC_BITS))
+    start_offset = (values["held"] - target) / unit + fraction
+    start_error = float(error[0]) - presets["balance"]
+    tx = np.interp([begin, end], time, data["tx"])
+    figures = {
+        "dj_pp_ps": float(np.ptp(tank)) * 1e12,
+        "dj_buffer_pp_ps": float(np.ptp(buffered)) * 1e12,
+        "dj_div32_pp_ps": float(np.ptp(divided)) * 1e12,
+        "dj_drift_ps": measure.drift_slope(crossing, tank) * (crossing[-1] - crossing[0]) * 1e12,
+        "phase_pp_ps": float(np.ptp(kept_error)) * 1e12,
+        "phase_from_balance_ps": (float(np.mean(kept_error)) - presets["balance"]) * 1e12,
+        "phase_end_from_balance_ps": (float(np.mean(kept_error[-END_CYCLES:])) - presets["balance"]) * 1e12,
+        "limit_cycle_refs": cycle,
+        "up_share": float(np.mean(kept_up)),
+        "first_half_up_share": float(np.mean(kept_up[:half])),
+        "end_up_share": float(np.mean(kept_up[-END_CYCLES:])),
+        "slips": slips,
+        "kept_refs": int(kept_error.size),
+        "skipped_ns": (begin - release) * 1e9,
+        "kept_ns": (end - begin) * 1e9,
+        "start_error_ps": start_error * 1e12,
+        "start_offset_units": start_offset,
+        "trim_offset_units": (values["trim"] - target) / unit,
+        "trimmed_units": values["trimmed"],
+        "released_word_units": values["word"] / (1 << loop.FRAC_BITS),
+        "low_word_units": float(np.trapezoid(data["units"][kept], time[kept]) / (end - begin)),
+        "tx_kept_drift_mv": float(tx[1] - tx[0]) * 1e3,
+        "swing_release_vpp": swing(time, data["tankp"], data["tankn"], release, release + 2e-9),
+        "swing_end_vpp": swing(time, data["tankp"], data["tankn"], end - 2e-9, end),
+        "fit_unit_mhz": unit / 1e6,
+        "preset_coarse": presets["coarse"],
+        "settle_units": presets["settle_units"],
+        "detector_balance_ps": presets["balance"] * 1e12,
+        "coarse_balance_ps": presets["coarse_balance"] * 1e12,
+        "deck_speed_ns_per_cpu_s": values["speed"],
+        "dj_run_cpu_s": values["cpu_s"],
+    }
+
+    checks = {
+        "no slip": slips == 0,
+        "decisions mixed": UP_SHARE[0] <= figures["up_share"] <= UP_SHARE[1],
+        "kept stretch starts settled": UP_SHARE[0] <= figures["first_half_up_share"] <= UP_SHARE[1],
+        "locked at the end": 0 < figures["end_up_share"] < 1,
+        "started near lock": abs(start_offset) <= CI_START_BOUND and abs(start_error) <= PHASE_BOUND,
+    }
+    return figures, checks
+
+
+def ci_bench(run):
+    """Fit and balance, a settle run at the fit's step, then the jitter run."""
+    started = loop.cpu_seconds()
+    with ThreadPoolExecutor(max_workers=min(2, os.cpu_count() or 1)) as pool:
+        balance = pool.submit(balance_sweeps, run)
+        fit = pool.submit(loop.oscillator_fit, run)
+        coarse_balance, balance = balance.result()
+        fit = fit.result()
+    preset_cpu = loop.cpu_seconds() - started
+    presets = start_presets(run, fit)
+    presets.update({"balance": balance, "coarse_balance": coarse_balance,
+                    "settle_units": int(math.floor(presets["units"]))})
+    print(f"dj bench: band {presets['coarse']}, settle word {presets['settle_units']} units, "
+          f"balance {balance * 1e12:.2f} ps (coarse {coarse_balance * 1e12:.1f} ps)", file=sys.stderr)
+    settle_data, settle = run_settle(run, presets)
+    data, values = run_ci(run, presets)
+    figures, checks = ci_figures(run, presets, data, values)
+    tx = settle_data["tx"]
+    figures.update(settle)
+    figures.update({"settle_tx_start_v": float(tx[0]), "settle_tx_end_v": float(tx[-1]),
+                    "fit_and_balance_cpu_s": preset_cpu})
+    return figures, checks
+
+
+# ============================================================================
 # Main
 # ============================================================================
 
@@ -540,19 +986,27 @@ def dj_bench(run):
 
 def main(argv=None):
     started = loop.cpu_seconds()
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--long", action="store_true",
+                        help="release in high gear and move to low gear later (make dj)")
+    args, rest = parser.parse_known_args(argv)
     try:
-        run = loop.settings(argv)
-        figures, checks = dj_bench(run)
+        run = loop.settings(rest)
+        figures, checks = dj_bench(run) if args.long else ci_bench(run)
     except (BenchError, loop.BenchError, loop_model.BenchError, ValueError) as error:
         print(f"dj bench failed: {error}", file=sys.stderr)
         return 1
 
     figures["cpu_s"] = loop.cpu_seconds() - started
+    passed = all(checks.values())
+    # The CI form prints no jitter figure from a run that lost lock or never started near it
+    if not passed and not args.long:
+        print(f"dj bench: dj_pp_ps read {figures.pop('dj_pp_ps'):.3f} ps and is not given", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    for name, passed in checks.items():
-        print(f"dj check {name}: {'met' if passed else 'missed'}", file=sys.stderr)
-    if not all(checks.values()):
+    for name, met in checks.items():
+        print(f"dj check {name}: {'met' if met else 'missed'}", file=sys.stderr)
+    if not passed:
         print("dj bench failed: the loop left lock or never started near it", file=sys.stderr)
         return 1
     return 0

@@ -303,3 +303,155 @@ def test_figures_of_a_fast_tank_read_large():
 def test_one_way_decisions_fail_the_figures():
     with pytest.raises(ValueError):
         dj.dj_figures(*locked_record(up=[1] * 40))
+
+
+# ============================================================================
+# CI form: balance sweeps
+# ============================================================================
+
+def sweep_record(offsets, delay, missing=None):
+    """REF and divider edges of a detector sweep whose divider lands offset + delay after REF."""
+    period = 1 / FREF
+    lead = np.full(dj.loop.SWEEP_LEAD, offsets[0])
+    placed = np.concatenate((lead, offsets))
+    ref = dj.loop.REF_START + 30e-12 + period * np.arange(placed.size)
+    div = ref + placed + delay
+    if missing is not None:
+        div = np.delete(div, missing)
+    t = np.arange(0, ref[-1] + period, 1e-12)
+    data = {"time": t, "refb": square(t, np.round(ref, 12), period / 2),
+            "div": square(t, np.round(div, 12), period / 4)}
+    return {"vdd": VDD, "fref": FREF}, data
+
+
+def test_sweep_delay_reads_the_programmed_lag():
+    offsets = np.arange(-70e-12, 116e-12, 6e-12)
+    run, data = sweep_record(offsets, 104e-12)
+    assert dj.sweep_delay(run, data, offsets) == pytest.approx(104e-12, abs=1.5e-12)
+    run, data = sweep_record(offsets, -20e-12)
+    assert dj.sweep_delay(run, data, offsets) == pytest.approx(-20e-12, abs=1.5e-12)
+
+
+def test_sweep_delay_with_a_missing_divider_edge_fails():
+    offsets = np.arange(-70e-12, 116e-12, 6e-12)
+    run, data = sweep_record(offsets, 104e-12, missing=10)
+    with pytest.raises(dj.BenchError):
+        dj.sweep_delay(run, data, offsets)
+
+
+def test_fine_offsets_centre_on_the_coarse_balance():
+    offsets = dj.fine_offsets(172.6e-12, 104e-12)
+    assert offsets.size == 13
+    assert offsets[6] == pytest.approx(68.6e-12)
+    assert np.diff(offsets) == pytest.approx(np.full(12, dj.FINE_PITCH))
+    assert dj.fine_offsets(172.6e-12, 110e-12)[6] < offsets[6]
+
+
+# ============================================================================
+# CI form: decks
+# ============================================================================
+
+def ci_presets():
+    return {"coarse": 5, "units": 15.1, "settle_units": 15, "fit_unit_hz": 2.7e6, "prop_hz": 0.3e6,
+            "balance": 174e-12, "coarse_balance": 172.6e-12}
+
+
+def test_settle_deck_holds_the_logic_at_the_whole_word():
+    run = {"vdd": 1.14, "fref": 255e6, "header": "header.spice", "netlist": "netlist.spice",
+           "slow_nodes": ["xbias.ng", "vreg"]}
+    deck = dj.settle_deck(run, ci_presets())
+    assert re.search(r"(?m)^tran 2\.5e-12 ", deck)
+    assert re.search(r"(?m)^VRST rst_b 0 PWL\(0 1\.14 10p 1\.14 20p 0 1 0\)$", deck)
+    assert "alter @vrst" not in deck
+    # 15 units, no fraction: word bits 10 to 13 high, the rest low
+    levels = {int(bit): float(level) for bit, level in re.findall(r"(?m)^VWORD(\d+) \S+ 0 (\S+)$", deck)}
+    assert [bit for bit, level in levels.items() if level > 0] == [10, 11, 12, 13]
+    assert re.search(r"(?m)^VGEAR gear 0 0$", deck) and re.search(r"(?m)^VSKIP skip 0 1\.14$", deck)
+    assert len(re.findall(r"(?m)^meas tran node\d+ avg", deck)) == 2
+    ends = dj.settle_windows(run)
+    assert np.diff(ends) == pytest.approx(np.full(ends.size - 1, dj.WINDOW_CYCLES / run["fref"]))
+
+
+def test_jitter_deck_trims_once_and_ends_after_the_kept_stretch():
+    run = {"vdd": 1.14, "fref": 255e6, "header": "header.spice", "netlist": "netlist.spice"}
+    deck = dj.ci_deck(run, ci_presets())
+    assert re.search(r"(?m)^tran 6\.25e-13 ", deck)
+    assert len(re.findall(r"(?m)^alter @vrst\[pwl\]", deck)) == 2
+    assert len(re.findall(r"(?m)^print word$", deck)) == 1
+    assert "let trimmed = 15 + " in deck
+    # each decision is read a REF period after the last, from one period after release
+    reads = [float(value) for value in re.findall(r"(?m)^let at = release \+ (\S+)$", deck)]
+    assert len(reads) == dj.LOW_CYCLES
+    assert reads[0] == pytest.approx(1 / run["fref"] - 20e-12)
+    assert np.diff(reads) == pytest.approx(np.full(len(reads) - 1, 1 / run["fref"]))
+    # a second reversal at cycle 2 keeps from LEAST_SKIP, and one at cycle 9 from 9
+    ends = [int(value) for value in re.findall(r"(?m)^let endcycle = (\d+)$", deck)]
+    assert ends[0] == dj.LOW_CYCLES
+    assert ends[2] == dj.LEAST_SKIP + dj.KEPT_CYCLES
+    assert ends[9] == 9 + dj.KEPT_CYCLES
+
+
+# ============================================================================
+# CI form: figures
+# ============================================================================
+
+def ci_record(up=None, held_units=-0.5, end=150e-9):
+    run, presets, data, values = locked_record(up=up, high_wobble=1e-12)
+    keep = data["time"] <= end
+    data = {name: wave[keep] for name, wave in data.items()}
+    data["tx"] = 0.58 + 1e-4 * data["time"] / 150e-9
+    unit = presets["fit_unit_hz"]
+    values = {"release": 1e-9, "trim": 32 * FREF + 0.3 * unit, "trimmed": 14.2, "word": int(14.5 * 1024),
+              "held": 32 * FREF + held_units * unit, "speed": 0.07, "cpu_s": 100.0}
+    presets.update({"settle_units": 14, "coarse_balance": 172e-12})
+    return run, presets, data, values
+
+
+def test_ci_figures_of_a_locked_record():
+    figures, checks = dj.ci_figures(*ci_record())
+    assert figures["dj_pp_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["phase_pp_ps"] == pytest.approx(2.0, abs=0.01)
+    assert figures["start_error_ps"] == pytest.approx(1.0, abs=0.01)
+    assert figures["start_offset_units"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["trim_offset_units"] == pytest.approx(0.3)
+    assert figures["kept_refs"] >= dj.LEAST_KEPT
+    # the kept stretch starts LEAST_SKIP edges after the first, which is 1 ns after release
+    assert figures["skipped_ns"] == pytest.approx(1 + dj.LEAST_SKIP / FREF * 1e9, abs=0.01)
+    assert figures["tx_kept_drift_mv"] > 0
+    assert all(checks.values())
+
+
+def test_ci_start_offset_sign_and_bound():
+    figures, checks = dj.ci_figures(*ci_record(held_units=-0.1))
+    assert figures["start_offset_units"] == pytest.approx(0.4)
+    assert not checks["started near lock"]
+    figures, checks = dj.ci_figures(*ci_record(held_units=-0.9))
+    assert figures["start_offset_units"] == pytest.approx(-0.4)
+    assert not checks["started near lock"]
+
+
+def test_ci_decisions_one_way_at_the_end_miss_the_lock_check():
+    up = [1, 0] * 12 + [1] * 16
+    _, checks = dj.ci_figures(*ci_record(up=up))
+    assert not checks["locked at the end"]
+    up = [1, 0] * 12 + [0] * 16
+    _, checks = dj.ci_figures(*ci_record(up=up))
+    assert not checks["locked at the end"]
+
+
+def test_ci_short_record_fails():
+    with pytest.raises(ValueError, match="kept"):
+        dj.ci_figures(*ci_record(end=95e-9))
+
+
+def test_ci_one_way_decisions_fail():
+    with pytest.raises(ValueError, match="never turned"):
+        dj.ci_figures(*ci_record(up=[1] * 40))
+
+
+def test_swing_reads_peak_to_peak():
+    t = np.arange(0, 4e-9, 1e-12)
+    wave = 0.9 * np.sin(2 * np.pi * 8e9 * t)
+    assert dj.swing(t, wave / 2, -wave / 2, 1e-9, 3e-9) == pytest.approx(1.8, abs=1e-3)
+    with pytest.raises(ValueError):
+        dj.swing(t, wave, -wave, 5e-9, 6e-9)
