@@ -67,7 +67,8 @@ SETTLE_SLOPE    = 0.05e-3 / 1e-9  # V/s at TX, about 2 kHz/ns of tank drift at s
 # its last low-gear stage at the detector's balance. It ends KEPT_CYCLES REF cycles
 # after the kept stretch starts, and at the latest LOW_CYCLES after release.
 TRIM_START      = 8e-9        # the tank's start-up transient is over by here
-LOW_CYCLES      = 60
+LOW_CYCLES      = 40
+ONE_WAY_CYCLES  = 16          # a run whose decisions have not turned by here stops
 KEPT_CYCLES     = 22
 LEAST_KEPT      = 21          # REF edges, so at least 20 REF cycles
 END_CYCLES      = 8           # the last decisions must hold both UP and DN
@@ -78,6 +79,12 @@ PHASE_BOUND     = 3e-12       # first REF edge from the balance
 # this bench's step in FINE_PITCH bins across FINE_SPAN either side of it
 FINE_PITCH      = 1e-12
 FINE_SPAN       = 6e-12
+
+# The tank starts from a kick, and while it grows the trim's integrator sees a dead
+# tank and pulls TX about 30 mV below its settled value within 2 ns, which then
+# recovers with a time constant of about 25 ns at slow. TX is therefore held at its
+# settled value through a switch until the tank has reached its swing.
+TX_HOLD         = 5e-9
 
 CI_WAVES = WAVES + ["tx", "vk", "vreg"]
 SETTLE_WAVES = ["ckp", "ckn", "tx", "vk", "vreg"]
@@ -642,10 +649,22 @@ def ci_netlist(run, presets, word, reset):
         loop.tank_kick(),
         *loop.serialiser_load(vdd),
         loop.initial_conditions(run),
+        *tx_hold(run),
         "",
         *loop.logic_block(vdd, control, word_bits),
         "AGEAR [gear skip] [gear_d skip_d] logic_adc",
     ]
+
+
+def tx_hold(run):
+    """A switch that holds TX at its start value for TX_HOLD, where the start holds TX."""
+    start = run.get("bias", {}).get("xosc.xcore.tx")
+    if start is None or not TX_HOLD > 0:
+        return []
+    return [f"VTXHOLD txheld 0 {start:g}",
+            f"VTXGATE txgate 0 PWL(0 1 {TX_HOLD:.6e} 1 {TX_HOLD + 10e-12:.6e} 0)",
+            "STXHOLD xtop.xosc.xcore.tx txheld txgate 0 txswitch",
+            ".model txswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
 
 
 def settle_windows(run):
@@ -743,7 +762,8 @@ def low_gear_control(vdd, period):
 
     The decision of the k-th REF edge after release is read a cycle after the
     release time plus k periods. The run ends KEPT_CYCLES REF edges after the
-    kept stretch starts, at the second reversal and at least LEAST_SKIP edges in.
+    kept stretch starts, at the second reversal and at least LEAST_SKIP edges in,
+    and after ONE_WAY_CYCLES where the decisions have not turned at all.
     """
     lines = ["let reversals = 0", "let running = 1", f"let endcycle = {LOW_CYCLES}"]
     for cycle in range(LOW_CYCLES):
@@ -766,6 +786,8 @@ def low_gear_control(vdd, period):
                 "end",
                 "end",
             ]
+        if cycle == ONE_WAY_CYCLES - 1:
+            lines += ["if reversals < 0.5", "let running = 0", "end"]
         lines += [f"if endcycle < {cycle + 0.5}", "let running = 0", "end", "end"]
     return lines + ["print reversals", "print endcycle"]
 

@@ -389,6 +389,9 @@ def test_jitter_deck_trims_once_and_ends_after_the_kept_stretch():
     assert ends[0] == dj.LOW_CYCLES
     assert ends[2] == dj.LEAST_SKIP + dj.KEPT_CYCLES
     assert ends[9] == 9 + dj.KEPT_CYCLES
+    # a run with no reversal in its first ONE_WAY_CYCLES decisions stops there
+    stop = deck.index(f"meas tran decision{dj.ONE_WAY_CYCLES - 1} ")
+    assert deck.index("if reversals < 0.5", stop) < deck.index(f"meas tran decision{dj.ONE_WAY_CYCLES} ")
 
 
 # ============================================================================
@@ -455,3 +458,13 @@ def test_swing_reads_peak_to_peak():
     assert dj.swing(t, wave / 2, -wave / 2, 1e-9, 3e-9) == pytest.approx(1.8, abs=1e-3)
     with pytest.raises(ValueError):
         dj.swing(t, wave, -wave, 5e-9, 6e-9)
+
+
+def test_tx_is_held_at_its_start_value_only_where_the_start_sets_it():
+    assert dj.tx_hold({"bias": {"vreg": 0.97}}) == []
+    lines = dj.tx_hold({"bias": {"xosc.xcore.tx": 0.581}})
+    assert "VTXHOLD txheld 0 0.581" in lines
+    assert any(line.startswith("STXHOLD xtop.xosc.xcore.tx txheld txgate 0 ") for line in lines)
+    times, levels = pwl_points(re.search(r"PWL\((.*)\)", lines[1]).group(1))
+    assert levels[0] == 1 and levels[-1] == 0
+    assert times[1] == pytest.approx(dj.TX_HOLD)

@@ -1,30 +1,42 @@
-# dj bench over its 20-minute share of CI
+# dj bench over its share of CI
 
-The dj bench must stay under 20 CPU-minutes, presets included. At slow it takes about 60, and the
-figures below are from its runs on this machine beside five other benches.
+Bench dj in signoff/pistil.toml is the short form that CI runs at slow. It takes the band and the
+first word from the loop bench's oscillator fit, the balance from two detector sweeps, and the slow
+nets from a settle run of the loop deck at 2.5 ps with the logic held. The jitter run at 0.625 ps
+then trims the word once and releases the logic straight into its last low-gear stage
+(`skip_stages`), so no high-gear acquisition is simulated at the fine step. The aim is about 30
+CPU-minutes at slow.
 
-| part | step | simulated | CPU |
+One run at slow (`signoff sim`, commit 8ee1797, schematic, beside other runs on six cores) gave the
+costs below. That run lost lock (notes/dj-low-gear-start.md), so its jitter run went on to its cap of
+60 REF cycles, and the bench took about 5,050 CPU-seconds (84 CPU-minutes). Each ngspice run is
+single-threaded, so its wall time stands for its CPU time where only wall time was printed.
+
+| part | step | simulated | time |
 |---|---|---|---|
-| detector sweep | 0.625 ps | 130 ns | 360 s (95 s at 2.5 ps) |
-| oscillator fit for the band and the start voltages | 2.5 ps | 98 ns | about 240 s |
-| loop run, three readings, phase pause and 128 ns of low gear | 0.625 ps | 254 ns | about 3,150 s |
+| oscillator fit | 2.5 ps | 404 ns | 805 CPU-s |
+| detector sweep, 31 offsets in 6 ps bins | 2.5 ps | 130 ns | 110 s |
+| detector sweep, 13 offsets in 1 ps bins | 0.625 ps | 59 ns | 200 s |
+| settle run, logic held | 2.5 ps | 119 ns | 625 s |
+| jitter run up to release | 0.625 ps | 24 ns | 330 s |
+| jitter run in low gear | 0.625 ps | 3.9 ns a REF cycle | 49 s a REF cycle |
 
-The loop deck runs at about 0.08 simulated ns a CPU-second at 0.625 ps, against 0.21 to 0.24 at
-2.5 ps. The readings were shortened from 40 ns to the first and 13 REF cycles between readings to
-30 ns and 10 cycles, which took about 25 ns off the run, but fewer cycles between readings leave
-the amplitude trim less time to settle (notes/dj-word-trim.md). The detector's balance came out in
-the same 6 ps bin of its sweep (172.6 ps at slow) at 2.5 ps and at 0.625 ps, so the finer step buys
-nothing there, but the sweep was kept at 0.625 ps because every deck that serves the run uses the
-run's step.
+A run that stays locked ends 22 REF cycles after its kept stretch starts, about 26 cycles after
+release. The scratch run of notes/dj-low-gear-start.md (run 2) stopped so and took 1,598 CPU-seconds
+for 130 ns (0.081 ns a CPU-second), so a locked bench would take about 3,340 CPU-seconds (56
+CPU-minutes). The bench now stops a jitter run whose decisions have not turned within 16 REF cycles
+of release, and every run at 40 cycles, so a run that never turns costs about 1,150 CPU-seconds
+there and the longest about 2,300.
 
-Parallel segments started from different near-lock states would shorten the wall time but not the
-CPU time, because each segment pays for its own readings and phase pause, about half of one run.
-The run is not split, and no long run was made to compare against.
+Most of the rest is outside the kept stretch. The fit reads nine bank states, the first 126 ns from
+the operating point, though the bench uses only the band, the word and the unit from it. The settle
+run then spends 119 ns because the fit's TX (0.555 V) lies 26 mV below the loop deck's. A band
+reading of the bench's own at the start of the settle run, in place of the fit, would save most of
+the fit's 805 CPU-seconds, and was not tried.
 
-## The 90-minute stop
+## Long form
 
-The first run of the high-gear release (notes/dj-word-trim.md, attempt 2) ran beside a CI run on eight
-cores, simulated 0.055 ns a CPU-second and was stopped by the bench's 90 minutes at 267 of its 355 ns,
-so it gave no figure. Its record is 355 ns against the 254 ns of the earlier runs. benches/dj.toml now
-gives it 150 minutes, and the next run, beside a CI run on two other cores, finished in 6442 s of its
-loop run (113 CPU-minutes for the bench).
+`make dj` runs the long form (`benches/dj.py --long`, bench dj_long in benches/dj.toml). It reads the
+tank three times at 0.625 ps, releases the loop in high gear and moves it to low gear at the first
+reversal after 110 ns. Its last run took 113 CPU-minutes at slow (notes/dj-word-trim.md), so it has
+a 150-minute stop and stays outside CI.
