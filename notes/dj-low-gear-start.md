@@ -31,11 +31,22 @@ schematic at slow.
    first REF edge (180.1 to 181.3 ps), DN from cycle 10 on as TX rose 7.9 mV over the kept stretch.
    The kept 22 REF edges read 6.17 ps peak to peak on the tank (phase error 5.59 ps peak to peak,
    fitted drift -6.06 ps), and the lock check at the end missed (no UP in the last 8 decisions).
-3. Scratch, as run 2 with TX held at 0.581 V through a switch for the first 5 ns: see below.
+3. Scratch, as run 2 with TX held at 0.581 V through a switch for the first 5 ns (bench code of
+   e21d7fb): the trim read 8.159652 GHz and the held reading 7.8 ns later 8.159647 GHz, so the drift
+   is gone. Word 19.127, release offset -0.002 units, first REF edge 0.17 ps from where it was
+   placed. The decisions were mixed from release to the end (UP share 0.68 over the kept stretch,
+   0.63 in its last 8 cycles), the phase error stayed between 180.0 and 181.6 ps, no slip, and TX
+   moved -0.3 mV over the kept stretch. The kept 22 REF edges (89 ns) read 1.30 ps peak to peak on
+   the tank (1.30 on the buffer, 1.11 on div32, fitted drift 0.004 ps), against 5 ps. The swing was
+   1.89 Vpp at 2 ns and 1.85 Vpp at release and at 130 ns. The jitter run took 1,476 CPU-seconds.
+4. Scratch, as run 3 with REF at the swept balance, which is the bench as committed: every one of
+   the 16 decisions was DN while the phase error rose from 174.6 to 177.7 ps, and the run stopped at
+   its one-way limit with no figure (1,009 CPU-seconds).
 
 ## Fix
 
 TX is now held at its settled value for the first 5 ns of the jitter run (`TX_HOLD` in
-benches/dj.py), which is a start condition like the `.ic` it follows. The balance needs a sweep whose
-divider edge is the loop's own, for example REF stepped against div32 in the loop deck with the logic
-held, which would replace the stand-in in `loop.detector_deck`.
+benches/dj.py), a start condition like the `.ic` it follows, and runs 3 and 4 show that the drift
+has gone with it. The balance is still open. It needs a sweep whose divider edge is the loop's own,
+for example REF stepped against div32 in the loop deck with the logic held, in place of the
+stand-in in `loop.detector_deck`. Run 3 shows that the bench then meets the row with margin.

@@ -22,11 +22,11 @@ single-threaded, so its wall time stands for its CPU time where only wall time w
 | jitter run in low gear | 0.625 ps | 3.9 ns a REF cycle | 49 s a REF cycle |
 
 A run that stays locked ends 22 REF cycles after its kept stretch starts, about 26 cycles after
-release. The scratch run of notes/dj-low-gear-start.md (run 2) stopped so and took 1,598 CPU-seconds
-for 130 ns (0.081 ns a CPU-second), so a locked bench would take about 3,340 CPU-seconds (56
-CPU-minutes). The bench now stops a jitter run whose decisions have not turned within 16 REF cycles
-of release, and every run at 40 cycles, so a run that never turns costs about 1,150 CPU-seconds
-there and the longest about 2,300.
+release. The locked scratch run of notes/dj-low-gear-start.md (run 3) stopped so and took 1,476
+CPU-seconds for 130 ns (0.088 ns a CPU-second), so a locked bench takes about 3,220 CPU-seconds (54
+CPU-minutes), against the aim of 30. The bench now stops a jitter run whose decisions have not
+turned within 16 REF cycles of release (run 4 of that note, 1,009 CPU-seconds), and every run at 40
+cycles, so the longest takes about 2,300 CPU-seconds there.
 
 Most of the rest is outside the kept stretch. The fit reads nine bank states, the first 126 ns from
 the operating point, though the bench uses only the band, the word and the unit from it. The settle
