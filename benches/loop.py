@@ -810,10 +810,12 @@ def run_loop(run, presets, length=LOOP_LENGTH, release_units=RELEASE_UNITS, tank
     data = read_waves(run["dir"], TANK_WAVES if tank else WAVES)
 
     target = 32 * run["fref"]
-    unit = presets["fine_unit_mhz"] * 1e6
     scale = 1 << FRAC_BITS
     preset_fraction = (presets["word"] % scale) / scale
     word = printed(log, "word")
+    unit = loop_unit(printed(log, "preset"), printed(log, "held"), presets["word"] // scale, int(word) // scale,
+                     presets["fine_unit_mhz"] * 1e6)
+    presets["loop_unit_mhz"] = unit / 1e6
     # How far the presets missed, before the trim, and how far the trimmed word's
     # frequency lands from its aim, which is start_offset_units. While the logic
     # is held in reset the bank carries the word's integer part alone, and the
@@ -825,6 +827,22 @@ def run_loop(run, presets, length=LOOP_LENGTH, release_units=RELEASE_UNITS, tank
     presets["deck_speed_ns_per_cpu_s"] = stop * 1e9 / cpu if cpu > 0 else float("nan")
     presets["loop_cpu_s"] = cpu
     return data, release
+
+
+def loop_unit(first_hz, second_hz, first_units, second_units, fallback):
+    """The fine unit from the loop run's own two held readings, where their words differ.
+
+    At tt the preset run's secant read 3.3 MHz against the 2.39 MHz that the loop
+    deck showed between the same words, so the loop deck's own readings set the
+    unit that the release offset and the model's agreement run are taken in.
+    """
+    if first_units == second_units:
+        return fallback
+    unit = (first_hz - second_hz) / (first_units - second_units)
+    if not unit > 0:
+        raise BenchError(f"the loop run read {first_hz:.6e} Hz at {first_units} units and {second_hz:.6e} Hz "
+                         f"at {second_units} units, so no fine unit follows")
+    return unit
 
 
 def check_release_offset(offset, sign):
@@ -1116,6 +1134,7 @@ def loop_bench(run):
         "preset_units": float(presets["units"]),
         "f_code0_ghz": presets["f_code0_ghz"],
         "fine_unit_mhz": presets["fine_unit_mhz"],
+        "loop_unit_mhz": presets["loop_unit_mhz"],
         "fit_unit_mhz": presets["fit_unit_mhz"],
         "fit_units": presets["fit_units"],
         "preset_moved_units": presets["preset_moved_units"],
@@ -1148,7 +1167,7 @@ def step_settling(track):
 
 def agreement_fit(fit, presets):
     """The fit with its fine and proportional units scaled to the unit read at the band."""
-    ratio = presets["fine_unit_mhz"] / presets["fit_unit_mhz"]
+    ratio = presets["loop_unit_mhz"] / presets["fit_unit_mhz"]
     return dict(fit, fine=fit["fine"] * ratio, prop=fit["prop"] * ratio)
 
 

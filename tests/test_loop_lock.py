@@ -432,8 +432,8 @@ def test_step_settling_known_answer():
 
 def test_agreement_fit_scales_units_both_ways():
     fit = {"fine": -2.0e-4, "prop": -4.0e-5, "base": 0.015}
-    wider = loop.agreement_fit(fit, {"fine_unit_mhz": 3.0, "fit_unit_mhz": 2.0})
-    narrower = loop.agreement_fit(fit, {"fine_unit_mhz": 2.0, "fit_unit_mhz": 3.0})
+    wider = loop.agreement_fit(fit, {"loop_unit_mhz": 3.0, "fit_unit_mhz": 2.0})
+    narrower = loop.agreement_fit(fit, {"loop_unit_mhz": 2.0, "fit_unit_mhz": 3.0})
     assert wider["fine"] == pytest.approx(-3.0e-4) and wider["prop"] == pytest.approx(-6.0e-5)
     assert narrower["fine"] == pytest.approx(-4.0e-4 / 3)
     assert wider["base"] == fit["base"]
@@ -448,3 +448,18 @@ def test_score_track_takes_a_given_cycle():
     assert longer["period"] == 16
     # a mean over twice the span settles later
     assert loop.step_settling(longer) > loop.step_settling(own)
+
+
+def test_loop_unit_from_the_loop_runs_readings():
+    # 17 units read 8.001072 GHz and 15 units 7.996290 GHz
+    assert loop.loop_unit(8.001072e9, 7.996290e9, 17, 15, 3.3e6) == pytest.approx(2.391e6, rel=1e-3)
+    assert loop.loop_unit(7.996290e9, 8.001072e9, 15, 17, 3.3e6) == pytest.approx(2.391e6, rel=1e-3)
+
+
+def test_loop_unit_falls_back_on_one_word():
+    assert loop.loop_unit(8.0e9, 8.001e9, 16, 16, 2.5e6) == 2.5e6
+
+
+def test_loop_unit_of_the_wrong_sign_fails():
+    with pytest.raises(loop.BenchError, match="no fine unit"):
+        loop.loop_unit(7.99e9, 8.0e9, 17, 15, 2.5e6)
