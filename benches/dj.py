@@ -63,11 +63,6 @@ SETTLE_WINDOWS  = 16          # most windows of WINDOW_CYCLES REF cycles
 WINDOW_CYCLES   = 4
 SETTLE_SLOPE    = 0.05e-3 / 1e-9  # V/s at TX, about 2 kHz/ns of tank drift at slow
 
-# The swept balance lies about 6 ps below the loop's own at slow and tt, and low gear
-# cannot pull that in, so the settle run then releases the loop in high gear at the
-# swept balance and takes the mean it holds as the jitter run's balance
-BALANCE_LENGTH  = 160e-9
-
 # The jitter run holds the settled word, trims it once and releases the logic in
 # its last low-gear stage at the detector's balance. It ends KEPT_CYCLES REF cycles
 # after the kept stretch starts, and at the latest LOW_CYCLES after release.
@@ -92,7 +87,7 @@ FINE_SPAN       = 6e-12
 TX_HOLD         = 5e-9
 
 CI_WAVES = WAVES + ["tx", "vk", "vreg"]
-SETTLE_WAVES = ["ckp", "ckn", "tx", "vk", "vreg", "div32", "refb", "dec1"]
+SETTLE_WAVES = ["ckp", "ckn", "tx", "vk", "vreg"]
 
 
 class BenchError(Exception):
@@ -721,10 +716,8 @@ def settle_deck(run, presets):
         "print settled",
         *[f"meas tran node{index} avg v(xtop.{node}) from=$&from to=$&settletime"
           for index, node in enumerate(nodes)],
-        *balance_control(vdd, period, presets["balance"]),
     ]
-    saved = ["v(ckp)", "v(ckn)", tx, "v(xtop.vk)", "v(xtop.vreg)", "v(div32)", "v(refb)", "v(dec1)",
-             "v(ref_source)"]
+    saved = ["v(ckp)", "v(ckn)", tx, "v(xtop.vk)", "v(xtop.vreg)"]
     return "\n".join([
         "* pistil low-gear jitter, settle run with the logic held",
         *ci_netlist(run, presets, word, f"0 {vdd} 10p {vdd} 20p 0"),
@@ -733,73 +726,14 @@ def settle_deck(run, presets):
         ".control",
         "set wr_vecnames=0",
         f"stop when time > {ends[0]:.6e}",
-        f"tran {SETTLE_STEP:g} {ends[-1] + 4 * period + BALANCE_LENGTH:.6e} 0 {SETTLE_STEP:g}",
+        f"tran {SETTLE_STEP:g} {ends[-1]:.6e} 0 {SETTLE_STEP:g}",
         *control,
-        "wrdata settle_wave.txt " + " ".join(saved[:5] + saved[5:8]),
+        "wrdata settle_wave.txt " + " ".join(saved),
         "quit",
         ".endc",
         ".end",
         "",
     ])
-
-
-def balance_control(vdd, period, lead):
-    """Control lines that place REF lead before div32 after the settle, and release in high gear.
-
-    They follow loop.ref_placement, with the pause taken from the settle time that
-    the run found rather than from a fixed schedule.
-    """
-    high = period / 2 - 50e-12
-    reads = [
-        f"meas tran tdiv when v(div32)={vdd / 2:g} rise=last",
-        f"meas tran trefb when v(refb)={vdd / 2:g} rise=last",
-        f"meas tran tsource when v(ref_source)={vdd / 2:g} rise=last",
-        "let lag = trefb - tsource",
-    ]
-    reset = f"0 {vdd} 10p {vdd} 20p 0"
-    return [
-        f"let phasetime = settletime + {0.75 * period:.9e}",
-        "delete all",
-        "stop when time > $&phasetime",
-        "resume",
-        *reads,
-        "let divperiod = 32 / settled",
-        f"let cycles = ceil((phasetime + {loop.RELEASE_LEAD + 25e-12:.6e} + lag + {lead:.6e} - tdiv)"
-        " / divperiod)",
-        f"let first = tdiv + cycles * divperiod - {lead:.6e}",
-        "let delay = first - lag - 25e-12",
-        f"alter @vrefs[pulse] = [ 0 {vdd} $&delay 50p 50p {high:g} {period:.9e} ]",
-        f"let check = first + {period / 2 + loop.RELEASE_LEAD:.6e}",
-        "delete all",
-        "stop when time > $&check",
-        "resume",
-        *reads,
-        f"let delay = tdiv + divperiod - {lead:.6e} - lag - 25e-12",
-        f"let release = delay + lag + 25e-12 - {period / 4:.9e}",
-        "let released = release + 50e-12",
-        f"alter @vrefs[pulse] = [ 0 {vdd} $&delay 50p 50p {high:g} {period:.9e} ]",
-        f"alter @vrst[pwl] = [ {reset} $&release 0 $&released {vdd} ]",
-        f"alter vgear dc = {vdd}",
-        "alter vskip dc = 0",
-        "print release",
-        f"let loopend = release + {BALANCE_LENGTH:.6e}",
-        "delete all",
-        "stop when time > $&loopend",
-        "resume",
-        "echo progress balance held",
-    ]
-
-
-def loop_balance(run, data, release):
-    """The mean div32-minus-REF error that the loop holds in high gear, by the lock definition."""
-    period = 1.0 / run["fref"]
-    track = loop.phase_track(run["vdd"], period, data, release)
-    locked, settle, _ = measure.lock_state(track["times"], track["averaged"] - track["offset"],
-                                           loop.TOLERANCE, loop.HOLD)
-    if not locked or track["slips"]:
-        raise BenchError(f"the settle run's high-gear loop did not hold its phase "
-                         f"(slips {track['slips']}, see settle.log)")
-    return track["offset"], (settle - release)
 
 
 def run_settle(run, presets):
@@ -815,11 +749,8 @@ def run_settle(run, presets):
         raise BenchError(f"TX still moved {slope * 1e-6:.3f} mV/ns at the settle run's last window")
     run["bias"] = {node: loop.printed(log, f"node{index}") for index, node in enumerate(run["slow_nodes"])}
     data = measure.read_wrdata(run["dir"] / "settle_wave.txt", SETTLE_WAVES)
-    release = loop.printed(log, "release")
-    balance, held_after = loop_balance(run, data, release)
     return data, {"settle_ns": settle_time * 1e9, "settle_tx_mv_per_ns": slope * 1e-6,
-                  "settled_ghz": loop.printed(log, "settled") / 1e9, "settle_cpu_s": cpu,
-                  "loop_balance": balance, "loop_balance_settle_ns": held_after * 1e9}
+                  "settled_ghz": loop.printed(log, "settled") / 1e9, "settle_cpu_s": cpu}
 
 
 # ============================================================================
@@ -1047,16 +978,10 @@ def ci_bench(run):
     print(f"dj bench: band {presets['coarse']}, settle word {presets['settle_units']} units, "
           f"balance {balance * 1e12:.2f} ps (coarse {coarse_balance * 1e12:.1f} ps)", file=sys.stderr)
     settle_data, settle = run_settle(run, presets)
-    # The jitter run is placed at the balance that the loop itself held
-    presets["swept_balance"] = presets["balance"]
-    presets["balance"] = settle.pop("loop_balance")
-    print(f"dj bench: the loop held {presets['balance'] * 1e12:.2f} ps in high gear, "
-          f"{(presets['balance'] - presets['swept_balance']) * 1e12:+.2f} ps from the sweep", file=sys.stderr)
     data, values = run_ci(run, presets)
     figures, checks = ci_figures(run, presets, data, values)
-    tx = settle_data["tx"][settle_data["time"] <= settle["settle_ns"] * 1e-9]
+    tx = settle_data["tx"]
     figures.update(settle)
-    figures["swept_balance_ps"] = presets["swept_balance"] * 1e12
     figures.update({"settle_tx_start_v": float(tx[0]), "settle_tx_end_v": float(tx[-1]),
                     "fit_and_balance_cpu_s": preset_cpu})
     return figures, checks

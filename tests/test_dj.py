@@ -9,7 +9,6 @@ import numpy as np
 import pytest
 
 import dj
-import loop
 import loop_model
 import measure
 
@@ -363,10 +362,7 @@ def test_settle_deck_holds_the_logic_at_the_whole_word():
     deck = dj.settle_deck(run, ci_presets())
     assert re.search(r"(?m)^tran 2\.5e-12 ", deck)
     assert re.search(r"(?m)^VRST rst_b 0 PWL\(0 1\.14 10p 1\.14 20p 0 1 0\)$", deck)
-    # the logic is released once, in high gear, only after the settle loop
-    assert len(re.findall(r"(?m)^alter @vrst\[pwl\]", deck)) == 1
-    assert deck.index("alter @vrst") > deck.index("print settletime")
-    assert deck.index("alter vgear dc = 1.14") > deck.index("alter @vrst")
+    assert "alter @vrst" not in deck
     # 15 units, no fraction: word bits 10 to 13 high, the rest low
     levels = {int(bit): float(level) for bit, level in re.findall(r"(?m)^VWORD(\d+) \S+ 0 (\S+)$", deck)}
     assert [bit for bit, level in levels.items() if level > 0] == [10, 11, 12, 13]
@@ -472,37 +468,3 @@ def test_tx_is_held_at_its_start_value_only_where_the_start_sets_it():
     times, levels = pwl_points(re.search(r"PWL\((.*)\)", lines[1]).group(1))
     assert levels[0] == 1 and levels[-1] == 0
     assert times[1] == pytest.approx(dj.TX_HOLD)
-
-
-def balance_record(final, start=174e-12, cycles=60, period=1 / 255e6):
-    """REF and div32 edges whose error moves from start to final and then holds a limit cycle."""
-    time = np.arange(0.0, (cycles + 2) * period, 5e-12)
-    ref = period * (1 + np.arange(cycles))
-    k = np.arange(cycles)
-    error = final + (start - final) * np.exp(-k / 4) + 2e-12 * np.sin(2 * np.pi * k / 8)
-    div = ref + error
-
-    def square(edges):
-        return 1.14 * ((time[:, None] >= edges) & (time[:, None] < edges + period / 2)).any(axis=1)
-
-    return {"time": time, "refb": square(ref), "div32": square(div)}, 0.5 * period
-
-
-@pytest.mark.parametrize("final", [181e-12, 168e-12])
-def test_loop_balance_known_answer_both_sides(final):
-    data, release = balance_record(final)
-    balance, settle = dj.loop_balance({"vdd": 1.14, "fref": 255e6}, data, release)
-    assert balance == pytest.approx(final, abs=0.5e-12)
-    assert settle < 100e-9
-
-
-def test_loop_balance_slipping_loop_fails():
-    data, release = balance_record(181e-12)
-    period = 1 / 255e6
-    # div32 walks a whole REF period over the record
-    ref = period * (1 + np.arange(60))
-    div = ref + 175e-12 + np.linspace(0, 1.2 * period, 60)
-    time = data["time"]
-    data["div32"] = 1.14 * ((time[:, None] >= div) & (time[:, None] < div + period / 2)).any(axis=1)
-    with pytest.raises((dj.BenchError, loop.BenchError)):
-        dj.loop_balance({"vdd": 1.14, "fref": 255e6}, data, release)
