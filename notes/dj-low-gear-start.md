@@ -50,3 +50,15 @@ benches/dj.py), a start condition like the `.ic` it follows, and runs 3 and 4 sh
 has gone with it. The balance is still open. It needs a sweep whose divider edge is the loop's own,
 for example REF stepped against div32 in the loop deck with the logic held, in place of the
 stand-in in `loop.detector_deck`. Run 3 shows that the bench then meets the row with margin.
+
+## Attempt: the balance from a high-gear stretch of the settle run
+
+The settle run was made to release the loop in high gear at the swept balance once TX had settled,
+hold it 160 ns and hand the mean phase error it held to the jitter run as the balance.
+`signoff sim signoff/pistil.toml dj --corner slow` on that code (schematic) settled TX at 103 ns, but
+the word was still the settle run's whole word (19 units), whose tank read 8.151853 GHz, 3.3 units
+below 32 x f_ref. Released there, the phase error rose from 174.8 to 264.6 ps over 160 ns as the
+integral word took the offset back, so no balance was held and the bench stopped. The settle run
+needs the same word trim as the jitter run before its release, and a stretch long enough for Ki_hi
+to take back what the trim misses. That was not run, so the change was taken out and the bench places
+REF at the swept balance, where it gives no figure at slow.
