@@ -358,13 +358,20 @@ finding whose cover is a part not built yet stands in ``signoff/pending`` until 
    * - R38
      - The jitter row is not in CI, because bench dj takes 113 CPU-minutes at slow.
      - serious
-     - Not taken here. Bench dj is to start near lock in low gear at its own step.
-     - Row ``dj_low_gear`` and part ``bench_dj``, pending.
+     - Bench dj runs in CI at slow: a settle run of the loop deck at 2.5 ps with the logic held, TX held
+       through the tank's start, one trim at 0.625 ps and low gear from release through
+       ``skip_stages``. It places REF at the swept balance, about 6 ps below the loop's own, so it
+       gives no figure yet; the long form stays as ``make dj``.
+     - Row ``dj_low_gear`` and part ``bench_dj``, pending (``notes/dj-low-gear-start.md``,
+       ``notes/dj-run-time.md``).
    * - R39
      - CI's two-core margin was six minutes before the drawn oscillator and the flow.
      - serious
-     - Not taken here. Each bench is to be held to a CPU share printed beside its figures.
-     - Rows ``ci_cpu_time`` and ``ci_run_time``, pending, with CI's CPU-minutes per bench in the README.
+     - Every bench prints its CPU seconds, and the transistor decks were profiled for saved vectors,
+       step control, solver options and device count; no option cut their time without moving a
+       figure (``notes/measure-deck-profile.md``). CI was measured pinned to 2 cores.
+     - Rows ``ci_cpu_time`` and ``ci_run_time``, pending, with CI's CPU-minutes per bench and its
+       times on 8 and 2 cores in the README.
    * - D1
      - With a dead tank at slow, a TSPC stage's floating QB leaked to mid-rail and the next stage ran as
        a ring, giving div64 edges.
