@@ -181,11 +181,18 @@ def check_fresh():
     A local run otherwise takes whatever library an earlier build left, as a
     model relock once did from logic three fixes old.
     """
-    sources = list((ROOT / "rtl").glob("*.sv")) + list((ROOT / "model").glob("*.sv"))
-    newest = max(source.stat().st_mtime for source in sources)
-    for library in (COSIM, loop_model.MODEL_LOGIC):
+    for library, sources in library_sources().items():
+        newest = max(source.stat().st_mtime for source in sources)
         if library.stat().st_mtime < newest:
             raise BenchError(f"{library} is older than the logic sources (make cosim model)")
+
+
+def library_sources():
+    """Each cosim library with the sources that the Makefile builds it from."""
+    rtl = ROOT / "rtl"
+    cosim = [rtl / "loop_filter.sv", rtl / "sdm1.sv", rtl / "pistil_cosim.sv"]
+    model = [source for source in rtl.glob("*.sv") if source.name != "pistil_cosim.sv"]
+    return {COSIM: cosim, loop_model.MODEL_LOGIC: model + list((ROOT / "model").glob("*.sv"))}
 
 
 def includes(run, top=True):
@@ -1104,10 +1111,18 @@ def model_acquisition(run, fit):
     The tank is moved so that the preset word lands RELEASE_UNITS off, beyond what
     Kp_hi and osc_prop hold, so only the integral path brings the loop in.
     """
-    record = loop_model.acquire_run(run, fit, run["frequency_sign"], RELEASE_UNITS)
-    check_release_offset(record["release_offset_units"], run["frequency_sign"])
-    checks, figures, _ = model_lock_figures(run, record, 0.0, record["start_units"],
-                                            record["release_offset_units"])
+    # A run that gives no release or none beyond Kp's reach reads unlocked, so that the
+    # bench's other figures still print
+    try:
+        record = loop_model.acquire_run(run, fit, run["frequency_sign"], RELEASE_UNITS)
+        checks, figures, _ = model_lock_figures(run, record, 0.0, record["start_units"],
+                                                record["release_offset_units"])
+    except (BenchError, loop_model.BenchError, ValueError) as error:
+        print(f"acquisition read unlocked: {error}", file=sys.stderr)
+        return {"acquire_locked": 0}
+    checks["released beyond Kp's reach"] = (record["release_offset_units"] * run["frequency_sign"]
+                                            >= LEAST_OFFSET)
+    figures["locked"] = int(all(checks.values()))
     print_checks("acquisition lock check", checks)
     return {"acquire_locked": figures["locked"],
             "acquire_settle_ns": figures["settle_ns"],

@@ -463,3 +463,12 @@ def test_loop_unit_falls_back_on_one_word():
 def test_loop_unit_of_the_wrong_sign_fails():
     with pytest.raises(loop.BenchError, match="no fine unit"):
         loop.loop_unit(7.99e9, 8.0e9, 17, 15, 2.5e6)
+
+
+def test_cosim_libraries_are_checked_against_their_own_sources():
+    sources = loop.library_sources()
+    names = {library.name: {source.name for source in files} for library, files in sources.items()}
+    assert "pistil_logic.sv" not in names["pistil_cosim.so"]
+    assert "pistil_cosim.sv" in names["pistil_cosim.so"]
+    assert "pistil_logic.sv" in names["pistil_model.so"]
+    assert "pistil_cosim.sv" not in names["pistil_model.so"]
