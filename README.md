@@ -66,8 +66,7 @@ no slip, takes each decision in at least a quarter of the hold's REF cycles, and
 has taken back at least 0.15 of the release offset. The record after release must hold twice the
 settling plus the hold. The same definition judges the transistor runs and the model's records.
 
-The table below is from bench `loop` in `signoff sim` runs of commit 05c3f2a's bench code at tt, slow
-and fast (schematic), read again with the committed measurement (`notes/model-agreement-settled-start.md`).
+The table below is from bench `loop` in the CI run of commit c24244a (section 3), on the schematic.
 
 | figure | tt (whole loop) | slow (two runs) | fast (two runs) | row and limit |
 |---|---|---|---|---|
@@ -307,19 +306,21 @@ commit f402039 (`doc/crossings_osc.md`). There it misses the trim's time constan
 and the tail's zero-crossing share at three crossings, and at ff with wcs passives it stops at code 31
 with the swing still moving, so no oscillator row has a figure there (`notes/crossings-osc-settled.md`).
 
-Bench `dj` (`benches/dj.py`) runs the whole transistor loop at slow in low gear at 200 steps a cycle. It
-costs about 113 CPU-minutes, more than half of CI's budget, so it runs as `make dj` outside CI.
-Its run on the circuits and bench of commit a6ba115 (slow, schematic, `make dj` outside signoff's CI
-run) released the loop in high gear at the detector's balance, moved it to low gear at the first
-reversal of the decisions after 125 ns, and kept 48 ns of low gear from the second reversal. The tank's
-TIE spans 1.82 ps peak to peak there against 5 ps (row `dj_low_gear`), of which a fitted drift takes
-0.98 ps, with the decisions mixed and no slip. The run took 113 CPU-minutes, so the row is met outside CI
-and stays listed, with no figure in CI (`notes/dj-word-trim.md`).
+Bench `dj` (`benches/dj.py`) runs in CI at slow. It settles the slow nets in a run of the loop deck at
+2.5 ps with the logic held, then runs the loop deck at 200 steps a cycle: TX is held at its settled
+value through the tank's start, the word is trimmed once, REF is placed at the detector's swept
+balance and the logic is released straight into its last low-gear stage through `skip_stages`. At
+least 20 REF cycles of settled low gear are kept, and the bench checks both ends of the record. The
+swept balance lies about 6 ps below the balance that the loop itself holds, which low gear cannot
+pull in, so every decision runs one way and the bench gives no figure yet (`signoff sim` at slow on
+commits 8ee1797 and e21d7fb, schematic). A scratch run of the same deck with REF placed 5.5 ps later
+read 1.30 ps peak to peak over 22 REF edges against 5 ps, with every check met
+(`notes/dj-low-gear-start.md`). `make dj` runs the long form (bench `dj_long` in `benches/dj.toml`),
+which met the row at 1.82 ps on commit a6ba115 in 113 CPU-minutes (`notes/dj-word-trim.md`).
 
 Every row, cell and fault not met or not built yet is listed with its reason in `signoff/pending`, which
-CI prints. The largest are the CI's CPU time, the model's agreement with the transistors, the phase
-noise at tt and fast, the tail's zero-crossing share, the drawn oscillator, the flow and the bring-up. The
-low-gear jitter is met only outside CI.
+CI prints. The largest are the CI's CPU time, the low-gear jitter in CI, the phase noise at tt and
+fast, the tail's zero-crossing share, the drawn oscillator, the flow and the bring-up.
 
 ## 3 Tools and set-up
 
@@ -341,43 +342,49 @@ CI runs `.ci/run`, which installs the Python packages, builds the netlists, the 
 and the model from source, runs `signoff run signoff/pistil.toml` whole and then `make test`.
 
 Three make targets run longer forms outside CI: `make lock-corners` (the whole transistor loop at slow
-and fast, about 50 CPU-minutes a corner), `make dj` (bench `dj` at slow through `benches/dj.toml`, about
-113 CPU-minutes) and `make crossings` (each block's shortest bench at the four range crossings, about
+and fast, about 50 CPU-minutes a corner), `make dj` (bench `dj_long` at slow through `benches/dj.toml`,
+about 113 CPU-minutes) and `make crossings` (each block's shortest bench at the four range crossings, about
 90 CPU-minutes).
 
-The last CI run is a clean clone of commit dbfbbb0 with an empty HOME on this machine's 8 cores, with
-nothing else running. It ended SIGNOFF OPEN: every failure is on `signoff/pending`, the three faults
-were caught (922 s), and `make test` passed 518 tests in 13 s. It took 4397 s of wall time (73
-minutes; signoff's spec group 3438 s), and `times` printed 409.7 CPU-minutes of user time and 2.4 of
-system time for CI's children, 412.1 CPU-minutes in all. It was not run pinned to 2 cores. Every
-figure of section 2 that names the CI runs of fedfdec or 28c7be2 read the same in this run, and the
-supply step's row reads as in section 2.2. The run before it, on commit 28c7be2 with the osc bench's
-25 ns supply hold, took 3744 s and 349.1 CPU-minutes.
+The last CI run is a clean clone of commit c24244a with an empty HOME on this machine's 8 cores, with
+the 2-core run below still running on two of them for its first 77 minutes. Its spec group took 4618 s
+and met every row that is not on `signoff/pending`, but two fault entries were not caught, so it
+ended SIGNOFF FAIL after about 5520 s (92 minutes) and stopped before `make test` and its `times`
+line. With the planted fine-unit fault the model's acquisition at tt was released on the wrong side
+and stopped the model bench, so `bw_high_gear` had no value, and with the integral fault the model
+bench refused to start because its freshness check compared the cosim library with
+`pistil_logic.sv`, which that library does not hold. The next commit reads such an acquisition as
+unlocked, so that the bench's other figures still print, and checks each library against its own
+sources. The model bench was run by `signoff sim` at tt on patched copies of that commit (section
+2.5), and no clean-clone CI has run on it yet.
 
-The table below gives each bench's CPU time in the run of dbfbbb0, summed over its corners and runs,
-from the `cpu_s` that each bench prints. They add up to 360.7 CPU-minutes. The faults (three reruns
-of the rows they aim at), bbpd, div, the build and the tests make up the rest of the 412.1. The same
-benches took 303.9 CPU-minutes in the run of 28c7be2: the osc bench's longer record added 21.6, and
-the others grew by 11 to 24 % each with the same decks and the same figures, taken to be contention
-from more benches running at once (not measured). That
-is well over the 180 CPU-minutes that a 2-core machine can give within CI's 120-minute stop, and the
-figure is listed in `signoff/pending` as `ci_cpu_time`.
+The table below gives each bench's CPU time in the run of c24244a, summed over its corners and runs,
+from the `cpu_s` that each bench prints (the dj bench's from its stages, because it stopped before
+printing). They add up to about 444 CPU-minutes before the faults, against 180. The loop bench grew
+from 83.6 to 135.5 CPU-minutes with the release beyond Kp's reach (360 ns at tt) and the 300 ns
+agreement step at every corner, and the dj bench adds 46.5.
 
-| bench | runs | CPU-minutes, dbfbbb0, 8 cores | 28c7be2 |
+| bench | runs | CPU-minutes, c24244a, 8 cores | ad5a0b6, 2 cores |
 |---|---|---|---|
-| model | three corners at three reference frequencies, each fitting its own oscillator | 88.0 (tt 27.9, slow 35.6, fast 24.5) | 78.9 |
-| loop | whole loop at tt, two runs at slow and fast | 83.6 (40.1, 22.9, 20.6) | 73.4 |
-| osc | tt, slow, fast, two sessions each, the trimmed one 940 ns | 67.6 | 46.0 (695 ns) |
-| noise | tt, slow, fast | 61.6 | 54.6 |
-| drift | tt, slow, fast | 49.0 | 42.0 |
-| startup | tt, slow, fast | 10.4 | 8.4 |
+| loop | whole loop at tt, two runs at slow and fast | 135.5 (60.4, 37.4, 37.7) | 74.2 |
+| model | three corners at three reference frequencies, each fitting its own oscillator | 86.2 | 79.3 |
+| osc | tt, slow, fast, two sessions each | 61.7 | 72.5 |
+| noise | tt, slow, fast | 56.2 | 58.0 |
+| drift | tt, slow, fast | 47.5 | 44.4 |
+| dj | slow, stopped at its one-way limit | 46.5 | not in CI |
+| startup | tt, slow, fast | 9.5 | 10.2 |
 | logic, reg | one and three runs | 0.6 | 0.5 |
 
-bbpd and div print no cpu_s. The whole transistor loop at tt simulated 0.25 ns a CPU-second in the run
-of dbfbbb0 (0.28 in that of 28c7be2), and its run took 26.1 CPU-minutes of the bench's 40.1, its
-oscillator fit 8.9 and its presets the rest. Each oscillator fit took 454 to 692 CPU-seconds, and CI
-runs twelve of them (the loop and model benches at every corner), beside the noise and drift benches'
-own settled starts.
+CI was measured pinned to 2 cores (`taskset -c 0,1`, so `nproc` gave 2) on a clean clone of commit
+ad5a0b6, the commit before this work, with other simulations on the other six cores. It ended
+SIGNOFF OPEN with the three faults caught and `make test` passing 518 tests, in 13498 s of wall time
+(3 hours 45 minutes; spec group 11889 s, faults 1571 s) and 390.2 CPU-minutes (388.0 user, 2.2
+system, from `times`). On 8 cores the same commit's run of dbfbbb0 took 4397 s and 412.1
+CPU-minutes. CI's CPU time is well over the 180 CPU-minutes that a 2-core machine can give within
+CI's 120-minute stop, and it is listed in `signoff/pending` as `ci_cpu_time` with what was tried. A
+profile of the transistor decks found device loading 79 % of each deck's time at 3.0 to 3.7 Newton
+iterations a point, and no solver, step-control or output option that cut it without moving a figure
+(`notes/measure-deck-profile.md`).
 
 ## 4 Blocks
 

@@ -26,3 +26,14 @@ With the patch applied to a copy and the model library rebuilt, the tt run stopp
 the filter ran free during the search and was then held, so no release off the preset could be read
 (the bench's read gave +10.5 units, outside its floor). The second fault entry in signoff/pistil.toml,
 logic_dead_integral_acquire, aims at this row.
+
+## Two fault entries not caught in CI
+
+The clean-clone CI run of c24244a met every row of the acquisition at tt, slow and fast, but neither
+model-bench fault was caught. With model_fine_unit_long the acquisition at tt was released 0.87 units
+on the wrong side, the bench stopped on its release check, and bw_high_gear had no value at tt and
+fast. With logic_dead_integral_acquire the bench refused to start, because its freshness check
+compared the loop's cosim library with every logic source, pistil_logic.sv included, which that
+library is not built from. An acquisition that gives no release, or one short of Kp's reach, now
+reads unlocked (a check of the lock definition), so the bench's other figures still print, and each
+library is checked against the sources that the Makefile builds it from.
