@@ -244,7 +244,9 @@ the run released at 15.50 µs in band 51, 1.10 units off, and held lock from 2.0
 with the integral word taking back 1.06 of the offset and the decisions 50 % UP. The planted
 integral fault acts in `pistil_logic.sv`, which the loop's cosim top does not hold, so this run is
 the one that the second fault entry, `logic_dead_integral_acquire`, aims at
-(`notes/model-acquire-full-logic.md`).
+(`notes/model-acquire-full-logic.md`). On copies of commit 485a503 with each patch applied, `signoff sim` of the model bench read
+`model_acquire_lock` 0 at tt with the integral fault, and `bw_high_gear` 28.9 MHz at tt and 24.9 MHz
+at slow with the fine-unit fault.
 
 Relock cannot reach the 1 µs stretch while the 2.05 µs count window must finish. Each model run fits
 its own oscillator from a settled start, which takes 460 to 600 CPU-seconds a run
